@@ -1,0 +1,45 @@
+power: lna and bias supply with the calibration path off, at code 0 and code 15
+.include benches/lna_bench.sp
+.include benches/static_code.sp
+
+vsrc src 0 dc 0
+.param held_level=0
+.ic v(xdut.held)={held_level}
+
+.control
+let worst_power = 0
+let ratio = 0
+foreach code 0 15
+  alterparam code = $code
+  reset
+  tran 1n 400n
+  meas tran supply avg i(vsup) from=300n to=400n
+  meas tran tank avg i(l.xdut.xltank.lcoil) from=300n to=400n
+  let power = -supply * @vsup[dc] * 1e3
+  if power > worst_power
+    let worst_power = power
+  end
+  let ratio = tank / 44u
+  echo mirror_ratio_$code = $&ratio
+  destroy all
+end
+let power_mw = worst_power
+print power_mw
+
+* calibration supply with cal_en low, from an empty to a full hold
+let cal_worst = 0
+foreach level 0 0.3 0.6
+  alterparam held_level = $level
+  reset
+  tran 1n 400n
+  meas tran cal_supply avg i(vsup_cal) from=300n to=400n
+  let cal_current = abs(cal_supply) * 1e6
+  if cal_current > cal_worst
+    let cal_worst = cal_current
+  end
+  destroy all
+end
+let cal_off_ua = cal_worst
+print cal_off_ua
+.endc
+.end

@@ -1,0 +1,6 @@
+* lumped coil, series L and R for a Q of q at f0
+* the kit has no inductor model, so ideal elements stand here, outside the drawn core
+.subckt coil a b l=15n q=8 f0=900meg
+lcoil a mid {l}
+rcoil mid b {6.283185307*f0*l/q}
+.ends coil

@@ -1,0 +1,33 @@
+* top level: lna core, coils, calibration path and the buffers from the logic
+.subckt halow_lna rfin out ibias code3 code2 code1 code0 sample strobe cal_en dec vdd vdd_cal vss
++ lg=17n ls=5.7n ltank=15n
+
+* coils, lumped with q 8 outside the core
+xlg rfin gate coil l={lg}
+xls src vss coil l={ls}
+xltank vdd out coil l={ltank}
+
+xcore gate src out vdd vss ibias b0 b1 b2 b3 bn0 bn1 bn2 bn3 lna_core
+
+* bank code, true and complement
+xbuf0 b0 code0 vdd vss sg13g2_buf_1
+xbuf1 b1 code1 vdd vss sg13g2_buf_1
+xbuf2 b2 code2 vdd vss sg13g2_buf_1
+xbuf3 b3 code3 vdd vss sg13g2_buf_1
+xinv0 bn0 code0 vdd vss sg13g2_inv_1
+xinv1 bn1 code1 vdd vss sg13g2_inv_1
+xinv2 bn2 code2 vdd vss sg13g2_inv_1
+xinv3 bn3 code3 vdd vss sg13g2_inv_1
+
+* calibration path controls
+xbuf_en en cal_en vdd_cal vss sg13g2_buf_1
+xinv_en en_n cal_en vdd_cal vss sg13g2_inv_1
+xbuf_sample sample_p sample vdd_cal vss sg13g2_buf_1
+xinv_sample sample_n sample vdd_cal vss sg13g2_inv_1
+xbuf_strobe strobe_p strobe vdd_cal vss sg13g2_buf_1
+xbuf_dec dec dec_p vdd_cal vss sg13g2_buf_1
+
+xdetector out det vdd_cal vss en en_n detector
+xhold det held sample_p sample_n vdd_cal vss sample_hold
+xlatch det held strobe_p dec_p vdd_cal vss strongarm
+.ends halow_lna

@@ -1,0 +1,119 @@
+.subckt lna_core gate src out vdd vss ibias b0 b1 b2 b3 bn0 bn1 bn2 bn3
+
+* input device and cascode
+* m1: 32 fingers of 3.75 um so the mirror device is two of the same, 10.5 mS at 700 uA
+xm1 m1_drain gate src vss sg13_lv_nmos w=120u l=0.13u ng=32 as=23.925p ad=22.8p ps=140.26u pd=132.16u
+* m2: 80 um keeps its drain load on the tank small and m1 above 0.45 V at 1.08 V
+xm2 out cascode_gate m1_drain vss sg13_lv_nmos w=80u l=0.13u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+* cex: 1.45 pF, with cgs1 gives ct of about 1.53 pF for the input resonance at 897 MHz
+xcex gate src cap_cmim w=31u l=31u
+
+* cascode gate decoupling
+* the rc keeps the gate quiet on chip whatever the supply impedance
+xrcg vdd cascode_gate vss rhigh w=0.5u l=5u
+xccg cascode_gate vss cap_cmim w=26u l=26u
+
+* bias mirror, ratio 16
+* m2r copies m2 at 1/16, so mb sees the drain voltage of m1 at every supply.
+* mq shifts the loop down from ibias to the diode node and keeps m2r saturated,
+* and md sinks the 1 to 2 uA of mq.
+xmb mirror_drain mirror_gate mirror_source vss sg13_lv_nmos w=7.5u l=0.13u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u
+* about 80 ohm: makes up for the dc drop across ls and the current of md
+xrmb mirror_source vss vss rppd w=2.3u l=0.5u
+xm2r ibias cascode_gate mirror_drain vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* narrow and short for a source-gate drop of about 0.4 V, which keeps m2r saturated
+xmq mirror_gate mirror_drain ibias ibias sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* long, so that its current is a small part of ibias
+xmd mirror_gate mirror_gate vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcgate mirror_gate vss cap_cmim w=26u l=26u
+* rg of 20 kohm: more would slow the gate, which settles with rg and the 16.5 pF of cdc and ct
+xrg mirror_gate gate vss rhigh w=0.5u l=6.7u
+
+* tank fixed part
+* sets code 0 near 976 MHz with ltank 15 nH
+xctank out vss cap_cmim w=31.25u l=31.25u
+
+* wire loads
+xw_gate gate vss cparasitic c=20f
+xw_src src vss cparasitic c=20f
+xw_out out vss cparasitic c=30f
+xw_m1d m1_drain vss cparasitic c=10f
+xw_ibias ibias vss cparasitic c=5f
+xw_md mirror_drain vss cparasitic c=5f
+xw_mg mirror_gate vss cparasitic c=5f
+
+* tuning bank
+* unit 52.8 fF, about 9.9 MHz a code at 900 MHz with the 9 fF of an off switch in series.
+* switch 10 um for 65 ohm on, a series q of 42 or more at 900 MHz.
+* each 180 kohm rhigh returns to the complement of its bit, so an off drain sits at vdd
+* and no current flows in either state.
+
+* bit 0
+xcap_b0_0 out sw_b0_0 cap_cmim w=5.88u l=5.88u
+xsw_b0_0 sw_b0_0 b0 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xrb_b0_0 sw_b0_0 bn0 vss rhigh w=0.5u l=60u
+xw_b0_0 sw_b0_0 vss cparasitic c=2f
+
+* bit 1
+xcap_b1_0 out sw_b1_0 cap_cmim w=5.88u l=5.88u
+xsw_b1_0 sw_b1_0 b1 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xrb_b1_0 sw_b1_0 bn1 vss rhigh w=0.5u l=60u
+xw_b1_0 sw_b1_0 vss cparasitic c=2f
+xcap_b1_1 out sw_b1_1 cap_cmim w=5.88u l=5.88u
+xsw_b1_1 sw_b1_1 b1 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xrb_b1_1 sw_b1_1 bn1 vss rhigh w=0.5u l=60u
+xw_b1_1 sw_b1_1 vss cparasitic c=2f
+
+* bit 2
+xcap_b2_0 out sw_b2_0 cap_cmim w=5.88u l=5.88u
+xsw_b2_0 sw_b2_0 b2 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xrb_b2_0 sw_b2_0 bn2 vss rhigh w=0.5u l=60u
+xw_b2_0 sw_b2_0 vss cparasitic c=2f
+xcap_b2_1 out sw_b2_1 cap_cmim w=5.88u l=5.88u
+xsw_b2_1 sw_b2_1 b2 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xrb_b2_1 sw_b2_1 bn2 vss rhigh w=0.5u l=60u
+xw_b2_1 sw_b2_1 vss cparasitic c=2f
+xcap_b2_2 out sw_b2_2 cap_cmim w=5.88u l=5.88u
+xsw_b2_2 sw_b2_2 b2 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xrb_b2_2 sw_b2_2 bn2 vss rhigh w=0.5u l=60u
+xw_b2_2 sw_b2_2 vss cparasitic c=2f
+xcap_b2_3 out sw_b2_3 cap_cmim w=5.88u l=5.88u
+xsw_b2_3 sw_b2_3 b2 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xrb_b2_3 sw_b2_3 bn2 vss rhigh w=0.5u l=60u
+xw_b2_3 sw_b2_3 vss cparasitic c=2f
+
+* bit 3
+xcap_b3_0 out sw_b3_0 cap_cmim w=5.88u l=5.88u
+xsw_b3_0 sw_b3_0 b3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xrb_b3_0 sw_b3_0 bn3 vss rhigh w=0.5u l=60u
+xw_b3_0 sw_b3_0 vss cparasitic c=2f
+xcap_b3_1 out sw_b3_1 cap_cmim w=5.88u l=5.88u
+xsw_b3_1 sw_b3_1 b3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xrb_b3_1 sw_b3_1 bn3 vss rhigh w=0.5u l=60u
+xw_b3_1 sw_b3_1 vss cparasitic c=2f
+xcap_b3_2 out sw_b3_2 cap_cmim w=5.88u l=5.88u
+xsw_b3_2 sw_b3_2 b3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xrb_b3_2 sw_b3_2 bn3 vss rhigh w=0.5u l=60u
+xw_b3_2 sw_b3_2 vss cparasitic c=2f
+xcap_b3_3 out sw_b3_3 cap_cmim w=5.88u l=5.88u
+xsw_b3_3 sw_b3_3 b3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xrb_b3_3 sw_b3_3 bn3 vss rhigh w=0.5u l=60u
+xw_b3_3 sw_b3_3 vss cparasitic c=2f
+xcap_b3_4 out sw_b3_4 cap_cmim w=5.88u l=5.88u
+xsw_b3_4 sw_b3_4 b3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xrb_b3_4 sw_b3_4 bn3 vss rhigh w=0.5u l=60u
+xw_b3_4 sw_b3_4 vss cparasitic c=2f
+xcap_b3_5 out sw_b3_5 cap_cmim w=5.88u l=5.88u
+xsw_b3_5 sw_b3_5 b3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xrb_b3_5 sw_b3_5 bn3 vss rhigh w=0.5u l=60u
+xw_b3_5 sw_b3_5 vss cparasitic c=2f
+xcap_b3_6 out sw_b3_6 cap_cmim w=5.88u l=5.88u
+xsw_b3_6 sw_b3_6 b3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xrb_b3_6 sw_b3_6 bn3 vss rhigh w=0.5u l=60u
+xw_b3_6 sw_b3_6 vss cparasitic c=2f
+xcap_b3_7 out sw_b3_7 cap_cmim w=5.88u l=5.88u
+xsw_b3_7 sw_b3_7 b3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xrb_b3_7 sw_b3_7 bn3 vss rhigh w=0.5u l=60u
+xw_b3_7 sw_b3_7 vss cparasitic c=2f
+
+.ends lna_core

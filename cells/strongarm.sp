@@ -1,0 +1,64 @@
+* strongarm latch comparator with pmos input pair and sr latch output
+* clk low is reset with the tail off, so a low strobe leaves only leakage
+
+.subckt strongarm inp inn clk dec vdd_cal vss
+
+* clock inverter
+xclk_n clkb clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xclk_p clkb clk vdd_cal vdd_cal sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* tail
+* short l keeps the switch drop small at 0.6 v input and 1.08 v supply
+xtail tail clkb vdd_cal vdd_cal sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* input pair
+* 8 um2 each for 1.1 mV sigma, short l for current in weak inversion at 0.6 v input
+xin_p drain_p inp tail vdd_cal sg13_lv_pmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xin_n drain_n inn tail vdd_cal sg13_lv_pmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+
+* cross-coupled pmos, 4 um2 each
+xlatch_pp out_p out_n drain_p vdd_cal sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xlatch_pn out_n out_p drain_n vdd_cal sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+* cross-coupled nmos, 4 um2 each
+xlatch_np out_p out_n vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xlatch_nn out_n out_p vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+* reset to vss
+xreset_dp drain_p clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xreset_dn drain_n clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xreset_op out_p clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xreset_on out_n clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* output inverters
+* weak nmos raises the threshold above the common-mode rise of out_p and out_n before the latch resolves
+xinv_pn reset_b out_p vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xinv_pp reset_b out_p vdd_cal vdd_cal sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xinv_nn set_b out_n vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xinv_np set_b out_n vdd_cal vdd_cal sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+* sr latch, cross-coupled nands
+xset_pa dec set_b vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xset_pb dec dec_b vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xset_na dec set_b set_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xset_nb set_mid dec_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrst_pa dec_b reset_b vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrst_pb dec_b dec vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrst_na dec_b reset_b reset_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrst_nb reset_mid dec vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* wire loads
+xw_inp inp vss cparasitic c=5f
+xw_inn inn vss cparasitic c=5f
+xw_clkb clkb vss cparasitic c=8f
+xw_tail tail vss cparasitic c=6f
+xw_drain_p drain_p vss cparasitic c=4f
+xw_drain_n drain_n vss cparasitic c=4f
+xw_out_p out_p vss cparasitic c=4f
+xw_out_n out_n vss cparasitic c=4f
+xw_set set_b vss cparasitic c=2f
+xw_reset reset_b vss cparasitic c=2f
+xw_dec dec vss cparasitic c=6f
+xw_dec_b dec_b vss cparasitic c=2f
+
+.ends strongarm

@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation. Each row
+gives the failing case that was shown, its severity, the fix now in the design, and the
+bench, row or test that covers it. A row whose cover is not built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A single-pole detector filter cannot hold 1 mV of ripple on a 300 mV rise and
+       also settle a 30 mV code step to 1 mV in 100 ns. The hold shares charge with the
+       filter node while it tracks.
+     - high
+     - Two RC sections near 9 ns each, 60 dB or more at 900 MHz, and a hold that
+       acquires within 1 mV in one sample cycle.
+     - detector bench (ripple, settling, acquisition rows) and the ``cal_code`` row.
+   * - R2
+     - With the tone midway between two codes at ff_hot, the second and third best
+       codes differed by 8.7 mV against an error stack of about 11 mV, so a running
+       maximum walked two codes past the best.
+     - high
+     - A detector whose bias current is subtracted by a replica, rising 400 mV or more,
+       and a level fall of 11 mV or more from the second to the third best code.
+     - detector bench rise row. The model search at five positions over one LSB is
+       not built yet and stands in the pending list.
+   * - R3
+     - The latch input pair gives up 5 to 30 fC when it fires, which moves a 1 pF hold
+       and a larger filter node by different amounts, an offset that a stiff ramp
+       source never shows.
+     - high
+     - Equal capacitance on both latch inputs (the last filter capacitor matches the
+       hold capacitor), and an offset bench that drives the live input through the
+       detector's own output network.
+     - offset bench, ``hold_offset`` row at ss_cold and ff_hot.
+   * - R4
+     - Bank bias resistors tied from the supply to ground through an on switch drew
+       84 to 420 uA at the typical best code and broke the power row.
+     - high
+     - Each unit's resistor returns to the complement of its bit, so no current flows
+       in either state.
+     - power bench at code 0 and code 15, ``power`` row.
+   * - R5
+     - A 3.8 us calibration run is 76 cycles, so a legal calibration of 73 to 80 cycles
+       never showed done and a logic fault that adds cycles crashed the bench.
+     - medium
+     - The cal bench runs reset plus 90 cycles, counts clock edges, and prints 91 when
+       done never rises.
+     - ``tests/test_cal.py`` (cycle count), and ``make case-cal78``, the search
+       lengthened to 78 cycles, which must print 78 and pass.
+   * - R6
+     - The offset budget counted only the input pair; a small latch pair adds several
+       millivolts before gain.
+     - medium
+     - Input pair near 8 um2 each and latch pair of 4 to 8 um2 each, with a 3 sigma aim
+       of 4.5 mV.
+     - offset bench, ``hold_offset`` row.
+   * - R7
+     - With the cascode gate at the supply, the mirror diode saw a lower drain voltage
+       than M1, so the ratio of 16 drifted with supply.
+     - medium
+     - A replica of M2 in the reference branch, with a pMOS level shift that holds the
+       replica saturated.
+     - power bench, ``mirror_ratio`` row at tt.
+   * - R8
+     - Code 0 at 970 MHz and code 15 at 830 MHz left 136 MHz of span at cap wcs and
+       steps of 7.8 MHz at cap bcs.
+     - medium
+     - Code 0 near 976 MHz, code 15 at 830 MHz, unit of 52.8 fF, LSB near 9.9 MHz.
+     - bank bench, ``bank_span``, ``bank_step_min`` and ``bank_step_max`` rows.
+   * - R9
+     - The gain peak from the pin sits 10 to 14 MHz below the tank resonance, which
+       crowds the 870 MHz peak limit at ss_cold, and S11 at 863 MHz at ff_hot is thin.
+     - medium
+     - Input resonance held at the band centre; both margins are recorded.
+     - ``cal_peak`` row at ss_cold, ``s11`` row at ff_hot.
+   * - R10
+     - The cal transient takes minutes a corner, and a planted fault reruns its row at
+       every corner.
+     - medium
+     - Faults aim at the short benches; the CI wall time is recorded in the README.
+     - CI log. The planted faults are not built yet and stand in the pending list.

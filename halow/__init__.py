@@ -1,0 +1,1 @@
+"""Readouts and bench scripts of the ammis-halow LNA."""
