@@ -3,7 +3,7 @@ CONFIG := signoff/halow_lna.toml
 RTL := rtl/cal_search.sv rtl/cal_search_cosim.sv
 VLNGGEN := ngspice -b vlnggen -- --top-module cal_search_cosim
 
-.PHONY: all cosim test signoff cal case-cal78 clean
+.PHONY: all cosim test signoff cal case-cal78 case-startup clean
 
 all: cosim
 
@@ -20,12 +20,14 @@ build/cosim78/cal_search.so: $(RTL)
 
 cosim: build/cosim/cal_search.so
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: cosim
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	$(MAKE) signoff
 
 signoff: cosim
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 cal: cosim
 	signoff sim $(CONFIG) cal --corner tt
@@ -36,3 +38,7 @@ case-cal78: build/cosim78/cal_search.so
 
 clean:
 	rm -rf build
+
+# start from a supply and reference ramp, reset held for 4.1 us
+case-startup: cosim
+	HALOW_STARTUP=1 signoff sim $(CONFIG) cal --corner ss_cold

@@ -16,6 +16,9 @@ from .wrdata import ReadoutError
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 50e-9
 RESET = 100e-9
+# a start from a supply and reference ramp holds reset for ten RG (Cdc + Ct) and more
+STARTUP_RESET = 4.1e-6
+RAMP = "pwl(0 0 100n {value})"
 CYCLES = 90
 NO_DONE = 91
 TONE_DBM = -25.0
@@ -28,10 +31,10 @@ BENCH = """\
 .include {root}/cells/bench_fixture.sp
 .include {root}/cells/halow_lna.sp
 
-vsup vdd 0 {{vdd}}
-vsup_cal vdd_cal 0 {{vdd}}
-vsup_mix vdd_mix 0 {{vdd}}
-iref vdd ibias 44u
+vsup vdd 0 {supply}
+vsup_cal vdd_cal 0 {supply}
+vsup_mix vdd_mix 0 {supply}
+iref vdd ibias {reference}
 
 xport src rfin 0 rf_port
 xdut rfin out ibias c3 c2 c1 c0 smp stb en dec vdd vdd_cal 0 halow_lna
@@ -95,7 +98,7 @@ while code < 16
   reset
   set name = $&code
   ac lin 201 800meg 1000meg
-  wrdata sweep_{$name}.txt v(rfin) v(out)
+  wrdata sweep_{{$name}}.txt v(rfin) v(out)
   destroy all
   let code = code + 1
 end
@@ -186,14 +189,18 @@ def main():
         return 2
 
     stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    bench = BENCH.format(root=ROOT, stdcells=stdcells)
-    stop = RESET + (CYCLES + 0.5) * PERIOD
+    startup = os.environ.get("HALOW_STARTUP") == "1"
+    reset = STARTUP_RESET if startup else RESET
+    supply, reference = ("{vdd}", "44u") if not startup else (RAMP.format(value="{vdd}"), RAMP.format(value="44u"))
+    bench = BENCH.format(root=ROOT, stdcells=stdcells, supply=supply, reference=reference)
+    stop = reset + (CYCLES + 0.5) * PERIOD
     transient = TRANSIENT.format(header=header, netlist=netlist, bench=bench, amplitude=f"{tone_amplitude():.6g}",
                                  tone=f"{TONE_HZ:g}", first_edge=f"{PERIOD / 2:g}", half=f"{PERIOD / 2 - 100e-12:g}",
-                                 period=f"{PERIOD:g}", reset=f"{RESET:g}", reset_edge=f"{RESET + 100e-12:g}",
+                                 period=f"{PERIOD:g}", reset=f"{reset:g}", reset_edge=f"{reset + 100e-12:g}",
                                  library=library, stop=f"{stop:g}", step=STEP, settled=f"{0.95 * vdd:g}")
     (folder / "transient.sp").write_text(transient)
-    (folder / "sweep.sp").write_text(SWEEP.format(header=header, netlist=netlist, bench=bench))
+    steady = BENCH.format(root=ROOT, stdcells=stdcells, supply="{vdd}", reference="44u")
+    (folder / "sweep.sp").write_text(SWEEP.format(header=header, netlist=netlist, bench=steady))
     try:
         run_ngspice(folder / "transient.sp", folder, "transient.log")
         run_ngspice(folder / "sweep.sp", folder, "sweep.log")

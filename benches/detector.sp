@@ -1,0 +1,79 @@
+detector: the largest code step, its hold acquisition, and the rise and ripple at the best code
+.include benches/lna_bench.sp
+
+* -25 dbm available at the port
+vsrc src 0 dc 0 ac 1 sin(0 35.57m 900meg)
+
+* the two codes of the largest level step, then the best code
+.func bit(value, index) {floor(value / 2**index) - 2 * floor(value / 2**(index + 1))}
+.param best=0 first=0 second=0
+vc0 c0 0 pwl(0 {vdd*bit(first,0)} 300n {vdd*bit(first,0)} 300.1n {vdd*bit(second,0)} 700n {vdd*bit(second,0)} 700.1n {vdd*bit(best,0)})
+vc1 c1 0 pwl(0 {vdd*bit(first,1)} 300n {vdd*bit(first,1)} 300.1n {vdd*bit(second,1)} 700n {vdd*bit(second,1)} 700.1n {vdd*bit(best,1)})
+vc2 c2 0 pwl(0 {vdd*bit(first,2)} 300n {vdd*bit(first,2)} 300.1n {vdd*bit(second,2)} 700n {vdd*bit(second,2)} 700.1n {vdd*bit(best,2)})
+vc3 c3 0 pwl(0 {vdd*bit(first,3)} 300n {vdd*bit(first,3)} 300.1n {vdd*bit(second,3)} 700n {vdd*bit(second,3)} 700.1n {vdd*bit(best,3)})
+
+* calibration path on, a sample at the end of each of the first two codes
+ven en 0 {vdd}
+vsmp smp 0 pwl(0 0 200n 0 200.1n {vdd} 250n {vdd} 250.1n 0 600n 0 600.1n {vdd} 650n {vdd} 650.1n 0)
+vstb stb 0 0
+
+.control
+* tank swing at every code, from the small-signal gain
+let swing = vector(16)
+let code = 0
+while code < 16
+  alterparam first = $&code
+  reset
+  ac lin 1 900meg 900meg
+  let gain = mag(v(out))
+  let swing[code] = gain
+  destroy all
+  let code = code + 1
+end
+let best = 0
+let step = 0
+let first = 0
+let code = 0
+while code < 16
+  if swing[code] > swing[best]
+    let best = code
+  end
+  if code < 15
+    let change = abs(swing[code + 1]^2 - swing[code]^2)
+    if change > step
+      let step = change
+      let first = code
+    end
+  end
+  let code = code + 1
+end
+let second = first + 1
+echo best_code = $&best
+echo step_codes = $&first $&second
+
+alterparam best = $&best
+alterparam first = $&first
+alterparam second = $&second
+reset
+save v(xdut.det) v(xdut.held)
+tran 20p 1000n 0 20p
+meas tran idle find v(xdut.det) at=1n
+meas tran before avg v(xdut.det) from=290n to=300n
+meas tran early avg v(xdut.det) from=395n to=405n
+meas tran late avg v(xdut.det) from=580n to=590n
+* the switch opens at 650 ns, behind the buffers
+meas tran det_end find v(xdut.det) at=650n
+meas tran held_end find v(xdut.held) at=650n
+meas tran held_after find v(xdut.held) at=690n
+meas tran level avg v(xdut.det) from=950n to=1000n
+meas tran top max v(xdut.det) from=950n to=1000n
+meas tran bottom min v(xdut.det) from=950n to=1000n
+let rise_mv = (level - idle) * 1e3
+let ripple_mv = (top - bottom) * 1e3
+let step_mv = abs(late - before) * 1e3
+let settle_mv = abs(late - early) * 1e3
+let acquire_mv = abs(det_end - held_end) * 1e3
+let pedestal_mv = abs(held_after - held_end) * 1e3
+print rise_mv ripple_mv step_mv settle_mv acquire_mv pedestal_mv
+.endc
+.end

@@ -1,0 +1,35 @@
+.subckt sample_hold in held sample sample_n vdd_cal vss
+
+* series switch
+* two nmos in series with their middle pulled to vdd_cal while holding, so the held-side device is reverse biased and leaks fA
+xn1 in boot mid vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* narrow for low charge injection; bootstrapped, so under 3k at any level
+xn2 mid boot held vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* weak, so mid rises only after boot has fallen
+xpu mid sample vdd_cal vdd_cal sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* overlap coupling cancels most of the xn2 injection
+xdummy held sample_n held vdd_cal sg13_lv_pmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
+
+* gate bootstrap
+* a transmission gate has no conductance near 0.55 V at 1.08 V, so the switch gate rides one supply above the input
+* 250 fF, about eight times the boot node load
+xcb top bot cap_cmim w=13u l=13u
+* slow on purpose, so boot falls before bot is pulled down
+xmc1 bot sample_n vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmc2 vdd_cal boot top top sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms1 bot boot in vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms2 boot q top top sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmq1 q sample vdd_cal vdd_cal sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmq2 q sample bot vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmq3 q boot bot vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* cascode keeps the pull-down within one supply of the boosted gate
+xmg2 boot vdd_cal fall vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmg1 fall sample_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpar_top top vss cparasitic c=5f
+xpar_boot boot vss cparasitic c=3f
+
+* hold capacitor
+* 1 pF
+xch held vss cap_cmim w=25.8u l=25.8u
+xpar_held held vss cparasitic c=5f
+.ends sample_hold
