@@ -1,7 +1,8 @@
 PYTHON ?= python3
 CONFIG := signoff/halow_lna.toml
 RTL := rtl/cal_search.sv rtl/cal_search_cosim.sv
-VLNGGEN := ngspice -b vlnggen -- --top-module cal_search_cosim
+VLNGGEN := ngspice -b vlnggen --
+CASE78 := tests/cases/search_78_cycles.sv
 
 .PHONY: all cosim test signoff cal case-cal78 case-startup clean
 
@@ -10,12 +11,12 @@ all: cosim
 # vlnggen names its library after a .v source, so the .sv build comes out as .so
 build/cosim/cal_search.so: $(RTL)
 	rm -rf build/cosim && mkdir -p build/cosim
-	cd build/cosim && $(VLNGGEN) $(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1
+	cd build/cosim && $(VLNGGEN) --top-module cal_search_cosim $(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1
 	mv build/cosim/.so $@
 
-build/cosim78/cal_search.so: $(RTL)
+build/cosim78/cal_search.so: $(RTL) $(CASE78)
 	rm -rf build/cosim78 && mkdir -p build/cosim78
-	cd build/cosim78 && $(VLNGGEN) -GSTART_WAIT=13 $(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1
+	cd build/cosim78 && $(VLNGGEN) --top-module search_78_cycles $(addprefix $(CURDIR)/,$(RTL) $(CASE78)) > vlnggen.log 2>&1
 	mv build/cosim78/.so $@
 
 cosim: build/cosim/cal_search.so
@@ -34,7 +35,9 @@ cal: cosim
 
 # search lengthened to 78 cycles: the cal bench must count 78 and pass
 case-cal78: build/cosim78/cal_search.so
-	HALOW_COSIM=$(CURDIR)/build/cosim78/cal_search.so signoff sim $(CONFIG) cal --corner tt
+	HALOW_COSIM=$(CURDIR)/build/cosim78/cal_search.so signoff sim $(CONFIG) cal --corner tt | tee build/case-cal78.log
+	grep -q "cycles=78," build/case-cal78.log
+	grep -q "row cal_cycles, met" build/case-cal78.log
 
 clean:
 	rm -rf build

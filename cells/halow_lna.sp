@@ -25,9 +25,14 @@ xinv_en en_n cal_en vdd_cal vss sg13g2_inv_1
 xbuf_sample sample_p sample vdd_cal vss sg13g2_buf_1
 xinv_sample sample_n sample vdd_cal vss sg13g2_inv_1
 xbuf_strobe strobe_p strobe vdd_cal vss sg13g2_buf_1
+xinv_strobe strobe_n strobe vdd_cal vss sg13g2_inv_1
 xbuf_dec dec dec_p vdd_cal vss sg13g2_buf_1
 
 xdetector out det vdd_cal vss en en_n detector
 xhold det held sample_p sample_n vdd_cal vss sample_hold
-xlatch det held strobe_p dec_p vdd_cal vss strongarm
+
+* the live level is held too while the latch decides, so that its kickback
+* stays on both inputs alike instead of draining from the live side only
+xlive det live strobe_n strobe_p vdd_cal vss sample_hold
+xlatch live held strobe_p dec_p vdd_cal vss strongarm
 .ends halow_lna

@@ -87,3 +87,41 @@ bench, row or test that covers it. A row whose cover is not built yet says so.
      - medium
      - Faults aim at the short benches; the CI wall time is recorded in the README.
      - CI log. The planted faults are not built yet and stand in the pending list.
+
+A second review of the plan added three cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - Reset could be released together with the supply and the reference current. The
+       M1 gate charges the DC block and Ct through RG, so with the gate still low the
+       level rises with time and code, and the search picks codes too high. A cal run
+       from a settled operating point never shows it.
+     - medium
+     - rst_n must stay low for at least 4 us after vdd and ibias are valid, which
+       covers ten RG (Cdc + Ct) at typical and the slower settling at ss_cold. The
+       port table states it.
+     - ``make case-startup``, the cal bench at ss_cold from a supply and reference
+       ramp with reset held for 4.1 us.
+   * - S2
+     - The only configuration is of kind models, which judges the core as a schematic,
+       while gain, noise figure, S11 and power are bound on extracted transistors.
+     - high
+     - A configuration of kind analog for lna_core, with DRC, LVS and extraction, that
+       holds gain, nf, s11, power and reverse_gain on the extracted core with the coils
+       attached.
+     - not built yet; it stands in the pending list with the layout.
+   * - S3
+     - No bench showed that the calibration path powers down: a replica branch left on
+       after calibration would pass every row.
+     - medium
+     - The power bench also measures the vdd_cal current with cal_en low, with the
+       hold at 0, 0.3 and 0.6 V.
+     - ``cal_path_off`` row at every corner, at most 1 uA.

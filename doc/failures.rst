@@ -30,3 +30,64 @@ Bank step window missed at a cap corner
 M1 transconductance below the plan
    M1 at 120 um and 700 uA gives 10.5 mS, not the 11 to 13 mS of the plan. LS was
    raised to 5.7 nH to hold the real part of the input impedance near 50 ohm.
+
+Detector and hold
+-----------------
+
+Hold charged too slowly through a large load
+   A 31 kohm detector load made the hold charge through the load and the second filter
+   resistor with a time constant near 80 ns. A 1:14 pMOS mirror now drives a 3.2 kohm
+   load.
+
+Matched filter capacitor slowed the output
+   Making the last filter capacitor equal to the hold capacitor doubles the output
+   node while tracking, and a 4 kohm second resistor gave a 20 ns slow mode. The
+   resistor is now 2 kohm, and the lost rejection is made up by a 600 fF pole on the
+   mirror diode.
+
+Transmission gate off at the top of the range
+   A transmission gate at 1.08 V barely conducts for levels of 0.5 to 0.6 V and left
+   24 mV of acquisition error at ss_cold. The switch is now an nMOS with its gate
+   bootstrapped one supply above the input.
+
+Droop through an off switch
+   One switch at zero gate-source voltage leaks about 15 pA/um, about 75 mV of droop
+   in 5 us. Two switches in series, with the middle pulled to vdd_cal while holding,
+   reverse-bias the held-side device.
+
+Pedestal of a wide switch
+   The wide switch injected -1.26 mV of pedestal. The held-side device is now 0.5 um
+   wide, with a 0.7 um pMOS overlap dummy.
+
+Detector rise short of 400 mV
+   With about 1.8 uA in the bias diode, the detector rose 343 mV at the typical best
+   code in the detector testbench, against the 400 mV needed for the level fall
+   between the second and third codes. The bias resistor was shortened from 160 um to
+   90 um, which raises the idle current and the square-law gain together while the
+   replica still cancels the idle level.
+
+Acquisition judged from an empty hold
+   The first detector testbench sampled from an empty hold, which charge-shares 1 pF
+   with the output node and read 1.4 mV of acquisition error. The search never
+   acquires that step after its first code, so the testbench now samples after the
+   largest code-to-code step, as the search does.
+
+StrongARM latch
+---------------
+
+Offset of the first cut
+   The first cut (tail 4/0.13 um, inputs 16/0.5 um, latch pairs 4/1 um) had a sigma of
+   2.5 mV at ss_cold. Its strong tail put the input pair in strong inversion, so the
+   latch nMOS pair moved the trip 1.75 mV per mV. A current-limiting 1/1 um tail and
+   32/0.25 um inputs fixed it.
+
+Long latch nMOS moved the offset to the pMOS pair
+   A 2/4 um nMOS latch pair moved the offset onto the pMOS pair and slowed decisions at
+   0.6 V at ss_cold to 33 ns. The pairs are now nMOS 4/2 um and pMOS 8/1 um.
+
+Offset of a floating held input
+   Both inputs kick up by about 13 mV when the strobe rises. The live input recovers
+   through the detector's output network before the latch decides, and the held input
+   on its floating 1 pF does not, which shifts the trip by about +1 mV at tt without
+   mismatch. Equal capacitance on the inputs does not remove it. It is open, and the
+   offset bench shows it.
