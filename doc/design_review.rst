@@ -36,9 +36,9 @@ bench, row or test that covers it. A row whose cover is not built yet says so.
        and a larger filter node by different amounts, an offset that a stiff ramp
        source never shows.
      - high
-     - Equal capacitance on both latch inputs (the last filter capacitor matches the
-       hold capacitor), and an offset bench that drives the live input through the
-       detector's own output network.
+     - Both latch inputs are held on equal 1 pF capacitors while the latch decides: a
+       second sample-and-hold holds the live level during the strobe. The offset bench
+       drives the live input through the detector's own output network.
      - offset bench, ``hold_offset`` row at ss_cold and ff_hot.
    * - R4
      - Bank bias resistors tied from the supply to ground through an on switch drew

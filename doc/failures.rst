@@ -86,8 +86,11 @@ Long latch nMOS moved the offset to the pMOS pair
    0.6 V at ss_cold to 33 ns. The pairs are now nMOS 4/2 um and pMOS 8/1 um.
 
 Offset of a floating held input
-   Both inputs kick up by about 13 mV when the strobe rises. The live input recovers
-   through the detector's output network before the latch decides, and the held input
-   on its floating 1 pF does not, which shifts the trip by about +1 mV at tt without
-   mismatch. Equal capacitance on the inputs does not remove it. It is open, and the
-   offset bench shows it.
+   Both inputs kick up by 13 mV at tt and by up to 68 mV at ff_hot when the strobe
+   rises. The live input recovered through the detector's output network before the
+   latch decided, and the held input on its floating 1 pF did not. The offset bench
+   read a mean of +2.9 mV at ss_cold and +2.6 mV at ff_hot over 40 seeds, with mean
+   plus 3 sigma of 6.5 and 6.6 mV against the limit of 6 mV, and one ff_hot seed past
+   the end of the ramp. Equal capacitance on the inputs does not remove it. A second
+   sample-and-hold now holds the live level while the strobe is high, so both latch
+   inputs float on 1 pF during the decision and take the same kick.

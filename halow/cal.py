@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import rf, wrdata
-from .post import CODES, at_frequency, best_code
+from .post import CODES, at_frequency, best_code, print_figures
 from .wrdata import ReadoutError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -208,8 +208,7 @@ def main():
     except ReadoutError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(result)
     return 0
 
 

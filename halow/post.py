@@ -139,6 +139,12 @@ def iip3(folder):
 BENCHES = {"ac": ac, "noise": noise, "stability": stability, "bank": bank, "iip3": iip3}
 
 
+def print_figures(figures):
+    """One 'name = value' line a figure, as signoff reads them."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if not argv or argv[0] not in BENCHES:
@@ -150,8 +156,7 @@ def main(argv=None):
     except ReadoutError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
     return 0
 
 

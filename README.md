@@ -6,8 +6,9 @@ nMOS with inductive source degeneration drives an LC tank whose capacitance is a
 binary cap_cmim bank. At start-up a 900 MHz tone at -25 dBm enters the port, a
 square-law detector reads the tank, a sample-and-hold keeps the best level so far, a
 StrongARM latch compares the live level with the held one, and a SystemVerilog search on
-a 20 MHz clock steps the codes and keeps the best. The calibration path then powers
-down and the LNA runs alone.
+a 20 MHz clock steps the codes and keeps the best. A second hold keeps the live level
+while the latch decides, so that the latch's kickback lands alike on both inputs. The
+calibration path then powers down and the LNA runs alone.
 
 ```
             LG (Q 8)                      VDD ──┬─────────────┐
@@ -18,14 +19,54 @@ down and the LNA runs alone.
  ibias ─ mirror ─ RG (rhigh) ─┘                 │       └── Cc ─ detector ─ det
               LS (Q 8) to VSS                   │                 │
                                                 │       sample ─ hold ─ held
- clk ─ cal_search (SV) ─ code[3:0], sample, strobe, cal_en          │
-            ▲                                   StrongARM (det, held) ─ dec
+ clk ─ cal_search (SV) ─ code[3:0], sample, strobe, cal_en  strobe ─ hold ─ live
+            ▲                                   StrongARM (live, held) ─ dec
             └──────────────────────────────────────────────────────┘
 ```
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), at the worst of the
+corners tt, ss_cold and ff_hot, as `signoff run signoff/halow_lna.toml` printed it in
+build/signoff/halow_lna/spec/table.md on the commit that added this table. The
+calibration rows come from the whole circuit as transistors with the search logic in
+d_cosim through Verilator.
+
+| row | limit | worst | at |
+|---|---|---|---|
+| in-band gain after calibration, typical (function_tt) | at least 10 dB | 21.05 dB | tt |
+| in-band gain after calibration (function) | at least 10 dB | 20.63 dB | ss_cold |
+| calibration length (cal_cycles) | at most 80 cycles | 69 cycles | every corner |
+| gain peak after calibration (cal_peak) | 870 to 925 MHz | 894 to 905 MHz | tt, ff_hot |
+| calibrated code against the AC best code (cal_code) | at most 1 LSB | 1 LSB | ss_cold |
+| voltage gain, 863 to 930 MHz, best code and neighbours (gain) | at least 10 dB | 19.90 dB | ss_cold |
+| noise figure, 863 to 930 MHz (nf) | at most 6 dB | 3.62 dB | ff_hot |
+| input reflection, 863 to 930 MHz (s11) | at most -10 dB | -13.09 dB | ff_hot |
+| LNA and bias power, calibration path off (power) | at most 1.0 mW | 0.887 mW | tt |
+| stability factor mu, every code, 10 MHz to 20 GHz (stability) | at least 1 | 1.0025 | ss_cold |
+| hold and latch offset, mean and 3 sigma of 40 seeds (hold_offset) | within 6 mV | 4.28 mV | ff_hot |
+| IIP3, 899 and 901 MHz (iip3, stretch) | at least -15 dBm | -3.31 dBm | tt |
+| reverse gain, 863 to 930 MHz (reverse_gain, stretch) | at most -30 dB | -48.1 dB | ff_hot |
+| tuning span, code 0 to code 15 (bank_span) | at least 140 MHz | 146.6 MHz | ss_cold |
+| in-band tuning step (bank_step_min, bank_step_max) | 8 to 12 MHz | 8.24 to 11.84 MHz | ff_hot, ss_cold |
+| calibration supply with cal_en low (cal_path_off) | at most 1 uA | 0.113 uA | ff_hot |
+| mirror ratio (mirror_ratio) | 15.68 to 16.32 | 15.80 | tt |
+| detector rise at the best code (detector_rise) | at least 400 mV | 407 mV | tt |
+| detector ripple (detector_ripple) | at most 1 mV | 0.28 mV | ff_hot |
+| error 100 ns after the largest code step (detector_settling) | at most 1 mV | 0.20 mV | ss_cold |
+| hold acquisition after the largest code step (hold_acquisition) | at most 1 mV | 0.45 mV | ss_cold |
+| hold pedestal (hold_pedestal) | at most 0.5 mV | 0.26 mV | ff_hot |
+
+The rows of the model (model_offset, model_agreement), of the logic bench and reset test
+(logic_bench, logic_reset) and of the OpenROAD flow (flow_violations, flow_setup,
+flow_hold) are not measured yet, because those parts are not built. They stand in
+signoff/pending with the layout, its configuration of kind analog, the planted faults
+and the datasheet. The specification binds gain, noise figure, S11 and power on
+extracted transistors, which waits for the layout.
+
+The calibration chose code 8 at tt, 3 at ss_cold (the AC sweep's best is 4) and 12 at
+ff_hot. `make case-cal78` ran the search lengthened to 78 cycles at tt: the bench counted
+78 cycles and every calibration row was met.
 
 ## Ports of halow_lna
 
@@ -65,4 +106,4 @@ Other targets: `make case-cal78` runs the calibration with the search lengthened
 cycles, and `make case-startup` runs it at ss_cold from a supply and reference ramp
 with reset held for 4.1 us.
 
-CI_TIME
+CI_WALL_TIME
