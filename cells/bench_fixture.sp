@@ -1,13 +1,11 @@
-* bench port and mixer-input load, shared by every bench
-
-* 50 ohm port through the dc block, its resistor noiseless for the noise figure
-* the block is large, so the source sees it as a short in band and lg absorbs the rest
+* the port resistor is noiseless, so that the noise figure counts the source at 290 K
 .subckt rf_port src rfin vss
 rport src mid 50 noisy=0
+* 15 pF dc block, whose reactance lg absorbs
 xcdc mid rfin cap_cmim w=100u l=100u
 .ends rf_port
 
-* mixer input: a switching pair's gates, ac coupled and self biased through rhigh
+* mixer input: the gates of a switching pair, ac coupled and biased through rhigh
 .subckt mixer_load in vdd vss
 xcc in gate cap_cmim w=12u l=12u
 xrb gate bias vss rhigh w=0.5u l=20u

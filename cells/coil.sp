@@ -1,4 +1,3 @@
-* lumped coil, series L and R for a Q of q at f0
 * the kit has no inductor model, so ideal elements stand here, outside the drawn core
 .subckt coil a b l=15n q=8 f0=900meg
 lcoil a mid {l}

@@ -1,4 +1,3 @@
-* top level: lna core, coils, calibration path and the buffers from the logic
 .subckt halow_lna rfin out ibias code3 code2 code1 code0 sample strobe cal_en dec vdd vdd_cal vss
 + lg=17n ls=5.7n ltank=15n
 

@@ -90,7 +90,8 @@ corner.
 
 The project needs the sign-off command `signoff`, which is installed on the machine
 and judges every row. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN`
-means that everything that failed stands in `signoff/pending`.
+means that everything that failed stands in `signoff/pending`. The project's verdict is
+`SIGNOFF OPEN` until the parts listed there are built.
 
 Calibration at the typical corner, printing the chosen code, the cycle count and the
 in-band gain:
@@ -106,4 +107,10 @@ Other targets: `make case-cal78` runs the calibration with the search lengthened
 cycles, and `make case-startup` runs it at ss_cold from a supply and reference ramp
 with reset held for 4.1 us.
 
-CI_WALL_TIME
+`make case-startup` ran at ss_cold from a supply and reference ramp with reset held for
+4.1 us. It chose code 3 with 20.63 dB of in-band gain, the same as the run from a settled
+operating point, so the start-up wait holds at the slow corner.
+
+CI (`.ci/run` on a clean clone) took 2197 s, about 37 minutes, on 8 cores with one
+other calibration run beside it. The three calibration transients take 12 to 20 minutes
+each and set most of it. The 80 offset samples take about 15 minutes on 8 cores.
