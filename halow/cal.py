@@ -80,14 +80,7 @@ ac sweep at every code, calibration path off
 .include {netlist}
 {bench}
 vsrc src 0 dc 0 ac 1
-.param code=0
-vc0 c0 0 {{vdd*(code-2*floor(code/2))}}
-vc1 c1 0 {{vdd*(floor(code/2)-2*floor(code/4))}}
-vc2 c2 0 {{vdd*(floor(code/4)-2*floor(code/8))}}
-vc3 c3 0 {{vdd*floor(code/8)}}
-ven en 0 0
-vsmp smp 0 0
-vstb stb 0 0
+.include {root}/benches/static_code.sp
 
 .control
 set wr_singlescale
@@ -191,16 +184,16 @@ def main():
     stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     startup = os.environ.get("HALOW_STARTUP") == "1"
     reset = STARTUP_RESET if startup else RESET
-    supply, reference = ("{vdd}", "44u") if not startup else (RAMP.format(value="{vdd}"), RAMP.format(value="44u"))
-    bench = BENCH.format(root=ROOT, stdcells=stdcells, supply=supply, reference=reference)
+    steady = BENCH.format(root=ROOT, stdcells=stdcells, supply="{vdd}", reference="44u")
+    bench = steady if not startup else BENCH.format(root=ROOT, stdcells=stdcells, supply=RAMP.format(value="{vdd}"),
+                                                    reference=RAMP.format(value="44u"))
     stop = reset + (CYCLES + 0.5) * PERIOD
     transient = TRANSIENT.format(header=header, netlist=netlist, bench=bench, amplitude=f"{tone_amplitude():.6g}",
                                  tone=f"{TONE_HZ:g}", first_edge=f"{PERIOD / 2:g}", half=f"{PERIOD / 2 - 100e-12:g}",
                                  period=f"{PERIOD:g}", reset=f"{reset:g}", reset_edge=f"{reset + 100e-12:g}",
                                  library=library, stop=f"{stop:g}", step=STEP, settled=f"{0.95 * vdd:g}")
     (folder / "transient.sp").write_text(transient)
-    steady = BENCH.format(root=ROOT, stdcells=stdcells, supply="{vdd}", reference="44u")
-    (folder / "sweep.sp").write_text(SWEEP.format(header=header, netlist=netlist, bench=steady))
+    (folder / "sweep.sp").write_text(SWEEP.format(header=header, netlist=netlist, bench=steady, root=ROOT))
     try:
         run_ngspice(folder / "transient.sp", folder, "transient.log")
         run_ngspice(folder / "sweep.sp", folder, "sweep.log")
