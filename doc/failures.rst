@@ -94,3 +94,13 @@ Offset of a floating held input
    the end of the ramp. Equal capacitance on the inputs does not remove it. A second
    sample-and-hold now holds the live level while the strobe is high, so both latch
    inputs float on 1 pF during the decision and take the same kick.
+
+Benches
+-------
+
+Offset ramp too short for the kickback
+   The first offset bench ramped the live level 0.9 mV either side of the held level
+   (a parameter slip of 2.5m for 25m), and then 9 mV, with a strobe every 50 ns. One
+   ff_hot seed never tripped inside the ramp and gave no figure. The ramp now runs
+   12 to 15 mV either side over 48 strobes, with the strobe high for 50 ns as the
+   search holds it.
