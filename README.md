@@ -111,6 +111,6 @@ with reset held for 4.1 us.
 4.1 us. It chose code 3 with 20.63 dB of in-band gain, the same as the run from a settled
 operating point, so the start-up wait holds at the slow corner.
 
-CI (`.ci/run` on a clean clone) took 2197 s, about 37 minutes, on 8 cores with one
-other calibration run beside it. The three calibration transients take 12 to 20 minutes
+CI (`.ci/run` on a clean clone, with the locked limits beside it) took 1794 s, about
+30 minutes, on 8 cores with nothing else running. The three calibration transients take 12 to 20 minutes
 each and set most of it. The 80 offset samples take about 15 minutes on 8 cores.
