@@ -33,14 +33,6 @@ xrg mirror_gate gate vss rhigh w=0.5u l=6.7u
 * sets code 0 near 976 MHz with ltank 15 nH
 xctank out vss cap_cmim w=31.25u l=31.25u
 
-* wire loads
-xw_gate gate vss cparasitic c=20f
-xw_src src vss cparasitic c=20f
-xw_out out vss cparasitic c=30f
-xw_m1d m1_drain vss cparasitic c=10f
-xw_ibias ibias vss cparasitic c=5f
-xw_md mirror_drain vss cparasitic c=5f
-xw_mg mirror_gate vss cparasitic c=5f
 
 * tuning bank
 * unit 52.8 fF, about 9.9 MHz a code at 900 MHz with the 9 fF of an off switch in series.
@@ -52,68 +44,53 @@ xw_mg mirror_gate vss cparasitic c=5f
 xcap_b0_0 out sw_b0_0 cap_cmim w=5.88u l=5.88u
 xsw_b0_0 sw_b0_0 b0 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xrb_b0_0 sw_b0_0 bn0 vss rhigh w=0.5u l=60u
-xw_b0_0 sw_b0_0 vss cparasitic c=2f
 
 * bit 1
 xcap_b1_0 out sw_b1_0 cap_cmim w=5.88u l=5.88u
 xsw_b1_0 sw_b1_0 b1 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xrb_b1_0 sw_b1_0 bn1 vss rhigh w=0.5u l=60u
-xw_b1_0 sw_b1_0 vss cparasitic c=2f
 xcap_b1_1 out sw_b1_1 cap_cmim w=5.88u l=5.88u
 xsw_b1_1 sw_b1_1 b1 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xrb_b1_1 sw_b1_1 bn1 vss rhigh w=0.5u l=60u
-xw_b1_1 sw_b1_1 vss cparasitic c=2f
 
 * bit 2
 xcap_b2_0 out sw_b2_0 cap_cmim w=5.88u l=5.88u
 xsw_b2_0 sw_b2_0 b2 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xrb_b2_0 sw_b2_0 bn2 vss rhigh w=0.5u l=60u
-xw_b2_0 sw_b2_0 vss cparasitic c=2f
 xcap_b2_1 out sw_b2_1 cap_cmim w=5.88u l=5.88u
 xsw_b2_1 sw_b2_1 b2 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xrb_b2_1 sw_b2_1 bn2 vss rhigh w=0.5u l=60u
-xw_b2_1 sw_b2_1 vss cparasitic c=2f
 xcap_b2_2 out sw_b2_2 cap_cmim w=5.88u l=5.88u
 xsw_b2_2 sw_b2_2 b2 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xrb_b2_2 sw_b2_2 bn2 vss rhigh w=0.5u l=60u
-xw_b2_2 sw_b2_2 vss cparasitic c=2f
 xcap_b2_3 out sw_b2_3 cap_cmim w=5.88u l=5.88u
 xsw_b2_3 sw_b2_3 b2 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xrb_b2_3 sw_b2_3 bn2 vss rhigh w=0.5u l=60u
-xw_b2_3 sw_b2_3 vss cparasitic c=2f
 
 * bit 3
 xcap_b3_0 out sw_b3_0 cap_cmim w=5.88u l=5.88u
 xsw_b3_0 sw_b3_0 b3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xrb_b3_0 sw_b3_0 bn3 vss rhigh w=0.5u l=60u
-xw_b3_0 sw_b3_0 vss cparasitic c=2f
 xcap_b3_1 out sw_b3_1 cap_cmim w=5.88u l=5.88u
 xsw_b3_1 sw_b3_1 b3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xrb_b3_1 sw_b3_1 bn3 vss rhigh w=0.5u l=60u
-xw_b3_1 sw_b3_1 vss cparasitic c=2f
 xcap_b3_2 out sw_b3_2 cap_cmim w=5.88u l=5.88u
 xsw_b3_2 sw_b3_2 b3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xrb_b3_2 sw_b3_2 bn3 vss rhigh w=0.5u l=60u
-xw_b3_2 sw_b3_2 vss cparasitic c=2f
 xcap_b3_3 out sw_b3_3 cap_cmim w=5.88u l=5.88u
 xsw_b3_3 sw_b3_3 b3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xrb_b3_3 sw_b3_3 bn3 vss rhigh w=0.5u l=60u
-xw_b3_3 sw_b3_3 vss cparasitic c=2f
 xcap_b3_4 out sw_b3_4 cap_cmim w=5.88u l=5.88u
 xsw_b3_4 sw_b3_4 b3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xrb_b3_4 sw_b3_4 bn3 vss rhigh w=0.5u l=60u
-xw_b3_4 sw_b3_4 vss cparasitic c=2f
 xcap_b3_5 out sw_b3_5 cap_cmim w=5.88u l=5.88u
 xsw_b3_5 sw_b3_5 b3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xrb_b3_5 sw_b3_5 bn3 vss rhigh w=0.5u l=60u
-xw_b3_5 sw_b3_5 vss cparasitic c=2f
 xcap_b3_6 out sw_b3_6 cap_cmim w=5.88u l=5.88u
 xsw_b3_6 sw_b3_6 b3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xrb_b3_6 sw_b3_6 bn3 vss rhigh w=0.5u l=60u
-xw_b3_6 sw_b3_6 vss cparasitic c=2f
 xcap_b3_7 out sw_b3_7 cap_cmim w=5.88u l=5.88u
 xsw_b3_7 sw_b3_7 b3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xrb_b3_7 sw_b3_7 bn3 vss rhigh w=0.5u l=60u
-xw_b3_7 sw_b3_7 vss cparasitic c=2f
 
 .ends lna_core

@@ -1,0 +1,430 @@
+import os
+import sys
+
+pdk = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
+sys.path += [pdk, os.path.join(pdk, "pycell4klayout-api/source/python")]
+import klayout.db as pya  # noqa: E402
+
+sys.modules["pya"] = pya
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+# device sizes, from cells/lna_core.sp
+L = 0.13
+FINGER_W = 3.75           # m1 and mb fingers
+M1_FINGERS = 32
+MB_FINGERS = 2
+M2_FINGERS = 16
+M2_FINGER_W = 5.0
+M2R_W = 5.0
+MQ_W = 1.0
+MD_W, MD_L = 0.5, 4.0
+CEX = 31.0
+CTANK = 31.25
+CCG = 26.0
+CGATE = 26.0
+RCG_L = 5.0
+RG_L = 6.7
+RMB_W, RMB_L = 2.3, 0.5
+UNIT_CAP = 5.88
+SWITCH_W = 10.0
+BANK_R_L = 60.0
+BANK_R_SEGMENTS = 4
+
+# bank order, row 0 at the bottom; "d" is the dummy unit
+# bit 0 and the dummy are single units, so only bits 1 to 3 are point-symmetric about the centre
+BANK = [
+    "3323",
+    "21d3",
+    "3012",
+    "3233",
+]
+
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0), 7: (134, 0)}
+CUT = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0), 6: (133, 0)}
+POLY, CONT, PSD = (5, 0), (6, 0), (14, 0)
+
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("lna_core")
+cache = {}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(layer, x1, y1, x2, y2):
+    box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+    top.shapes(layout.layer(*layer)).insert(box)
+
+
+def place(name, params, x, y, rotation=0):
+    key = (name, tuple(sorted(params.items())))
+    if key not in cache:
+        cell = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+        if name == "pmos":
+            # the pcell marks one drain corner as substrate (40/0), which magic takes for a tie
+            cell = layout.cell(layout.convert_cell_to_static(cell.cell_index()))
+            cell.shapes(layout.layer(40, 0)).clear()
+        cache[key] = cell
+    cell = cache[key]
+    trans = pya.DCplxTrans(1, rotation, False, snap(x), snap(y))
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    return cell, trans
+
+
+def shapes_of(cell, trans, layer):
+    found = []
+    for shape in cell.begin_shapes_rec(layout.layer(*layer)).each():
+        if not shape.shape().is_box() and not shape.shape().is_polygon():
+            continue
+        found.append(shape.shape().dbbox().transformed(trans * shape.dtrans()))
+    return sorted(found, key=lambda box: (box.left, box.bottom))
+
+
+def cuts(level, x1, y1, x2, y2):
+    size, pitch, margin = (0.42, 0.84, 0.42) if level >= 5 else (0.19, 0.48, 0.06)
+    for lo, hi, along in ((x1, x2, 0), (y1, y2, 1)):
+        count = max(1, int((hi - lo - 2 * margin - size) / pitch + 1e-6) + 1)
+        start = (lo + hi) / 2 - ((count - 1) * pitch + size) / 2
+        if along == 0:
+            xs = [start + i * pitch for i in range(count)]
+        else:
+            ys = [start + i * pitch for i in range(count)]
+    for x in xs:
+        for y in ys:
+            rect(CUT[level], x, y, x + size, y + size)
+
+
+def via(x1, y1, x2, y2, low, high):
+    for level in range(low, high + 1):
+        grow = 0.0
+        if level == 5 and high >= 6:
+            grow = 0.0
+        rect(METAL[level], x1 - grow, y1 - grow, x2 + grow, y2 + grow)
+    for level in range(low, high):
+        cuts(level, x1, y1, x2, y2)
+
+
+def label(net, level, x1, y1, x2, y2):
+    rect(METAL[level], x1, y1, x2, y2)
+    rect((METAL[level][0], 2), x1, y1, x2, y2)
+    text = pya.DText(net, pya.DTrans(snap((x1 + x2) / 2), snap((y1 + y2) / 2)))
+    top.shapes(layout.layer(METAL[level][0], 25)).insert(text)
+
+
+def ptap(x, y):
+    place("ptap1", {"w": "0.78u", "l": "0.78u"}, x, y)
+    return x + 0.14, y + 0.14, x + 0.64, y + 0.64
+
+
+class Mos:
+    """Fingers of one PCell with a poly gate bar and a metal1 source bar."""
+
+    def __init__(self, x, y, finger_w, fingers, length=L, dummies=(0, 0), gate_top=True,
+                 model="nmos", drain_vias=True):
+        self.count = fingers + sum(dummies)
+        params = {"w": f"{finger_w * self.count:.3f}u", "l": f"{length}u", "ng": self.count}
+        cell, trans = place(model, params, x, y)
+        self.w = finger_w
+        strips = {(b.left, b.bottom): b for b in shapes_of(cell, trans, METAL[1]) if b.height() > finger_w - 0.01}
+        self.strips = [strips[key] for key in sorted(strips)]
+        polys = {(b.left, b.bottom): b for b in shapes_of(cell, trans, POLY)}
+        self.polys = [polys[key] for key in sorted(polys)]
+        first = dummies[0]
+        last = first + fingers
+        self.sources = [self.strips[i] for i in range(len(self.strips))
+                        if i < first or i > last or (i - first) % 2 == 0]
+        self.drains = [self.strips[i] for i in range(first, last + 1) if (i - first) % 2 == 1]
+        gates = self.polys[first:last]
+        active_top, active_bottom = y + finger_w, y
+        sign = 1 if gate_top else -1
+        edge = active_top if gate_top else active_bottom
+
+        # gate bar
+        g1, g2 = edge + sign * 0.18, edge + sign * 0.56
+        rect(POLY, gates[0].left - 0.1, g1, gates[-1].right + 0.1, g2)
+        for gate in gates:
+            cx = gate.center().x
+            rect(CONT, cx - 0.08, edge + sign * 0.29, cx + 0.08, edge + sign * 0.45)
+        self.gate = pya.DBox(gates[0].left - 0.1, edge + sign * 0.23, gates[-1].right + 0.1, edge + sign * 0.53)
+        rect(METAL[1], *self.box(self.gate))
+
+        # source bar on the other side, dummy gates tied into it
+        s_edge = active_bottom if gate_top else active_top
+        s1, s2 = s_edge - sign * 0.3, s_edge - sign * 1.1
+        self.source = pya.DBox(self.strips[0].left, min(s1, s2), self.strips[-1].right, max(s1, s2))
+        rect(METAL[1], *self.box(self.source))
+        for strip in self.sources:
+            rect(METAL[1], strip.left, s_edge, strip.right, s1)
+        dummy_polys = self.polys[:first] + self.polys[last:]
+        for gate in dummy_polys:
+            cx = gate.center().x
+            rect(POLY, gate.left, s_edge, gate.right, s_edge - sign * 0.5)
+            rect(POLY, cx - 0.15, s_edge - sign * 0.5, cx + 0.15, s_edge - sign * 0.9)
+            rect(CONT, cx - 0.08, s_edge - sign * 0.62, cx + 0.08, s_edge - sign * 0.78)
+
+        # drain pads with via1 columns
+        self.drain_span = (y + 0.3, y + finger_w - 0.3) if finger_w > 1.2 else (y - 0.0, y + finger_w)
+        if drain_vias:
+            for strip in self.drains:
+                cx = strip.center().x
+                lo, hi = self.drain_span
+                rect(METAL[1], cx - 0.145, lo, cx + 0.145, hi)
+                cuts(1, cx - 0.145, lo, cx + 0.145, hi)
+
+    @staticmethod
+    def box(b):
+        return b.left, b.bottom, b.right, b.top
+
+    def drain_strap(self, level=2):
+        lo, hi = self.drain_span
+        x1 = self.drains[0].center().x - 0.145
+        x2 = self.drains[-1].center().x + 0.145
+        rect(METAL[2], x1, lo, x2, hi)
+        return pya.DBox(x1, lo, x2, hi)
+
+
+# bank unit: column bus, switch, bias resistor, unit capacitor
+UNIT_PITCH_X, UNIT_PITCH_Y = 23.0, 18.4
+SEGMENT_PITCH = 1.4
+BUS = ["vss", "b0", "b1", "b2", "b3", "bn0", "bn1", "bn2", "bn3"]
+
+
+def bus_x(x0, net):
+    return x0 + 0.2 + 0.6 * BUS.index(net)
+
+
+def bank_unit(x0, y0, bit):
+    dummy = bit == "d"
+    b_net, bn_net = ("vss", "vss") if dummy else (f"b{bit}", f"bn{bit}")
+
+    switch = Mos(x0 + 6.2, y0 + 2.0, SWITCH_W / 2, 2)
+    gate = switch.gate
+    xb = bus_x(x0, b_net)
+    rect(METAL[1], xb, gate.bottom, gate.left, gate.top)
+    via(xb, gate.bottom, xb + 0.3, gate.top, 1, 2)
+    source = switch.source
+    xv = bus_x(x0, "vss")
+    rect(METAL[1], xv, source.bottom, source.left, source.top)
+    via(xv, source.bottom, xv + 0.3, source.top, 1, 2)
+    tie = ptap(x0 + 6.3, y0 - 0.2)
+    rect(METAL[1], tie[0], tie[3], tie[2], source.bottom)
+    if dummy:
+        drain = switch.drains[0]
+        rect(METAL[1], drain.left, source.top, drain.right, drain.bottom)
+
+    # switch drain to the bottom plate
+    strap = switch.drain_strap()
+    rect(METAL[2], strap.left, y0 + 3.5, x0 + 15.25, y0 + 4.5)
+    via(x0 + 13.6, y0 + 3.3, x0 + 15.25, y0 + 4.7, 2, 5)
+
+    # bias resistor, free ends at its bottom
+    place("rhigh", {"w": "0.5u", "l": f"{BANK_R_L / BANK_R_SEGMENTS}u", "NumberOfSegments": BANK_R_SEGMENTS,
+                    "SegmentConnection": "Serial", "SegmentSpacing": f"{SEGMENT_PITCH}u"}, x0 + 8.6, y0 + 2.0)
+    rx0 = x0 + 8.62
+    rx3 = x0 + 8.62 + SEGMENT_PITCH * (BANK_R_SEGMENTS - 1)
+    head_lo, head_hi = y0 + 2.0 - 0.41, y0 + 2.0 - 0.15
+    rect(CUT[1], rx0 + 0.135, head_lo + 0.035, rx0 + 0.325, head_hi - 0.035)
+    rect(METAL[2], rx0 + 0.08, head_lo, rx0 + 0.38, y0 + 3.6)
+    rect(CUT[1], rx3 + 0.135, head_lo + 0.035, rx3 + 0.325, head_hi - 0.035)
+    rect(METAL[2], rx3, head_lo - 0.1, rx3 + 0.46, head_hi + 0.1)
+    rect(CUT[2], rx3 + 0.135, head_lo + 0.035, rx3 + 0.325, head_hi - 0.035)
+    xn = bus_x(x0, bn_net)
+    rect(METAL[3], xn, head_lo - 0.1, rx3 + 0.46, head_hi + 0.1)
+    via(xn, head_lo - 0.1, xn + 0.3, head_hi + 0.1, 2, 3)
+
+    # unit capacitor, top plate to the row's out bar
+    place("cmim", {"w": f"{UNIT_CAP}u", "l": f"{UNIT_CAP}u"}, x0 + 15.8, y0 + 1.6)
+    plate_x1, plate_x2 = x0 + 15.8 + 0.42, x0 + 15.8 + UNIT_CAP - 0.42
+    plate_top = y0 + 1.6 + UNIT_CAP - 0.42
+    if dummy:
+        # shorted: top plate down to its own bottom plate
+        rect(METAL[6], x0 + 13.4, plate_top - 1.7, plate_x1 + 0.5, plate_top)
+        rect(METAL[5], x0 + 13.6, plate_top - 1.7, x0 + 15.25, plate_top)
+        cuts(5, x0 + 13.4, plate_top - 1.7, x0 + 15.25, plate_top)
+    else:
+        rect(METAL[6], plate_x1, plate_top - 1.0, plate_x2, y0 + 10.0)
+
+
+def bank(x0, y0):
+    for row, bits in enumerate(BANK):
+        for col, bit in enumerate(bits):
+            bank_unit(x0 + col * UNIT_PITCH_X, y0 + row * UNIT_PITCH_Y, bit)
+        rect(METAL[6], x0, y0 + row * UNIT_PITCH_Y + 9.5, x0 + 4 * UNIT_PITCH_X + 2.0, y0 + row * UNIT_PITCH_Y + 12.5)
+    height = 4 * UNIT_PITCH_Y
+    for col in range(4):
+        for net in BUS:
+            x = bus_x(x0 + col * UNIT_PITCH_X, net)
+            depth = 1.0 + 0.8 * BUS.index(net)
+            rect(METAL[2], x, y0 - depth - 0.4, x + 0.3, y0 + height - 0.5)
+            via(x, y0 - depth - 0.4, x + 0.3, y0 - depth, 2, 3)
+    for net in BUS:
+        depth = 1.0 + 0.8 * BUS.index(net)
+        rect(METAL[3], x0 - 12.0, y0 - depth - 0.4, x0 + 4 * UNIT_PITCH_X, y0 - depth)
+    return pya.DBox(x0, y0, x0 + 4 * UNIT_PITCH_X, y0 + height)
+
+
+def ring(array):
+    xs = [array.left - 7.5] + [array.left + 15.8 + c * UNIT_PITCH_X for c in range(4)] + [array.right + 0.6]
+    ys = [array.bottom - 7.6] + [array.bottom + 1.6 + r * UNIT_PITCH_Y for r in range(4)] + [array.top + 1.8]
+    outer = pya.DBox(xs[0] - 2.8, ys[0] - 0.8, xs[-1] + UNIT_CAP + 2.5, ys[-1] + UNIT_CAP + 0.6)
+    inner = pya.DBox(xs[0] + UNIT_CAP + 0.7, ys[0] + UNIT_CAP + 0.8, xs[-1] - 0.6, ys[-1] - 0.6)
+    rect(METAL[5], outer.left, outer.bottom, outer.right, inner.bottom)
+    rect(METAL[5], outer.left, inner.top, outer.right, outer.top)
+    rect(METAL[5], outer.left, outer.bottom, inner.left, outer.top)
+    rect(METAL[5], inner.right, outer.bottom, outer.right, outer.top)
+    for x in xs:
+        for y in ys:
+            if x not in (xs[0], xs[-1]) and y not in (ys[0], ys[-1]):
+                continue
+            place("cmim", {"w": f"{UNIT_CAP}u", "l": f"{UNIT_CAP}u"}, x, y)
+            mid = y + UNIT_CAP / 2
+            # each dummy is shorted: top plate down to the ring's metal5
+            if x == xs[0]:
+                pad = (x - 2.46, mid - 0.82, x - 0.82, mid + 0.82)
+                rect(METAL[6], pad[0], pad[1], x + 1.0, pad[3])
+            else:
+                pad = (x + UNIT_CAP + 0.7, mid - 0.82, x + UNIT_CAP + 2.34, mid + 0.82)
+                rect(METAL[6], x + UNIT_CAP - 1.0, pad[1], pad[2], pad[3])
+            cuts(5, *pad)
+    return outer
+
+
+# bank, dummy ring, out spine
+array = bank(0, 0)
+ring(array)
+via(-6.0, -1.4, -4.0, -1.0, 3, 5)
+rect(METAL[3], 92.0, -1.4, 116.0, -1.0)
+for row in range(4):
+    rect(METAL[6], 92.0, row * UNIT_PITCH_Y + 9.5, 107.0, row * UNIT_PITCH_Y + 12.5)
+rect(METAL[6], 103.0, 9.5, 107.0, 3 * UNIT_PITCH_Y + 12.5)
+rect(METAL[6], 107.0, 9.5, 113.0, 12.5)
+
+# tank capacitor, bottom plate to the vss trunk
+place("cmim", {"w": f"{CTANK}u", "l": f"{CTANK}u"}, 112.0, 0.0)
+rect(METAL[5], 111.4, -1.4, 116.0, -0.6)
+via(112.0, -1.4, 116.0, -1.0, 3, 5)
+rect(METAL[5], 109.5, -1.4, 111.5, 60.0)
+
+# cascode device, its drain up to the tank plate
+m2 = Mos(112.0, 40.0, M2_FINGER_W, M2_FINGERS)
+m2_drain = m2.drain_strap()
+via(m2_drain.left, m2_drain.bottom, m2_drain.right, m2_drain.top, 2, 6)
+rect(METAL[6], 113.0, 30.0, m2_drain.right, m2_drain.top)
+tie = ptap(110.2, 41.0)
+via(110.2, 41.0, 111.0, 41.8, 1, 5)
+
+# input device with the mirror device at its centre
+left = Mos(125.0, 40.0, FINGER_W, M1_FINGERS // 2, dummies=(1, 0))
+mb = Mos(left.strips[-1].right + 1.1, 40.0, FINGER_W, MB_FINGERS)
+right = Mos(mb.strips[-1].right + 1.1, 40.0, FINGER_W, M1_FINGERS // 2, dummies=(0, 1))
+src_right = right.strips[-1].right
+for half in (left, right):
+    via(half.source.left, half.source.bottom, half.source.right, half.source.top, 1, 3)
+    strap = half.drain_strap()
+    via(strap.left, strap.bottom, strap.right, strap.top, 2, 4)
+    gate = half.gate
+    rect(METAL[2], gate.left, gate.bottom, gate.right, 48.5)
+    cuts(1, gate.left, gate.bottom, gate.right, gate.top)
+    via(gate.left, 45.5, gate.right, 48.5, 2, 6)
+
+# src, gate and m1 drain
+rect(METAL[3], left.source.left, 37.5, 149.45, 39.7)
+via(147.2, 37.5, 149.45, 39.7, 3, 5)
+place("cmim", {"w": f"{CEX}u", "l": f"{CEX}u"}, 150.0, 36.0)
+rect(METAL[6], left.gate.left, 45.5, 151.5, 48.5)
+rect(METAL[4], left.source.left, 40.3, right.source.right, 43.45)
+rect(METAL[4], 121.0, 38.9, left.source.left + 1.0, 43.45)
+rect(METAL[4], m2.source.left, 38.9, 121.0, 39.7)
+via(m2.source.left, m2.source.bottom, m2.source.right, m2.source.top, 1, 4)
+
+# mirror device: drain up on metal3, gate up on metal2, source down to rmb
+mb_drain = mb.drain_strap()
+via(mb_drain.left, 41.0, mb_drain.right, 43.0, 2, 3)
+rect(METAL[3], mb_drain.left, 40.3, mb_drain.right, 54.1)
+riser = mb.gate.left + 0.06
+via(riser, mb.gate.bottom, riser + 0.3, mb.gate.top, 1, 2)
+rect(METAL[2], riser, mb.gate.bottom, riser + 0.3, 55.5)
+via(riser, mb.source.bottom, riser + 0.3, mb.source.top, 1, 2)
+rect(METAL[2], riser, 35.13, riser + 0.3, mb.source.top)
+rmb_x = riser - 1.0
+place("rppd", {"w": f"{RMB_W}u", "l": f"{RMB_L}u"}, rmb_x, 34.5)
+rect(CUT[1], riser + 0.055, 35.185, riser + 0.245, 35.375)
+rect(METAL[5], rmb_x - 0.3, 31.0, rmb_x + RMB_W + 0.3, 34.37)
+via(rmb_x, 32.3, rmb_x + RMB_W, 34.37, 1, 5)
+
+# replica of m2, gate to the cascode gate
+m2r = Mos(113.0, 48.0, M2R_W, 1, gate_top=False)
+rect(METAL[1], 113.3, m2.gate.bottom, 113.6, m2r.gate.top)
+rect(METAL[1], m2.gate.right, m2.gate.bottom, 122.0, m2.gate.top)
+rect(METAL[1], 121.5, m2.gate.bottom, 122.0, 56.8)
+via(120.9, 55.0, 122.6, 56.8, 1, 6)
+rect(METAL[6], 120.9, 55.0, 122.6, 61.0)
+place("rhigh", {"w": "0.5u", "l": f"{RCG_L}u"}, 123.0, 50.0)
+rect(METAL[1], 121.5, 50.0 + RCG_L + 0.15, 123.48, 50.0 + RCG_L + 0.41)
+
+# mirror_drain on metal3: m2r source, mb drain, mq gate
+rect(METAL[1], 111.9, m2r.source.bottom, m2r.source.left, m2r.source.top)
+via(111.9, m2r.source.bottom, 112.6, m2r.source.top, 1, 3)
+rect(METAL[3], 111.9, m2r.source.bottom, 138.8, m2r.source.top)
+
+# ibias on metal2: m2r drain, mq source and well
+m2r_drain = m2r.drain_strap()
+rect(METAL[2], m2r_drain.left, m2r_drain.bottom, m2r_drain.right, 57.7)
+rect(METAL[2], m2r_drain.left, 57.2, 142.7, 57.7)
+via(142.2, 57.2, 142.7, 57.7, 2, 3)
+rect(METAL[3], 142.2, 49.9, 142.7, 57.7)
+
+# md, a long diode from mirror_gate to vss
+md = Mos(127.0, 51.0, MD_W, 1, length=MD_L)
+md_drain = md.drains[0]
+rect(METAL[1], md_drain.center().x - 0.145, 51.5, md_drain.center().x + 0.145, md.gate.top)
+rect(METAL[1], md.gate.right, md.gate.bottom, md_drain.center().x + 0.145, md.gate.top)
+rect(METAL[2], md_drain.center().x - 0.145, 51.0, md_drain.center().x + 0.145, 55.5)
+rect(METAL[1], 125.3, md.source.bottom, md.source.left, md.source.top)
+via(125.3, md.source.bottom, 126.3, md.source.top, 1, 5)
+rect(METAL[5], 125.3, md.source.bottom, 126.3, 60.0)
+tie = ptap(128.0, 48.9)
+rect(METAL[1], tie[0], tie[3], tie[2], md.source.bottom)
+
+# mq, pmos level shift in its own well tied to ibias
+mq = Mos(139.0, 51.0, MQ_W, 1, model="pmos")
+place("ntap1", {"w": "1u", "l": "1u"}, 140.7, 49.8)
+rect((31, 0), 138.69, 49.56, 141.94, 52.31)
+rect(METAL[1], mq.source.right, mq.source.bottom, 142.7, mq.source.top)
+via(142.2, mq.source.bottom, 142.7, mq.source.top, 1, 3)
+rect(METAL[1], 138.3, mq.gate.bottom, mq.gate.left, mq.gate.top)
+via(138.3, mq.gate.bottom, 138.8, mq.gate.top, 1, 3)
+rect(METAL[3], 138.3, mq.gate.bottom, 138.8, m2r.source.top)
+mq_drain = mq.drain_strap()
+rect(METAL[2], mq_drain.left, mq_drain.bottom, mq_drain.right, 55.5)
+
+# mirror_gate on metal2: md, mq drain, mb gate, rg, cgate
+rect(METAL[2], md_drain.center().x - 0.145, 55.0, 147.9, 55.5)
+place("rhigh", {"w": "0.5u", "l": f"{RG_L}u"}, 147.0, 50.0)
+rect(METAL[2], 147.0, 55.0, 147.5, 50.0 + RG_L + 0.41)
+rect(CUT[1], 147.155, 50.0 + RG_L + 0.185, 147.345, 50.0 + RG_L + 0.375)
+via(146.8, 47.0, 148.6, 49.65, 1, 6)
+via(146.2, 54.5, 147.9, 56.2, 2, 6)
+rect(METAL[6], 146.2, 54.5, 147.9, 72.0)
+rect(METAL[6], 146.2, 70.3, 151.5, 72.0)
+place("cmim", {"w": f"{CGATE}u", "l": f"{CGATE}u"}, 150.0, 69.0)
+
+# cascode gate capacitor, both decoupling bottom plates on vss
+place("cmim", {"w": f"{CCG}u", "l": f"{CCG}u"}, 112.0, 60.0)
+rect(METAL[5], 138.0, 80.0, 150.0, 85.0)
+
+# ports
+label("gate", 6, 126.0, 45.5, 130.0, 48.5)
+label("src", 3, 140.0, 37.5, 142.0, 39.7)
+label("out", 6, 103.0, 30.0, 107.0, 34.0)
+label("vdd", 1, 123.02, 50.0 - 0.41, 123.48, 50.0 - 0.15)
+label("ibias", 2, 120.0, 57.2, 121.0, 57.7)
+for net in BUS:
+    depth = 1.0 + 0.8 * BUS.index(net)
+    label(net, 3, -12.0, -depth - 0.4, -11.0, -depth)
+
+out = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", "lna_core.gds")
+os.makedirs(os.path.dirname(out), exist_ok=True)
+layout.write(out)
