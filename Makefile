@@ -1,12 +1,14 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+GDS := build/gds/lna_core.gds
 CONFIG := signoff/halow_lna.toml
 RTL := rtl/cal_search.sv rtl/cal_search_cosim.sv
 VLNGGEN := ngspice -b vlnggen --
 CASE78 := tests/cases/search_78_cycles.sv
 
-.PHONY: all cosim test signoff cal case-cal78 case-startup clean
+.PHONY: all cosim layout rules layout-png test signoff cal case-cal78 case-startup clean
 
-all: cosim
+all: cosim layout
 
 # vlnggen names its library after a .v source, so the .sv build comes out as .so
 build/cosim/cal_search.so: $(RTL)
@@ -21,13 +23,25 @@ build/cosim78/cal_search.so: $(RTL) $(CASE78)
 
 cosim: build/cosim/cal_search.so
 
+$(GDS): layout/lna_core.py
+	$(KLAYOUT_PYTHON) layout/lna_core.py
+
+layout: $(GDS)
+
+rules: $(GDS)
+	$(KLAYOUT_PYTHON) layout/rules.py $(GDS)
+
+layout-png: $(GDS)
+	klayout -zz -r layout/picture.py -rd gds=$(GDS) -rd png=doc/lna_core_layout.png
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: cosim
+test: cosim layout
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) rules
 	$(MAKE) signoff
 
-signoff: cosim
+signoff: cosim layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 cal: cosim
