@@ -29,6 +29,8 @@ UNIT_CAP = 5.88
 SWITCH_W = 10.0
 BANK_R_L = 60.0
 BANK_R_SEGMENTS = 4
+# each half of m1 ends on a source, which its dummy finger shares
+assert M1_FINGERS % 4 == 0 and MB_FINGERS % 2 == 0
 
 # bank order, row 0 at the bottom; "d" is the dummy unit
 # bit 0 and the dummy are single units, so only bits 1 to 3 are point-symmetric about the centre
@@ -61,12 +63,7 @@ def rect(layer, x1, y1, x2, y2):
 def place(name, params, x, y, rotation=0):
     key = (name, tuple(sorted(params.items())))
     if key not in cache:
-        cell = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
-        if name == "pmos":
-            # the pcell marks one drain corner as substrate (40/0), which magic takes for a tie
-            cell = layout.cell(layout.convert_cell_to_static(cell.cell_index()))
-            cell.shapes(layout.layer(40, 0)).clear()
-        cache[key] = cell
+        cache[key] = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
     cell = cache[key]
     trans = pya.DCplxTrans(1, rotation, False, snap(x), snap(y))
     top.insert(pya.DCellInstArray(cell.cell_index(), trans))
@@ -127,6 +124,7 @@ class Mos:
         params = {"w": f"{finger_w * self.count:.3f}u", "l": f"{length}u", "ng": self.count}
         cell, trans = place(model, params, x, y)
         self.w = finger_w
+        # the pmos pcell draws each strip twice
         strips = {(b.left, b.bottom): b for b in shapes_of(cell, trans, METAL[1]) if b.height() > finger_w - 0.01}
         self.strips = [strips[key] for key in sorted(strips)]
         polys = {(b.left, b.bottom): b for b in shapes_of(cell, trans, POLY)}
@@ -319,7 +317,8 @@ via(110.2, 41.0, 111.0, 41.8, 1, 5)
 left = Mos(125.0, 40.0, FINGER_W, M1_FINGERS // 2, dummies=(1, 0))
 mb = Mos(left.strips[-1].right + 1.1, 40.0, FINGER_W, MB_FINGERS)
 right = Mos(mb.strips[-1].right + 1.1, 40.0, FINGER_W, M1_FINGERS // 2, dummies=(0, 1))
-src_right = right.strips[-1].right
+# cex and the parts beside it follow the right end of the row
+cex_x = max(150.0, right.strips[-1].right + 3.6)
 for half in (left, right):
     via(half.source.left, half.source.bottom, half.source.right, half.source.top, 1, 3)
     strap = half.drain_strap()
@@ -330,10 +329,10 @@ for half in (left, right):
     via(gate.left, 45.5, gate.right, 48.5, 2, 6)
 
 # src, gate and m1 drain
-rect(METAL[3], left.source.left, 37.5, 149.45, 39.7)
-via(147.2, 37.5, 149.45, 39.7, 3, 5)
-place("cmim", {"w": f"{CEX}u", "l": f"{CEX}u"}, 150.0, 36.0)
-rect(METAL[6], left.gate.left, 45.5, 151.5, 48.5)
+rect(METAL[3], left.source.left, 37.5, cex_x - 0.55, 39.7)
+via(cex_x - 2.8, 37.5, cex_x - 0.55, 39.7, 3, 5)
+place("cmim", {"w": f"{CEX}u", "l": f"{CEX}u"}, cex_x, 36.0)
+rect(METAL[6], left.gate.left, 45.5, cex_x + 1.5, 48.5)
 rect(METAL[4], left.source.left, 40.3, right.source.right, 43.45)
 rect(METAL[4], 121.0, 38.9, left.source.left + 1.0, 43.45)
 rect(METAL[4], m2.source.left, 38.9, 121.0, 39.7)
@@ -401,19 +400,20 @@ mq_drain = mq.drain_strap()
 rect(METAL[2], mq_drain.left, mq_drain.bottom, mq_drain.right, 55.5)
 
 # mirror_gate on metal2: md, mq drain, mb gate, rg, cgate
-rect(METAL[2], md_drain.center().x - 0.145, 55.0, 147.9, 55.5)
-place("rhigh", {"w": "0.5u", "l": f"{RG_L}u"}, 147.0, 50.0)
-rect(METAL[2], 147.0, 55.0, 147.5, 50.0 + RG_L + 0.41)
-rect(CUT[1], 147.155, 50.0 + RG_L + 0.185, 147.345, 50.0 + RG_L + 0.375)
-via(146.8, 47.0, 148.6, 49.65, 1, 6)
-via(146.2, 54.5, 147.9, 56.2, 2, 6)
-rect(METAL[6], 146.2, 54.5, 147.9, 72.0)
-rect(METAL[6], 146.2, 70.3, 151.5, 72.0)
-place("cmim", {"w": f"{CGATE}u", "l": f"{CGATE}u"}, 150.0, 69.0)
+rg_x = cex_x - 3.0
+rect(METAL[2], md_drain.center().x - 0.145, 55.0, cex_x - 2.1, 55.5)
+place("rhigh", {"w": "0.5u", "l": f"{RG_L}u"}, rg_x, 50.0)
+rect(METAL[2], rg_x, 55.0, rg_x + 0.5, 50.0 + RG_L + 0.41)
+rect(CUT[1], rg_x + 0.155, 50.0 + RG_L + 0.185, rg_x + 0.345, 50.0 + RG_L + 0.375)
+via(rg_x - 0.2, 47.0, rg_x + 1.6, 49.65, 1, 6)
+via(cex_x - 3.8, 54.5, cex_x - 2.1, 56.2, 2, 6)
+rect(METAL[6], cex_x - 3.8, 54.5, cex_x - 2.1, 72.0)
+rect(METAL[6], cex_x - 3.8, 70.3, cex_x + 1.5, 72.0)
+place("cmim", {"w": f"{CGATE}u", "l": f"{CGATE}u"}, cex_x, 69.0)
 
 # cascode gate capacitor, both decoupling bottom plates on vss
 place("cmim", {"w": f"{CCG}u", "l": f"{CCG}u"}, 112.0, 60.0)
-rect(METAL[5], 138.0, 80.0, 150.0, 85.0)
+rect(METAL[5], 138.0, 80.0, cex_x, 85.0)
 
 # ports
 label("gate", 6, 126.0, 45.5, 130.0, 48.5)
