@@ -17,6 +17,7 @@ xccg cascode_gate vss cap_cmim w=26u l=26u
 * m2r copies m2 at 1/16, so mb sees the drain voltage of m1 at every supply.
 * mq shifts the loop down from ibias to the diode node and keeps m2r saturated,
 * and md sinks the 1 to 2 uA of mq.
+* mb sits among m1's fingers, so its fingers keep m1's width and length.
 xmb mirror_drain mirror_gate mirror_source vss sg13_lv_nmos w=7.5u l=0.13u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u
 * about 80 ohm: makes up for the dc drop across ls and the current of md
 xrmb mirror_source vss vss rppd w=2.3u l=0.5u
@@ -30,66 +31,67 @@ xcgate mirror_gate vss cap_cmim w=26u l=26u
 xrg mirror_gate gate vss rhigh w=0.5u l=6.7u
 
 * tank fixed part
-* sets code 0 near 976 MHz with ltank 15 nH
-xctank out vss cap_cmim w=31.25u l=31.25u
-
+* sets code 0 near 996 MHz with ltank 15 nH on the extracted core, which keeps every
+* in-band step within 8 to 12 MHz at both cap corners
+xctank out vss cap_cmim w=30.15u l=30.15u
 
 * tuning bank
-* unit 52.8 fF, about 9.9 MHz a code at 900 MHz with the 9 fF of an off switch in series.
+* unit 52.4 fF, about 9.5 MHz a code at 900 MHz on the extracted core, with the 9 fF
+* of an off switch in series.
 * switch 10 um for 65 ohm on, a series q of 42 or more at 900 MHz.
 * each 180 kohm rhigh returns to the complement of its bit, so an off drain sits at vdd
 * and no current flows in either state.
 
 * bit 0
-xcap_b0_0 out sw_b0_0 cap_cmim w=5.88u l=5.88u
+xcap_b0_0 out sw_b0_0 cap_cmim w=5.86u l=5.86u
 xsw_b0_0 sw_b0_0 b0 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xrb_b0_0 sw_b0_0 bn0 vss rhigh w=0.5u l=60u
 
 * bit 1
-xcap_b1_0 out sw_b1_0 cap_cmim w=5.88u l=5.88u
+xcap_b1_0 out sw_b1_0 cap_cmim w=5.86u l=5.86u
 xsw_b1_0 sw_b1_0 b1 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xrb_b1_0 sw_b1_0 bn1 vss rhigh w=0.5u l=60u
-xcap_b1_1 out sw_b1_1 cap_cmim w=5.88u l=5.88u
+xcap_b1_1 out sw_b1_1 cap_cmim w=5.86u l=5.86u
 xsw_b1_1 sw_b1_1 b1 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xrb_b1_1 sw_b1_1 bn1 vss rhigh w=0.5u l=60u
 
 * bit 2
-xcap_b2_0 out sw_b2_0 cap_cmim w=5.88u l=5.88u
+xcap_b2_0 out sw_b2_0 cap_cmim w=5.86u l=5.86u
 xsw_b2_0 sw_b2_0 b2 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xrb_b2_0 sw_b2_0 bn2 vss rhigh w=0.5u l=60u
-xcap_b2_1 out sw_b2_1 cap_cmim w=5.88u l=5.88u
+xcap_b2_1 out sw_b2_1 cap_cmim w=5.86u l=5.86u
 xsw_b2_1 sw_b2_1 b2 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xrb_b2_1 sw_b2_1 bn2 vss rhigh w=0.5u l=60u
-xcap_b2_2 out sw_b2_2 cap_cmim w=5.88u l=5.88u
+xcap_b2_2 out sw_b2_2 cap_cmim w=5.86u l=5.86u
 xsw_b2_2 sw_b2_2 b2 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xrb_b2_2 sw_b2_2 bn2 vss rhigh w=0.5u l=60u
-xcap_b2_3 out sw_b2_3 cap_cmim w=5.88u l=5.88u
+xcap_b2_3 out sw_b2_3 cap_cmim w=5.86u l=5.86u
 xsw_b2_3 sw_b2_3 b2 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xrb_b2_3 sw_b2_3 bn2 vss rhigh w=0.5u l=60u
 
 * bit 3
-xcap_b3_0 out sw_b3_0 cap_cmim w=5.88u l=5.88u
+xcap_b3_0 out sw_b3_0 cap_cmim w=5.86u l=5.86u
 xsw_b3_0 sw_b3_0 b3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xrb_b3_0 sw_b3_0 bn3 vss rhigh w=0.5u l=60u
-xcap_b3_1 out sw_b3_1 cap_cmim w=5.88u l=5.88u
+xcap_b3_1 out sw_b3_1 cap_cmim w=5.86u l=5.86u
 xsw_b3_1 sw_b3_1 b3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xrb_b3_1 sw_b3_1 bn3 vss rhigh w=0.5u l=60u
-xcap_b3_2 out sw_b3_2 cap_cmim w=5.88u l=5.88u
+xcap_b3_2 out sw_b3_2 cap_cmim w=5.86u l=5.86u
 xsw_b3_2 sw_b3_2 b3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xrb_b3_2 sw_b3_2 bn3 vss rhigh w=0.5u l=60u
-xcap_b3_3 out sw_b3_3 cap_cmim w=5.88u l=5.88u
+xcap_b3_3 out sw_b3_3 cap_cmim w=5.86u l=5.86u
 xsw_b3_3 sw_b3_3 b3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xrb_b3_3 sw_b3_3 bn3 vss rhigh w=0.5u l=60u
-xcap_b3_4 out sw_b3_4 cap_cmim w=5.88u l=5.88u
+xcap_b3_4 out sw_b3_4 cap_cmim w=5.86u l=5.86u
 xsw_b3_4 sw_b3_4 b3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xrb_b3_4 sw_b3_4 bn3 vss rhigh w=0.5u l=60u
-xcap_b3_5 out sw_b3_5 cap_cmim w=5.88u l=5.88u
+xcap_b3_5 out sw_b3_5 cap_cmim w=5.86u l=5.86u
 xsw_b3_5 sw_b3_5 b3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xrb_b3_5 sw_b3_5 bn3 vss rhigh w=0.5u l=60u
-xcap_b3_6 out sw_b3_6 cap_cmim w=5.88u l=5.88u
+xcap_b3_6 out sw_b3_6 cap_cmim w=5.86u l=5.86u
 xsw_b3_6 sw_b3_6 b3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xrb_b3_6 sw_b3_6 bn3 vss rhigh w=0.5u l=60u
-xcap_b3_7 out sw_b3_7 cap_cmim w=5.88u l=5.88u
+xcap_b3_7 out sw_b3_7 cap_cmim w=5.86u l=5.86u
 xsw_b3_7 sw_b3_7 b3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xrb_b3_7 sw_b3_7 bn3 vss rhigh w=0.5u l=60u
 

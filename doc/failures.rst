@@ -95,6 +95,48 @@ Offset of a floating held input
    sample-and-hold now holds the live level while the strobe is high, so both latch
    inputs float on 1 pF during the decision and take the same kick.
 
+Layout
+------
+
+Folded bias resistors too close
+   The bank's 180 kohm rhigh is folded in four 15 um segments. At a segment pitch of
+   1.3 um the salicide blocks of neighbouring segments were 0.40 um apart, under the
+   0.42 um of Sal.b. The pitch is now 1.4 um.
+
+Overlapping via stacks
+   The stack from RG down to the gate bar overlapped the stack on M1's gate, and the two
+   cut arrays, each centred on its own pad, fell closer than V2.b, V3.b, V4.b and TV1.b
+   allow. RG and its stack are now placed from the right end of the M1 row, clear of
+   the gate stacks.
+
+Drawing slips
+   A hand-drawn Via1 on the rmb head was 0.19 by 0.23 um (V1.a), and md's gate bar
+   stopped 0.06 um short of the metal that ties it to the drain (M1.a). Both were
+   redrawn.
+
+Duplicate strips of the pmos PCell
+   The pmos PCell draws each source and drain strip twice. The script took the copy for
+   the next strip, so mq's drain strap was drawn over its source strip, 0.21 um from
+   the gate via (M2.b). Strips are now taken once by position.
+
+Mirror nets shorted to vss
+   LVS refused the layout with vss and ibias shorted. A device with an odd finger count
+   (m2r, md, mq) had its last strip counted as a dummy end and joined to the source
+   bar, so each was shorted drain to source, and the diode md then tied every mirror
+   net to vss. Only strips outside the drawn fingers now count as dummy ends.
+
+Bank steps off the window on the extracted core
+   Extracted, the core carries about 100 fF of wiring on ``out`` (66 fF of it to vss)
+   and 3.9 fF on each switch node. Code 0 fell to 967 MHz at tt, and the smallest
+   in-band step at ff_hot was 7.74 MHz against the limit of 8 (bank bench,
+   build/run-layout, extracted core). At one frequency the step moves by about 26%
+   between the cap corners (the MIM by 10% each way, and more through the off switch in
+   series). A fit of the three corners showed that with code 0 near 976 MHz no pair of
+   tank and unit sizes keeps every in-band step within 8 to 12 MHz at both ss_cold and
+   ff_hot. The fixed tank capacitor went from 31.25 to 30.15 um and the unit from 5.88
+   to 5.86 um, in the layout and the schematic. Code 0 is now at 996 MHz at tt, the span
+   150.8 to 154.3 MHz and the steps 8.20 to 11.76 MHz over the three corners.
+
 Benches
 -------
 

@@ -19,13 +19,13 @@ M2R_W = 5.0
 MQ_W = 1.0
 MD_W, MD_L = 0.5, 4.0
 CEX = 31.0
-CTANK = 31.25
+CTANK = 30.15
 CCG = 26.0
 CGATE = 26.0
 RCG_L = 5.0
 RG_L = 6.7
 RMB_W, RMB_L = 2.3, 0.5
-UNIT_CAP = 5.88
+UNIT_CAP = 5.86
 SWITCH_W = 10.0
 BANK_R_L = 60.0
 BANK_R_SEGMENTS = 4
@@ -43,7 +43,7 @@ BANK = [
 
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0), 7: (134, 0)}
 CUT = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0), 6: (133, 0)}
-POLY, CONT, PSD = (5, 0), (6, 0), (14, 0)
+POLY, CONT = (5, 0), (6, 0)
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -60,12 +60,12 @@ def rect(layer, x1, y1, x2, y2):
     top.shapes(layout.layer(*layer)).insert(box)
 
 
-def place(name, params, x, y, rotation=0):
+def place(name, params, x, y):
     key = (name, tuple(sorted(params.items())))
     if key not in cache:
         cache[key] = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
     cell = cache[key]
-    trans = pya.DCplxTrans(1, rotation, False, snap(x), snap(y))
+    trans = pya.DCplxTrans(1, 0, False, snap(x), snap(y))
     top.insert(pya.DCellInstArray(cell.cell_index(), trans))
     return cell, trans
 
@@ -81,24 +81,20 @@ def shapes_of(cell, trans, layer):
 
 def cuts(level, x1, y1, x2, y2):
     size, pitch, margin = (0.42, 0.84, 0.42) if level >= 5 else (0.19, 0.48, 0.06)
-    for lo, hi, along in ((x1, x2, 0), (y1, y2, 1)):
+
+    def centred(lo, hi):
         count = max(1, int((hi - lo - 2 * margin - size) / pitch + 1e-6) + 1)
         start = (lo + hi) / 2 - ((count - 1) * pitch + size) / 2
-        if along == 0:
-            xs = [start + i * pitch for i in range(count)]
-        else:
-            ys = [start + i * pitch for i in range(count)]
-    for x in xs:
-        for y in ys:
+        return [start + i * pitch for i in range(count)]
+
+    for x in centred(x1, x2):
+        for y in centred(y1, y2):
             rect(CUT[level], x, y, x + size, y + size)
 
 
 def via(x1, y1, x2, y2, low, high):
     for level in range(low, high + 1):
-        grow = 0.0
-        if level == 5 and high >= 6:
-            grow = 0.0
-        rect(METAL[level], x1 - grow, y1 - grow, x2 + grow, y2 + grow)
+        rect(METAL[level], x1, y1, x2, y2)
     for level in range(low, high):
         cuts(level, x1, y1, x2, y2)
 
@@ -217,7 +213,7 @@ def bank_unit(x0, y0, bit):
     rect(METAL[2], strap.left, y0 + 3.5, x0 + 15.25, y0 + 4.5)
     via(x0 + 13.6, y0 + 3.3, x0 + 15.25, y0 + 4.7, 2, 5)
 
-    # bias resistor, free ends at its bottom
+    # bias resistor folded in segments of the same rhigh, both free ends at its bottom
     place("rhigh", {"w": "0.5u", "l": f"{BANK_R_L / BANK_R_SEGMENTS}u", "NumberOfSegments": BANK_R_SEGMENTS,
                     "SegmentConnection": "Serial", "SegmentSpacing": f"{SEGMENT_PITCH}u"}, x0 + 8.6, y0 + 2.0)
     rx0 = x0 + 8.62
@@ -264,7 +260,7 @@ def bank(x0, y0):
 
 
 def ring(array):
-    xs = [array.left - 7.5] + [array.left + 15.8 + c * UNIT_PITCH_X for c in range(4)] + [array.right + 0.6]
+    xs = [array.left - 7.5] + [array.left + 15.8 + c * UNIT_PITCH_X for c in range(4)] + [array.right + 2.5]
     ys = [array.bottom - 7.6] + [array.bottom + 1.6 + r * UNIT_PITCH_Y for r in range(4)] + [array.top + 1.8]
     outer = pya.DBox(xs[0] - 2.8, ys[0] - 0.8, xs[-1] + UNIT_CAP + 2.5, ys[-1] + UNIT_CAP + 0.6)
     inner = pya.DBox(xs[0] + UNIT_CAP + 0.7, ys[0] + UNIT_CAP + 0.8, xs[-1] - 0.6, ys[-1] - 0.6)
@@ -291,13 +287,14 @@ def ring(array):
 
 # bank, dummy ring, out spine
 array = bank(0, 0)
-ring(array)
+outer = ring(array)
+spine = outer.right + 1.8
 via(-6.0, -1.4, -4.0, -1.0, 3, 5)
 rect(METAL[3], 92.0, -1.4, 116.0, -1.0)
 for row in range(4):
-    rect(METAL[6], 92.0, row * UNIT_PITCH_Y + 9.5, 107.0, row * UNIT_PITCH_Y + 12.5)
-rect(METAL[6], 103.0, 9.5, 107.0, 3 * UNIT_PITCH_Y + 12.5)
-rect(METAL[6], 107.0, 9.5, 113.0, 12.5)
+    rect(METAL[6], 92.0, row * UNIT_PITCH_Y + 9.5, spine + 4.0, row * UNIT_PITCH_Y + 12.5)
+rect(METAL[6], spine, 9.5, spine + 4.0, 3 * UNIT_PITCH_Y + 12.5)
+rect(METAL[6], spine + 4.0, 9.5, 113.0, 12.5)
 
 # tank capacitor, bottom plate to the vss trunk
 place("cmim", {"w": f"{CTANK}u", "l": f"{CTANK}u"}, 112.0, 0.0)
@@ -309,7 +306,7 @@ rect(METAL[5], 109.5, -1.4, 111.5, 60.0)
 m2 = Mos(112.0, 40.0, M2_FINGER_W, M2_FINGERS)
 m2_drain = m2.drain_strap()
 via(m2_drain.left, m2_drain.bottom, m2_drain.right, m2_drain.top, 2, 6)
-rect(METAL[6], 113.0, 30.0, m2_drain.right, m2_drain.top)
+rect(METAL[6], 113.0, CTANK - 2.0, m2_drain.right, m2_drain.top)
 tie = ptap(110.2, 41.0)
 via(110.2, 41.0, 111.0, 41.8, 1, 5)
 
@@ -350,7 +347,7 @@ rect(METAL[2], riser, 35.13, riser + 0.3, mb.source.top)
 rmb_x = riser - 1.0
 place("rppd", {"w": f"{RMB_W}u", "l": f"{RMB_L}u"}, rmb_x, 34.5)
 rect(CUT[1], riser + 0.055, 35.185, riser + 0.245, 35.375)
-rect(METAL[5], rmb_x - 0.3, 31.0, rmb_x + RMB_W + 0.3, 34.37)
+rect(METAL[5], rmb_x - 0.3, CTANK - 0.5, rmb_x + RMB_W + 0.3, 34.37)
 via(rmb_x, 32.3, rmb_x + RMB_W, 34.37, 1, 5)
 
 # replica of m2, gate to the cascode gate
@@ -418,7 +415,7 @@ rect(METAL[5], 138.0, 80.0, cex_x, 85.0)
 # ports
 label("gate", 6, 126.0, 45.5, 130.0, 48.5)
 label("src", 3, 140.0, 37.5, 142.0, 39.7)
-label("out", 6, 103.0, 30.0, 107.0, 34.0)
+label("out", 6, spine, 30.0, spine + 4.0, 34.0)
 label("vdd", 1, 123.02, 50.0 - 0.41, 123.48, 50.0 - 0.15)
 label("ibias", 2, 120.0, 57.2, 121.0, 57.7)
 for net in BUS:

@@ -26,7 +26,7 @@ calibration path then powers down and the LNA runs alone.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), at the worst of the
+Every figure below is from the schematic, before the core was drawn, at the worst of the
 corners tt, ss_cold and ff_hot, as `signoff run signoff/halow_lna.toml` printed it in
 build/signoff/halow_lna/spec/table.md on the commit that added this table. The
 calibration rows come from the whole circuit as transistors with the search logic in
@@ -67,6 +67,43 @@ extracted transistors, which waits for the layout.
 The calibration chose code 8 at tt, 3 at ss_cold (the AC sweep's best is 4) and 12 at
 ff_hot. `make case-cal78` ran the search lengthened to 78 cycles at tt: the bench counted
 78 cycles and every calibration row was met.
+
+## Drawn core
+
+The core (lna_core) is drawn by layout/lna_core.py with the kit's PCells into
+build/gds/lna_core.gds. The 15 bank units and one dummy unit sit in a 4 x 4
+common-centroid array inside a ring of dummy cap_cmim, with bit 0 and the dummy in two
+of the centre cells. M1's 32 fingers are split in two halves with mb's two fingers
+between them and a dummy finger at each end, and M2 sits beside M1. signoff/lna_core.toml
+runs DRC, LVS and extraction on it and one row on the core alone (benches/core.sp, code
+8, coils, port and mixer load attached). Every bench of signoff/halow_lna.toml simulates
+the extracted core.
+
+| figure (extracted core, run build/run-layout) | limit | value | at |
+|---|---|---|---|
+| voltage gain at 900 MHz, core alone, code 8 (core_gain) | at least 10 dB | 19.27 dB | ss_cold |
+| tuning span, code 0 to code 15 (bank_span) | at least 140 MHz | 150.8 MHz | ss_cold |
+| in-band tuning step (bank_step_min, bank_step_max) | 8 to 12 MHz | 8.20 to 11.76 MHz | ff_hot, ss_cold |
+| code 0 | | 996.3 MHz | tt |
+| voltage gain, best code and neighbours (gain) | at least 10 dB | 19.75 dB | ss_cold |
+| input reflection (s11) | at most -10 dB | -13.80 dB | ff_hot |
+| reverse gain (reverse_gain, stretch) | at most -30 dB | -46.6 dB | ff_hot |
+| wiring capacitance (lna_core.wiring_fF) | | 967 fF | |
+| area (lna_core.area_um2) | | 20134 um2 | |
+
+The gain, s11 and reverse gain rows come from the ac bench, run alone at each corner
+with `signoff sim`. The other rows of the table above are still from the schematic.
+
+    make layout        # the GDS
+    make rules         # tie distance and wide-line spacing, measured on the GDS
+    make layout-png    # doc/lna_core_layout.png
+
+layout/rules.py measures two rules of the kit on the GDS with the project's own code:
+every part of an N+ active area outside an NWell lies within 20 um of a p+ substrate
+tie (LU.b), and lines wider than 0.3 um on Metal1, 0.39 um on Metal2 to Metal5, 10 um on
+Metal1 to Metal5 and 5 um on TopMetal2 keep 0.22, 0.24, 0.6 and 5 um to their
+neighbours over parallel runs above 1, 1, 10 and 50 um. It exits non-zero on any
+violation and on a missing or unreadable file.
 
 ## Ports of halow_lna
 
