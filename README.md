@@ -81,18 +81,19 @@ the extracted core.
 
 | figure (extracted core, run build/run-layout) | limit | value | at |
 |---|---|---|---|
-| voltage gain at 900 MHz, core alone, code 8 (core_gain) | at least 10 dB | 19.27 dB | ss_cold |
+| voltage gain at 900 MHz, core alone, code 8 (core_gain) | at least 10 dB | 20.85 dB | ss_cold |
 | tuning span, code 0 to code 15 (bank_span) | at least 140 MHz | 150.8 MHz | ss_cold |
 | in-band tuning step (bank_step_min, bank_step_max) | 8 to 12 MHz | 8.20 to 11.76 MHz | ff_hot, ss_cold |
 | code 0 | | 996.3 MHz | tt |
 | voltage gain, best code and neighbours (gain) | at least 10 dB | 19.75 dB | ss_cold |
 | input reflection (s11) | at most -10 dB | -13.80 dB | ff_hot |
 | reverse gain (reverse_gain, stretch) | at most -30 dB | -46.6 dB | ff_hot |
-| wiring capacitance (lna_core.wiring_fF) | | 967 fF | |
+| wiring capacitance (lna_core.wiring_fF) | | 968 fF | |
 | area (lna_core.area_um2) | | 20134 um2 | |
 
-The gain, s11 and reverse gain rows come from the ac bench, run alone at each corner
-with `signoff sim`. The other rows of the table above are still from the schematic.
+The gain, s11 and reverse gain rows come from the ac bench, and the bank rows from the
+bank bench, each run alone at each corner with `signoff sim`. The rows of the results
+table above that are not repeated here were measured on the schematic.
 
     make layout        # the GDS
     make rules         # tie distance and wide-line spacing, measured on the GDS
