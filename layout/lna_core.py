@@ -115,11 +115,10 @@ class Mos:
     """Fingers of one PCell with a poly gate bar and a metal1 source bar."""
 
     def __init__(self, x, y, finger_w, fingers, length=L, dummies=(0, 0), gate_top=True,
-                 model="nmos", drain_vias=True):
-        self.count = fingers + sum(dummies)
-        params = {"w": f"{finger_w * self.count:.3f}u", "l": f"{length}u", "ng": self.count}
+                 model="nmos"):
+        count = fingers + sum(dummies)
+        params = {"w": f"{finger_w * count:.3f}u", "l": f"{length}u", "ng": count}
         cell, trans = place(model, params, x, y)
-        self.w = finger_w
         # the pmos pcell draws each strip twice
         strips = {(b.left, b.bottom): b for b in shapes_of(cell, trans, METAL[1]) if b.height() > finger_w - 0.01}
         self.strips = [strips[key] for key in sorted(strips)]
@@ -160,18 +159,17 @@ class Mos:
 
         # drain pads with via1 columns
         self.drain_span = (y + 0.3, y + finger_w - 0.3) if finger_w > 1.2 else (y - 0.0, y + finger_w)
-        if drain_vias:
-            for strip in self.drains:
-                cx = strip.center().x
-                lo, hi = self.drain_span
-                rect(METAL[1], cx - 0.145, lo, cx + 0.145, hi)
-                cuts(1, cx - 0.145, lo, cx + 0.145, hi)
+        lo, hi = self.drain_span
+        for strip in self.drains:
+            cx = strip.center().x
+            rect(METAL[1], cx - 0.145, lo, cx + 0.145, hi)
+            cuts(1, cx - 0.145, lo, cx + 0.145, hi)
 
     @staticmethod
     def box(b):
         return b.left, b.bottom, b.right, b.top
 
-    def drain_strap(self, level=2):
+    def drain_strap(self):
         lo, hi = self.drain_span
         x1 = self.drains[0].center().x - 0.145
         x2 = self.drains[-1].center().x + 0.145
