@@ -1,8 +1,40 @@
 .subckt lna_core gate src out vdd vss ibias b0 b1 b2 b3 bn0 bn1 bn2 bn3
 
 * input device and cascode
-* m1: 32 fingers of 3.75 um so the mirror device is two of the same, 10.5 mS at 700 uA
-xm1 m1_drain gate src vss sg13_lv_nmos w=120u l=0.13u ng=32 as=23.925p ad=22.8p ps=140.26u pd=132.16u
+* m1: 32 fingers of 3.75 um, 10.5 mS at 700 uA. each finger is its own instance, as are
+* the mirror fingers placed among them, so that every finger takes its own mismatch draw.
+xm1_0 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
+xm1_1 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
+xm1_2 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
+xm1_3 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
+xm1_4 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
+xm1_5 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
+xm1_6 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
+xm1_7 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
+xm1_8 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
+xm1_9 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
+xm1_10 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
+xm1_11 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
+xm1_12 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
+xm1_13 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
+xm1_14 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
+xm1_15 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
+xm1_16 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
+xm1_17 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
+xm1_18 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
+xm1_19 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
+xm1_20 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
+xm1_21 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
+xm1_22 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
+xm1_23 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
+xm1_24 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
+xm1_25 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
+xm1_26 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
+xm1_27 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
+xm1_28 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
+xm1_29 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
+xm1_30 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
+xm1_31 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
 * m2: 80 um keeps its drain load on the tank small and m1 above 0.45 V at 1.08 V
 xm2 out cascode_gate m1_drain vss sg13_lv_nmos w=80u l=0.13u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 * cex: 1.45 pF, with cgs1 gives ct of about 1.53 pF for the input resonance at 897 MHz
@@ -14,12 +46,42 @@ xrcg vdd cascode_gate vss rhigh w=0.5u l=5u
 xccg cascode_gate vss cap_cmim w=26u l=26u
 
 * bias mirror, ratio 16
+* mb: nine strings of three m1 fingers in series, 27 fingers and 13 um2 of gate where
+* two fingers gave a ratio sigma of 8%. stacking brings their current at m1's gate
+* voltage down to the reference. a source resistor doing the same set the ratio by its
+* own value and moved it by 15% at the resistor corners.
 * m2r copies m2 at 1/16, so mb sees the drain voltage of m1 at every supply.
 * mq shifts the loop down from ibias to the diode node and keeps m2r saturated,
 * and md sinks the 1 to 2 uA of mq.
-xmb mirror_drain mirror_gate mirror_source vss sg13_lv_nmos w=7.5u l=0.13u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u
-* about 80 ohm: makes up for the dc drop across ls and the current of md
-xrmb mirror_source vss vss rppd w=2.3u l=0.5u
+xmb_0_0 mirror_drain mirror_gate mirror_0_1 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_0_1 mirror_0_1 mirror_gate mirror_0_2 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_0_2 mirror_0_2 mirror_gate mirror_source vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_1_0 mirror_drain mirror_gate mirror_1_1 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_1_1 mirror_1_1 mirror_gate mirror_1_2 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_1_2 mirror_1_2 mirror_gate mirror_source vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_2_0 mirror_drain mirror_gate mirror_2_1 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_2_1 mirror_2_1 mirror_gate mirror_2_2 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_2_2 mirror_2_2 mirror_gate mirror_source vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_3_0 mirror_drain mirror_gate mirror_3_1 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_3_1 mirror_3_1 mirror_gate mirror_3_2 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_3_2 mirror_3_2 mirror_gate mirror_source vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_4_0 mirror_drain mirror_gate mirror_4_1 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_4_1 mirror_4_1 mirror_gate mirror_4_2 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_4_2 mirror_4_2 mirror_gate mirror_source vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_5_0 mirror_drain mirror_gate mirror_5_1 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_5_1 mirror_5_1 mirror_gate mirror_5_2 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_5_2 mirror_5_2 mirror_gate mirror_source vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_6_0 mirror_drain mirror_gate mirror_6_1 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_6_1 mirror_6_1 mirror_gate mirror_6_2 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_6_2 mirror_6_2 mirror_gate mirror_source vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_7_0 mirror_drain mirror_gate mirror_7_1 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_7_1 mirror_7_1 mirror_gate mirror_7_2 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_7_2 mirror_7_2 mirror_gate mirror_source vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_8_0 mirror_drain mirror_gate mirror_8_1 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_8_1 mirror_8_1 mirror_gate mirror_8_2 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_8_2 mirror_8_2 mirror_gate mirror_source vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+* about 27 ohm: trims the ratio to 15.9 for the dc drop across ls and the current of md
+xrmb mirror_source vss vss rppd w=6u l=0.5u
 xm2r ibias cascode_gate mirror_drain vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * narrow and short for a source-gate drop of about 0.4 V, which keeps m2r saturated
 xmq mirror_gate mirror_drain ibias ibias sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

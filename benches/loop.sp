@@ -1,0 +1,42 @@
+loop: bias mirror loop gain at mirror_gate with 1 pF on the ibias pin
+.include cells/coil.sp
+.include cells/bench_fixture.sp
+.include cells/halow_lna.sp
+.include benches/static_code.sp
+
+vsup vdd 0 {vdd}
+vsup_cal vdd_cal 0 {vdd}
+vsup_mix vdd_mix 0 {vdd}
+iref vdd ibias 44u
+* reference routed from elsewhere on the chip
+xcref ibias 0 cap_cmim w=25.8u l=25.8u
+
+xport src rfin 0 rf_port
+vsrc src 0 dc 0
+xdut rfin out ibias c3 c2 c1 c0 smp stb en dec vdd vdd_cal 0 halow_lna
+xmix out vdd_mix 0 mixer_load
+
+* middlebrook double injection at mirror_gate. the mirror gates are split onto
+* mirror_gate_load before the run, so vinj sits in series between the level shift
+* side and the mirror gates, and iinj drives the level shift side.
+vinj xdut.xcore.mirror_gate_load xdut.xcore.mirror_gate dc 0 ac 0
+iinj 0 xdut.xcore.mirror_gate dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* voltage injection
+alter vinj ac = 1
+alter iinj ac = 0
+ac dec 20 1k 10g
+wrdata voltage_injection.txt v(xdut.xcore.mirror_gate) v(xdut.xcore.mirror_gate_load) i(vinj)
+destroy all
+
+* current injection
+alter vinj ac = 0
+alter iinj ac = 1
+ac dec 20 1k 10g
+wrdata current_injection.txt v(xdut.xcore.mirror_gate) v(xdut.xcore.mirror_gate_load) i(vinj)
+.endc
+.end
