@@ -87,7 +87,10 @@ xm2r ibias cascode_gate mirror_drain vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p 
 xmq mirror_gate mirror_drain ibias ibias sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * long, so that its current is a small part of ibias
 xmd mirror_gate mirror_gate vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xcgate mirror_gate vss cap_cmim w=26u l=26u
+* loop compensation: 2 pF with a 5.6 kohm zero near 14 MHz, which keeps 45 degrees or
+* more from 15 fF to 1 pF on ibias, where the ibias pole falls below the crossover
+xcgate mirror_gate gate_zero cap_cmim w=36u l=36u
+xrz gate_zero vss vss rhigh w=0.5u l=2u
 * rg of 20 kohm: more would slow the gate, which settles with rg and the 16.5 pF of cdc and ct
 xrg mirror_gate gate vss rhigh w=0.5u l=6.7u
 
