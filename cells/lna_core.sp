@@ -1,40 +1,13 @@
 .subckt lna_core gate src out vdd vss ibias b0 b1 b2 b3 bn0 bn1 bn2 bn3
 
 * input device and cascode
-* m1: 32 fingers of 3.75 um, 10.5 mS at 700 uA. each finger is its own instance, as are
-* the mirror fingers placed among them, so that every finger takes its own mismatch draw.
-xm1_0 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
-xm1_1 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
-xm1_2 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
-xm1_3 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
-xm1_4 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
-xm1_5 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
-xm1_6 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
-xm1_7 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
-xm1_8 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
-xm1_9 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
-xm1_10 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
-xm1_11 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
-xm1_12 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
-xm1_13 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
-xm1_14 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
-xm1_15 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
-xm1_16 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
-xm1_17 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
-xm1_18 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
-xm1_19 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
-xm1_20 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
-xm1_21 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
-xm1_22 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
-xm1_23 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
-xm1_24 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
-xm1_25 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
-xm1_26 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
-xm1_27 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
-xm1_28 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
-xm1_29 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
-xm1_30 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
-xm1_31 m1_drain gate src vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=0.748p ad=0.7125p ps=4.383u pd=4.13u
+* m1: 32 fingers of 3.75 um, 10.5 mS at 700 uA, drawn as four groups of eight with the
+* mirror strings between them. the kit draws one length error a device, which as a single
+* 32-finger device gave a ratio sigma of 3.4% alone. single-finger devices cost 0.4 dB of gain.
+xm1_0 m1_drain gate src vss sg13_lv_nmos w=30u l=0.13u ng=8 as=5.981p ad=5.7p ps=35.06u pd=33.04u
+xm1_1 m1_drain gate src vss sg13_lv_nmos w=30u l=0.13u ng=8 as=5.981p ad=5.7p ps=35.06u pd=33.04u
+xm1_2 m1_drain gate src vss sg13_lv_nmos w=30u l=0.13u ng=8 as=5.981p ad=5.7p ps=35.06u pd=33.04u
+xm1_3 m1_drain gate src vss sg13_lv_nmos w=30u l=0.13u ng=8 as=5.981p ad=5.7p ps=35.06u pd=33.04u
 * m2: 80 um keeps its drain load on the tank small and m1 above 0.45 V at 1.08 V
 xm2 out cascode_gate m1_drain vss sg13_lv_nmos w=80u l=0.13u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 * cex: 1.45 pF, with cgs1 gives ct of about 1.53 pF for the input resonance at 897 MHz
@@ -49,7 +22,8 @@ xccg cascode_gate vss cap_cmim w=26u l=26u
 * mb: nine strings of three m1 fingers in series, 27 fingers and 13 um2 of gate where
 * two fingers gave a ratio sigma of 8%. stacking brings their current at m1's gate
 * voltage down to the reference. a source resistor doing the same set the ratio by its
-* own value and moved it by 15% at the resistor corners.
+* own value and moved it by 15% at the resistor corners. the stacks pull less with drain
+* voltage than m1, so the ratio rises by 14% from 1.08 to 1.32 V.
 * m2r copies m2 at 1/16, so mb sees the drain voltage of m1 at every supply.
 * mq shifts the loop down from ibias to the diode node and keeps m2r saturated,
 * and md sinks the 1 to 2 uA of mq.
