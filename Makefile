@@ -4,7 +4,7 @@ RTL := rtl/cal_search.sv rtl/cal_search_cosim.sv
 VLNGGEN := ngspice -b vlnggen --
 CASE78 := tests/cases/search_78_cycles.sv
 
-.PHONY: all cosim test signoff cal case-cal78 case-startup clean
+.PHONY: all cosim test signoff cal case-cal78 case-startup crossings clean
 
 all: cosim
 
@@ -45,3 +45,24 @@ clean:
 # start from a supply and reference ramp, reset held for 4.1 us
 case-startup: cosim
 	HALOW_STARTUP=1 signoff sim $(CONFIG) cal --corner ss_cold
+
+# each block's short benches at the crossings of the supply, temperature, process and
+# passive ranges, outside CI; one bench at a time, logs in build/crossings
+CROSSINGS := crossings/halow_lna.toml
+CROSSING_CORNERS := ff_hot_low ss_cold_bcs ff_hot_wcs
+CROSSINGS_OUT ?= build/run-crossings
+
+crossings:
+	mkdir -p build/crossings
+	status=0; \
+	for bench in ac noise power bank loop detector; do \
+	  for corner in $(CROSSING_CORNERS); do \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner -j 2 --out $(CROSSINGS_OUT) \
+	      > build/crossings/$$bench-$$corner.log 2>&1 || status=1; \
+	  done; \
+	done; \
+	for corner in sf_cold fs_hot; do \
+	  signoff sim $(CROSSINGS) offset --corner $$corner --samples 12 -j 2 --out $(CROSSINGS_OUT) \
+	    > build/crossings/offset-$$corner.log 2>&1 || status=1; \
+	done; \
+	grep -h "^row" build/crossings/*.log; exit $$status

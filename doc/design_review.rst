@@ -125,3 +125,34 @@ A second review of the plan added three cases.
      - The power bench also measures the vdd_cal current with cal_en low, with the
        hold at 0, 0.3 and 0.6 V.
      - ``cal_path_off`` row at every corner, at most 1 uA.
+
+A review of the first landing, with a 12-seed power run and the netlists, added these
+cases among others.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R11
+     - A mirror device of two 3.75/0.13 um fingers gave a ratio sigma of 8% over 12
+       seeds at tt, so power at mean plus 3 sigma reached 1.09 mW against the
+       specification's 1.0 mW.
+     - high
+     - Nine strings of three M1 fingers in series as the mirror device, and M1 as four
+       devices of eight fingers, so that the length error is not one draw for all of
+       M1. The ratio now rises 7% from 1.2 to 1.32 V, which the failures list records.
+     - power testbench at tt with 40 seeds, ``power_mismatch`` (0.964 mW) and
+       ``mirror_ratio_mismatch`` (14.52 to 17.26) rows; ``mirror_ratio`` row.
+   * - R13
+     - The mirror loop has a second pole at the high-impedance ibias pin. With 1 pF on
+       the pin the phase margin was 21 degrees at tt.
+     - medium
+     - A 5.6 kohm rhigh in series with a 2 pF mirror_gate capacitor puts a zero near
+       14 MHz. The margin with 1 pF is 58 degrees or more at every corner.
+     - loop testbench (Middlebrook double injection at mirror_gate, 1 pF cap_cmim on
+       ibias), ``bias_loop_margin`` row at every corner.

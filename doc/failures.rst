@@ -31,6 +31,45 @@ M1 transconductance below the plan
    M1 at 120 um and 700 uA gives 10.5 mS, not the 11 to 13 mS of the plan. LS was
    raised to 5.7 nH to hold the real part of the input impedance near 50 ohm.
 
+Mirror mismatch broke the power limit
+   With a mirror device of two 3.75/0.13 um fingers, 12 seeds of the power testbench at
+   tt gave a ratio sigma of 8% and a power of 1.09 mW at mean plus 3 sigma. Two causes
+   were found by switching off the mismatch of one device at a time. The small mirror
+   device gave 7.3% alone, and M1 gave 3.4%, because the PDK draws one length error
+   for a whole device and M1 was a single 32-finger device. The mirror is now nine
+   strings of three M1 fingers in series, and M1 is four devices of eight fingers. At
+   40 seeds (run mirror, schematic) the ratio sigma is 2.9%, power at mean plus 3 sigma
+   is 0.964 mW and the ratio lies within 14.52 to 17.26.
+
+Source resistor made the ratio follow the resistor
+   A first matched mirror of 24 parallel fingers needed about 1.7 kohm of rppd under
+   them to bring their current at M1's gate voltage down to 44 uA. The ratio then
+   followed the resistor, from 13.5 at res bcs to 18.6 at res wcs, and fell from 16.9
+   at -20 C to 14.4 at 85 C (operating point, tt). Stacked fingers hold it within
+   0.4% over the resistor corners and within 4% over temperature.
+
+Single-finger input devices cost gain
+   M1 drawn as 32 devices of one finger each gave the smallest mismatch, but lost
+   0.4 dB of in-band gain and moved S11 at tt from -19.8 to -17.2 dB in the ac
+   testbench. Four devices of eight fingers give the single device's figures
+   (20.37 dB, -19.9 dB).
+
+Stacked mirror lost the supply tracking
+   The stacked strings respond less to their drain voltage than M1, so the ratio at tt
+   rises from 14.79 at 1.08 V to 17.05 at 1.32 V, where the two-finger mirror held
+   15.76 to 15.83. At 1.32 V and tt the LNA and bias draw 1.048 mW. The specification
+   bounds power at the typical corner (1.2 V) only, where the design draws 0.894 mW,
+   so this is recorded and not fixed. A source resistor keeps the tracking but moves
+   the ratio with the resistor corner, as above.
+
+Bias loop margin with a capacitive reference pin
+   The mirror loop (mirror_gate, mirror device, replica, ibias, level shift) has a
+   second pole at the ibias pin. With 1 pF on the pin the loop testbench gave a phase
+   margin of 21 degrees at 20 MHz at tt, and 38 degrees with 0.1 pF. A 5.6 kohm rhigh
+   in series with the mirror_gate capacitor, now 2 pF, puts a zero near 14 MHz. The
+   margin is 63.6, 61.3 and 57.8 degrees at tt, ss_cold and ff_hot with 1 pF, and 57
+   degrees with 15 fF. The noise figure at tt stays at 3.41 dB.
+
 Detector and hold
 -----------------
 

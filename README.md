@@ -107,6 +107,11 @@ Other targets: `make case-cal78` runs the calibration with the search lengthened
 cycles, and `make case-startup` runs it at ss_cold from a supply and reference ramp
 with reset held for 4.1 us.
 
+`make crossings` runs each block's short testbenches once at the crossings of the
+specification's ranges that the three locked corners leave out, from
+crossings/halow_lna.toml, one testbench at a time (about 25 minutes). It is not part
+of CI. Give a run folder with `CROSSINGS_OUT=build/run-NAME`.
+
 `make case-startup` ran at ss_cold from a supply and reference ramp with reset held for
 4.1 us. It chose code 3 with 20.63 dB of in-band gain, the same as the run from a settled
 operating point, so the start-up wait holds at the slow corner.
