@@ -45,8 +45,8 @@ Source resistor made the ratio follow the resistor
    A first matched mirror of 24 parallel fingers needed about 1.7 kohm of rppd under
    them to bring their current at M1's gate voltage down to 44 uA. The ratio then
    followed the resistor, from 13.5 at res bcs to 18.6 at res wcs, and fell from 16.9
-   at -20 C to 14.4 at 85 C (operating point, tt). Stacked fingers hold it within
-   0.4% over the resistor corners and within 4% over temperature.
+   at -20 C to 14.4 at 85 C (operating point, tt). The stacked strings hold it within
+   0.2% over the resistor corners, and between 15.16 at -20 C and 16.60 at 85 C.
 
 Single-finger input devices cost gain
    M1 drawn as 32 devices of one finger each gave the smallest mismatch, but lost
