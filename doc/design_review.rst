@@ -153,6 +153,6 @@ cases among others.
        the pin the phase margin was 21 degrees at tt.
      - medium
      - A 5.6 kohm rhigh in series with a 2 pF mirror_gate capacitor puts a zero near
-       14 MHz. The margin with 1 pF is 58 degrees or more at every corner.
+       14 MHz. The margin with 1 pF is 57.8 degrees or more at every corner.
      - loop testbench (Middlebrook double injection at mirror_gate, 1 pF cap_cmim on
        ibias), ``bias_loop_margin`` row at every corner.
