@@ -23,7 +23,7 @@ xccg cascode_gate vss cap_cmim w=26u l=26u
 * two fingers gave a ratio sigma of 8%. stacking brings their current at m1's gate
 * voltage down to the reference. a source resistor doing the same set the ratio by its
 * own value and moved it by 15% at the resistor corners. the stacks pull less with drain
-* voltage than m1, so the ratio rises by 14% from 1.08 to 1.32 V.
+* voltage than m1, so the ratio rises by 15% from 1.08 to 1.32 V.
 * m2r copies m2 at 1/16, so mb sees the drain voltage of m1 at every supply.
 * mq shifts the loop down from ibias to the diode node and keeps m2r saturated,
 * and md sinks the 1 to 2 uA of mq.
@@ -61,8 +61,9 @@ xm2r ibias cascode_gate mirror_drain vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p 
 xmq mirror_gate mirror_drain ibias ibias sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * long, so that its current is a small part of ibias
 xmd mirror_gate mirror_gate vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* loop compensation: 2 pF with a 5.6 kohm zero near 14 MHz, which keeps 45 degrees or
-* more from 15 fF to 1 pF on ibias, where the ibias pole falls below the crossover
+* loop compensation: 2 pF with a 5.6 kohm zero near 14 MHz. a reference pin of 1 pF puts
+* the ibias pole below the crossover, and the zero holds 57 to 72 degrees at tt from
+* 15 fF to 1 pF on the pin (54 at 2 pF)
 xcgate mirror_gate gate_zero cap_cmim w=36u l=36u
 xrz gate_zero vss vss rhigh w=0.5u l=2u
 * rg of 20 kohm: more would slow the gate, which settles with rg and the 16.5 pF of cdc and ct
