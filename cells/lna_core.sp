@@ -1,8 +1,13 @@
 .subckt lna_core gate src out vdd vss ibias b0 b1 b2 b3 bn0 bn1 bn2 bn3
 
 * input device and cascode
-* m1: 32 fingers of 3.75 um so the mirror device is two of the same, 10.5 mS at 700 uA
-xm1 m1_drain gate src vss sg13_lv_nmos w=120u l=0.13u ng=32 as=23.925p ad=22.8p ps=140.26u pd=132.16u
+* m1: 32 fingers of 3.75 um, 10.5 mS at 700 uA, drawn as four groups of eight with the
+* mirror strings between them. the kit draws one length error a device, which as a single
+* 32-finger device gave a ratio sigma of 3.4% alone. single-finger devices cost 0.4 dB of gain.
+xm1_0 m1_drain gate src vss sg13_lv_nmos w=30u l=0.13u ng=8 as=5.981p ad=5.7p ps=35.06u pd=33.04u
+xm1_1 m1_drain gate src vss sg13_lv_nmos w=30u l=0.13u ng=8 as=5.981p ad=5.7p ps=35.06u pd=33.04u
+xm1_2 m1_drain gate src vss sg13_lv_nmos w=30u l=0.13u ng=8 as=5.981p ad=5.7p ps=35.06u pd=33.04u
+xm1_3 m1_drain gate src vss sg13_lv_nmos w=30u l=0.13u ng=8 as=5.981p ad=5.7p ps=35.06u pd=33.04u
 * m2: 80 um keeps its drain load on the tank small and m1 above 0.45 V at 1.08 V
 xm2 out cascode_gate m1_drain vss sg13_lv_nmos w=80u l=0.13u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 * cex: 1.45 pF, with cgs1 gives ct of about 1.53 pF for the input resonance at 897 MHz
@@ -14,19 +19,53 @@ xrcg vdd cascode_gate vss rhigh w=0.5u l=5u
 xccg cascode_gate vss cap_cmim w=26u l=26u
 
 * bias mirror, ratio 16
+* mb: nine strings of three m1 fingers in series, 27 fingers and 13 um2 of gate where
+* two fingers gave a ratio sigma of 8%. stacking brings their current at m1's gate
+* voltage down to the reference. a source resistor doing the same set the ratio by its
+* own value and moved it by 15% at the resistor corners. the stacks pull less with drain
+* voltage than m1, so the ratio rises by 15% from 1.08 to 1.32 V.
 * m2r copies m2 at 1/16, so mb sees the drain voltage of m1 at every supply.
 * mq shifts the loop down from ibias to the diode node and keeps m2r saturated,
 * and md sinks the 1 to 2 uA of mq.
-* mb sits among m1's fingers, so its fingers keep m1's width and length.
-xmb mirror_drain mirror_gate mirror_source vss sg13_lv_nmos w=7.5u l=0.13u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u
-* about 80 ohm: makes up for the dc drop across ls and the current of md
-xrmb mirror_source vss vss rppd w=2.3u l=0.5u
+xmb_0_0 mirror_drain mirror_gate mirror_0_1 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_0_1 mirror_0_1 mirror_gate mirror_0_2 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_0_2 mirror_0_2 mirror_gate mirror_source vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_1_0 mirror_drain mirror_gate mirror_1_1 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_1_1 mirror_1_1 mirror_gate mirror_1_2 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_1_2 mirror_1_2 mirror_gate mirror_source vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_2_0 mirror_drain mirror_gate mirror_2_1 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_2_1 mirror_2_1 mirror_gate mirror_2_2 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_2_2 mirror_2_2 mirror_gate mirror_source vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_3_0 mirror_drain mirror_gate mirror_3_1 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_3_1 mirror_3_1 mirror_gate mirror_3_2 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_3_2 mirror_3_2 mirror_gate mirror_source vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_4_0 mirror_drain mirror_gate mirror_4_1 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_4_1 mirror_4_1 mirror_gate mirror_4_2 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_4_2 mirror_4_2 mirror_gate mirror_source vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_5_0 mirror_drain mirror_gate mirror_5_1 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_5_1 mirror_5_1 mirror_gate mirror_5_2 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_5_2 mirror_5_2 mirror_gate mirror_source vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_6_0 mirror_drain mirror_gate mirror_6_1 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_6_1 mirror_6_1 mirror_gate mirror_6_2 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_6_2 mirror_6_2 mirror_gate mirror_source vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_7_0 mirror_drain mirror_gate mirror_7_1 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_7_1 mirror_7_1 mirror_gate mirror_7_2 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_7_2 mirror_7_2 mirror_gate mirror_source vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_8_0 mirror_drain mirror_gate mirror_8_1 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_8_1 mirror_8_1 mirror_gate mirror_8_2 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+xmb_8_2 mirror_8_2 mirror_gate mirror_source vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+* about 27 ohm: trims the ratio to 15.9 for the dc drop across ls and the current of md
+xrmb mirror_source vss vss rppd w=6u l=0.5u
 xm2r ibias cascode_gate mirror_drain vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * narrow and short for a source-gate drop of about 0.4 V, which keeps m2r saturated
 xmq mirror_gate mirror_drain ibias ibias sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * long, so that its current is a small part of ibias
 xmd mirror_gate mirror_gate vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xcgate mirror_gate vss cap_cmim w=26u l=26u
+* loop compensation: 2 pF with a 5.6 kohm zero near 14 MHz. a reference pin of 1 pF puts
+* the ibias pole below the crossover, and the zero holds 57 to 72 degrees at tt from
+* 15 fF to 1 pF on the pin (54 at 2 pF)
+xcgate mirror_gate gate_zero cap_cmim w=36u l=36u
+xrz gate_zero vss vss rhigh w=0.5u l=2u
 * rg of 20 kohm: more would slow the gate, which settles with rg and the 16.5 pF of cdc and ct
 xrg mirror_gate gate vss rhigh w=0.5u l=6.7u
 
