@@ -11,8 +11,10 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 # device sizes, from cells/lna_core.sp
 L = 0.13
 FINGER_W = 3.75           # m1 and mb fingers
-M1_FINGERS = 32
-MB_FINGERS = 2
+M1_GROUPS = 4
+M1_GROUP_FINGERS = 8
+MB_STRINGS = 9
+MB_SERIES = 3
 M2_FINGERS = 16
 M2_FINGER_W = 5.0
 M2R_W = 5.0
@@ -21,16 +23,17 @@ MD_W, MD_L = 0.5, 4.0
 CEX = 31.0
 CTANK = 30.15
 CCG = 26.0
-CGATE = 26.0
+CGATE = 36.0
 RCG_L = 5.0
 RG_L = 6.7
-RMB_W, RMB_L = 2.3, 0.5
+RMB_W, RMB_L = 6.0, 0.5
+RZ_L = 2.0
 UNIT_CAP = 5.86
 SWITCH_W = 10.0
 BANK_R_L = 60.0
 BANK_R_SEGMENTS = 4
-# each half of m1 ends on a source, which its dummy finger shares
-assert M1_FINGERS % 4 == 0 and MB_FINGERS % 2 == 0
+# every m1 group ends on a source, which the row's dummy fingers share
+assert M1_GROUP_FINGERS % 2 == 0 and MB_STRINGS % (M1_GROUPS - 1) == 0
 
 # bank order, row 0 at the bottom; "d" is the dummy unit
 # bit 0 and the dummy are single units, so only bits 1 to 3 are point-symmetric about the centre
@@ -115,7 +118,7 @@ class Mos:
     """Fingers of one PCell with a poly gate bar and a metal1 source bar."""
 
     def __init__(self, x, y, finger_w, fingers, length=L, dummies=(0, 0), gate_top=True,
-                 model="nmos"):
+                 model="nmos", series=1):
         count = fingers + sum(dummies)
         params = {"w": f"{finger_w * count:.3f}u", "l": f"{length}u", "ng": count}
         cell, trans = place(model, params, x, y)
@@ -126,9 +129,11 @@ class Mos:
         self.polys = [polys[key] for key in sorted(polys)]
         first = dummies[0]
         last = first + fingers
+        # in a series string only every series-th strip is wired, the inner ones stay bare
+        ends = range(first, last + 1, series)
         self.sources = [self.strips[i] for i in range(len(self.strips))
-                        if i < first or i > last or (i - first) % 2 == 0]
-        self.drains = [self.strips[i] for i in range(first, last + 1) if (i - first) % 2 == 1]
+                        if i < first or i > last or (i in ends and (i - first) // series % 2 == 0)]
+        self.drains = [self.strips[i] for i in ends if (i - first) // series % 2 == 1]
         gates = self.polys[first:last]
         active_top, active_bottom = y + finger_w, y
         sign = 1 if gate_top else -1
@@ -308,17 +313,27 @@ rect(METAL[6], 113.0, CTANK - 2.0, m2_drain.right, m2_drain.top)
 tie = ptap(110.2, 41.0)
 via(110.2, 41.0, 111.0, 41.8, 1, 5)
 
-# input device with the mirror device at its centre
-left = Mos(125.0, 40.0, FINGER_W, M1_FINGERS // 2, dummies=(1, 0))
-mb = Mos(left.strips[-1].right + 1.1, 40.0, FINGER_W, MB_FINGERS)
-right = Mos(mb.strips[-1].right + 1.1, 40.0, FINGER_W, M1_FINGERS // 2, dummies=(0, 1))
+# input row: m1 groups with an equal block of mirror strings in each gap, so the row
+# is symmetric about the middle block and m1 and mb share their centroid
+groups, strings = [], []
+x = 125.0
+for index in range(M1_GROUPS):
+    dummies = (int(index == 0), int(index == M1_GROUPS - 1))
+    groups.append(Mos(x, 40.0, FINGER_W, M1_GROUP_FINGERS, dummies=dummies))
+    x = groups[-1].strips[-1].right + 1.1
+    if index < M1_GROUPS - 1:
+        fingers = MB_SERIES * MB_STRINGS // (M1_GROUPS - 1)
+        strings.append(Mos(x, 40.0, FINGER_W, fingers, series=MB_SERIES))
+        x = strings[-1].strips[-1].right + 1.1
+left, right = groups[0], groups[-1]
+
 # cex and the parts beside it follow the right end of the row
 cex_x = max(150.0, right.strips[-1].right + 3.6)
-for half in (left, right):
-    via(half.source.left, half.source.bottom, half.source.right, half.source.top, 1, 3)
-    strap = half.drain_strap()
+for group in groups:
+    via(group.source.left, group.source.bottom, group.source.right, group.source.top, 1, 3)
+    strap = group.drain_strap()
     via(strap.left, strap.bottom, strap.right, strap.top, 2, 4)
-    gate = half.gate
+    gate = group.gate
     rect(METAL[2], gate.left, gate.bottom, gate.right, 48.5)
     cuts(1, gate.left, gate.bottom, gate.right, gate.top)
     via(gate.left, 45.5, gate.right, 48.5, 2, 6)
@@ -333,20 +348,37 @@ rect(METAL[4], 121.0, 38.9, left.source.left + 1.0, 43.45)
 rect(METAL[4], m2.source.left, 38.9, 121.0, 39.7)
 via(m2.source.left, m2.source.bottom, m2.source.right, m2.source.top, 1, 4)
 
-# mirror device: drain up on metal3, gate up on metal2, source down to rmb
-mb_drain = mb.drain_strap()
-via(mb_drain.left, 41.0, mb_drain.right, 43.0, 2, 3)
-rect(METAL[3], mb_drain.left, 40.3, mb_drain.right, 54.1)
-riser = mb.gate.left + 0.06
-via(riser, mb.gate.bottom, riser + 0.3, mb.gate.top, 1, 2)
-rect(METAL[2], riser, mb.gate.bottom, riser + 0.3, 55.5)
-via(riser, mb.source.bottom, riser + 0.3, mb.source.top, 1, 2)
-rect(METAL[2], riser, 35.13, riser + 0.3, mb.source.top)
-rmb_x = riser - 1.0
+# mirror strings: drains on metal3 above the row, gates up on metal2, sources down to rmb
+for block in strings:
+    drain = block.drain_strap()
+    via(drain.left, drain.bottom, drain.right, drain.top, 2, 3)
+    rect(METAL[3], drain.left, drain.bottom, drain.right, 45.1)
+    riser = block.gate.right - 0.36
+    via(riser, block.gate.bottom, riser + 0.3, block.gate.top, 1, 2)
+    rect(METAL[2], riser, block.gate.bottom, riser + 0.3, 55.5)
+    riser = block.source.left + 0.1
+    via(riser, block.source.bottom, riser + 0.3, block.source.top, 1, 2)
+    rect(METAL[2], riser, 35.13, riser + 0.3, block.source.top)
+first = strings[0].drain_strap()
+rect(METAL[3], first.left, 44.4, strings[-1].drains[-1].center().x + 0.145, 45.1)
+rect(METAL[3], first.left, 44.4, first.left + 0.8, 54.1)
+rect(METAL[2], strings[0].source.left + 0.1, 35.13, strings[-1].source.left + 0.4, 35.43)
+
+# rmb under the first block, its far head on the tank's bottom plate
+rmb_x = strings[0].source.left
 place("rppd", {"w": f"{RMB_W}u", "l": f"{RMB_L}u"}, rmb_x, 34.5)
-rect(CUT[1], riser + 0.055, 35.185, riser + 0.245, 35.375)
+for index in range(4):
+    cut = rmb_x + 0.5 + index * 1.5
+    rect(CUT[1], cut, 35.185, cut + 0.19, 35.375)
 rect(METAL[5], rmb_x - 0.3, CTANK - 0.5, rmb_x + RMB_W + 0.3, 34.37)
 via(rmb_x, 32.3, rmb_x + RMB_W, 34.37, 1, 5)
+
+# substrate tie for the right part of the row, on metal5 from the tank's bottom plate
+tie_x = strings[-1].strips[-1].right + 1.0
+ptap(tie_x, 35.4)
+via(tie_x - 0.2, 35.2, tie_x + 0.98, 36.38, 1, 5)
+rect(METAL[5], 142.0, 29.9, tie_x + 0.98, 31.1)
+rect(METAL[5], tie_x - 0.2, 29.9, tie_x + 0.98, 36.38)
 
 # replica of m2, gate to the cascode gate
 m2r = Mos(113.0, 48.0, M2R_W, 1, gate_top=False)
@@ -406,9 +438,14 @@ rect(METAL[6], cex_x - 3.8, 54.5, cex_x - 2.1, 72.0)
 rect(METAL[6], cex_x - 3.8, 70.3, cex_x + 1.5, 72.0)
 place("cmim", {"w": f"{CGATE}u", "l": f"{CGATE}u"}, cex_x, 69.0)
 
-# cascode gate capacitor, both decoupling bottom plates on vss
+# cascode gate capacitor on vss, and rz between it and the bottom plate of cgate
 place("cmim", {"w": f"{CCG}u", "l": f"{CCG}u"}, 112.0, 60.0)
-rect(METAL[5], 138.0, 80.0, cex_x, 85.0)
+rz_x, rz_y = cex_x - 12.0, 80.0
+place("rhigh", {"w": "0.5u", "l": f"{RZ_L}u"}, rz_x, rz_y)
+via(rz_x - 0.2, rz_y - 2.4, rz_x + 1.6, rz_y - 0.35, 1, 5)
+rect(METAL[5], 138.0, rz_y - 2.4, rz_x + 1.6, rz_y - 0.35)
+via(rz_x - 0.2, rz_y + RZ_L + 0.35, rz_x + 1.6, rz_y + RZ_L + 2.4, 1, 5)
+rect(METAL[5], rz_x - 0.2, rz_y + RZ_L + 0.35, cex_x, rz_y + RZ_L + 2.4)
 
 # ports
 label("gate", 6, 126.0, 45.5, 130.0, 48.5)
