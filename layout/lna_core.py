@@ -129,7 +129,7 @@ class Mos:
         self.polys = [polys[key] for key in sorted(polys)]
         first = dummies[0]
         last = first + fingers
-        # in a series string only every series-th strip is wired, the inner ones stay bare
+        # in a series string only every series-th strip is wired, and the inner ones join nothing
         ends = range(first, last + 1, series)
         self.sources = [self.strips[i] for i in range(len(self.strips))
                         if i < first or i > last or (i in ends and (i - first) // series % 2 == 0)]

@@ -1,0 +1,38 @@
+Planted faults
+==============
+
+A planted fault is a patch that the faults check of signoff applies to a copy of the
+project, never a switch in the design. The check rebuilds what the patch touches and
+runs the named check on the copy. The fault counts as caught only when that check fails
+on the copy and passes on the project as committed. The first lines of every patch say
+that it is a deliberate test bug.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - patch
+     - build
+     - fails
+     - without the patch
+     - with the patch
+   * - missing_bank_via
+     - tests/faults/missing_bank_via.patch
+     - make layout
+     - lvs of lna_core
+     - pass, 88 devices and 14 ports match
+     - fail, 54 nets in the layout against 53 in the schematic
+
+missing_bank_via
+----------------
+
+The patch leaves out the Metal2 to Metal5 via stack that joins the switch drain of the
+bank unit at row 0, column 0 (a bit 3 unit) to the bottom plate of its capacitor. The
+plate then floats, and LVS finds the plate and the switch drain as two nets where the
+schematic has one. DRC still passes on the patched layout, so only LVS can catch it.
+
+The figures come from the whole run of signoff/lna_core.toml in build/run-layout2 on
+the extracted layout, whose faults check reported the fault caught by lvs. The same
+result was seen in a scratch copy of the project, patched and rebuilt with
+``make layout`` and checked with ``--only drawn`` in build/run-fault, and LVS passed
+there again once the patch was reversed.

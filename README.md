@@ -73,26 +73,34 @@ ff_hot. `make case-cal78` ran the search lengthened to 78 cycles at tt: the benc
 The core (lna_core) is drawn by layout/lna_core.py with the kit's PCells into
 build/gds/lna_core.gds. The 15 bank units and one dummy unit sit in a 4 x 4
 common-centroid array inside a ring of dummy cap_cmim, with bit 0 and the dummy in two
-of the centre cells. M1's 32 fingers are split in two halves with mb's two fingers
-between them and a dummy finger at each end, and M2 sits beside M1. signoff/lna_core.toml
+of the centre cells. M1's 32 fingers are drawn as four groups of eight in one row, with
+a dummy finger at each end. Each of the three gaps between the groups holds three of
+mb's nine strings, so the row is symmetric about its middle block and both devices
+share one centroid. A string is three adjacent fingers of one diffusion whose two inner
+strips carry no wiring. M2 sits beside M1. signoff/lna_core.toml
 runs DRC, LVS and extraction on it and one row on the core alone (benches/core.sp, code
 8, coils, port and mixer load attached). Every bench of signoff/halow_lna.toml simulates
 the extracted core.
 
-| figure (extracted core, run build/run-layout) | limit | value | at |
+| figure (extracted core, run build/run-layout2) | limit | value | at |
 |---|---|---|---|
-| voltage gain at 900 MHz, core alone, code 8 (core_gain) | at least 10 dB | 20.85 dB | ss_cold |
+| voltage gain at 900 MHz, core alone, code 8 (core_gain) | at least 10 dB | 20.36 dB | ss_cold |
 | tuning span, code 0 to code 15 (bank_span) | at least 140 MHz | 150.8 MHz | ss_cold |
 | in-band tuning step (bank_step_min, bank_step_max) | 8 to 12 MHz | 8.20 to 11.76 MHz | ff_hot, ss_cold |
-| code 0 | | 996.3 MHz | tt |
-| voltage gain, best code and neighbours (gain) | at least 10 dB | 19.75 dB | ss_cold |
-| input reflection (s11) | at most -10 dB | -13.80 dB | ff_hot |
-| reverse gain (reverse_gain, stretch) | at most -30 dB | -46.6 dB | ff_hot |
-| wiring capacitance (lna_core.wiring_fF) | | 968 fF | |
-| area (lna_core.area_um2) | | 20134 um2 | |
+| code 0 | | 996.1 MHz | tt |
+| voltage gain, best code and neighbours (gain) | at least 10 dB | 19.19 dB | ss_cold |
+| input reflection (s11) | at most -10 dB | -13.46 dB | ss_cold |
+| reverse gain (reverse_gain, stretch) | at most -30 dB | -46.5 dB | ff_hot |
+| power (power) | at most 1.0 mW | 0.894 mW | tt |
+| mirror ratio (mirror_ratio) | 15.68 to 16.32 | 15.92 | tt |
+| wiring capacitance (lna_core.wiring_fF) | | 1029 fF | |
+| area (lna_core.area_um2) | | 24683 um2 | |
 
-The gain, s11 and reverse gain rows come from the ac bench, and the bank rows from the
-bank bench, each run alone at each corner with `signoff sim`. The rows of the results
+The gain, s11 and reverse gain rows come from the ac bench, the bank rows from the bank
+bench and the power and mirror rows from the power bench (no mismatch samples), each run
+alone at each corner with `signoff sim`. The loop bench gives no figure on the extracted
+core, because it finds mb's devices by their schematic instance names, which the
+extracted netlist does not keep. The rows of the results
 table above that are not repeated here were measured on the schematic.
 
     make layout        # the GDS
