@@ -16,7 +16,6 @@ from .wrdata import ReadoutError
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/loop.sp"
 CELL = "lna_core"
-DEVICE_PREFIX = "xmb"
 NODE = "mirror_gate"
 LOAD_NODE = "mirror_gate_load"
 DRIVE = "v(xdut.xcore.mirror_gate)"
@@ -24,8 +23,10 @@ LOAD = "v(xdut.xcore.mirror_gate_load)"
 CURRENT = "i(vinj)"
 
 
-def split_gate(netlist, cell=CELL, prefix=DEVICE_PREFIX, node=NODE, load_node=LOAD_NODE):
-    """Moves the gate of every device named prefix* in cell from node to load_node."""
+def split_gate(netlist, cell=CELL, node=NODE, load_node=LOAD_NODE):
+    """Moves to load_node the gate of every MOS in cell whose gate is on node and whose
+    drain is not. The extracted netlist numbers its devices, so they are found by their
+    nets and model; the diode md keeps its gate on node."""
     lines = netlist.splitlines()
     inside = found = False
     moved = 0
@@ -39,14 +40,15 @@ def split_gate(netlist, cell=CELL, prefix=DEVICE_PREFIX, node=NODE, load_node=LO
             found = found or inside
         elif keyword == ".ends":
             inside = False
-        elif inside and keyword.startswith(prefix) and len(words) > 3 and words[2].lower() == node:
+        elif inside and keyword.startswith("x") and len(words) > 5 and words[5].lower().endswith(("nmos", "pmos")) \
+                and words[2].lower() == node and words[1].lower() != node:
             words[2] = load_node
             lines[index] = " ".join(words)
             moved += 1
     if not found:
         raise ReadoutError(f"no subcircuit {cell} in the netlist")
     if moved == 0:
-        raise ReadoutError(f"no {prefix} device with its gate on {node} in {cell}")
+        raise ReadoutError(f"no device with its gate on {node} in {cell}")
     return "\n".join(lines) + "\n", moved
 
 

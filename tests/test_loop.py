@@ -13,6 +13,18 @@ xmb_0_0 d mirror_gate s vss sg13_lv_nmos w=3.75u l=0.13u
 xmb_0_1 s MIRROR_GATE vss vss sg13_lv_nmos w=3.75u l=0.13u
 xmq mirror_gate d ibias ibias sg13_lv_pmos w=1u l=0.13u
 xmd mirror_gate mirror_gate vss vss sg13_lv_nmos w=0.5u l=4u
+xrg mirror_gate gate vss rhigh w=0.5u l=6.7u
+.ends lna_core
+"""
+
+EXTRACTED = """\
+.subckt lna_core gate src ibias vss
+X9 net_1 mirror_gate mirror_drain vss sg13_lv_nmos ad=0.7125p pd=4.13u w=3.75u l=0.13u
+X52 mirror_gate gate vss rhigh l=6.7u w=0.5u b=0
+X53 gate mirror_gate vss rhigh l=6.7u w=0.5u b=0
+X81 mirror_gate mirror_gate vss vss sg13_lv_nmos w=0.5u l=4u
+X120 mirror_gate gate_zero cap_cmim l=36u w=36u
+X211 mirror_gate mirror_drain ibias ibias sg13_lv_pmos w=1u l=0.13u
 .ends lna_core
 """
 
@@ -30,12 +42,21 @@ def test_split_moves_only_the_mirror_gates():
 
 def test_split_without_the_cell_fails():
     with pytest.raises(ReadoutError):
-        loop.split_gate(NETLIST.replace("lna_core", "nokit_core"))
+        loop.split_gate(NETLIST.replace("lna_core", "other_core"))
 
 
 def test_split_without_mirror_devices_fails():
     with pytest.raises(ReadoutError):
-        loop.split_gate(NETLIST.replace("xmb_0_", "xmx_0_"))
+        loop.split_gate(NETLIST.replace("d mirror_gate s", "d gate s").replace("s MIRROR_GATE", "s gate"))
+
+
+def test_split_finds_extracted_devices_by_their_nets():
+    text, moved = loop.split_gate(EXTRACTED)
+    assert moved == 1
+    lines = text.splitlines()
+    assert lines[1].split()[:3] == ["X9", "net_1", "mirror_gate_load"]
+    assert lines[3].split()[2] == "mirror_gate"
+    assert lines[4].split()[1:3] == ["mirror_gate", "mirror_gate"]
 
 
 def test_compose_keeps_title_and_makes_includes_absolute(tmp_path):
