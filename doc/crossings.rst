@@ -180,3 +180,8 @@ The detector rises 329 mV at ff_hot_low against the 400 mV of the ``detector_ris
 row, while it rises 404 to 427 mV at the other crossings. The rise is set by the
 detector's bias and square-law gain at a supply of 1.08 V with fast, hot transistors
 and low passives. The detector is not changed here, so the case is listed as unmet.
+
+The whole circuit still calibrates at that crossing. The cal testbench at ff_hot with
+the supply at 1.08 V (``signoff sim signoff/halow_lna.toml cal --corner ff_hot --at
+vdd=1.08``) chose code 12, the best code of its AC sweep, in 69 cycles, with the gain
+peak at 904 MHz and 20.93 dB of in-band gain. Every cal row was met.
