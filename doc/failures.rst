@@ -38,8 +38,8 @@ Mirror mismatch broke the power limit
    device gave 7.3% alone, and M1 gave 3.4%, because the PDK draws one length error
    for a whole device and M1 was a single 32-finger device. The mirror is now nine
    strings of three M1 fingers in series, and M1 is four devices of eight fingers. At
-   40 seeds (run mirror, schematic) the ratio sigma is 2.9%, power at mean plus 3 sigma
-   is 0.964 mW and the ratio lies within 14.52 to 17.26.
+   40 seeds (schematic, run folder build/run-mirror) the ratio sigma is 2.9%, power at
+   mean plus 3 sigma is 0.964 mW and the ratio lies within 14.52 to 17.26.
 
 Source resistor made the ratio follow the resistor
    A first matched mirror of 24 parallel fingers needed about 1.7 kohm of rppd under
@@ -68,7 +68,8 @@ Bias loop margin with a capacitive reference pin
    margin of 21 degrees at 20 MHz at tt, and 38 degrees with 0.1 pF. A 5.6 kohm rhigh
    in series with the mirror_gate capacitor, now 2 pF, puts a zero near 14 MHz. The
    margin is 63.6, 61.3 and 57.8 degrees at tt, ss_cold and ff_hot with 1 pF, and 57
-   degrees with 15 fF. The noise figure at tt stays at 3.41 dB.
+   degrees with 15 fF (schematic, run folder build/run-mirror). The noise figure is
+   3.41, 3.36 and 3.49 dB at tt, ss_cold and ff_hot.
 
 Detector and hold
 -----------------
