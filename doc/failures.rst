@@ -60,7 +60,9 @@ Stacked mirror lost the supply tracking
    15.76 to 15.83. At 1.32 V and tt the LNA and bias draw 1.048 mW. The specification
    bounds power at the typical corner (1.2 V) only, where the design draws 0.894 mW,
    so this is recorded and not fixed. A source resistor keeps the tracking but moves
-   the ratio with the resistor corner, as above.
+   the ratio with the resistor corner, as above. At ss_cold (1.08 V) the lower ratio
+   costs 0.4 dB: the cal testbench started from a supply and reference ramp chose
+   code 3 with 20.23 dB of in-band gain, against 20.63 dB before.
 
 Bias loop margin with a capacitive reference pin
    The mirror loop (mirror_gate, mirror device, replica, ibias, level shift) has a
