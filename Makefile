@@ -3,6 +3,8 @@ CONFIG := signoff/halow_lna.toml
 RTL := rtl/cal_search.sv rtl/cal_search_cosim.sv
 VLNGGEN := ngspice -b vlnggen --
 CASE78 := tests/cases/search_78_cycles.sv
+# more options of signoff sim, such as --out and -j
+SIMFLAGS ?=
 
 .PHONY: all cosim test signoff cal case-cal78 case-startup clean
 
@@ -27,15 +29,26 @@ test: cosim
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 
+# every configuration runs at once, on its own cores and in its own folder; each log is
+# printed whole once all have ended
+JOBS_halow_lna := 6
+jobs = $(or $(JOBS_$(1)),2)
+names = $(basename $(notdir $(CONFIGS)))
+
 signoff: cosim
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/ci
+	@pids=""; \
+	$(foreach name,$(names),signoff run signoff/$(name).toml -j $(call jobs,$(name)) --out build/signoff/$(name) > build/ci/$(name).log 2>&1 & pids="$$pids $$!"; ) \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for name in $(names); do echo "signoff run signoff/$$name.toml:"; cat build/ci/$$name.log; done; \
+	exit $$status
 
 cal: cosim
-	signoff sim $(CONFIG) cal --corner tt
+	signoff sim $(CONFIG) cal --corner tt $(SIMFLAGS)
 
 # search lengthened to 78 cycles: the cal bench must count 78 and pass
 case-cal78: build/cosim78/cal_search.so
-	HALOW_COSIM=$(CURDIR)/build/cosim78/cal_search.so signoff sim $(CONFIG) cal --corner tt | tee build/case-cal78.log
+	HALOW_COSIM=$(CURDIR)/build/cosim78/cal_search.so signoff sim $(CONFIG) cal --corner tt $(SIMFLAGS) | tee build/case-cal78.log
 	grep -q "cycles=78," build/case-cal78.log
 	grep -q "row cal_cycles, met" build/case-cal78.log
 
@@ -44,4 +57,4 @@ clean:
 
 # start from a supply and reference ramp, reset held for 4.1 us
 case-startup: cosim
-	HALOW_STARTUP=1 signoff sim $(CONFIG) cal --corner ss_cold
+	HALOW_STARTUP=1 signoff sim $(CONFIG) cal --corner ss_cold $(SIMFLAGS)

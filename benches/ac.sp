@@ -2,6 +2,7 @@ ac: gain, input reflection and reverse gain at every code
 .include benches/lna_bench.sp
 .include benches/static_code.sp
 
+xport src rfin 0 rf_port
 vsrc src 0 dc 0 ac 1
 
 * reverse port, open for the forward runs

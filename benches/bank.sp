@@ -2,6 +2,7 @@ bank: tank resonance at every code, with the core biased and the port attached
 .include benches/lna_bench.sp
 .include benches/static_code.sp
 
+xport src rfin 0 rf_port
 vsrc src 0 dc 0
 itest 0 out dc 0 ac 1
 

@@ -1,10 +1,11 @@
-detector: the largest code step, its hold acquisition, and the rise and ripple at the best code
+detector: the largest code step, its hold acquisition through the search's strobe and sample, and the rise and ripple at the best code
 .include benches/lna_bench.sp
 
+xport src rfin 0 rf_port
 * -25 dbm available at the port
 vsrc src 0 dc 0 ac 1 sin(0 35.57m 900meg)
 
-* the two codes of the largest level step, then the best code
+* the two codes of the largest level step, then the best code as the second sample ends
 .func bit(value, index) {floor(value / 2**index) - 2 * floor(value / 2**(index + 1))}
 .param best=0 first=0 second=0
 vc0 c0 0 pwl(0 {vdd*bit(first,0)} 300n {vdd*bit(first,0)} 300.1n {vdd*bit(second,0)} 700n {vdd*bit(second,0)} 700.1n {vdd*bit(best,0)})
@@ -12,10 +13,12 @@ vc1 c1 0 pwl(0 {vdd*bit(first,1)} 300n {vdd*bit(first,1)} 300.1n {vdd*bit(second
 vc2 c2 0 pwl(0 {vdd*bit(first,2)} 300n {vdd*bit(first,2)} 300.1n {vdd*bit(second,2)} 700n {vdd*bit(second,2)} 700.1n {vdd*bit(best,2)})
 vc3 c3 0 pwl(0 {vdd*bit(first,3)} 300n {vdd*bit(first,3)} 300.1n {vdd*bit(second,3)} 700n {vdd*bit(second,3)} 700.1n {vdd*bit(best,3)})
 
-* calibration path on, a sample at the end of each of the first two codes
+* calibration path on; each of the first two codes ends as the search ends it, a strobe
+* cycle with the live level held and the latch clocked, then a sample cycle. The held
+* level tracks the whole first code, as in the search.
 ven en 0 {vdd}
-vsmp smp 0 pwl(0 0 200n 0 200.1n {vdd} 250n {vdd} 250.1n 0 600n 0 600.1n {vdd} 650n {vdd} 650.1n 0)
-vstb stb 0 0
+vstb stb 0 pwl(0 0 200n 0 200.1n {vdd} 250n {vdd} 250.1n 0 600n 0 600.1n {vdd} 650n {vdd} 650.1n 0)
+vsmp smp 0 pwl(0 0 50n 0 50.1n {vdd} 300n {vdd} 300.1n 0 650n 0 650.1n {vdd} 700n {vdd} 700.1n 0)
 
 .control
 * tank swing at every code, from the small-signal gain
@@ -61,10 +64,11 @@ meas tran idle find v(xdut.det) at=1n
 meas tran before avg v(xdut.det) from=290n to=300n
 meas tran early avg v(xdut.det) from=395n to=405n
 meas tran late avg v(xdut.det) from=580n to=590n
-* the switch opens at 650 ns, behind the buffers
-meas tran det_end find v(xdut.det) at=650n
-meas tran held_end find v(xdut.held) at=650n
-meas tran held_after find v(xdut.held) at=690n
+* the level the search means to sample is det before the strobe, and the switch opens
+* at 700 ns, behind the buffers, as the code changes
+meas tran settled avg v(xdut.det) from=595n to=600n
+meas tran held_end find v(xdut.held) at=700n
+meas tran held_after find v(xdut.held) at=740n
 meas tran level avg v(xdut.det) from=950n to=1000n
 meas tran top max v(xdut.det) from=950n to=1000n
 meas tran bottom min v(xdut.det) from=950n to=1000n
@@ -72,7 +76,7 @@ let rise_mv = (level - idle) * 1e3
 let ripple_mv = (top - bottom) * 1e3
 let step_mv = abs(late - before) * 1e3
 let settle_mv = abs(late - early) * 1e3
-let acquire_mv = abs(det_end - held_end) * 1e3
+let acquire_mv = abs(held_end - settled) * 1e3
 let pedestal_mv = abs(held_after - held_end) * 1e3
 print rise_mv ripple_mv step_mv settle_mv acquire_mv pedestal_mv
 .endc

@@ -4,6 +4,7 @@ iip3: two tones at 899 and 901 MHz, -35 dBm each, at the best code
 
 * open-circuit peak of each tone for -35 dbm available into 50 ohm
 .param tone=11.25m
+xport src rfin 0 rf_port
 vsrc src tone2 dc 0 ac 1 sin(0 {tone} 899meg)
 vtone2 tone2 0 dc 0 sin(0 {tone} 901meg)
 

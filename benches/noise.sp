@@ -2,6 +2,7 @@ noise: noise figure at the best code and its neighbours
 .include benches/lna_bench.sp
 .include benches/static_code.sp
 
+xport src rfin 0 rf_port
 vsrc src 0 dc 0 ac 1
 
 .control

@@ -2,6 +2,7 @@ power: lna and bias supply with the calibration path off, at code 0 and code 15
 .include benches/lna_bench.sp
 .include benches/static_code.sp
 
+xport src rfin 0 rf_port
 vsrc src 0 dc 0
 .param held_level=0
 .ic v(xdut.held)={held_level}

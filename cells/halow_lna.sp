@@ -24,14 +24,22 @@ xinv_en en_n cal_en vdd_cal vss sg13g2_inv_1
 xbuf_sample sample_p sample vdd_cal vss sg13g2_buf_1
 xinv_sample sample_n sample vdd_cal vss sg13g2_inv_1
 xbuf_strobe strobe_p strobe vdd_cal vss sg13g2_buf_1
-xinv_strobe strobe_n strobe vdd_cal vss sg13g2_inv_1
 xbuf_dec dec dec_p vdd_cal vss sg13g2_buf_1
+
+* live hold control
+* held from the strobe to the end of a sample; it lets go only once the latch has reset
+* and the held switch has opened, because its bootstrap draws charge from det as it closes
+xdly_strobe strobe_late strobe vdd_cal vss sg13g2_dlygate4sd3_1
+xdly_sample1 sample_mid sample vdd_cal vss sg13g2_dlygate4sd3_1
+xdly_sample2 sample_late sample_mid vdd_cal vss sg13g2_dlygate4sd3_1
+xnor_live live_track strobe strobe_late sample sample_late vdd_cal vss sg13g2_nor4_1
+xinv_live live_hold live_track vdd_cal vss sg13g2_inv_1
 
 xdetector out det vdd_cal vss en en_n detector
 xhold det held sample_p sample_n vdd_cal vss sample_hold
 
 * the live level is held too while the latch decides, so that its kickback
 * stays on both inputs alike instead of draining from the live side only
-xlive det live strobe_n strobe_p vdd_cal vss sample_hold
+xlive det live live_track live_hold vdd_cal vss sample_hold
 xlatch live held strobe_p dec_p vdd_cal vss strongarm
 .ends halow_lna

@@ -125,3 +125,36 @@ A second review of the plan added three cases.
      - The power bench also measures the vdd_cal current with cal_en low, with the
        hold at 0, 0.3 and 0.6 V.
      - ``cal_path_off`` row at every corner, at most 1 uA.
+
+A review of the first landing added two more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R12
+     - The sample rose at the clock edge at which the strobe fell, so the live hold
+       closed onto det while the held hold acquired. The held level ended 1.5 to 2.3 mV
+       below the settled level of the code it sampled, always in favour of the later
+       code, and the detector testbench, which never strobed, did not show it.
+     - medium
+     - The live hold stays held through the sample and lets go 0.8 ns after it, once
+       the held switch has opened. The held level tracks the whole first code, so no
+       sample starts from an empty hold.
+     - detector testbench with the search's strobe and sample (``hold_acquisition``
+       row), and ``held_error``, the worst held level after a sample against det
+       settled before its strobe, from the cal bench at every corner, at most 1 mV.
+   * - R17
+     - CI took 1131 to 1794 s. The offset samples took about 100 CPU-minutes and the
+       configurations ran one after another, so a second configuration, the model
+       bench and the logic flow would not fit in about 20 minutes.
+     - medium
+     - ``make signoff`` runs every configuration at once, each with its own cores,
+       folder and log. The offset ramp is shorter, its trip is taken midway between
+       strobes, and its run stops at the decision.
+     - the CI wall time in the README at each landing.

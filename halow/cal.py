@@ -1,8 +1,9 @@
-"""Calibration bench: the whole circuit as transistors, with the search logic in d_cosim,
-from reset through 90 clock cycles; then AC at the chosen code and at every code.
-Run by signoff as a command bench, or by hand at one corner with its header and netlist."""
+"""Calibration bench: benches/cal_transient.sp (whole circuit from reset to done, the search
+in d_cosim) and benches/cal_sweep.sp (AC at every code), run at one corner with the corner's
+header and cells in front. Run by signoff as a command bench."""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -14,95 +15,36 @@ from .post import CODES, at_frequency, best_code, print_figures
 from .wrdata import ReadoutError
 
 ROOT = Path(__file__).resolve().parent.parent
+TRANSIENT = ROOT / "benches/cal_transient.sp"
+SWEEP = ROOT / "benches/cal_sweep.sp"
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 PERIOD = 50e-9
 RESET = 100e-9
-# a start from a supply and reference ramp holds reset for ten RG (Cdc + Ct) and more
-STARTUP_RESET = 4.1e-6
-RAMP = "pwl(0 0 100n {value})"
 CYCLES = 90
 NO_DONE = 91
-TONE_DBM = -25.0
 TONE_HZ = 900e6
-STEP = "40p"
-
-BENCH = """\
-.include {stdcells}
-.include {root}/cells/coil.sp
-.include {root}/cells/bench_fixture.sp
-.include {root}/cells/halow_lna.sp
-
-vsup vdd 0 {supply}
-vsup_cal vdd_cal 0 {supply}
-vsup_mix vdd_mix 0 {supply}
-iref vdd ibias {reference}
-
-xport src rfin 0 rf_port
-xdut rfin out ibias c3 c2 c1 c0 smp stb en dec vdd vdd_cal 0 halow_lna
-xmix out vdd_mix 0 mixer_load
-"""
-
-TRANSIENT = """\
-calibration transient, whole circuit with the search in d_cosim
-.include {header}
-.include {netlist}
-{bench}
-* -25 dbm available at the port
-vsrc src 0 dc 0 sin(0 {amplitude} {tone})
-
-* bench clock and reset through 50 ohm, 100 ps edges
-vclk clk_src 0 pulse(0 {{vdd}} {first_edge} 100p 100p {half} {period})
-rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 {reset} 0 {reset_edge} {{vdd}})
-rrst rst_src rst_n 50
-
-aadc [clk rst_n dec] [clk_d rst_d dec_d] to_logic
-.model to_logic adc_bridge in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=10p fall_delay=10p
-.model search d_cosim simulation="{library}"
-alogic [clk_d rst_d dec_d] [done_d en_d stb_d smp_d c3_d c2_d c1_d c0_d] search
-adac [done_d en_d stb_d smp_d c3_d c2_d c1_d c0_d] [done en stb smp c3 c2 c1 c0] to_pins
-.model to_pins dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=100p t_fall=100p
-
-.control
-save v(clk) v(rst_n) v(done) v(c0) v(c1) v(c2) v(c3) v(en) v(det) v(held) v(dec)
-* the run ends once done and the final code have settled
-stop when v(done) > {settled}
-tran {step} {stop} 0 {step}
-set wr_singlescale
-set wr_vecnames
-wrdata transient.txt v(clk) v(rst_n) v(done) v(c0) v(c1) v(c2) v(c3)
-.endc
-.end
-"""
-
-SWEEP = """\
-ac sweep at every code, calibration path off
-.include {header}
-.include {netlist}
-{bench}
-vsrc src 0 dc 0 ac 1
-.include {root}/benches/static_code.sp
-
-.control
-set wr_singlescale
-set wr_vecnames
-let code = 0
-while code < 16
-  alterparam code = $&code
-  reset
-  set name = $&code
-  ac lin 201 800meg 1000meg
-  wrdata sweep_{{$name}}.txt v(rfin) v(out)
-  destroy all
-  let code = code + 1
-end
-.endc
-.end
-"""
+# det is averaged over the last 5 ns before each strobe, four and a half tone periods
+SETTLED_WINDOW = 5e-9
+# a start from a supply and reference ramp holds reset for ten RG (Cdc + Ct) and more
+STARTUP = {"startup": "1", "reset": "4.1u"}
+COSIM_MODEL = re.compile(r'(\.model\s+search\s+d_cosim\s+simulation=)"[^"]*"')
 
 
-def tone_amplitude(dbm=TONE_DBM, r_source=50.0):
-    """Open-circuit peak voltage of a source that makes dbm available into r_source."""
-    return np.sqrt(8 * r_source * 1e-3 * 10 ** (dbm / 10))
+def deck_text(path, header, netlist, library=None, params=None):
+    """The deck with the corner's header and cells after its title line, so that the cells
+    come before the fixture's own copies (ngspice keeps the first definition), the search
+    library in place of the project-relative one, and parameters that override the deck's."""
+    lines = Path(path).read_text().splitlines()
+    if len(lines) < 2 or lines[-1].strip().lower() != ".end":
+        raise ReadoutError(f"{path}: not a deck with a title line and .end")
+    text = "\n".join([lines[0], f".include {header}", f".include {netlist}", *lines[1:-1]])
+    if library is not None:
+        text, found = COSIM_MODEL.subn(lambda match: f'{match[1]}"{library}"', text)
+        if found != 1:
+            raise ReadoutError(f"{path}: no single d_cosim model of the search")
+    if params:
+        text += "\n.param " + " ".join(f"{name}={value}" for name, value in params.items())
+    return text + "\n.end\n"
 
 
 def run_ngspice(deck, folder, log):
@@ -122,6 +64,10 @@ def rising_edges(time, values, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def falling_edges(time, values, threshold):
+    return rising_edges(time, -values, -threshold)
+
+
 def count_cycles(time, clock, reset, done, vdd, limit=CYCLES):
     """Rising clock edges from the first after reset up to the one at which done rose;
     limit + 1 where done never rose."""
@@ -138,17 +84,41 @@ def count_cycles(time, clock, reset, done, vdd, limit=CYCLES):
     return counted if counted <= limit else limit + 1
 
 
+def held_errors(time, det, held, strobe, sample, vdd):
+    """For each sample, the held level where sample falls less the mean of det over the
+    window before the strobe that preceded it, in mV."""
+    threshold = vdd / 2
+    starts = rising_edges(time, sample, threshold)
+    ends = falling_edges(time, sample, threshold)
+    strobes = rising_edges(time, strobe, threshold)
+    if starts.size == 0:
+        raise ReadoutError("sample never rose")
+    errors = []
+    for start in starts:
+        end, before = ends[ends > start], strobes[strobes < start]
+        if end.size == 0:
+            raise ReadoutError(f"the sample at {start * 1e9:.1f} ns never ended")
+        if before.size == 0 or before[-1] - SETTLED_WINDOW < time[0]:
+            raise ReadoutError(f"no strobe with a settled window before the sample at {start * 1e9:.1f} ns")
+        window = np.linspace(before[-1] - SETTLED_WINDOW, before[-1], 101)
+        settled = np.interp(window, time, det).mean()
+        errors.append((np.interp(end[0], time, held) - settled) * 1e3)
+    return np.array(errors)
+
+
 def final_code(table, vdd):
     bits = [wrdata.column(table, f"v(c{bit})")[-1] > vdd / 2 for bit in range(4)]
     return sum(int(bit) << index for index, bit in enumerate(bits))
 
 
 def figures(folder, vdd):
-    table = wrdata.read(folder / "transient.txt")
+    table = wrdata.read(folder / "cal_transient.txt")
     time = wrdata.column(table, "time")
     cycles = count_cycles(time, wrdata.column(table, "v(clk)"), wrdata.column(table, "v(rst_n)"),
                           wrdata.column(table, "v(done)"), vdd)
     chosen = final_code(table, vdd)
+    held = held_errors(time, wrdata.column(table, "v(xdut.det)"), wrdata.column(table, "v(xdut.held)"),
+                       wrdata.column(table, "v(stb)"), wrdata.column(table, "v(smp)"), vdd)
 
     sweeps, centre = {}, []
     for code in CODES:
@@ -165,6 +135,7 @@ def figures(folder, vdd):
         "code_error": abs(chosen - best_code(centre)),
         "band_gain_db": float(rf.in_band(freq, gain).min()),
         "peak_mhz": float(freq[int(np.argmax(gain))] / 1e6),
+        "held_error_mv": float(np.abs(held).max()),
     }
 
 
@@ -177,26 +148,23 @@ def main():
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     library = Path(os.environ.get("HALOW_COSIM", ROOT / "build/cosim/cal_search.so")).resolve()
-    if not library.is_file():
-        print(f"error: {library} is missing; run make cosim", file=sys.stderr)
-        return 2
+    stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), STDCELLS)
+    for needed in (library, stdcells):
+        if not needed.is_file():
+            print(f"error: {needed} is missing" + "; run make cosim" * (needed == library), file=sys.stderr)
+            return 2
 
-    stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    startup = os.environ.get("HALOW_STARTUP") == "1"
-    reset = STARTUP_RESET if startup else RESET
-    steady = BENCH.format(root=ROOT, stdcells=stdcells, supply="{vdd}", reference="44u")
-    bench = steady if not startup else BENCH.format(root=ROOT, stdcells=stdcells, supply=RAMP.format(value="{vdd}"),
-                                                    reference=RAMP.format(value="44u"))
-    stop = reset + (CYCLES + 0.5) * PERIOD
-    transient = TRANSIENT.format(header=header, netlist=netlist, bench=bench, amplitude=f"{tone_amplitude():.6g}",
-                                 tone=f"{TONE_HZ:g}", first_edge=f"{PERIOD / 2:g}", half=f"{PERIOD / 2 - 100e-12:g}",
-                                 period=f"{PERIOD:g}", reset=f"{reset:g}", reset_edge=f"{reset + 100e-12:g}",
-                                 library=library, stop=f"{stop:g}", step=STEP, settled=f"{0.95 * vdd:g}")
-    (folder / "transient.sp").write_text(transient)
-    (folder / "sweep.sp").write_text(SWEEP.format(header=header, netlist=netlist, bench=steady, root=ROOT))
+    # the fixture includes the standard cells by name, as a hand run finds them on its sourcepath
+    link = folder / stdcells.name
+    link.unlink(missing_ok=True)
+    link.symlink_to(stdcells)
+
+    params = STARTUP if os.environ.get("HALOW_STARTUP") == "1" else None
     try:
-        run_ngspice(folder / "transient.sp", folder, "transient.log")
-        run_ngspice(folder / "sweep.sp", folder, "sweep.log")
+        (folder / "cal_transient.sp").write_text(deck_text(TRANSIENT, header, netlist, library, params))
+        (folder / "cal_sweep.sp").write_text(deck_text(SWEEP, header, netlist))
+        run_ngspice(folder / "cal_transient.sp", folder, "cal_transient.log")
+        run_ngspice(folder / "cal_sweep.sp", folder, "cal_sweep.log")
         result = figures(folder, vdd)
     except ReadoutError as error:
         print(f"error: {error}", file=sys.stderr)

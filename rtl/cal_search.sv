@@ -40,15 +40,21 @@ module cal_search #(
                     state  <= WAIT;
                 end
 
-                // detector and bias settle
+                // detector and bias settle; the held level tracks the first code from
+                // here on, so that its sample never starts from an empty hold
                 WAIT: begin
+                    sample <= 1'b1;
                     if (count == 0) state <= SET;
                     else count <= count - 1'b1;
                 end
 
-                SET: state <= SETTLE;
+                SET: begin
+                    sample <= first;
+                    state  <= SETTLE;
+                end
 
                 SETTLE: begin
+                    sample <= first;
                     strobe <= 1'b1;
                     state  <= STROBE;
                 end

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -49,7 +51,78 @@ def test_reset_never_released():
         cal.count_cycles(time, clock, np.zeros_like(reset), done, VDD)
 
 
-def test_tone_amplitude_of_minus_25_dbm():
-    # 3.16 uW into 50 ohm is 17.8 mV peak at the matched port, twice that open-circuit
-    assert cal.tone_amplitude() == pytest.approx(2 * np.sqrt(2 * 50 * 10 ** -5.5), rel=1e-6)
-    assert cal.tone_amplitude(-19) == pytest.approx(2 * cal.tone_amplitude(-25), rel=0.01)
+def sample_sequence(levels, held_offsets, step=50e-12):
+    """det at each code's level, a strobe in the third cycle of each code and a sample in
+    the fourth, and held reaching its level plus the given offset by the sample's end."""
+    cycle = cal.PERIOD
+    time = np.arange(0, 4 * cycle * len(levels) + cycle, step)
+    det, held = np.zeros_like(time), np.zeros_like(time)
+    strobe, sample = np.zeros_like(time), np.zeros_like(time)
+    for index, (level, offset) in enumerate(zip(levels, held_offsets)):
+        start = 4 * cycle * index
+        code = (time >= start) & (time < start + 4 * cycle)
+        det[code] = level
+        strobe[(time >= start + 2 * cycle) & (time < start + 3 * cycle)] = VDD
+        sample[(time >= start + 3 * cycle) & (time < start + 4 * cycle)] = VDD
+        # det dips after the strobe, so only the window before it is the settled level
+        det[(time >= start + 3 * cycle) & (time < start + 3.5 * cycle)] = level - 0.02
+        held[time >= start + 3 * cycle] = level + offset
+    return time, det, held, strobe, sample
+
+
+def test_held_error_of_known_offset():
+    errors = cal.held_errors(*sample_sequence([0.45, 0.46], [-1.6e-3, 0.4e-3]), VDD)
+    assert errors == pytest.approx([-1.6, 0.4], abs=0.02)
+
+
+@pytest.mark.parametrize("offsets", [[0.5e-3, -1.2e-3], [-1.2e-3, 0.5e-3]])
+def test_held_error_worst_in_either_order(offsets):
+    errors = cal.held_errors(*sample_sequence([0.45, 0.46], offsets), VDD)
+    assert np.abs(errors).max() == pytest.approx(1.2, abs=0.02)
+
+
+def test_held_error_without_a_sample():
+    time, det, held, strobe, sample = sample_sequence([0.45], [0.0])
+    with pytest.raises(ReadoutError):
+        cal.held_errors(time, det, held, strobe, np.zeros_like(sample), VDD)
+
+
+def test_held_error_without_a_strobe_before_the_sample():
+    time, det, held, strobe, sample = sample_sequence([0.45], [0.0])
+    with pytest.raises(ReadoutError):
+        cal.held_errors(time, det, held, np.zeros_like(strobe), sample, VDD)
+
+
+def test_held_error_of_a_sample_that_never_ends():
+    time, det, held, strobe, sample = sample_sequence([0.45], [0.0])
+    sample[time > 3.5 * cal.PERIOD] = VDD
+    with pytest.raises(ReadoutError):
+        cal.held_errors(time, det, held, strobe, sample, VDD)
+
+
+def test_deck_text_puts_header_and_cells_after_the_title(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text('title line\n.param reset=100n\n.model search d_cosim simulation="build/x.so"\n.end\n')
+    text = cal.deck_text(deck, "/h.spice", "/c.spice", Path("/lib/search.so"), {"reset": "4.1u"})
+    lines = text.splitlines()
+    assert lines[:3] == ["title line", ".include /h.spice", ".include /c.spice"]
+    assert 'simulation="/lib/search.so"' in text and "build/x.so" not in text
+    # the last .param wins in ngspice, so the override stands after the deck's own
+    assert lines[-2:] == [".param reset=4.1u", ".end"]
+
+
+def test_deck_text_of_the_bench_decks():
+    for deck in (cal.TRANSIENT, cal.SWEEP):
+        text = cal.deck_text(deck, "/h.spice", "/c.spice")
+        assert text.splitlines()[1] == ".include /h.spice"
+    assert "/lib/search.so" in cal.deck_text(cal.TRANSIENT, "/h", "/c", Path("/lib/search.so"))
+
+
+def test_deck_text_of_a_garbled_deck(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title line\nr1 a 0 1k\n")
+    with pytest.raises(ReadoutError):
+        cal.deck_text(deck, "/h.spice", "/c.spice")
+    deck.write_text("title line\nr1 a 0 1k\n.end\n")
+    with pytest.raises(ReadoutError):
+        cal.deck_text(deck, "/h.spice", "/c.spice", Path("/lib/search.so"))

@@ -7,8 +7,9 @@ binary cap_cmim bank. At start-up a 900 MHz tone at -25 dBm enters the port, a
 square-law detector reads the tank, a sample-and-hold keeps the best level so far, a
 StrongARM latch compares the live level with the held one, and a SystemVerilog search on
 a 20 MHz clock steps the codes and keeps the best. A second hold keeps the live level
-while the latch decides, so that the latch's kickback lands alike on both inputs. The
-calibration path then powers down and the LNA runs alone.
+while the latch decides, so that the latch's kickback lands alike on both inputs, and
+until a sample has ended, so that its switch never closes onto the detector while the
+held level is acquired. The calibration path then powers down and the LNA runs alone.
 
 ```
             LG (Q 8)                      VDD ──┬─────────────┐
@@ -78,7 +79,9 @@ ff_hot. `make case-cal78` ran the search lengthened to 78 cycles at tt: the benc
 | vdd, vss | supply | 1.08 to 1.32 V for the LNA, its bias and the code buffers |
 | vdd_cal | supply | same level as vdd, for the detector, hold and latch only |
 | code3 to code0 | in | bank code from the logic |
-| sample, strobe, cal_en | in | hold track, latch clock, calibration path enable |
+| sample | in | held level tracks det while high |
+| strobe | in | latch clock; the live level is held from its rise to the end of the next sample |
+| cal_en | in | calibration path enable |
 | dec | out | latch decision to the logic, high when the live level exceeds the held level |
 
 rst_n of the search logic must stay low for at least 4 us after vdd and ibias are
@@ -98,10 +101,19 @@ in-band gain:
 
     make cal
 
-Tests (the readouts' pytest suite, then `signoff run` on each configuration in
-signoff/):
+Tests (the readouts' pytest suite, then `signoff run` on every configuration in
+signoff/ at once, each on its own cores with its log in build/ci/):
 
     make test
+
+The cal bench runs two plain ngspice decks, benches/cal_transient.sp and
+benches/cal_sweep.sp, after putting the corner's header and cells in front of them.
+Every bench includes the fixture benches/lna_bench.sp (supplies, reference, the
+circuit and the mixer load), and adds its own input. To run a cal deck by hand, give it
+a corner's models and run it from the project root after `make cosim`; `.param
+startup=1 reset=4.1u` at its end gives the start from a supply and reference ramp.
+`SIMFLAGS` passes more options to `signoff sim` in the targets below (for example
+`SIMFLAGS="--out build/run-x -j 2"`).
 
 Other targets: `make case-cal78` runs the calibration with the search lengthened to 78
 cycles, and `make case-startup` runs it at ss_cold from a supply and reference ramp
