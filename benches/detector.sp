@@ -15,10 +15,11 @@ vc3 c3 0 pwl(0 {vdd*bit(first,3)} 300n {vdd*bit(first,3)} 300.1n {vdd*bit(second
 
 * calibration path on; each of the first two codes ends as the search ends it, a strobe
 * cycle with the live level held and the latch clocked, then a sample cycle. The held
-* level tracks the whole first code, as in the search.
+* level tracks the first code up to its strobe, as in the search.
 ven en 0 {vdd}
 vstb stb 0 pwl(0 0 200n 0 200.1n {vdd} 250n {vdd} 250.1n 0 600n 0 600.1n {vdd} 650n {vdd} 650.1n 0)
-vsmp smp 0 pwl(0 0 50n 0 50.1n {vdd} 300n {vdd} 300.1n 0 650n 0 650.1n {vdd} 700n {vdd} 700.1n 0)
+vsmp smp 0 pwl(0 0 50n 0 50.1n {vdd} 200n {vdd} 200.1n 0 250n 0 250.1n {vdd} 300n {vdd} 300.1n 0
++ 650n 0 650.1n {vdd} 700n {vdd} 700.1n 0)
 
 .control
 * tank swing at every code, from the small-signal gain

@@ -21,8 +21,6 @@ xinv3 bn3 code3 vdd vss sg13g2_inv_1
 * calibration path controls
 xbuf_en en cal_en vdd_cal vss sg13g2_buf_1
 xinv_en en_n cal_en vdd_cal vss sg13g2_inv_1
-xbuf_sample sample_p sample vdd_cal vss sg13g2_buf_1
-xinv_sample sample_n sample vdd_cal vss sg13g2_inv_1
 xbuf_strobe strobe_p strobe vdd_cal vss sg13g2_buf_1
 xbuf_dec dec dec_p vdd_cal vss sg13g2_buf_1
 
@@ -35,8 +33,14 @@ xdly_sample2 sample_late sample_mid vdd_cal vss sg13g2_dlygate4sd3_1
 xnor_live live_track strobe strobe_late sample sample_late vdd_cal vss sg13g2_nor4_1
 xinv_live live_hold live_track vdd_cal vss sg13g2_inv_1
 
+* held hold control
+* a sample starts only once the latch has reset, so that the latch's kick has left the
+* floating hold before it closes onto det; it ends as fast as through a buffer
+xnor_held held_track strobe_late sample vdd_cal vss sg13g2_nor2b_1
+xnand_held held_hold strobe_late sample vdd_cal vss sg13g2_nand2b_1
+
 xdetector out det vdd_cal vss en en_n detector
-xhold det held sample_p sample_n vdd_cal vss sample_hold
+xhold det held held_track held_hold vdd_cal vss sample_hold
 
 * the live level is held too while the latch decides, so that its kickback
 * stays on both inputs alike instead of draining from the live side only

@@ -74,26 +74,37 @@ Acquisition judged from an empty hold
 
 Held level low after each strobe
    The sample pulse rose at the clock edge at which the strobe fell, so the live hold
-   closed its switch onto det while the held hold acquired. Both bootstrapped switches
-   draw charge from det as they close, and det dipped 15 to 18 mV at the start of the
+   closed its switch onto det while the held hold acquired. The bootstrap of each switch
+   draws charge from det as it closes, and det dipped 15 to 18 mV at the start of the
    sample. In the cal transient at tt (run build/run-cal-base, schematic) every held
    level ended 1.5 to 1.9 mV below det settled before its strobe, and the detector
-   testbench with the search's strobe and sample read 1.90 mV of acquisition error.
-   The live hold is now held from the strobe to the end of a sample and lets go after a
-   0.8 ns delay, once the held switch has opened, so that det carries only the held
-   switch's own charge while it is sampled (0.90 mV in the detector testbench at tt).
+   testbench with the search's strobe and sample read 1.90 mV of acquisition error at
+   tt. The live hold is now held from the strobe to the end of a sample and lets go
+   0.8 ns after it, once the held switch has opened (0.90 mV in the detector testbench
+   at tt).
 
 Live hold reconnected after the latch reset
    Letting the live hold go 0.4 ns after the strobe fell, once the latch had reset but
-   with the sample still starting at that edge, left 1.78 mV of acquisition error at
-   tt. The latch's kick reverses on the floating hold when the latch resets, so it was
-   not the cause; the charge drawn by the live switch's bootstrap was.
+   with the sample still starting at that edge, left 1.78 mV of acquisition error at tt
+   in the detector testbench. The latch's kick reverses on the floating hold when the
+   latch resets, so it was not the cause; the charge drawn by the live switch was.
+
+Held switch closed during the latch reset
+   Holding the held switch open until 0.4 ns after the strobe fell, so that the latch's
+   kick leaves the held level before it closes, read 0.92 mV against 0.90 mV at tt. It
+   is kept, because it also keeps the kick off det. What remains is the detector's
+   output network recharging the held capacitor: det and the held level recover
+   together with a time constant near 15 ns at tt, and end about 2.2% of the step
+   between the two sampled codes low. The earlier acquisition figure, det against the
+   held level at the end of the sample, could not see this common recovery.
 
 First sample from an empty hold
    The first code is always sampled, and the held level acquired it from an empty hold
    in one cycle. In the cal transient at tt (run build/run-cal-base) it ended 4.1 mV
-   low. The search now keeps sample high from the start wait to the end of the first
-   code's sample cycle, so the held level tracks det for the whole first code.
+   low. The search now keeps sample high from the start wait up to the first code's
+   strobe, so the held level tracks the first code and its sample starts from a small
+   step. Tracking on through the strobe left 0.97 mV, because the latch's kick then
+   lands on det and the held level together.
 
 StrongARM latch
 ---------------
@@ -132,8 +143,10 @@ Offset ramp longer than its resolution needs
    The ramp of 12 to 15 mV either side over 48 strobes took 5.1 us for each of the 80
    samples, about 100 CPU-minutes of a CI run, and stepped 0.55 mV a strobe with the
    trip taken at the first strobe above it, a bias of half a step. The ramp now runs
-   9.6 to 12 mV either side over 32 strobes, the trip is taken midway between the last
-   strobe below and the first above, and the run stops at the decision. The step of 0.6
-   to 0.75 mV adds about 0.2 mV in quadrature to a sigma near 1.1 mV, about 0.05 mV on
-   mean plus 3 sigma, and the half-step bias is gone. The range is still over twice the
-   worst mean plus 3 sigma (4.28 mV). A seed whose trip lies outside it fails its run.
+   from 2.5% below the held level to 3.5% above over 32 strobes, the trip is taken
+   midway between the last strobe below and the first above, and the run stops at the
+   decision. The step of 0.6 to 0.75 mV adds about 0.2 mV in quadrature to a sigma near
+   1.1 mV, about 0.05 mV on mean plus 3 sigma, and the half-step bias is gone. The held
+   level creeps up about 0.1 mV a strobe with the latch's kick (two ff_hot seeds in run
+   build/run-cal-off), so the ramp covers an offset from about -8 to +7 mV, and a seed
+   whose trip lies outside it fails its run.

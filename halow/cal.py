@@ -85,21 +85,25 @@ def count_cycles(time, clock, reset, done, vdd, limit=CYCLES):
 
 
 def held_errors(time, det, held, strobe, sample, vdd):
-    """For each sample, the held level where sample falls less the mean of det over the
-    window before the strobe that preceded it, in mV."""
+    """For each sample that starts after a strobe, the held level where sample falls less
+    the mean of det over the window before the last strobe, in mV. The held level's
+    tracking of the first code up to its strobe is not a sample."""
     threshold = vdd / 2
-    starts = rising_edges(time, sample, threshold)
-    ends = falling_edges(time, sample, threshold)
     strobes = rising_edges(time, strobe, threshold)
+    if strobes.size == 0:
+        raise ReadoutError("strobe never rose")
+    starts = rising_edges(time, sample, threshold)
+    starts = starts[starts > strobes[0]]
+    ends = falling_edges(time, sample, threshold)
     if starts.size == 0:
-        raise ReadoutError("sample never rose")
+        raise ReadoutError("no sample after a strobe")
     errors = []
     for start in starts:
         end, before = ends[ends > start], strobes[strobes < start]
         if end.size == 0:
             raise ReadoutError(f"the sample at {start * 1e9:.1f} ns never ended")
-        if before.size == 0 or before[-1] - SETTLED_WINDOW < time[0]:
-            raise ReadoutError(f"no strobe with a settled window before the sample at {start * 1e9:.1f} ns")
+        if before[-1] - SETTLED_WINDOW < time[0]:
+            raise ReadoutError(f"no settled window before the strobe at {before[-1] * 1e9:.1f} ns")
         window = np.linspace(before[-1] - SETTLED_WINDOW, before[-1], 101)
         settled = np.interp(window, time, det).mean()
         errors.append((np.interp(end[0], time, held) - settled) * 1e3)

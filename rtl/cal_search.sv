@@ -40,8 +40,8 @@ module cal_search #(
                     state  <= WAIT;
                 end
 
-                // detector and bias settle; the held level tracks the first code from
-                // here on, so that its sample never starts from an empty hold
+                // detector and bias settle; the held level tracks the first code up to
+                // its strobe, so that its sample never starts from an empty hold
                 WAIT: begin
                     sample <= 1'b1;
                     if (count == 0) state <= SET;
@@ -54,7 +54,6 @@ module cal_search #(
                 end
 
                 SETTLE: begin
-                    sample <= first;
                     strobe <= 1'b1;
                     state  <= STROBE;
                 end

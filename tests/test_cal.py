@@ -126,3 +126,11 @@ def test_deck_text_of_a_garbled_deck(tmp_path):
     deck.write_text("title line\nr1 a 0 1k\n.end\n")
     with pytest.raises(ReadoutError):
         cal.deck_text(deck, "/h.spice", "/c.spice", Path("/lib/search.so"))
+
+
+def test_held_error_skips_the_tracking_before_the_first_strobe():
+    time, det, held, strobe, sample = sample_sequence([0.45, 0.46], [-0.3e-3, -0.6e-3])
+    # the search's held level tracks the first code from the start wait up to its strobe
+    sample[(time > 0.5 * cal.PERIOD) & (time < 2 * cal.PERIOD)] = VDD
+    errors = cal.held_errors(time, det, held, strobe, sample, VDD)
+    assert errors == pytest.approx([-0.3, -0.6], abs=0.02)

@@ -124,5 +124,9 @@ with reset held for 4.1 us.
 operating point, so the start-up wait holds at the slow corner.
 
 CI (`.ci/run` on a clean clone, with the locked limits beside it) took 1794 s, about
-30 minutes, on 8 cores with nothing else running. The three calibration transients take 12 to 20 minutes
-each and set most of it. The 80 offset samples take about 15 minutes on 8 cores.
+30 minutes, on 8 cores with nothing else running, before the configurations ran side by
+side. The three calibration transients take 12 to 20 minutes each and set most of it.
+`make signoff` now starts every configuration at once, halow_lna on 6 cores and every
+other on 2 (`JOBS_<name>` in the Makefile), and prints each log whole once all have
+ended. The offset samples, about 100 of the 136 CPU-minutes, now ramp over 32 strobes
+instead of 48 and stop at the decision, about half the simulated time.
