@@ -13,7 +13,7 @@ vsup_cal vdd_cal 0 {vdd}
 * mean plus 3 sigma (4.28 mV). The trip is taken midway between the last strobe below
 * and the first above, so the step adds about 0.2 mV in quadrature to a sigma near
 * 1.1 mV and no bias.
-.param level=110u down=25m up=35m
+.param level=220u down=25m up=35m
 idet vdd_cal x pwl(0 {level} 200n {level} 210n {level*(1-down)} 3410n {level*(1+up)})
 xfilter x det vss detector_filter
 vss vss 0 0

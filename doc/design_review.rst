@@ -146,7 +146,8 @@ A review of the first landing added two more.
      - The live hold stays held through the sample and lets go 0.8 ns after it, once
        the held switch has opened, and the held switch closes only once the latch has
        reset. The held level tracks the first code up to its strobe, so no sample
-       starts from an empty hold.
+       starts from an empty hold. The detector's mirror ratio of 28 into 1.6 kohm
+       halves the time in which its output network recharges the held capacitor.
      - detector testbench with the search's strobe and sample (``hold_acquisition``
        row), and ``held_error``, the worst held level after a sample against det
        settled before its strobe, from the cal bench at every corner, at most 1 mV.

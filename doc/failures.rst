@@ -36,8 +36,8 @@ Detector and hold
 
 Hold charged too slowly through a large load
    A 31 kohm detector load made the hold charge through the load and the second filter
-   resistor with a time constant near 80 ns. A 1:14 pMOS mirror now drives a 3.2 kohm
-   load.
+   resistor with a time constant near 80 ns. A 1:14 pMOS mirror into a 3.2 kohm load
+   fixed it, and the ratio was later raised to 28 into 1.6 kohm (below).
 
 Matched filter capacitor slowed the output
    Making the last filter capacitor equal to the hold capacitor doubles the output
@@ -92,11 +92,30 @@ Live hold reconnected after the latch reset
 Held switch closed during the latch reset
    Holding the held switch open until 0.4 ns after the strobe fell, so that the latch's
    kick leaves the held level before it closes, read 0.92 mV against 0.90 mV at tt. It
-   is kept, because it also keeps the kick off det. What remains is the detector's
-   output network recharging the held capacitor: det and the held level recover
-   together with a time constant near 15 ns at tt, and end about 2.2% of the step
-   between the two sampled codes low. The earlier acquisition figure, det against the
-   held level at the end of the sample, could not see this common recovery.
+   is kept, because it also keeps the kick off det. What remained is the next entry.
+
+Output network too slow to recharge the hold
+   Once a sample starts on a settled det, det and the held level still recover
+   together from the charge that the held capacitor takes, with a time constant near
+   15 ns at tt through the 3.2 kohm load and 3.5 pF. They ended about 2.2% of the step
+   between the two sampled codes low at tt and 4% at ss_cold: 0.92 and 1.97 mV after
+   the largest step in the detector testbench. The earlier acquisition figure, det
+   against the held level at the end of the sample, could not see this common recovery.
+   Halving the first filter capacitor gave 0.74 mV at tt with twice the ripple, not
+   enough for ss_cold. The mirror ratio is now 28 into 1.6 kohm, the same transimpedance
+   with half the time constant: 0.29 mV at tt and 0.86 mV at ss_cold, with a ripple of
+   0.22 and 0.14 mV and a rise of 418 and 423 mV (the resistor's end resistance puts the
+   load 3% above half).
+
+Held level low at ss_cold
+   With the fixes above, the cal transient at ss_cold (run build/run-cal-c, schematic)
+   ended the held level 1.68 mV low at code 1, 1.29 mV at code 2 and 0.69 mV at code 3,
+   about 3.3% of the step between sampled codes, against 0.48 mV at worst at tt (run
+   build/run-cal). The detector testbench at ss_cold shows both parts: 0.86 mV of
+   acquisition error after a 49 mV step, and det still 0.52 mV above its final level
+   100 ns after a code step, which the strobe then takes as the settled level. The
+   larger mirror loads its diode node, which is slower at ss_cold. The held_error row is
+   unmet at ss_cold and stands in the pending list.
 
 First sample from an empty hold
    The first code is always sampled, and the held level acquired it from an empty hold

@@ -69,6 +69,17 @@ The calibration chose code 8 at tt, 3 at ss_cold (the AC sweep's best is 4) and 
 ff_hot. `make case-cal78` ran the search lengthened to 78 cycles at tt: the bench counted
 78 cycles and every calibration row was met.
 
+The cal bench also prints the held level at the end of each sample against det settled
+before its strobe (held_error, design review R12). After the live hold was held through
+the sample, the held switch made to close after the latch reset, the first code tracked
+up to its strobe and the detector's mirror ratio raised to 28, `signoff sim
+signoff/halow_lna.toml cal` printed 0.48 mV at tt (run build/run-cal, code 8, 69 cycles,
+21.05 dB) and 1.68 mV at ss_cold (run build/run-cal-c, code 3 against the AC best 4,
+20.63 dB), both on the schematic. The ss_cold figure misses the 1 mV row and stands in
+signoff/pending. The detector testbench, which now strobes and samples as the search
+does, printed an acquisition error of 0.29 mV at tt and 0.86 mV at ss_cold, a rise of
+418 and 423 mV and a ripple of 0.22 and 0.14 mV. The table above predates these changes.
+
 ## Ports of halow_lna
 
 | port | direction | function |
