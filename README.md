@@ -140,4 +140,9 @@ side. The three calibration transients take 12 to 20 minutes each and set most o
 `make signoff` now starts every configuration at once, halow_lna on 6 cores and every
 other on 2 (`JOBS_<name>` in the Makefile), and prints each log whole once all have
 ended. The offset samples, about 100 of the 136 CPU-minutes, now ramp over 32 strobes
-instead of 48 and stop at the decision, about half the simulated time.
+instead of 48 and stop at the decision, about half the simulated time. The cal transient
+already stops when done rises. Its step averages 16 ps, never reaches the 40 ps maximum,
+and does not move with trtol. Trapezoidal integration cut it by 30% (8.1 against 11.5
+minutes at tt, before the detector's mirror change) but moved held_error from 0.996 to
+0.943 mV and one code's error by 0.23 mV, so the transient keeps gear and the header's
+reltol.
