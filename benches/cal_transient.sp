@@ -25,7 +25,6 @@ adac [done_d en_d stb_d smp_d c3_d c2_d c1_d c0_d] [done en stb smp c3 c2 c1 c0]
 .csparam stop={reset + 90.5*50n}
 .csparam settled={0.95*vdd}
 
-
 .control
 save v(clk) v(rst_n) v(done) v(c0) v(c1) v(c2) v(c3) v(stb) v(smp) v(xdut.det) v(xdut.live) v(xdut.held)
 stop when v(done) > $&settled
