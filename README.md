@@ -74,11 +74,13 @@ before its strobe (held_error, design review R12). After the live hold was held 
 the sample, the held switch made to close after the latch reset, the first code tracked
 up to its strobe and the detector's mirror ratio raised to 28, `signoff sim
 signoff/halow_lna.toml cal` printed 0.48 mV at tt (run build/run-cal, code 8, 69 cycles,
-21.05 dB) and 1.68 mV at ss_cold (run build/run-cal-c, code 3 against the AC best 4,
-20.63 dB), both on the schematic. The ss_cold figure misses the 1 mV row and stands in
-signoff/pending. The detector testbench, which now strobes and samples as the search
-does, printed an acquisition error of 0.29 mV at tt and 0.86 mV at ss_cold, a rise of
-418 and 423 mV and a ripple of 0.22 and 0.14 mV. The table above predates these changes.
+21.05 dB), 1.68 mV at ss_cold (run build/run-cal-c, code 3 against the AC best 4,
+20.63 dB) and 0.11 mV at ff_hot (run build/run-cal, code 12, the AC best, 21.03 dB), all
+on the schematic. The ss_cold figure misses the 1 mV row and stands in signoff/pending. The detector testbench, which now strobes and samples as the search
+does, printed an acquisition error of 0.29, 0.86 and 0.11 mV at tt, ss_cold and ff_hot,
+a rise of 418, 423 and 448 mV, a ripple of 0.22, 0.14 and 0.45 mV and a pedestal of
+0.04, 0.03 and 0.18 mV. The power bench at ff_hot printed 0.19 uA on vdd_cal with cal_en
+low. The table above predates these changes.
 
 ## Ports of halow_lna
 
