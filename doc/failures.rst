@@ -114,7 +114,7 @@ Held level low at ss_cold
    build/run-cal). The detector testbench at ss_cold shows both parts: 0.86 mV of
    acquisition error after a 49 mV step, and det still 0.52 mV above its final level
    100 ns after a code step, which the strobe then takes as the settled level. That tail
-   was 0.21 mV before the mirror change, in the earlier testbench where the live hold
+   was 0.20 mV before the mirror change, in the earlier testbench where the live hold
    did not reconnect at the code step; the two causes were not separated. The
    held_error row is unmet at ss_cold and stands in the pending list.
 
