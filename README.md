@@ -133,8 +133,10 @@ cycles, and `make case-startup` runs it at ss_cold from a supply and reference r
 with reset held for 4.1 us.
 
 `make case-startup` ran at ss_cold from a supply and reference ramp with reset held for
-4.1 us. It chose code 3 with 20.63 dB of in-band gain, the same as the run from a settled
-operating point, so the start-up wait holds at the slow corner.
+4.1 us. It chose code 3 with 20.63 dB of in-band gain in 69 cycles, the same as the run
+from a settled operating point, so the start-up wait holds at the slow corner. On the
+commit that made the held level a row it printed a held_error of 1.45 mV (run
+build/run-cal-c, schematic), so the target fails on that row as the steady run does.
 
 CI (`.ci/run` on a clean clone, with the locked limits beside it) took 1794 s, about
 30 minutes, on 8 cores with nothing else running, before the configurations ran side by
