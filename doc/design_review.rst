@@ -126,8 +126,8 @@ A second review of the plan added three cases.
        hold at 0, 0.3 and 0.6 V.
      - ``cal_path_off`` row at every corner, at most 1 uA.
 
-A review of the first landing, with a 12-seed power run and the netlists, added these
-cases among others.
+A review of the first landing, with a 12-seed power run, whole-circuit calibration
+transients and the netlists, added these cases.
 
 .. list-table::
    :header-rows: 1
@@ -156,3 +156,26 @@ cases among others.
        14 MHz. The margin with 1 pF is 57.8 degrees or more at every corner.
      - loop testbench (Middlebrook double injection at mirror_gate, 1 pF cap_cmim on
        ibias), ``bias_loop_margin`` row at every corner.
+   * - R12
+     - The sample rose at the clock edge at which the strobe fell, so the live hold
+       closed onto det while the held hold acquired. The held level ended 1.5 to 2.3 mV
+       below the settled level of the code it sampled, always in favour of the later
+       code, and the detector testbench, which never strobed, did not show it.
+     - medium
+     - The live hold stays held through the sample and lets go 0.8 ns after it, once
+       the held switch has opened, and the held switch closes only once the latch has
+       reset. The held level tracks the first code up to its strobe, so no sample
+       starts from an empty hold. The detector's mirror ratio of 28 into 1.6 kohm
+       halves the time in which its output network recharges the held capacitor.
+     - detector testbench with the search's strobe and sample (``hold_acquisition``
+       row), and ``held_error``, the worst held level after a sample against det
+       settled before its strobe, from the cal bench at every corner, at most 1 mV.
+   * - R17
+     - CI took 1131 to 1794 s. The offset samples took about 100 CPU-minutes and the
+       configurations ran one after another, so a second configuration, the model
+       bench and the logic flow would not fit in about 20 minutes.
+     - medium
+     - ``make signoff`` runs every configuration at once, each with its own cores,
+       folder and log. The offset ramp is shorter, its trip is taken midway between
+       strobes, and its run stops at the decision.
+     - the CI wall time in the README at each landing.

@@ -78,8 +78,8 @@ Detector and hold
 
 Hold charged too slowly through a large load
    A 31 kohm detector load made the hold charge through the load and the second filter
-   resistor with a time constant near 80 ns. A 1:14 pMOS mirror now drives a 3.2 kohm
-   load.
+   resistor with a time constant near 80 ns. A 1:14 pMOS mirror into a 3.2 kohm load
+   fixed it, and the ratio was later raised to 28 into 1.6 kohm (below).
 
 Matched filter capacitor slowed the output
    Making the last filter capacitor equal to the hold capacitor doubles the output
@@ -113,6 +113,60 @@ Acquisition judged from an empty hold
    with the output node and read 1.4 mV of acquisition error. The search never
    acquires that step after its first code, so the testbench now samples after the
    largest code-to-code step, as the search does.
+
+Held level low after each strobe
+   The sample pulse rose at the clock edge at which the strobe fell, so the live hold
+   closed its switch onto det while the held hold acquired. The bootstrap of each switch
+   draws charge from det as it closes, and det dipped 15 to 18 mV at the start of the
+   sample. In the cal transient at tt (run build/run-cal-base, schematic) every held
+   level ended 1.5 to 1.9 mV below det settled before its strobe, and the detector
+   testbench with the search's strobe and sample read 1.90 mV of acquisition error at
+   tt. The live hold is now held from the strobe to the end of a sample and lets go
+   0.8 ns after it, once the held switch has opened (0.90 mV in the detector testbench
+   at tt).
+
+Live hold reconnected after the latch reset
+   Letting the live hold go 0.4 ns after the strobe fell, once the latch had reset but
+   with the sample still starting at that edge, left 1.78 mV of acquisition error at tt
+   in the detector testbench. The latch's kick reverses on the floating hold when the
+   latch resets, so it was not the cause; the charge drawn by the live switch was.
+
+Held switch closed during the latch reset
+   Holding the held switch open until 0.4 ns after the strobe fell, so that the latch's
+   kick leaves the held level before it closes, read 0.92 mV against 0.90 mV at tt. It
+   is kept, because it also keeps the kick off det. What remained is the next entry.
+
+Output network too slow to recharge the hold
+   Once a sample starts on a settled det, det and the held level still recover
+   together from the charge that the held capacitor takes, with a time constant near
+   15 ns at tt through the 3.2 kohm load and 3.5 pF. They ended about 2.2% of the step
+   between the two sampled codes low at tt and 4% at ss_cold: 0.92 and 1.97 mV after
+   the largest step in the detector testbench. The earlier acquisition figure, det
+   against the held level at the end of the sample, could not see this common recovery.
+   Halving the first filter capacitor gave 0.74 mV at tt with twice the ripple, not
+   enough for ss_cold. The mirror ratio is now 28 into 1.6 kohm, the same transimpedance
+   with half the time constant: 0.29 mV at tt and 0.86 mV at ss_cold, with a ripple of
+   0.22 and 0.14 mV and a rise of 418 and 423 mV (the resistor's end resistance puts the
+   load 3% above half).
+
+Held level low at ss_cold
+   With the fixes above, the cal transient at ss_cold (run build/run-cal-c, schematic)
+   ended the held level 1.68 mV low at code 1, 1.29 mV at code 2 and 0.69 mV at code 3,
+   about 3.3% of the step between sampled codes, against 0.48 mV at worst at tt (run
+   build/run-cal). The detector testbench at ss_cold shows both parts: 0.86 mV of
+   acquisition error after a 49 mV step, and det still 0.52 mV above its final level
+   100 ns after a code step, which the strobe then takes as the settled level. That tail
+   was 0.20 mV before the mirror change, in the earlier testbench where the live hold
+   did not reconnect at the code step; the two causes were not separated. The
+   held_error row is unmet at ss_cold and stands in the pending list.
+
+First sample from an empty hold
+   The first code is always sampled, and the held level acquired it from an empty hold
+   in one cycle. In the cal transient at tt (run build/run-cal-base) it ended 4.1 mV
+   low. The search now keeps sample high from the start wait up to the first code's
+   strobe, so the held level tracks the first code and its sample starts from a small
+   step. Tracking on through the strobe left 0.97 mV, because the latch's kick then
+   lands on det and the held level together.
 
 StrongARM latch
 ---------------
@@ -188,3 +242,15 @@ Offset ramp too short for the kickback
    ff_hot seed never tripped inside the ramp and gave no figure. The ramp now runs
    12 to 15 mV either side over 48 strobes, with the strobe high for 50 ns as the
    search holds it.
+
+Offset ramp longer than its resolution needs
+   The ramp of 12 to 15 mV either side over 48 strobes took 5.1 us for each of the 80
+   samples, about 100 CPU-minutes of a CI run, and stepped 0.55 mV a strobe with the
+   trip taken at the first strobe above it, a bias of half a step. The ramp now runs
+   from 2.5% below the held level to 3.5% above over 32 strobes, the trip is taken
+   midway between the last strobe below and the first above, and the run stops at the
+   decision. The step of 0.6 to 0.75 mV adds about 0.2 mV in quadrature to a sigma near
+   1.1 mV, about 0.05 mV on mean plus 3 sigma, and the half-step bias is gone. The held
+   level creeps up about 0.1 mV a strobe with the latch's kick (two ff_hot seeds in run
+   build/run-cal-off), so the ramp covers an offset from about -8 to +7 mV, and a seed
+   whose trip lies outside it fails its run.

@@ -7,8 +7,9 @@ binary cap_cmim bank. At start-up a 900 MHz tone at -25 dBm enters the port, a
 square-law detector reads the tank, a sample-and-hold keeps the best level so far, a
 StrongARM latch compares the live level with the held one, and a SystemVerilog search on
 a 20 MHz clock steps the codes and keeps the best. A second hold keeps the live level
-while the latch decides, so that the latch's kickback lands alike on both inputs. The
-calibration path then powers down and the LNA runs alone.
+while the latch decides, so that the latch's kickback lands alike on both inputs, and
+until a sample has ended, so that its switch never closes onto the detector while the
+held level is acquired. The calibration path then powers down and the LNA runs alone.
 
 ```
             LG (Q 8)                      VDD ──┬─────────────┐
@@ -114,6 +115,19 @@ Metal1 to Metal5 and 5 um on TopMetal2 keep 0.22, 0.24, 0.6 and 5 um to their
 neighbours over parallel runs above 1, 1, 10 and 50 um. It exits non-zero on any
 violation and on a missing or unreadable file.
 
+The cal bench also prints the held level at the end of each sample against det settled
+before its strobe (held_error, design review R12). After the live hold was held through
+the sample, the held switch made to close after the latch reset, the first code tracked
+up to its strobe and the detector's mirror ratio raised to 28, `signoff sim
+signoff/halow_lna.toml cal` printed 0.48 mV at tt (run build/run-cal, code 8, 69 cycles,
+21.05 dB), 1.68 mV at ss_cold (run build/run-cal-c, code 3 against the AC best 4,
+20.63 dB) and 0.11 mV at ff_hot (run build/run-cal, code 12, the AC best, 21.03 dB), all
+on the schematic. The ss_cold figure misses the 1 mV row and stands in signoff/pending. The detector testbench, which now strobes and samples as the search
+does, printed an acquisition error of 0.29, 0.86 and 0.11 mV at tt, ss_cold and ff_hot,
+a rise of 418, 423 and 448 mV, a ripple of 0.22, 0.14 and 0.45 mV and a pedestal of
+0.04, 0.03 and 0.18 mV. The power bench at ff_hot printed 0.19 uA on vdd_cal with cal_en
+low. The table above predates these changes.
+
 ## Ports of halow_lna
 
 | port | direction | function |
@@ -124,7 +138,9 @@ violation and on a missing or unreadable file.
 | vdd, vss | supply | 1.08 to 1.32 V for the LNA, its bias and the code buffers |
 | vdd_cal | supply | same level as vdd, for the detector, hold and latch only |
 | code3 to code0 | in | bank code from the logic |
-| sample, strobe, cal_en | in | hold track, latch clock, calibration path enable |
+| sample | in | held level tracks det while high |
+| strobe | in | latch clock; the live level is held from its rise to the end of the next sample |
+| cal_en | in | calibration path enable |
 | dec | out | latch decision to the logic, high when the live level exceeds the held level |
 
 rst_n of the search logic must stay low for at least 4 us after vdd and ibias are
@@ -144,10 +160,19 @@ in-band gain:
 
     make cal
 
-Tests (the readouts' pytest suite, then `signoff run` on each configuration in
-signoff/):
+Tests (the readouts' pytest suite, then `signoff run` on every configuration in
+signoff/ at once, each on its own cores with its log in build/ci/):
 
     make test
+
+The cal bench runs two plain ngspice decks, benches/cal_transient.sp and
+benches/cal_sweep.sp, after putting the corner's header and cells in front of them.
+Every bench includes the fixture benches/lna_bench.sp (supplies, reference, the
+circuit and the mixer load), and adds its own input. To run a cal deck by hand, give it
+a corner's models and run it from the project root after `make cosim`; `.param
+startup=1 reset=4.1u` at its end gives the start from a supply and reference ramp.
+`SIMFLAGS` passes more options to `signoff sim` in the targets below (for example
+`SIMFLAGS="--out build/run-x -j 2"`).
 
 Other targets: `make case-cal78` runs the calibration with the search lengthened to 78
 cycles, and `make case-startup` runs it at ss_cold from a supply and reference ramp
@@ -159,9 +184,20 @@ crossings/halow_lna.toml, one testbench at a time (about 25 minutes). It is not 
 of CI. Give a run folder with `CROSSINGS_OUT=build/run-NAME`.
 
 `make case-startup` ran at ss_cold from a supply and reference ramp with reset held for
-4.1 us. It chose code 3 with 20.63 dB of in-band gain, the same as the run from a settled
-operating point, so the start-up wait holds at the slow corner.
+4.1 us. It chose code 3 with 20.63 dB of in-band gain in 69 cycles, the same as the run
+from a settled operating point, so the start-up wait holds at the slow corner. On the
+commit that made the held level a row it printed a held_error of 1.45 mV (run
+build/run-cal-c, schematic), so the target fails on that row as the steady run does.
 
 CI (`.ci/run` on a clean clone, with the locked limits beside it) took 1794 s, about
-30 minutes, on 8 cores with nothing else running. The three calibration transients take 12 to 20 minutes
-each and set most of it. The 80 offset samples take about 15 minutes on 8 cores.
+30 minutes, on 8 cores with nothing else running, before the configurations ran side by
+side. The three calibration transients take 12 to 20 minutes each and set most of it.
+`make signoff` now starts every configuration at once, halow_lna on 6 cores and every
+other on 2 (`JOBS_<name>` in the Makefile), and prints each log whole once all have
+ended. The offset samples, about 100 of the 136 CPU-minutes, now ramp over 32 strobes
+instead of 48 and stop at the decision, about half the simulated time. The cal transient
+already stops when done rises. Its step averages 16 ps, never reaches the 40 ps maximum,
+and does not move with trtol. Trapezoidal integration cut it by 30% (8.1 against 11.5
+minutes at tt, before the detector's mirror change) but moved held_error from 0.996 to
+0.943 mV and one code's error by 0.23 mV, so the transient keeps gear and the header's
+reltol.
