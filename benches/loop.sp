@@ -1,20 +1,12 @@
 loop: bias mirror loop gain at mirror_gate with 1 pF on the ibias pin
-.include cells/coil.sp
-.include cells/bench_fixture.sp
-.include cells/halow_lna.sp
+.include benches/lna_bench.sp
 .include benches/static_code.sp
 
-vsup vdd 0 {vdd}
-vsup_cal vdd_cal 0 {vdd}
-vsup_mix vdd_mix 0 {vdd}
-iref vdd ibias 44u
 * reference routed from elsewhere on the chip
 xcref ibias 0 cap_cmim w=25.8u l=25.8u
 
 xport src rfin 0 rf_port
 vsrc src 0 dc 0
-xdut rfin out ibias c3 c2 c1 c0 smp stb en dec vdd vdd_cal 0 halow_lna
-xmix out vdd_mix 0 mixer_load
 
 * middlebrook double injection at mirror_gate. the mirror gates are split onto
 * mirror_gate_load before the run, so vinj sits in series between the level shift

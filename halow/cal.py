@@ -47,6 +47,14 @@ def deck_text(path, header, netlist, library=None, params=None):
     return text + "\n.end\n"
 
 
+def link_stdcells(folder, stdcells):
+    """The fixture includes the standard cells by name, as a hand run finds them on its
+    sourcepath, so the run folder gets a link to them."""
+    link = Path(folder) / Path(stdcells).name
+    link.unlink(missing_ok=True)
+    link.symlink_to(stdcells)
+
+
 def run_ngspice(deck, folder, log):
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     text = result.stdout + result.stderr
@@ -158,10 +166,7 @@ def main():
             print(f"error: {needed} is missing" + "; run make cosim" * (needed == library), file=sys.stderr)
             return 2
 
-    # the fixture includes the standard cells by name, as a hand run finds them on its sourcepath
-    link = folder / stdcells.name
-    link.unlink(missing_ok=True)
-    link.symlink_to(stdcells)
+    link_stdcells(folder, stdcells)
 
     params = STARTUP if os.environ.get("HALOW_STARTUP") == "1" else None
     try:

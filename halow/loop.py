@@ -2,14 +2,13 @@
 as a command bench on its header and netlist."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import wrdata
-from .cal import run_ngspice
+from .cal import STDCELLS, deck_text, link_stdcells, run_ngspice
 from .post import print_figures
 from .wrdata import ReadoutError
 
@@ -50,21 +49,6 @@ def split_gate(netlist, cell=CELL, node=NODE, load_node=LOAD_NODE):
     if moved == 0:
         raise ReadoutError(f"no device with its gate on {node} in {cell}")
     return "\n".join(lines) + "\n", moved
-
-
-def compose(deck_text, header, netlist, stdcells, root=ROOT):
-    """The bench deck with the header and netlist after its title line, and its own
-    includes made absolute."""
-    lines = deck_text.splitlines()
-    if not lines or lines[0].startswith((".", "*")):
-        raise ReadoutError("the loop deck has no title line")
-    body = []
-    for line in lines[1:]:
-        match = re.match(r"\.include\s+(\S+)", line, re.I)
-        if match and not Path(match.group(1)).is_absolute():
-            line = f".include {root / match.group(1)}"
-        body.append(line)
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", f".include {stdcells}", *body]) + "\n"
 
 
 def loop_gain(voltage, current, injected=1.0):
@@ -131,12 +115,15 @@ def main():
         print(f"error: {error.args[0]} is not set", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), STDCELLS)
+    if not stdcells.is_file():
+        print(f"error: {stdcells} is missing", file=sys.stderr)
+        return 2
+    link_stdcells(folder, stdcells)
     try:
         split, moved = split_gate(Path(netlist).read_text())
         (folder / "loop_netlist.spice").write_text(split)
-        deck = compose(DECK.read_text(), header, folder.resolve() / "loop_netlist.spice", stdcells)
-        (folder / "loop.sp").write_text(deck)
+        (folder / "loop.sp").write_text(deck_text(DECK, header, folder.resolve() / "loop_netlist.spice"))
         run_ngspice(folder / "loop.sp", folder, "loop.log")
         result = figures(folder)
     except (ReadoutError, OSError) as error:

@@ -59,20 +59,6 @@ def test_split_finds_extracted_devices_by_their_nets():
     assert lines[4].split()[1:3] == ["mirror_gate", "mirror_gate"]
 
 
-def test_compose_keeps_title_and_makes_includes_absolute(tmp_path):
-    deck = "loop: title\n.include cells/coil.sp\n.include /abs/x.sp\nvsup vdd 0 1\n"
-    text = loop.compose(deck, "h.spice", "n.spice", "std.spice", root=tmp_path)
-    lines = text.splitlines()
-    assert lines[:4] == ["loop: title", ".include h.spice", ".include n.spice", ".include std.spice"]
-    assert lines[4] == f".include {tmp_path / 'cells/coil.sp'}"
-    assert lines[5] == ".include /abs/x.sp"
-
-
-def test_compose_without_title_fails():
-    with pytest.raises(ReadoutError):
-        loop.compose(".include cells/coil.sp\n", "h", "n", "s")
-
-
 def two_pole(freq, dc=1000.0, first=1e3, second=1e6):
     s = 2j * np.pi * freq
     return dc / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
