@@ -10,6 +10,8 @@ vsrc src 0 dc 0
 .control
 let worst_power = 0
 let ratio = 0
+let drawn_0 = 0
+let drawn_15 = 0
 foreach code 0 15
   alterparam code = $code
   reset
@@ -22,10 +24,15 @@ foreach code 0 15
   end
   let ratio = tank / 44u
   echo mirror_ratio_$code = $&ratio
+  let drawn_$code = -supply
   destroy all
 end
 let power_mw = worst_power
 print power_mw
+
+* bank resistors return to the complement of their bit, so code 15 draws what code 0 does
+let bank_static_ua = (drawn_15 - drawn_0) * 1e6
+print bank_static_ua
 
 * calibration supply with cal_en low, from an empty to a full hold
 let cal_worst = 0
