@@ -22,6 +22,12 @@ that it is a deliberate test bug.
      - lvs of lna_core
      - pass, 88 devices and 14 ports match
      - fail, 54 nets in the layout against 53 in the schematic
+   * - bank_resistor_to_bit
+     - tests/faults/bank_resistor_to_bit.patch
+     - make layout
+     - ``bank_static`` row of the power testbench, -1 to 1 uA
+     - met, -0.0016 uA at tt
+     - missed, 6.08 uA at tt
 
 missing_bank_via
 ----------------
@@ -36,3 +42,19 @@ the extracted layout, whose faults check reported the fault caught by lvs. The s
 result was seen in a scratch copy of the project, patched and rebuilt with
 ``make layout`` and checked with ``--only drawn`` in build/run-fault, and LVS passed
 there again once the patch was reversed.
+
+bank_resistor_to_bit
+--------------------
+
+The patch returns the 180 kohm bias resistor of the bank unit at row 0, column 0 (a bit
+3 unit) to b3 instead of bn3, in the layout script and in the schematic together, so the
+drawn core still matches its schematic and every testbench simulates the faulty
+extracted core. With bit 3 set the switch holds the resistor's lower end near ground
+while the code buffer holds its upper end at the supply. Code 15 then draws about 6 uA
+more than code 0, where a correct bank draws the same current at both codes. The power
+testbench prints that difference as ``bank_static_ua``.
+
+The figures come from ``signoff sim signoff/halow_lna.toml power --corner tt
+--samples 0`` on the extracted core, in build/run-main without the patch and in
+build/run-fault in a scratch copy with the patch applied and ``make layout`` rerun. The
+patched layout still passed ``signoff run signoff/lna_core.toml --only lvs`` there.
