@@ -73,7 +73,10 @@ bench, row or test that covers it. A row whose cover is not built yet says so.
      - Code 0 at 970 MHz and code 15 at 830 MHz left 136 MHz of span at cap wcs and
        steps of 7.8 MHz at cap bcs.
      - medium
-     - Code 0 near 976 MHz, code 15 at 830 MHz, unit of 52.8 fF, LSB near 9.9 MHz.
+     - Code 0 near 976 MHz, code 15 at 830 MHz, unit of 52.8 fF, LSB near 9.9 MHz on
+       the schematic. On the extracted core the step window holds at both cap corners
+       only with code 0 near 996 MHz at tt, so the tank and unit were re-centred there
+       (unit 5.86 um, about 52.4 fF).
      - bank bench, ``bank_span``, ``bank_step_min`` and ``bank_step_max`` rows.
    * - R9
      - The gain peak from the pin sits 10 to 14 MHz below the tank resonance, which
@@ -148,14 +151,6 @@ transients and the netlists, added these cases.
        M1. The ratio now rises 7% from 1.2 to 1.32 V, which the failures list records.
      - power testbench at tt with 40 seeds, ``power_mismatch`` (0.964 mW) and
        ``mirror_ratio_mismatch`` (14.52 to 17.26) rows; ``mirror_ratio`` row.
-   * - R13
-     - The mirror loop has a second pole at the high-impedance ibias pin. With 1 pF on
-       the pin the phase margin was 21 degrees at tt.
-     - medium
-     - A 5.6 kohm rhigh in series with a 2 pF mirror_gate capacitor puts a zero near
-       14 MHz. The margin with 1 pF is 57.8 degrees or more at every corner.
-     - loop testbench (Middlebrook double injection at mirror_gate, 1 pF cap_cmim on
-       ibias), ``bias_loop_margin`` row at every corner.
    * - R12
      - The sample rose at the clock edge at which the strobe fell, so the live hold
        closed onto det while the held hold acquired. The held level ended 1.5 to 2.3 mV
@@ -170,6 +165,41 @@ transients and the netlists, added these cases.
      - detector testbench with the search's strobe and sample (``hold_acquisition``
        row), and ``held_error``, the worst held level after a sample against det
        settled before its strobe, from the cal bench at every corner, at most 1 mV.
+       It is met at tt and ff_hot and missed at ss_cold (1.68 mV), where it stands
+       in the pending list with its attempts in the failures list.
+   * - R13
+     - The mirror loop has a second pole at the high-impedance ibias pin. With 1 pF on
+       the pin the phase margin was 21 degrees at tt.
+     - medium
+     - A 5.6 kohm rhigh in series with a 2 pF mirror_gate capacitor puts a zero near
+       14 MHz. The margin with 1 pF is 57.8 degrees or more at every corner.
+     - loop testbench (Middlebrook double injection at mirror_gate, 1 pF cap_cmim on
+       ibias), ``bias_loop_margin`` row at every corner.
+   * - R14
+     - The detector compresses near the peak, so a square-law model ranks codes unlike
+       the circuit, which chose code 3 at ss_cold where the AC sweep's best is 4.
+     - high
+     - The model takes the detector level code by code from transistor runs, and its
+       search is judged against the transistors' AC best code.
+     - not built yet: the model and its rows stand in the pending list.
+   * - R15
+     - A bank resistor returned to vss changes nothing, and a patch to the schematic
+       alone shows up only as an LVS mismatch once every testbench simulates the
+       extracted core.
+     - high
+     - Faults on the drawn core patch the layout script and the schematic together
+       (build ``make layout``), and the power testbench prints the bank's static
+       current, code 15 less code 0.
+     - ``bank_static`` row (-1 to 1 uA) with the ``bank_resistor_to_bit`` fault
+       (6.08 uA with the patch), and the ``missing_bank_via`` fault caught by LVS of
+       lna_core. Both are described in the planted faults document.
+   * - R16
+     - A fit with a free capacitance for each bit copies a bank with one unit too many
+       in bit 1, so no model figure moves.
+     - medium
+     - The model fits one unit capacitance and prints each bit's error in LSB.
+     - not built yet: the model, its bit error row and the fault that moves it stand
+       in the pending list.
    * - R17
      - CI took 1131 to 1794 s. The offset samples took about 100 CPU-minutes and the
        configurations ran one after another, so a second configuration, the model
