@@ -168,6 +168,17 @@ First sample from an empty hold
    step. Tracking on through the strobe left 0.97 mV, because the latch's kick then
    lands on det and the held level together.
 
+Detector rise short on the extracted core
+   With the extracted core and the stacked mirror, whose ratio falls to about 14.8 at
+   1.08 V, the tank swing at the best code fell, and the CI run on the commit that put
+   the extracted core into every testbench (clean clone, build/signoff/halow_lna)
+   printed a detector rise of 343.5 mV at ss_cold and 399.0 mV at tt against the 400 mV
+   row, which the schematic core had met with 423 and 418 mV. The detector mirror ratio
+   was raised from 28 to 34 with the replica to match, which scales the rise without
+   touching the output network's time constants. The detector testbench then printed
+   408.4, 471.6 and 567.3 mV at ss_cold, tt and ff_hot (build/run-det-CORNER, extracted
+   core), with settling, acquisition, ripple and pedestal still met.
+
 StrongARM latch
 ---------------
 
