@@ -142,7 +142,7 @@ Results
      - met
    * - detector
      - ff_hot_low
-     - rise 334.0 mV
+     - rise 334.0 mV (detector mirror ratio 28), 393.9 mV (ratio 34, build/run-crossings-det)
      - detector_rise
      - missed
    * - detector
@@ -184,7 +184,11 @@ Misses
 ------
 
 The detector rises 334 mV at ff_hot_low against the 400 mV of the ``detector_rise``
-row, while it rises 411 to 416 mV at the other crossings. The rise is set by the
+row, while it rises 411 to 416 mV at the other crossings. After the detector's mirror
+ratio was raised from 28 to 34 for the extracted core at ss_cold, the detector testbench
+alone was rerun at this crossing and rose 393.9 mV, still 6 mV short (``signoff sim
+crossings/halow_lna.toml detector --corner ff_hot_low``, build/run-crossings-det). Its
+other rows were met. The other crossings were not rerun after that change. The rise is set by the
 detector's bias and square-law gain at a supply of 1.08 V with fast, hot transistors
 and low passives. The case stands in signoff/pending as unmet.
 
