@@ -27,82 +27,77 @@ held level is acquired. The calibration path then powers down and the LNA runs a
 
 ## Results
 
-Every figure below is from the schematic, before the core was drawn, at the worst of the
-corners tt, ss_cold and ff_hot, as `signoff run signoff/halow_lna.toml` printed it in
-build/signoff/halow_lna/spec/table.md on the commit that added this table. The
-calibration rows come from the whole circuit as transistors with the search logic in
-d_cosim through Verilator.
+Every figure below is the worst of the corners tt, ss_cold and ff_hot, as `.ci/run` on a
+clean clone of commit 7c5f13f printed it (build/signoff/halow_lna/spec/table.md and
+build/signoff/lna_core/spec/table.md). In the column "netlist", "extracted" means that
+lna_core was extracted from its layout (capacitance only, coils attached as models) and
+the detector, holds and latch were schematics, while "schematic" means that the bench
+holds no part of the drawn core. The calibration rows come from the whole circuit as
+transistors with the search logic in d_cosim through Verilator. signoff prints "met on
+the schematic" for every row of halow_lna because the calibration path is not drawn.
 
-| row | limit | worst | at |
-|---|---|---|---|
-| in-band gain after calibration, typical (function_tt) | at least 10 dB | 21.05 dB | tt |
-| in-band gain after calibration (function) | at least 10 dB | 20.63 dB | ss_cold |
-| calibration length (cal_cycles) | at most 80 cycles | 69 cycles | every corner |
-| gain peak after calibration (cal_peak) | 870 to 925 MHz | 894 to 905 MHz | tt, ff_hot |
-| calibrated code against the AC best code (cal_code) | at most 1 LSB | 1 LSB | ss_cold |
-| voltage gain, 863 to 930 MHz, best code and neighbours (gain) | at least 10 dB | 19.90 dB | ss_cold |
-| noise figure, 863 to 930 MHz (nf) | at most 6 dB | 3.62 dB | ff_hot |
-| input reflection, 863 to 930 MHz (s11) | at most -10 dB | -13.09 dB | ff_hot |
-| LNA and bias power, calibration path off (power) | at most 1.0 mW | 0.887 mW | tt |
-| stability factor mu, every code, 10 MHz to 20 GHz (stability) | at least 1 | 1.0025 | ss_cold |
-| hold and latch offset, mean and 3 sigma of 40 seeds (hold_offset) | within 6 mV | 4.28 mV | ff_hot |
-| IIP3, 899 and 901 MHz (iip3, stretch) | at least -15 dBm | -3.31 dBm | tt |
-| reverse gain, 863 to 930 MHz (reverse_gain, stretch) | at most -30 dB | -48.1 dB | ff_hot |
-| tuning span, code 0 to code 15 (bank_span) | at least 140 MHz | 146.6 MHz | ss_cold |
-| in-band tuning step (bank_step_min, bank_step_max) | 8 to 12 MHz | 8.24 to 11.84 MHz | ff_hot, ss_cold |
-| calibration supply with cal_en low (cal_path_off) | at most 1 uA | 0.113 uA | ff_hot |
-| mirror ratio (mirror_ratio) | 15.68 to 16.32 | 15.80 | tt |
-| detector rise at the best code (detector_rise) | at least 400 mV | 407 mV | tt |
-| detector ripple (detector_ripple) | at most 1 mV | 0.28 mV | ff_hot |
-| error 100 ns after the largest code step (detector_settling) | at most 1 mV | 0.20 mV | ss_cold |
-| hold acquisition after the largest code step (hold_acquisition) | at most 1 mV | 0.45 mV | ss_cold |
-| hold pedestal (hold_pedestal) | at most 0.5 mV | 0.26 mV | ff_hot |
+| row | limit | worst | at | netlist |
+|---|---|---|---|---|
+| in-band gain after calibration, typical (function_tt) | at least 10 dB | 20.97 dB | tt | extracted |
+| in-band gain after calibration (function) | at least 10 dB | 20.08 dB | ss_cold | extracted |
+| calibration length (cal_cycles) | at most 80 cycles | 69 cycles | every corner | extracted |
+| gain peak after calibration (cal_peak) | 870 to 925 MHz | 901 to 902 MHz | every corner | extracted |
+| calibrated code against the AC best code (cal_code) | at most 1 LSB | 1 LSB | ss_cold | extracted |
+| voltage gain, 863 to 930 MHz, best code and neighbours (gain) | at least 10 dB | 19.19 dB | ss_cold | extracted |
+| noise figure, 863 to 930 MHz (nf) | at most 6 dB | 3.53 dB | ff_hot | extracted |
+| input reflection, 863 to 930 MHz (s11) | at most -10 dB | -13.46 dB | ss_cold | extracted |
+| LNA and bias power, calibration path off (power) | at most 1.0 mW | 0.894 mW | tt | extracted |
+| stability factor mu, every code, 10 MHz to 20 GHz (stability) | at least 1 | 1.0017 | ss_cold | extracted |
+| hold and latch offset, mean and 3 sigma of 40 seeds (hold_offset) | within 6 mV | 4.62 mV | ff_hot | schematic |
+| IIP3, 899 and 901 MHz (iip3, stretch) | at least -15 dBm | -3.19 dBm | tt | extracted |
+| reverse gain, 863 to 930 MHz (reverse_gain, stretch) | at most -30 dB | -46.5 dB | ff_hot | extracted |
+| tuning span, code 0 to code 15 (bank_span) | at least 140 MHz | 150.8 MHz | ss_cold | extracted |
+| in-band tuning step (bank_step_min, bank_step_max) | 8 to 12 MHz | 8.20 to 11.76 MHz | ff_hot, ss_cold | extracted |
+| calibration supply with cal_en low (cal_path_off) | at most 1 uA | 0.20 uA | ff_hot | extracted |
+| bank static current, code 15 less code 0 (bank_static) | -1 to 1 uA | -0.36 uA | ff_hot | extracted |
+| mirror ratio (mirror_ratio) | 15.68 to 16.32 | 15.92 | tt | extracted |
+| power, mean plus 3 sigma of 40 seeds (power_mismatch) | at most 1.0 mW | 0.957 mW | tt | extracted |
+| mirror ratio, mean and 3 sigma of 40 seeds (mirror_ratio_mismatch) | 14.4 to 17.6 | 14.87 to 17.13 | tt | extracted |
+| bias loop phase margin, 1 pF on ibias (bias_loop_margin) | at least 45 degrees | 58.3 degrees | ff_hot | extracted |
+| detector rise at the best code (detector_rise) | at least 400 mV | 408.4 mV | ss_cold | extracted |
+| detector ripple (detector_ripple) | at most 1 mV | 0.54 mV | ff_hot | extracted |
+| error 100 ns after the largest code step (detector_settling) | at most 1 mV | 0.49 mV | ss_cold | extracted |
+| hold error after the search's strobe and sample (hold_acquisition) | at most 1 mV | 0.59 mV | ss_cold | extracted |
+| hold pedestal (hold_pedestal) | at most 0.5 mV | 0.14 mV | ss_cold | extracted |
+| held level after a sample against det settled (held_error) | at most 1 mV | 1.84 mV, missed | ss_cold | extracted |
+| voltage gain at 900 MHz, core alone, code 8 (core_gain) | at least 10 dB | 20.36 dB | ss_cold | extracted |
 
-The rows of the model (model_offset, model_agreement), of the logic bench and reset test
-(logic_bench, logic_reset) and of the OpenROAD flow (flow_violations, flow_setup,
-flow_hold) are not measured yet, because those parts are not built. They stand in
-signoff/pending with the layout, its configuration of kind analog, the planted faults
-and the datasheet. The specification binds gain, noise figure, S11 and power on
-extracted transistors, which waits for the layout.
+lna_core passed DRC, LVS (88 devices and 14 ports) and extraction in the same run, with
+an area of 24683 um2, and its planted layout fault was caught by LVS. The planted bank
+fault of halow_lna was caught by the bank_static row. doc/faults.rst describes both.
 
-The calibration chose code 8 at tt, 3 at ss_cold (the AC sweep's best is 4) and 12 at
-ff_hot. `make case-cal78` ran the search lengthened to 78 cycles at tt: the bench counted
-78 cycles and every calibration row was met.
+The calibration chose code 8 at tt, 4 at ss_cold (the AC sweep's best is 5) and 13 at
+ff_hot. held_error is met at tt (0.67 mV) and ff_hot (0.21 mV) and missed at ss_cold,
+where the held level of an early code ends 1.84 mV from det settled before its strobe.
+The detector's output network has not finished recharging the 1 pF hold within the
+sample, and det still carries a settling tail 100 ns after the code step. The attempts
+are in doc/failures.rst and the row stands in signoff/pending, with the model, logic and
+flow rows, the crossing miss below and the datasheet.
 
 ## Drawn core
 
 The core (lna_core) is drawn by layout/lna_core.py with the kit's PCells into
-build/gds/lna_core.gds. The 15 bank units and one dummy unit sit in a 4 x 4
-common-centroid array inside a ring of dummy cap_cmim, with bit 0 and the dummy in two
-of the centre cells. M1's 32 fingers are drawn as four groups of eight in one row, with
-a dummy finger at each end. Each of the three gaps between the groups holds three of
-mb's nine strings, so the row is symmetric about its middle block and both devices
-share one centroid. A string is three adjacent fingers of one diffusion whose two inner
-strips carry no wiring. M2 sits beside M1. signoff/lna_core.toml
-runs DRC, LVS and extraction on it and one row on the core alone (benches/core.sp, code
-8, coils, port and mixer load attached). Every bench of signoff/halow_lna.toml simulates
-the extracted core.
+build/gds/lna_core.gds, which is never committed. The 15 bank units and one dummy unit
+sit in a 4 x 4 common-centroid array inside a ring of dummy cap_cmim, with bit 0 and the
+dummy in two of the centre cells. M1's 32 fingers are drawn as four groups of eight in
+one row, with a dummy finger at each end. Each of the three gaps between the groups
+holds three of the mirror's nine strings of three series fingers, so the row is
+symmetric about its middle block and both devices share one centroid. M2 sits beside
+M1. signoff/lna_core.toml runs DRC, LVS and extraction on it and one row on the core
+alone (benches/core.sp). Every bench of signoff/halow_lna.toml and of the crossings
+simulates the extracted core.
 
-| figure (extracted core, run build/run-layout2) | limit | value | at |
-|---|---|---|---|
-| voltage gain at 900 MHz, core alone, code 8 (core_gain) | at least 10 dB | 20.36 dB | ss_cold |
-| tuning span, code 0 to code 15 (bank_span) | at least 140 MHz | 150.8 MHz | ss_cold |
-| in-band tuning step (bank_step_min, bank_step_max) | 8 to 12 MHz | 8.20 to 11.76 MHz | ff_hot, ss_cold |
-| code 0 | | 996.1 MHz | tt |
-| voltage gain, best code and neighbours (gain) | at least 10 dB | 19.19 dB | ss_cold |
-| input reflection (s11) | at most -10 dB | -13.46 dB | ss_cold |
-| reverse gain (reverse_gain, stretch) | at most -30 dB | -46.5 dB | ff_hot |
-| power (power) | at most 1.0 mW | 0.894 mW | tt |
-| mirror ratio (mirror_ratio) | 15.68 to 16.32 | 15.92 | tt |
-| wiring capacitance (lna_core.wiring_fF) | | 1029 fF | |
-| area (lna_core.area_um2) | | 24683 um2 | |
+![lna_core layout](doc/lna_core_layout.png)
 
-The gain, s11 and reverse gain rows come from the ac bench, the bank rows from the bank
-bench and the power and mirror rows from the power bench (no mismatch samples), each run
-alone at each corner with `signoff sim`. The loop bench gives no figure on the extracted
-core, because it finds mb's devices by their schematic instance names, which the
-extracted netlist does not keep. The rows of the results
-table above that are not repeated here were measured on the schematic.
+The extracted core adds about 100 fF on out, so the fixed tank capacitor and the bank
+unit were re-centred on it. Code 0 now sits at 996 MHz at tt, where the schematic put it
+near 976 MHz, because only there do the in-band steps stay within 8 to 12 MHz at both
+cap corners. The margins are thin (8.20 MHz at ff_hot, 11.76 MHz at ss_cold).
 
     make layout        # the GDS
     make rules         # tie distance and wide-line spacing, measured on the GDS
@@ -113,20 +108,17 @@ every part of an N+ active area outside an NWell lies within 20 um of a p+ subst
 tie (LU.b), and lines wider than 0.3 um on Metal1, 0.39 um on Metal2 to Metal5, 10 um on
 Metal1 to Metal5 and 5 um on TopMetal2 keep 0.22, 0.24, 0.6 and 5 um to their
 neighbours over parallel runs above 1, 1, 10 and 50 um. It exits non-zero on any
-violation and on a missing or unreadable file.
+violation and on a missing or unreadable file. It found no violation on the core.
 
-The cal bench also prints the held level at the end of each sample against det settled
-before its strobe (held_error, design review R12). After the live hold was held through
-the sample, the held switch made to close after the latch reset, the first code tracked
-up to its strobe and the detector's mirror ratio raised to 28, `signoff sim
-signoff/halow_lna.toml cal` printed 0.48 mV at tt (run build/run-cal, code 8, 69 cycles,
-21.05 dB), 1.68 mV at ss_cold (run build/run-cal-c, code 3 against the AC best 4,
-20.63 dB) and 0.11 mV at ff_hot (run build/run-cal, code 12, the AC best, 21.03 dB), all
-on the schematic. The ss_cold figure misses the 1 mV row and stands in signoff/pending. The detector testbench, which now strobes and samples as the search
-does, printed an acquisition error of 0.29, 0.86 and 0.11 mV at tt, ss_cold and ff_hot,
-a rise of 418, 423 and 448 mV, a ripple of 0.22, 0.14 and 0.45 mV and a pedestal of
-0.04, 0.03 and 0.18 mV. The power bench at ff_hot printed 0.19 uA on vdd_cal with cal_en
-low. The table above predates these changes.
+## Bias mirror
+
+The mirror device is nine strings of three M1 fingers in series with a 27 ohm rppd,
+and M1 is four devices of eight fingers, so the ratio sigma fell from 8% to about 3%
+over 40 seeds. The stacked strings follow their drain voltage less than M1 does, so the
+ratio rises from 14.8 at 1.08 V to 17.1 at 1.32 V at tt. No row bounds power away from
+tt, and the LNA draws 1.11 mW at ff_hot_wcs. A 2 pF capacitor with a 5.6 kohm zero
+resistor on mirror_gate keeps the bias loop's phase margin at 58 degrees or more with
+1 pF on the ibias pin (benches/loop.sp, Middlebrook's double injection).
 
 ## Ports of halow_lna
 
@@ -134,7 +126,7 @@ low. The table above predates these changes.
 |---|---|---|
 | rfin | in | RF input, reached from a 50 ohm port through a cap_cmim DC block of 15 pF |
 | out | out | tank node, loaded by the mixer input |
-| ibias | in | reference current into the pin, 44 uA |
+| ibias | in | reference current into the pin, 44 uA, with up to 1 pF on the pin |
 | vdd, vss | supply | 1.08 to 1.32 V for the LNA, its bias and the code buffers |
 | vdd_cal | supply | same level as vdd, for the detector, hold and latch only |
 | code3 to code0 | in | bank code from the logic |
@@ -189,15 +181,13 @@ from a settled operating point, so the start-up wait holds at the slow corner. O
 commit that made the held level a row it printed a held_error of 1.45 mV (run
 build/run-cal-c, schematic), so the target fails on that row as the steady run does.
 
-CI (`.ci/run` on a clean clone, with the locked limits beside it) took 1794 s, about
-30 minutes, on 8 cores with nothing else running, before the configurations ran side by
-side. The three calibration transients take 12 to 20 minutes each and set most of it.
-`make signoff` now starts every configuration at once, halow_lna on 6 cores and every
-other on 2 (`JOBS_<name>` in the Makefile), and prints each log whole once all have
-ended. The offset samples, about 100 of the 136 CPU-minutes, now ramp over 32 strobes
-instead of 48 and stop at the decision, about half the simulated time. The cal transient
-already stops when done rises. Its step averages 16 ps, never reaches the 40 ps maximum,
-and does not move with trtol. Trapezoidal integration cut it by 30% (8.1 against 11.5
-minutes at tt, before the detector's mirror change) but moved held_error from 0.996 to
-0.943 mV and one code's error by 0.23 mV, so the transient keeps gear and the header's
-reltol.
+CI (`.ci/run` on a clean clone of commit 7c5f13f, with the locked limits beside it and an
+empty HOME) took 2061 s, about 34 minutes, on 8 cores with nothing else running.
+`make signoff` starts every configuration at once, halow_lna on 6 cores and every other
+on 2 (`JOBS_<name>` in the Makefile), and prints each log whole once all have ended.
+lna_core's run takes about a minute. The three calibration transients set the time:
+with the extracted core each takes about 2.3 times as long as on the schematic (25 to
+35 minutes), which misses the aim of about 20 minutes. The cal bench's limit is 90
+minutes. The offset samples ramp over 32 strobes instead of 48 and stop at the
+decision. Trapezoidal integration cut the cal transient by 30% on the schematic but
+moved held_error by 0.05 mV, so the transient keeps gear and the header's reltol.
