@@ -103,8 +103,9 @@ def figures(folder):
     if not np.allclose(voltage["frequency"], current["frequency"]):
         raise ReadoutError("the two injections were swept over different frequencies")
     freq = np.real(voltage["frequency"])
-    unity, margin = margins(freq, loop_gain(voltage, current))
-    return {"loop_dc_gain_db": float(20 * np.log10(abs(loop_gain(voltage, current)[0]))),
+    gain = loop_gain(voltage, current)
+    unity, margin = margins(freq, gain)
+    return {"loop_dc_gain_db": float(20 * np.log10(abs(gain[0]))),
             "unity_gain_mhz": float(unity / 1e6), "phase_margin_deg": float(margin)}
 
 
