@@ -8,7 +8,7 @@ CASE78 := tests/cases/search_78_cycles.sv
 # more options of signoff sim, such as --out and -j
 SIMFLAGS ?=
 
-.PHONY: all cosim layout rules layout-png test signoff cal case-cal78 case-startup crossings clean
+.PHONY: all cosim layout rules layout-png test signoff cal case-cal78 case-startup crossings logic flow clean
 
 all: cosim layout
 
@@ -65,6 +65,15 @@ case-cal78: build/cosim78/cal_search.so
 	HALOW_COSIM=$(CURDIR)/build/cosim78/cal_search.so signoff sim $(CONFIG) cal --corner tt $(SIMFLAGS) | tee build/case-cal78.log
 	grep -q "cycles=78," build/case-cal78.log
 	grep -q "row cal_cycles, met" build/case-cal78.log
+
+# search testbench and reset test in Icarus, logs in build/logic
+logic:
+	$(PYTHON) -m halow.logic
+	$(PYTHON) -m halow.logic reset
+
+# stock OpenROAD flow of the search in build/flow
+flow:
+	$(PYTHON) flow/flow.py
 
 clean:
 	rm -rf build
