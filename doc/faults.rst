@@ -28,6 +28,12 @@ that it is a deliberate test bug.
      - ``bank_static`` row of the power testbench, -1 to 1 uA
      - met, -0.0016 uA at tt
      - missed, 6.08 uA at tt
+   * - search_comparison_inverted
+     - tests/faults/search_comparison_inverted.patch
+     - none, the testbench compiles the RTL
+     - ``logic_bench`` row of the logic testbench, 0 failures
+     - met, 0 failures in 768 trials
+     - missed, 12288 failures
 
 missing_bank_via
 ----------------
@@ -58,3 +64,21 @@ The figures come from ``signoff sim signoff/halow_lna.toml power --corner tt
 --samples 0`` on the extracted core, in build/run-main without the patch and in
 build/run-fault in a scratch copy with the patch applied and ``make layout`` rerun. The
 patched layout still passed ``signoff run signoff/lna_core.toml --only lvs`` there.
+
+search_comparison_inverted
+--------------------------
+
+The patch inverts the test of ``dec`` in the STROBE state of rtl/cal_search.sv. The
+first code is still sampled, but every later code is sampled, and taken as the best,
+when the latch says that its live level is not above the held one. The held level then
+follows the detector downhill, and the search ends on a code far from the resonance.
+The logic testbench reports a wrong sample or a missed one after each of the 15 later
+strobes of every trial, and a wrong final code, so all 768 trials fail.
+
+No build is needed, because the logic testbench compiles the RTL on every run. The
+cosim library of the cal testbench is left stale under the patch, which is harmless
+because only the failing row is simulated under a fault.
+
+The figures come from ``signoff sim signoff/halow_lna.toml logic --corner tt`` (RTL in
+Icarus), in build/run-logic of a scratch clone of the project with the patch applied,
+and again there with the patch reversed.
