@@ -151,6 +151,7 @@ module cal_search_tb;
             if (strobe) begin
                 strobes++;
                 strobe_code = code;
+                if (!cal_en) fail($sformatf("strobe of code %0d with cal_en low", code));
             end
 
             // the first code is sampled whatever the latch says
@@ -186,6 +187,7 @@ module cal_search_tb;
             fail($sformatf("chose code %0d, best %0d, resonance at %.2f, offset %.2f mV", chosen, best, position, offset * 1e3));
     endtask
 
+    // no offset, offset at the bound, offset within it
     initial begin
         repeat (TRIALS_EACH) run_trial(0.0, 1'b1, 1'b1);
         repeat (TRIALS_EACH) run_trial(OFFSET_BOUND, 1'b1, 1'b0);
