@@ -115,9 +115,9 @@ clean. Recovery and removal of the asynchronous reset are timed with setup and h
 
 The SPEF comes from the flow's single OpenRCX rule set, so both corners use nominal
 parasitics. The kit's minimal KLayout deck (the flow's ``make drc``) is not part of the
-count. On this block it reports only 15 findings, all of them global density rules of
-Activ, GatPoly, Metal1 to Metal5 and the two top metals, which are judged on the whole
-chip.
+count. On this block it reports 15 findings, all of them density and coverage rules of
+Activ, GatPoly, Metal1 to Metal5 and the two top metals, which the deck judges over the
+whole layout or 800 um windows and which a 100 um block cannot meet without chip fill.
 
 Results
 -------
