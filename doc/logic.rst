@@ -117,7 +117,8 @@ The SPEF comes from the flow's single OpenRCX rule set, so both corners use nomi
 parasitics. The kit's minimal KLayout deck (the flow's ``make drc``) is not part of the
 count. On this block it reports 15 findings, all of them density and coverage rules of
 Activ, GatPoly, Metal1 to Metal5 and the two top metals, which the deck judges over the
-whole layout or 800 um windows and which a 100 um block cannot meet without chip fill.
+whole layout or over 800 um windows. With the flow's metal fill (USE_FILL = 1) the two
+top metal findings go and 13 remain.
 
 Results
 -------
