@@ -265,3 +265,19 @@ Offset ramp longer than its resolution needs
    level creeps up about 0.1 mV a strobe with the latch's kick (two ff_hot seeds in run
    build/run-cal-off), so the ramp covers an offset from about -8 to +7 mV, and a seed
    whose trip lies outside it fails its run.
+
+Search logic
+------------
+
+Detector model kept the previous trial's level
+   In the first runs of the logic testbench 7 of 192 trials chose code 0 while the
+   sampling checks all passed. The model stepped its detector level only when the code
+   changed, so a trial whose reset left the code at 0, as the previous trial had ended,
+   kept the previous tank's level at code 0, and no later code beat it. The model now
+   restarts the detector from its idle level whenever reset is asserted.
+
+Clean antenna report read as a missing one
+   The first flow run through signoff stopped because drt_antennas.log had no count in
+   it. check_antennas writes only the violators to its report file, so a clean design
+   leaves it empty. The antenna counts are now read from the route metrics
+   (5_2_route.json), and the report must exist and be empty exactly when they are zero.
