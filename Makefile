@@ -8,7 +8,7 @@ CASE78 := tests/cases/search_78_cycles.sv
 # more options of signoff sim, such as --out and -j
 SIMFLAGS ?=
 
-.PHONY: all cosim layout rules layout-png test signoff cal case-cal78 case-startup crossings clean
+.PHONY: all cosim layout rules layout-png test signoff cal case-cal78 case-startup crossings datasheet clean
 
 all: cosim layout
 
@@ -68,6 +68,14 @@ case-cal78: build/cosim78/cal_search.so
 
 clean:
 	rm -rf build
+
+# plots and results table of a finished signoff run; the lna_core run is read from beside it
+RUN ?= build/signoff/halow_lna
+RUN_NAME ?= run in $(RUN)
+CORE_RUN ?= $(dir $(RUN))lna_core
+
+datasheet:
+	$(PYTHON) -m halow.datasheet $(RUN) "$(RUN_NAME)" --also $(CORE_RUN)
 
 # start from a supply and reference ramp, reset held for 4.1 us
 case-startup: cosim
