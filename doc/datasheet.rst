@@ -176,8 +176,9 @@ Results
 
 .. include:: datasheet_results.rst
 
-Every row comes from the CI run of commit 7c5f13f, in which lna_core was simulated as
-extracted from its layout (capacitance only) with the coils attached as lumped models.
+Every row comes from the CI run of commit 7c5f13f, in which each testbench that holds
+lna_core simulated it as extracted from its layout (capacitance only), with the coils
+attached as lumped models.
 Where the source reads "extracted core, calibration path schematic", the detector, holds
 and latch were simulated from their schematics, because they are not drawn. The
 ``hold_offset`` row comes from a testbench that holds only the two holds and the latch,
