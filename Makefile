@@ -43,9 +43,10 @@ test: cosim layout
 	$(MAKE) rules
 	$(MAKE) signoff
 
-# every configuration runs at once, on its own cores and in its own folder; each log is
-# printed whole once all have ended
-JOBS_halow_lna := 6
+# every configuration runs at once, in its own folder; each log is printed whole once all
+# have ended. halow_lna takes all eight cores, since lna_core's run ends within minutes
+# while the three cal transients hold three of them for half an hour
+JOBS_halow_lna := 8
 jobs = $(or $(JOBS_$(1)),2)
 names = $(basename $(notdir $(CONFIGS)))
 
