@@ -23,17 +23,17 @@ xmbd bias en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 * w sets the square-law gain against gate capacitance on the tank
 xmd pg gate vss vss sg13_lv_nmos w=3u l=0.13u ng=3 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 xmp1 pg pg vdd_cal vdd_cal sg13_lv_pmos w=4u l=0.3u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
-* ratio 34, so the load resistor is small enough for the output network to recharge a
+* ratio 35, so the load resistor is small enough for the output network to recharge a
 * hold within a sample cycle, and the rise still reaches 400 mV at ss_cold with the
-* extracted core
-xmp2 x pg vdd_cal vdd_cal sg13_lv_pmos w=136u l=0.3u ng=68 as=23.8p ad=23.12p ps=163.8u pd=159.12u
+* extracted core and at fast, hot and low supply
+xmp2 x pg vdd_cal vdd_cal sg13_lv_pmos w=140u l=0.3u ng=70 as=24.48p ad=23.8p ps=168.48u pd=163.8u
 * 600 fF on the diode, first pole on the rectified pulses; the mean current is kept by charge balance
 xcm pg vdd_cal cap_cmim w=20u l=20u
 xmpu pg en vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * replica
-* 34 detector copies, removes the mirrored idle current so det starts near vss
-xmr x bias vss vss sg13_lv_nmos w=102u l=0.13u ng=102 as=17.68p ad=17.34p ps=139.36u pd=136.68u
+* 35 detector copies, removes the mirrored idle current so det starts near vss
+xmr x bias vss vss sg13_lv_nmos w=105u l=0.13u ng=105 as=18.02p ad=18.02p ps=142.04u pd=142.04u
 
 * output filter
 xfilter x det vss detector_filter
@@ -41,7 +41,7 @@ xfilter x det vss detector_filter
 
 * output network, its own subcircuit so that the offset bench can drive it
 .subckt detector_filter x det vss
-* about 1.6k, rppd for a tight spread; sets 34 x 1.6k of transimpedance
+* about 1.6k, rppd for a tight spread; sets 35 x 1.6k of transimpedance
 xrl x vss vss rppd w=1u l=6.2u
 * 1.5 pF, 4.8 ns
 xc1 x vss cap_cmim w=31.6u l=31.6u

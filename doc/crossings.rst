@@ -142,22 +142,17 @@ Results
      - met
    * - detector
      - ff_hot_low
-     - rise 334.0 mV (detector mirror ratio 28), 393.9 mV (ratio 34, build/run-crossings-det)
-     - detector_rise
-     - missed
-   * - detector
-     - ff_hot_low
-     - ripple 0.27 mV, settling 0.014 mV, acquisition 0.15 mV, pedestal 0.10 mV
-     - other detector rows
+     - rise 403.4 mV, ripple 0.30 mV, settling 0.021 mV, acquisition 0.18 mV, pedestal 0.037 mV
+     - detector rows
      - met
    * - detector
      - ss_cold_bcs
-     - rise 410.7 mV, ripple 0.37 mV, settling 0.017 mV, acquisition 0.15 mV, pedestal 0.005 mV
+     - rise 497.6 mV, ripple 0.41 mV, settling 0.042 mV, acquisition 0.18 mV, pedestal 0.021 mV
      - detector rows
      - met
    * - detector
      - ff_hot_wcs
-     - rise 416.2 mV, ripple 0.14 mV, settling 0.16 mV, acquisition 0.31 mV, pedestal 0.09 mV
+     - rise 501.9 mV, ripple 0.16 mV, settling 0.34 mV, acquisition 0.44 mV, pedestal 0.031 mV
      - detector rows
      - met
    * - offset
@@ -180,17 +175,16 @@ Power is bounded by the specification at the typical corner only, so the 1.113 m
 ff_hot_wcs is listed and judges nothing. It comes from the mirror ratio of 18.16 there,
 which rises with the supply (see the design failures).
 
-Misses
-------
+Detector rise
+-------------
 
-The detector rises 334 mV at ff_hot_low against the 400 mV of the ``detector_rise``
-row, while it rises 411 to 416 mV at the other crossings. After the detector's mirror
-ratio was raised from 28 to 34 for the extracted core at ss_cold, the detector testbench
-alone was rerun at this crossing and rose 393.9 mV, still 6 mV short (``signoff sim
-crossings/halow_lna.toml detector --corner ff_hot_low``, build/run-crossings-det). Its
-other rows were met. The other crossings were not rerun after that change. The rise is set by the
-detector's bias and square-law gain at a supply of 1.08 V with fast, hot transistors
-and low passives. The case stands in signoff/pending as unmet.
+The detector rows above come from the detector testbench alone, rerun at each crossing
+with the detector's mirror ratio at 35 (``signoff sim crossings/halow_lna.toml detector
+--corner CORNER``, runs build/run-det35-ffl, build/run-det35-ssb and build/run-det35-ffw).
+At ff_hot_low the rise had been 334 mV at ratio 28 and 393.9 mV at ratio 34, short of the
+400 mV of the ``detector_rise`` row, because the rppd load of the output network is at
+its lowest there. Ratio 36 rose 412.9 mV but lost the operating point at ss_cold_bcs.
+The design failures describe the three attempts. The margin at ff_hot_low is now 3.4 mV.
 
 The whole circuit still calibrated at that crossing before the held-level repair and
 the drawn core. The cal testbench at ff_hot with the supply at 1.08 V, run on the

@@ -179,6 +179,18 @@ Detector rise short on the extracted core
    408.4, 471.6 and 567.3 mV at ss_cold, tt and ff_hot (build/run-det-CORNER, extracted
    core), with settling, acquisition, ripple and pedestal still met.
 
+Detector rise short at fast, hot and low supply
+   At the ff_hot_low crossing (ff, 1.08 V, 85 C, passives bcs) the rppd load of the
+   output network sits at its lowest, and the detector testbench on the extracted core
+   rose 334.0 mV with the mirror ratio at 28 and 393.9 mV at 34 (build/run-crossings-det)
+   against the 400 mV of the detector_rise row. A ratio of 36 rose 412.9 mV there, but
+   the operating point of every AC run in the testbench then failed with "timestep too
+   small" at ss_cold_bcs, where ratio 34 had converged (485.6 mV). A ratio of 35, with the
+   replica at 35 detector copies, rose 403.4 mV at ff_hot_low and 497.6 mV at
+   ss_cold_bcs (runs build/run-det35-ffl and build/run-det35-ssb), and 418.9 mV at
+   ss_cold with 0.54 mV of settling against 0.49 mV at ratio 34 (build/run-det35-ss).
+   It is kept. The margin at ff_hot_low is 3.4 mV.
+
 StrongARM latch
 ---------------
 
