@@ -8,9 +8,9 @@ CASE78 := tests/cases/search_78_cycles.sv
 # more options of signoff sim, such as --out and -j
 SIMFLAGS ?=
 
-.PHONY: all cosim layout rules layout-png test signoff cal case-cal78 case-startup crossings clean
+.PHONY: all cosim model layout rules layout-png test signoff cal case-cal78 case-startup crossings clean
 
-all: cosim layout
+all: cosim model layout
 
 # vlnggen names its library after a .v source, so the .sv build comes out as .so
 build/cosim/cal_search.so: $(RTL)
@@ -25,6 +25,12 @@ build/cosim78/cal_search.so: $(RTL) $(CASE78)
 
 cosim: build/cosim/cal_search.so
 
+build/model/halow_lna.osdi: model/halow_lna.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+model: build/model/halow_lna.osdi
+
 $(GDS): layout/lna_core.py
 	$(KLAYOUT_PYTHON) layout/lna_core.py
 
@@ -38,7 +44,7 @@ layout-png: $(GDS)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: cosim layout
+test: cosim model layout
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) rules
 	$(MAKE) signoff
@@ -49,7 +55,7 @@ JOBS_halow_lna := 6
 jobs = $(or $(JOBS_$(1)),2)
 names = $(basename $(notdir $(CONFIGS)))
 
-signoff: cosim layout
+signoff: cosim model layout
 	@mkdir -p build/ci
 	@pids=""; \
 	$(foreach name,$(names),signoff run signoff/$(name).toml -j $(call jobs,$(name)) --out build/signoff/$(name) > build/ci/$(name).log 2>&1 & pids="$$pids $$!"; ) \
