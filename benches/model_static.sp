@@ -15,24 +15,25 @@ set wr_singlescale
 set wr_vecnames
 
 * resonance positions over one lsb, the bank's fixed part raised by a fifth of a unit at a time
-let position = 0
-while position < 5
+let place = 0
+while place < 5
+  let position = place / 5
   let code = 0
   while code < 16
     alterparam position = $&position
     alterparam code = $&code
     reset
-    set place = $&position
+    set slot = $&place
     set name = $&code
     op
-    echo det_{$place}_{$name} = $&v(det)
+    echo det_{$slot}_{$name} = $&v(det)
     destroy all
     ac lin 201 800meg 1000meg
-    wrdata model_forward_{$place}_{$name}.txt v(rfin) v(out)
+    wrdata model_forward_{$slot}_{$name}.txt v(rfin) v(out)
     destroy all
     let code = code + 1
   end
-  let position = position + 1
+  let place = place + 1
 end
 
 alterparam position = 0

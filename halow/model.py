@@ -121,14 +121,32 @@ def step_response(time, det, start=TONE_START):
     return float(idle), float(level), tau
 
 
+def tank_impedance(freq, tank_values, capacitance):
+    r_coil, l_tank, r_tank = tank_values
+    omega = 2 * np.pi * np.asarray(freq)
+    return 1 / (1 / r_tank + 1j * omega * capacitance + 1 / (r_coil + 1j * omega * l_tank))
+
+
+def detector_capacitance(ratios, capacitances, tank_values, freq=TONE_HZ):
+    """Extra tank capacitance that gives the amplitude ratios seen with the detector in
+    large signal, least squares on a grid of 0.1 fF."""
+    grid = np.arange(-200e-15, 200e-15, 0.1e-15)
+    cost = np.zeros_like(grid)
+    for ratio, capacitance in zip(ratios, capacitances):
+        base = abs(tank_impedance(freq, tank_values, capacitance))
+        cost += (np.abs(tank_impedance(freq, tank_values, capacitance + grid)) / base - ratio) ** 2
+    best = int(np.argmin(cost))
+    if best in (0, len(grid) - 1):
+        raise ReadoutError("the detector's capacitance lies outside +-200 fF")
+    return float(grid[best])
+
+
 def model_gain(freq, network, tank_values, capacitance):
     """v(out) / v(rfin) of the model at unit gm, for one code."""
     r_in, l_in, c_in = network
-    r_coil, l_tank, r_tank = tank_values
     omega = 2 * np.pi * np.asarray(freq)
     gate = 1 / (1j * omega * c_in + 1 / R_BIAS)
-    tank_impedance = 1 / (1 / r_tank + 1j * omega * capacitance + 1 / (r_coil + 1j * omega * l_tank))
-    return gate / (r_in + 1j * omega * l_in + gate) * tank_impedance
+    return gate / (r_in + 1j * omega * l_in + gate) * tank_impedance(freq, tank_values, capacitance)
 
 
 def transistor_ac(folder):
@@ -149,7 +167,8 @@ def fit_ac(forward, tanks):
     for code in CODES:
         sweep = forward[code]
         current = (sweep["v(src)"] - sweep["v(xport.mid)"]) / 50
-        networks.append(input_network(sweep["frequency"], sweep["v(rfin)"] / current))
+        networks.append(input_network(rf.in_band(sweep["frequency"], sweep["frequency"]),
+                                      rf.in_band(sweep["frequency"], sweep["v(rfin)"] / current)))
         omega = 2 * np.pi * sweep["frequency"]
         coupling.append(np.mean(-1 / (omega * np.imag((sweep["v(xport.mid)"] - sweep["v(rfin)"]) / current))))
         gains.append(sweep["v(out)"] / sweep["v(rfin)"])
@@ -172,16 +191,17 @@ def fit_ac(forward, tanks):
         coefficients = np.polyfit(codes, [network[index] for network in networks], 2)[::-1]
         params.update({f"{name}{order}": float(value) for order, value in enumerate(coefficients)})
 
-    # gm from the in-band gain of every code, as a mean in logarithms
-    ratios = []
+    # gm of each code from its in-band gain, as a mean in logarithms, then as a quadratic in the code
+    transconductances = []
     for code in CODES:
         freq = forward[code]["frequency"]
         network = [params[f"{name}0"] + params[f"{name}1"] * code + params[f"{name}2"] * code ** 2
                    for name in ("r_in", "l_in", "c_in")]
         unit = model_gain(freq, network, (r_coil, l_tank, r_tank), c_zero + c_unit * code)
-        ratios.append(rf.in_band(freq, np.log(np.abs(gains[code]) / np.abs(unit))))
-    params["gm"] = float(np.exp(np.mean(np.concatenate(ratios))))
-    params["r_loss"] = min(INPUT_COIL_LOSS, params["r_in0"])
+        transconductances.append(np.exp(np.mean(rf.in_band(freq, np.log(np.abs(gains[code]) / np.abs(unit))))))
+    coefficients = np.polyfit(codes, transconductances, 2)[::-1]
+    params.update({f"gm{order}": float(value) for order, value in enumerate(coefficients)})
+    params["r_loss"] = min(INPUT_COIL_LOSS, min(network[0] for network in networks))
     return params, capacitances, np.array(amplitudes), gains
 
 
@@ -237,18 +257,27 @@ def figures(bench, vos_mv):
     best = best_code(centre)
 
     # detector block alone at the amplitudes of the codes around the best
-    steps = {}
-    for code in detector_codes(best):
+    steps, ratios = {}, []
+    codes = detector_codes(best)
+    for code in codes:
         bench.run(DETECTOR, f"detector_{code}", tables=["detector.txt"],
                   params={"amplitude": amplitudes[code], "c_tank": capacitances[code], "l_tank": params["l_tank"],
                           "r_coil": params["r_coil"], "r_tank": params["r_tank"]})
         table = wrdata.read(folder / f"detector_{code}_detector.txt")
-        steps[code] = step_response(wrdata.column(table, "time"), wrdata.column(table, "v(det)"))
-    codes = sorted(steps)
+        time = wrdata.column(table, "time")
+        steps[code] = step_response(time, wrdata.column(table, "v(det)"))
+        ratios.append(rf.tone_amplitude(time, wrdata.column(table, "v(tank)"), TONE_HZ, SETTLED[0],
+                                        round(TONE_HZ * (SETTLED[1] - SETTLED[0]))) / amplitudes[code])
+    tank_values = (params["r_coil"], params["l_tank"], params["r_tank"])
+    params["c_det"] = detector_capacitance(ratios, capacitances[codes], tank_values)
     idle = float(np.mean([steps[code][0] for code in codes]))
     levels = np.array([steps[code][1] for code in codes])
-    k_det, p_det = power_law(amplitudes[codes], levels, idle)
-    params.update(d_idle=idle, k_det=k_det, p_det=p_det, tau_det=float(np.mean([steps[code][2] for code in codes])))
+    params.update(d_idle=idle, tau_det=float(np.mean([steps[code][2] for code in codes])))
+
+    # the law maps the model's own amplitude, read as det from a run with a unit law, to the levels
+    log = bench.run(STATIC, "model_amplitude", params={**params, "d_idle": 0, "k_det": 1, "p_det": 1, "best": best})
+    model_amplitudes = np.array([echoed(log, f"det_0_{code}") for code in codes])
+    params["k_det"], params["p_det"] = power_law(model_amplitudes, levels, idle)
 
     bench.run(NOISE, "noise", params={"code": best}, tables=["gain.txt", "noise.txt"])
     nf_db = noise_figure(folder / "noise_gain.txt", folder / "noise_noise.txt")
@@ -279,8 +308,13 @@ def figures(bench, vos_mv):
         return final_code(table, float(os.environ["SIGNOFF_VDD"]))
 
     code = search("search", 0, vos_mv)
-    position_errors = [abs(search(f"search_{position}_{offset}", position / POSITIONS, offset) - own_best[position])
-                       for position in range(POSITIONS) for offset in POSITION_OFFSETS_MV]
+    lines, position_errors = [], []
+    for position in range(POSITIONS):
+        for offset in POSITION_OFFSETS_MV:
+            chosen = search(f"search_{position}_{offset}", position / POSITIONS, offset)
+            position_errors.append(abs(chosen - own_best[position]))
+            lines.append(f"{position / POSITIONS:.1f} {offset:+d} {chosen} {own_best[position]}\n")
+    (folder / "model_positions.txt").write_text("shift_lsb vos_mv code best_code\n" + "".join(lines))
 
     bits = bit_errors(capacitances)
     worst_peak = max(peak_errors, key=abs)

@@ -6,13 +6,14 @@ module halow_lna(rfin, out, c3, c2, c1, c0, sample, strobe, det, held, live, dec
     input c3, c2, c1, c0, sample, strobe;
     output det, held, live, dec;
     electrical rfin, out, c3, c2, c1, c0, sample, strobe, det, held, live, dec;
-    electrical input_mid, gate, coil;
+    electrical input_mid, gate, source, coil, channel;
     branch (input_mid, gate) input_coil;
     branch (out, coil) tank_coil;
 
     parameter real vdd = 1.2;
 
-    // input network, a series r, l, c whose elements move with the code: r_in = r_in0 + r_in1 n + r_in2 n^2
+    // input network, a series r, l, c, and gm, each moving with the code through the Miller path:
+    // r_in = r_in0 + r_in1 n + r_in2 n^2
     parameter real r_in0 = 46.0;
     parameter real r_in1 = 0.0;
     parameter real r_in2 = 0.0;
@@ -24,7 +25,9 @@ module halow_lna(rfin, out, c3, c2, c1, c0, sample, strobe, det, held, live, dec
     parameter real c_in2 = 0.0;
     parameter real r_loss = 16.0;
     parameter real r_bias = 20e3;
-    parameter real gm = 10e-3;
+    parameter real gm0 = 10e-3;
+    parameter real gm1 = 0.0;
+    parameter real gm2 = 0.0;
     parameter real gamma = 1.0;
 
     // tank: coil with its series loss, parallel loss and the bank
@@ -39,6 +42,7 @@ module halow_lna(rfin, out, c3, c2, c1, c0, sample, strobe, det, held, live, dec
     parameter real v_tone = 35.566e-3;
     parameter real r_source = 50.0;
     parameter real c_dc = 15e-12;
+    parameter real c_det = 0.0;
     parameter real d_idle = 0.05;
     parameter real k_det = 1.0;
     parameter real p_det = 1.3;
@@ -54,7 +58,7 @@ module halow_lna(rfin, out, c3, c2, c1, c0, sample, strobe, det, held, live, dec
     parameter real held_error_mv = 1.84;
     parameter real v_resolve = 0.1e-3;
 
-    real b0, b1, b2, b3, n, r_in, l_in, c_in, c_tank, w;
+    real b0, b1, b2, b3, n, r_in, l_in, c_in, gm, c_tank, l_source, w;
     real y_re, y_im, z_tank, z_re, z_im, amplitude, level;
     real sampling, tracking;
 
@@ -74,30 +78,38 @@ module halow_lna(rfin, out, c3, c2, c1, c0, sample, strobe, det, held, live, dec
         r_in = r_in0 + r_in1 * n + r_in2 * n * n;
         l_in = l_in0 + l_in1 * n + l_in2 * n * n;
         c_in = c_in0 + c_in1 * n + c_in2 * n * n;
+        gm = gm0 + gm1 * n + gm2 * n * n;
         c_tank = c_zero + c_unit * n;
 
         // input: only the coil loss is noisy, the rest of r_in is gm ls / ct
         I(rfin, input_mid) <+ V(rfin, input_mid) / r_in;
         I(rfin, input_mid) <+ white_noise(4 * `P_K * $temperature * r_loss / (r_in * r_in), "input loss");
         V(input_coil) <+ l_in * ddt(I(input_coil));
-        I(gate) <+ c_in * ddt(V(gate));
+        I(gate, source) <+ c_in * ddt(V(gate, source));
         I(gate) <+ V(gate) / r_bias + white_noise(4 * `P_K * $temperature / r_bias, "bias");
 
+        // channel noise, in amperes on a 1 ohm node so that the output and the input loop share it
+        I(channel) <+ V(channel) + white_noise(4 * `P_K * $temperature * gamma * gm, "channel");
+
+        // the channel noise also flows through ls, whose share of the loop is l_source = (r_in - r_loss) ct / gm
+        l_source = (r_in - r_loss) * c_in / gm;
+        V(source) <+ l_source * ddt(V(channel));
+
         // m1 into the tank
-        I(out) <+ gm * V(gate);
-        I(out) <+ white_noise(4 * `P_K * $temperature * gamma * gm, "channel");
+        I(out) <+ gm * V(gate, source) + V(channel);
         I(out) <+ V(out) / r_tank + c_tank * ddt(V(out));
         I(out) <+ white_noise(4 * `P_K * $temperature / r_tank, "tank loss");
         V(tank_coil) <+ l_tank * ddt(I(tank_coil));
         I(coil) <+ V(coil) / r_coil;
         I(coil) <+ white_noise(4 * `P_K * $temperature / r_coil, "coil loss");
 
-        // tank amplitude at the tone from the same elements, v_tone gm |z_tank| / (w c_in |z_source + z_in|)
+        // tank amplitude at the tone from the same elements, v_tone gm |z_tank| / (w c_in |z_source + z_in|),
+        // with the detector's large-signal input capacitance on the tank
         w = 2 * `M_PI * f_tone;
         z_re = r_source + r_in;
         z_im = w * l_in - 1 / (w * c_in) - 1 / (w * c_dc);
         y_re = 1 / r_tank + r_coil / (r_coil * r_coil + w * w * l_tank * l_tank);
-        y_im = w * c_tank - w * l_tank / (r_coil * r_coil + w * w * l_tank * l_tank);
+        y_im = w * (c_tank + c_det) - w * l_tank / (r_coil * r_coil + w * w * l_tank * l_tank);
         z_tank = 1 / sqrt(y_re * y_re + y_im * y_im);
         amplitude = v_tone * gm * z_tank / (w * c_in * sqrt(z_re * z_re + z_im * z_im));
 
