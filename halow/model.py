@@ -205,6 +205,14 @@ def fit_ac(forward, tanks):
     return params, capacitances, np.array(amplitudes), gains
 
 
+def largest(values):
+    """The value of the largest magnitude, with its sign."""
+    values = [float(value) for value in values]
+    if not values or not all(np.isfinite(values)):
+        raise ReadoutError(f"no figure to pick from: {values}")
+    return max(values, key=abs)
+
+
 def noise_figure(gain_path, noise_path):
     """Worst in-band noise figure from a gain and a noise table of one run."""
     gain, spectrum = wrdata.read(gain_path), wrdata.read(noise_path)
@@ -317,17 +325,16 @@ def figures(bench, vos_mv):
     (folder / "model_positions.txt").write_text("shift_lsb vos_mv code best_code\n" + "".join(lines))
 
     bits = bit_errors(capacitances)
-    worst_peak = max(peak_errors, key=abs)
     result = {
         "peak_error_db": peak_errors[best],
-        "peak_error_worst_db": worst_peak,
+        "peak_error_worst_db": largest(peak_errors),
         "code": code,
         "best_code": best,
         "code_error": abs(code - best),
         "position_error": max(position_errors),
         "bit_error_lsb": float(np.abs(bits).max()),
         **{f"bit{bit}_error_lsb": float(bits[bit]) for bit in range(4)},
-        "det_error_mv": float(np.abs(det_errors).max() * 1e3),
+        "det_error_mv": abs(largest(det_errors)) * 1e3,
         "nf_db": nf_db,
         "model_nf_db": model_nf_db,
     }
