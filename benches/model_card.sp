@@ -1,9 +1,9 @@
 * the fitted model; its parameters come from the model bench as .param lines
-.param r_in0=46 r_in1=0 r_in2=0 l_in0=22.7n l_in1=0 l_in2=0 c_in0=1.7p c_in1=0 c_in2=0
-.param r_loss=16 gm0=10m gm1=0 gm2=0 gamma=1 l_tank=15n r_coil=10.6 r_tank=2k c_zero=1.7p c_unit=50f
+.param r_in0=46 r_in_re=0 r_in_im=0 l_in0=22.7n l_in_re=0 l_in_im=0 c_in0=1.7p c_in_re=0 c_in_im=0
+.param r_loss=16 gm0=10m gm_re=0 gm_im=0 gamma=1 l_tank=15n r_coil=10.6 r_tank=2k c_zero=1.7p c_unit=50f
 .param c_dc=15p c_det=0 d_idle=0.05 k_det=1 p_det=1.3 tau_det=20n vos_mv=0 position=0
 .model halow_lna_model halow_lna vdd={vdd}
-+ r_in0={r_in0} r_in1={r_in1} r_in2={r_in2} l_in0={l_in0} l_in1={l_in1} l_in2={l_in2}
-+ c_in0={c_in0} c_in1={c_in1} c_in2={c_in2} r_loss={r_loss} gm0={gm0} gm1={gm1} gm2={gm2} gamma={gamma}
++ r_in0={r_in0} r_in_re={r_in_re} r_in_im={r_in_im} l_in0={l_in0} l_in_re={l_in_re} l_in_im={l_in_im}
++ c_in0={c_in0} c_in_re={c_in_re} c_in_im={c_in_im} r_loss={r_loss} gm0={gm0} gm_re={gm_re} gm_im={gm_im} gamma={gamma}
 + l_tank={l_tank} r_coil={r_coil} r_tank={r_tank} c_zero={c_zero + position*c_unit} c_unit={c_unit}
 + c_dc={c_dc} c_det={c_det} d_idle={d_idle} k_det={k_det} p_det={p_det} tau_det={tau_det} vos_mv={vos_mv}

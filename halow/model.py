@@ -141,6 +141,21 @@ def detector_capacitance(ratios, capacitances, tank_values, freq=TONE_HZ):
     return float(grid[best])
 
 
+def miller_basis(tank_values, capacitances, freq=TONE_HZ):
+    """Columns 1, re(z) and im(z) of the tank impedance at the tone in kilohm, one row a code."""
+    impedance = tank_impedance(freq, tank_values, np.asarray(capacitances)) / 1e3
+    return np.stack([np.ones_like(impedance.real), impedance.real, impedance.imag], axis=1)
+
+
+def miller_names(name):
+    return [f"{name}0", f"{name}_re", f"{name}_im"]
+
+
+def miller_fit(basis, values):
+    coefficients, *_ = np.linalg.lstsq(basis, np.asarray(values, dtype=float), rcond=None)
+    return [float(value) for value in coefficients]
+
+
 def model_gain(freq, network, tank_values, capacitance):
     """v(out) / v(rfin) of the model at unit gm, for one code."""
     r_in, l_in, c_in = network
@@ -161,8 +176,8 @@ def transistor_ac(folder):
 
 
 def fit_ac(forward, tanks):
-    """Every parameter that the small-signal runs fix: input network per code as a quadratic
-    in the code, c_dc, the tank, the one unit and gm."""
+    """Every parameter that the small-signal runs fix: c_dc, the tank, the one unit, and the
+    input network and gm of each code, as the model moves them with the tank (Miller path)."""
     networks, coupling, gains, amplitudes = [], [], [], []
     for code in CODES:
         sweep = forward[code]
@@ -184,23 +199,21 @@ def fit_ac(forward, tanks):
     r_coil, l_tank, r_tank, capacitances = tank(windows, admittances)
     c_zero, c_unit = unit_law(capacitances)
 
-    codes = np.array(CODES, dtype=float)
     params = {"r_coil": r_coil, "l_tank": l_tank, "r_tank": r_tank, "c_zero": c_zero, "c_unit": c_unit,
               "c_dc": float(np.mean(coupling))}
+    tank_values = (r_coil, l_tank, r_tank)
+    basis = miller_basis(tank_values, c_zero + c_unit * np.array(CODES))
     for index, name in enumerate(("r_in", "l_in", "c_in")):
-        coefficients = np.polyfit(codes, [network[index] for network in networks], 2)[::-1]
-        params.update({f"{name}{order}": float(value) for order, value in enumerate(coefficients)})
+        params.update(zip(miller_names(name), miller_fit(basis, [network[index] for network in networks])))
 
-    # gm of each code from its in-band gain, as a mean in logarithms, then as a quadratic in the code
+    # gm of each code from its in-band gain, as a mean in logarithms
+    fitted = np.stack([basis @ [params[key] for key in miller_names(name)] for name in ("r_in", "l_in", "c_in")], axis=1)
     transconductances = []
     for code in CODES:
         freq = forward[code]["frequency"]
-        network = [params[f"{name}0"] + params[f"{name}1"] * code + params[f"{name}2"] * code ** 2
-                   for name in ("r_in", "l_in", "c_in")]
-        unit = model_gain(freq, network, (r_coil, l_tank, r_tank), c_zero + c_unit * code)
+        unit = model_gain(freq, fitted[code], tank_values, c_zero + c_unit * code)
         transconductances.append(np.exp(np.mean(rf.in_band(freq, np.log(np.abs(gains[code]) / np.abs(unit))))))
-    coefficients = np.polyfit(codes, transconductances, 2)[::-1]
-    params.update({f"gm{order}": float(value) for order, value in enumerate(coefficients)})
+    params.update(zip(miller_names("gm"), miller_fit(basis, transconductances)))
     params["r_loss"] = min(INPUT_COIL_LOSS, min(network[0] for network in networks))
     return params, capacitances, np.array(amplitudes), gains
 

@@ -12,22 +12,22 @@ module halow_lna(rfin, out, c3, c2, c1, c0, sample, strobe, det, held, live, dec
 
     parameter real vdd = 1.2;
 
-    // input network, a series r, l, c, and gm, each moving with the code through the Miller path:
-    // r_in = r_in0 + r_in1 n + r_in2 n^2
+    // input network, a series r, l, c, and gm; the Miller path moves each with the tank's impedance
+    // at the tone, in kilohm: r_in = r_in0 + r_in_re re(z_miller) + r_in_im im(z_miller)
     parameter real r_in0 = 46.0;
-    parameter real r_in1 = 0.0;
-    parameter real r_in2 = 0.0;
+    parameter real r_in_re = 0.0;
+    parameter real r_in_im = 0.0;
     parameter real l_in0 = 22.7e-9;
-    parameter real l_in1 = 0.0;
-    parameter real l_in2 = 0.0;
+    parameter real l_in_re = 0.0;
+    parameter real l_in_im = 0.0;
     parameter real c_in0 = 1.7e-12;
-    parameter real c_in1 = 0.0;
-    parameter real c_in2 = 0.0;
+    parameter real c_in_re = 0.0;
+    parameter real c_in_im = 0.0;
     parameter real r_loss = 16.0;
     parameter real r_bias = 20e3;
     parameter real gm0 = 10e-3;
-    parameter real gm1 = 0.0;
-    parameter real gm2 = 0.0;
+    parameter real gm_re = 0.0;
+    parameter real gm_im = 0.0;
     parameter real gamma = 1.0;
 
     // tank: coil with its series loss, parallel loss and the bank
@@ -58,8 +58,8 @@ module halow_lna(rfin, out, c3, c2, c1, c0, sample, strobe, det, held, live, dec
     parameter real held_error_mv = 1.84;
     parameter real v_resolve = 0.1e-3;
 
-    real b0, b1, b2, b3, n, r_in, l_in, c_in, gm, c_tank, l_source, w;
-    real y_re, y_im, z_tank, z_re, z_im, amplitude, level;
+    real b0, b1, b2, b3, n, r_in, l_in, c_in, gm, c_tank, l_source, w, coil_mag;
+    real y_re, y_im, miller_re, miller_im, z_tank, z_re, z_im, amplitude, level;
     real sampling, tracking;
 
     analog function real fraction;
@@ -75,11 +75,20 @@ module halow_lna(rfin, out, c3, c2, c1, c0, sample, strobe, det, held, live, dec
         b3 = fraction(V(c3), vdd);
         n = b0 + 2 * b1 + 4 * b2 + 8 * b3;
 
-        r_in = r_in0 + r_in1 * n + r_in2 * n * n;
-        l_in = l_in0 + l_in1 * n + l_in2 * n * n;
-        c_in = c_in0 + c_in1 * n + c_in2 * n * n;
-        gm = gm0 + gm1 * n + gm2 * n * n;
         c_tank = c_zero + c_unit * n;
+
+        // tank admittance at the tone
+        w = 2 * `M_PI * f_tone;
+        coil_mag = r_coil * r_coil + w * w * l_tank * l_tank;
+        y_re = 1 / r_tank + r_coil / coil_mag;
+        y_im = w * c_tank - w * l_tank / coil_mag;
+        miller_re = 1e-3 * y_re / (y_re * y_re + y_im * y_im);
+        miller_im = -1e-3 * y_im / (y_re * y_re + y_im * y_im);
+
+        r_in = r_in0 + r_in_re * miller_re + r_in_im * miller_im;
+        l_in = l_in0 + l_in_re * miller_re + l_in_im * miller_im;
+        c_in = c_in0 + c_in_re * miller_re + c_in_im * miller_im;
+        gm = gm0 + gm_re * miller_re + gm_im * miller_im;
 
         // input: only the coil loss is noisy, the rest of r_in is gm ls / ct
         I(rfin, input_mid) <+ V(rfin, input_mid) / r_in;
@@ -105,12 +114,9 @@ module halow_lna(rfin, out, c3, c2, c1, c0, sample, strobe, det, held, live, dec
 
         // tank amplitude at the tone from the same elements, v_tone gm |z_tank| / (w c_in |z_source + z_in|),
         // with the detector's large-signal input capacitance on the tank
-        w = 2 * `M_PI * f_tone;
         z_re = r_source + r_in;
         z_im = w * l_in - 1 / (w * c_in) - 1 / (w * c_dc);
-        y_re = 1 / r_tank + r_coil / (r_coil * r_coil + w * w * l_tank * l_tank);
-        y_im = w * (c_tank + c_det) - w * l_tank / (r_coil * r_coil + w * w * l_tank * l_tank);
-        z_tank = 1 / sqrt(y_re * y_re + y_im * y_im);
+        z_tank = 1 / sqrt(y_re * y_re + (y_im + w * c_det) * (y_im + w * c_det));
         amplitude = v_tone * gm * z_tank / (w * c_in * sqrt(z_re * z_re + z_im * z_im));
 
         // detector law fitted near the best code, through one lag

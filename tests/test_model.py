@@ -120,3 +120,12 @@ def test_echoed_figure_must_be_printed():
     assert model.echoed("det_0_5 = 0.4381\n", "det_0_5") == pytest.approx(0.4381)
     with pytest.raises(ReadoutError):
         model.echoed("det_0_4 = 0.4381\n", "det_0_5")
+
+
+def test_miller_fit_recovers_elements_that_follow_the_tank():
+    values = (10.0, 15e-9, 3000.0)
+    basis = model.miller_basis(values, C0 + CU * CODES)
+    elements = 1.6e-12 + 0.02e-12 * basis[:, 1] - 0.05e-12 * basis[:, 2]
+    assert np.allclose(model.miller_fit(basis, elements), [1.6e-12, 0.02e-12, -0.05e-12], rtol=1e-6)
+    assert basis[:, 1].max() == pytest.approx(
+        max(abs(model.tank_impedance(900e6, values, C0 + CU * CODES).real)) / 1e3)
