@@ -244,6 +244,59 @@ Bank steps off the window on the extracted core
    to 5.86 um, in the layout and the schematic. Code 0 is now at 996 MHz at tt, the span
    150.8 to 154.3 MHz and the steps 8.20 to 11.76 MHz over the three corners.
 
+Model
+-----
+
+The figures below come from the model bench on the extracted core, run by hand with the
+corner's header and the extracted cells of a signoff run folder, unless a run folder is
+named.
+
+Charge form of a switched capacitance lost the capacitance
+   Written as ``ddt(c_in * V(gate))``, with ``c_in`` depending on the code pins, the
+   capacitor vanished from the AC analysis after OpenVAF compiled it: the input impedance
+   read 20 kohm, the gate bias resistor alone. Every capacitance and inductance of the
+   model is now written as the value times ``ddt`` of the voltage or current. The
+   search transient carries no RF, so the charge lost at a code change does not matter.
+
+One gm for every code tilted the gain
+   A single gm fitted to the in-band gain of every code left the model's peak gain
+   0.37 dB high at code 0 and 0.54 dB low at code 15 at ss_cold, because v(rfin) moves
+   with the tank and the drain current per volt at rfin moves with it. The detector
+   level at the best code and its neighbours was 26 mV off. gm is now fitted code by
+   code, like the input network, and the peak error is under 0.13 dB at every code.
+
+Detector level not a function of the small-signal amplitude
+   At ss_cold codes 3 and 7 put 210.0 and 208.0 mV on the tank in the AC runs, but the
+   detector gave 412 and 376 mV. The detector's gate capacitance grows at the peaks of
+   the tone and lowers the resonance by about 18 fF of tank capacitance, which raises
+   the amplitude of codes below the best and lowers it above. No power law of the AC
+   amplitude can rank both sides. The model now carries that capacitance (``c_det``,
+   fitted from the tank amplitude that each detector run reaches), and the law is
+   fitted against the model's own amplitude at each code. The detector error fell to
+   10.9 mV.
+
+Input network fitted over a span wider than the band
+   Fitted from 800 to 1000 MHz, the series r, l and c missed the input impedance at
+   900 MHz by up to 0.5 ohm, and the tone amplitude through the 50 ohm port drifted by
+   0.45% from code 3 to code 7 against the transistors. With the detector's exponent of
+   2.1 that is 3 mV of detector level. Fitted over the band, the detector error at
+   ss_cold is 1.08 mV.
+
+Quadratic in the code could not follow the Miller path
+   At tt the in-band l and c of the input rise by 7% towards code 7, where the tank
+   resonates at the tone, and fall beyond it. A quadratic in the code left 2.5% of
+   error, and the detector error was 1.92 mV against the 2 mV of its row. The input
+   elements and gm now move with the real and imaginary parts of the tank impedance at
+   the tone, three coefficients each as before, and the detector error at tt is
+   1.23 mV.
+
+Channel noise straight into the tank
+   With M1's channel noise injected at the drain alone, the model's noise figure at
+   ss_cold was 5.21 dB against the transistors' 3.41 dB. The noise current also flows
+   through LS and feeds back into the input loop, which cancels part of it. The model
+   now passes the same noise through the source coil's share of the loop, and gives
+   3.90 dB. The rest of the gap is left in gamma, held at 1 and not fitted.
+
 Benches
 -------
 

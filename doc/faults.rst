@@ -28,6 +28,12 @@ that it is a deliberate test bug.
      - ``bank_static`` row of the power testbench, -1 to 1 uA
      - met, -0.0016 uA at tt
      - missed, 6.08 uA at tt
+   * - bank_bit1_extra_unit
+     - tests/faults/bank_bit1_extra_unit.patch
+     - make layout
+     - ``model_bits`` row of the model testbench, at most 0.25 LSB
+     - met, 0.0085 LSB at tt
+     - missed, 0.923 LSB at tt
 
 missing_bank_via
 ----------------
@@ -58,3 +64,21 @@ The figures come from ``signoff sim signoff/halow_lna.toml power --corner tt
 --samples 0`` on the extracted core, in build/run-main without the patch and in
 build/run-fault in a scratch copy with the patch applied and ``make layout`` rerun. The
 patched layout still passed ``signoff run signoff/lna_core.toml --only lvs`` there.
+
+bank_bit1_extra_unit
+--------------------
+
+The patch turns the dummy unit of the bank, at row 1, column 2 of the array, into a third
+unit of bit 1, in the layout script and in the schematic together, so the drawn core still
+matches its schematic. Bit 1 then switches three units, and the step from code 7 to code 8
+nearly vanishes. The model testbench fits one unit capacitance to the bank and then the
+capacitance of each bit by least squares over the 16 codes, and prints each bit's error
+in units. The one-unit fit absorbs a small part of the extra unit, so bit 1 reads 0.92
+units heavy and the other bits up to 0.18 units light. The faulty bank also moves the
+model's detector level 12.5 mV away from the transistors', which the ``model_detector``
+row misses as well.
+
+The figures come from ``signoff sim signoff/halow_lna.toml model --corner tt`` on the
+extracted core, in build/run-model without the patch and in build/run-model-fault in a
+scratch copy with the patch applied and ``make model layout`` rerun.
+
