@@ -287,8 +287,10 @@ Quadratic in the code could not follow the Miller path
    resonates at the tone, and fall beyond it. A quadratic in the code left 2.5% of
    error, and the detector error was 1.92 mV against the 2 mV of its row. The input
    elements and gm now move with the real and imaginary parts of the tank impedance at
-   the tone, three coefficients each as before, and the detector error at tt is
-   1.23 mV.
+   the tone, three coefficients each as before. The detector error is 1.23 mV at tt,
+   1.44 mV at ss_cold and 1.63 mV at ff_hot, where the quadratic had given 1.08 and
+   0.30 mV, so the worst corner gained 0.3 mV (build/run-model, signoff sim of the
+   model bench).
 
 Channel noise straight into the tank
    With M1's channel noise injected at the drain alone, the model's noise figure at
