@@ -23,6 +23,7 @@ TONE_HZ = 900e6
 TONE_VOLTS = 35.566e-3
 # series loss of lg and ls, 17 and 5.7 nH at q 8 and 900 MHz, as the coil cell has them
 INPUT_COIL_LOSS = 2 * np.pi * 900e6 * (17e-9 + 5.7e-9) / 8
+# rg of the core, as the model's gate bias resistor
 R_BIAS = 20e3
 DETECTOR_SPAN = 2
 POSITIONS = 5
