@@ -29,8 +29,9 @@ bench, row or test that covers it. A row whose cover is not built yet says so.
      - high
      - A detector whose bias current is subtracted by a replica, rising 400 mV or more,
        and a level fall of 11 mV or more from the second to the third best code.
-     - detector bench rise row. The model search at five positions over one LSB is
-       not built yet and stands in the pending list.
+     - detector bench rise row, and the ``model_positions`` row of the model testbench
+       (worst code error of the model search at five resonance positions over one LSB
+       with vos_mv at -6 and 6 mV, at most 1 LSB).
    * - R3
      - The latch input pair gives up 5 to 30 fC when it fires, which moves a 1 pF hold
        and a larger filter node by different amounts, an offset that a stiff ramp
@@ -89,7 +90,8 @@ bench, row or test that covers it. A row whose cover is not built yet says so.
        every corner.
      - medium
      - Faults aim at the short benches; the CI wall time is recorded in the README.
-     - CI log. The planted faults are not built yet and stand in the pending list.
+     - CI log. The four planted faults aim at the power, lna_core LVS, model and logic
+       testbenches, none at the cal transient.
 
 A second review of the plan added three cases.
 
@@ -120,7 +122,8 @@ A second review of the plan added three cases.
      - A configuration of kind analog for lna_core, with DRC, LVS and extraction, that
        holds gain, nf, s11, power and reverse_gain on the extracted core with the coils
        attached.
-     - not built yet; it stands in the pending list with the layout.
+     - signoff/lna_core.toml (kind analog) with DRC, LVS, extraction and the
+       ``core_gain`` row, and every testbench of halow_lna on the extracted core.
    * - S3
      - No bench showed that the calibration path powers down: a replica branch left on
        after calibration would pass every row.
@@ -179,9 +182,16 @@ transients and the netlists, added these cases.
      - The detector compresses near the peak, so a square-law model ranks codes unlike
        the circuit, which chose code 3 at ss_cold where the AC sweep's best is 4.
      - high
-     - The model takes the detector level code by code from transistor runs, and its
-       search is judged against the transistors' AC best code.
-     - not built yet: the model and its rows stand in the pending list.
+     - The model takes its detector law from runs of the detector block alone at the
+       tank amplitude of the best code and its neighbours (a power law around the best
+       code, fitted against the model's own amplitude, with the detector's large-signal
+       input capacitance on the tank), and its input network and gm follow the tank's
+       impedance at the tone. Its search is judged against the transistors' AC best
+       code.
+     - ``model_detector`` row (model against transistor detector level at the best code
+       and its neighbours at one and two codes, at most 2 mV), ``model_offset`` with
+       vos_mv at -6 and 6 mV at ss_cold and ff_hot, and the model search at 0 mV at
+       every corner (``model.code_error``), all in the model testbench.
    * - R15
      - A bank resistor returned to vss changes nothing, and a patch to the schematic
        alone shows up only as an LVS mismatch once every testbench simulates the
@@ -197,15 +207,20 @@ transients and the netlists, added these cases.
      - A fit with a free capacitance for each bit copies a bank with one unit too many
        in bit 1, so no model figure moves.
      - medium
-     - The model fits one unit capacitance and prints each bit's error in LSB.
-     - not built yet: the model, its bit error row and the fault that moves it stand
-       in the pending list.
+     - The model fits one unit capacitance and prints each bit's error in LSB, from a
+       least-squares fit of each bit against the one-unit law over the 16 codes.
+     - ``model_bits`` row (at most 0.25 LSB) with the ``bank_bit1_extra_unit`` fault,
+       which patches the layout script and the schematic together (0.923 LSB with the
+       patch, 0.0085 LSB without, at tt), described in the planted faults document.
    * - R17
      - CI took 1131 to 1794 s. The offset samples took about 100 CPU-minutes and the
        configurations ran one after another, so a second configuration, the model
        bench and the logic flow would not fit in about 20 minutes.
      - medium
-     - ``make signoff`` runs every configuration at once, each with its own cores,
-       folder and log. The offset ramp is shorter, its trip is taken midway between
-       strobes, and its run stops at the decision.
+     - ``make signoff`` runs every configuration at once, each in its own folder and
+       log, with halow_lna on eight jobs so that the short testbenches run beside the
+       three cal transients. The offset ramp is shorter, its trip is taken midway
+       between strobes, and its run stops at the decision. The model testbench drives
+       the detector block alone rather than the whole circuit, and takes about 100 s of
+       one core a run. The flow of the search takes about 80 s on two cores.
      - the CI wall time in the README at each landing.
