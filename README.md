@@ -120,6 +120,32 @@ tt, and the LNA draws 1.11 mW at ff_hot_wcs. A 2 pF capacitor with a 5.6 kohm ze
 resistor on mirror_gate keeps the bias loop's phase margin at 58 degrees or more with
 1 pF on the ibias pin (benches/loop.sp, Middlebrook's double injection).
 
+## Model
+
+model/halow_lna.va is a Verilog-A model of the LNA and its calibration path, compiled by
+`make model` with OpenVAF into build/model/halow_lna.osdi. The input is a series R, L and
+C with a transconductance, each moving with the tank's impedance at the tone (the Miller
+path), and M1's current drives a parallel R, L and C(code) tank with one unit
+capacitance for the bank. The detector level at the tone is taken on the envelope from
+the tank amplitude through a local power law and one lag, so the search transient needs
+no RF simulation. The holds and latch carry the offset vos_mv and the held-level error.
+
+The model testbench (`python3 -m halow.model`, a command bench) runs at its corner the
+transistor AC at every code, the detector block alone at the tank amplitude of the best
+code and its neighbours, and .noise at the best code, fits the model, and then runs the
+model's AC, its noise and the same cal_search in d_cosim with vos_mv from the row, at the
+corner's resonance and at five resonance positions over one LSB. doc/failures.rst
+records how the fit reached its present form.
+
+## Search logic and flow
+
+tb/cal_search_tb.sv checks the search in Icarus against a real-number model of the tank,
+detector and latch over 768 seeded trials, and tb/cal_search_reset_tb.sv drives unknown
+inputs into reset and counts unknown outputs after it (`make logic`). flow/flow.py runs
+cal_search through the stock OpenROAD flow at 20 MHz with the slow and fast corners and a
+5% derate, and prints violations and the worst setup and hold slack (`make flow`, into
+build/flow). doc/logic.rst describes all three.
+
 ## Ports of halow_lna
 
 | port | direction | function |
@@ -140,12 +166,19 @@ valid. The gate of M1 charges the DC block and Ct through RG, and ten such time
 constants (10 RG (Cdc + Ct), 3.3 us at typical) settle it within a millivolt at every
 corner.
 
+## Tools
+
+The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, OpenVAF,
+Verilator, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts
+($FLOW_HOME), KLayout and its Python module, and Python 3 with the packages in
+requirements.txt. `.ci/run` stops at once when one of the tools is missing.
+
 ## Use
 
 The project needs the sign-off command `signoff`, which is installed on the machine
 and judges every row. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN`
 means that everything that failed stands in `signoff/pending`. The project's verdict is
-`SIGNOFF OPEN` until the parts listed there are built.
+`SIGNOFF OPEN` while a row stands there.
 
 Calibration at the typical corner, printing the chosen code, the cycle count and the
 in-band gain:
@@ -156,6 +189,10 @@ Tests (the readouts' pytest suite, then `signoff run` on every configuration in
 signoff/ at once, each on its own cores with its log in build/ci/):
 
     make test
+
+The datasheet (doc/datasheet.rst) takes its plots and its results table from a finished
+run: `make datasheet RUN=build/signoff/halow_lna RUN_NAME="..."` runs halow/datasheet.py,
+which reads the lna_core run from beside it.
 
 The cal bench runs two plain ngspice decks, benches/cal_transient.sp and
 benches/cal_sweep.sp, after putting the corner's header and cells in front of them.
