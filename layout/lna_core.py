@@ -1,5 +1,10 @@
 import os
 import sys
+import tempfile
+
+# the PCell library writes its preprocessed modules under fixed names in the temp folder,
+# so two layout builds at once (the planted faults) must not share one
+tempfile.tempdir = tempfile.mkdtemp(prefix="lna_core-")
 
 pdk = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
 sys.path += [pdk, os.path.join(pdk, "pycell4klayout-api/source/python")]
@@ -460,3 +465,4 @@ for net in BUS:
 out = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", "lna_core.gds")
 os.makedirs(os.path.dirname(out), exist_ok=True)
 layout.write(out)
+os.rmdir(tempfile.tempdir)
