@@ -190,6 +190,9 @@ Detector rise short at fast, hot and low supply
    ss_cold_bcs (runs build/run-det35-ffl and build/run-det35-ssb), and 418.9 mV at
    ss_cold with 0.54 mV of settling against 0.49 mV at ratio 34 (build/run-det35-ss).
    It is kept. The margin at ff_hot_low is 3.4 mV.
+   The CI run of commit 2c43180 then printed a held-level error of 1.97 mV at ss_cold
+   against 1.84 mV at ratio 34, since the larger step between codes leaves a larger
+   share unrecovered (see above). The held_error row was already missed there.
 
 StrongARM latch
 ---------------
@@ -310,6 +313,13 @@ Channel noise straight into the tank
    through LS and feeds back into the input loop, which cancels part of it. The model
    now passes the same noise through the source coil's share of the loop, and gives
    3.90 dB. The rest of the gap is left in gamma, held at 1 and not fitted.
+
+Two fault builds at once broke the PCell library
+   The CI run of commit 2c43180 built the layouts of two planted faults at the same
+   time, and one build stopped in the kit's PCell library, which writes its preprocessed
+   modules under fixed names in the temp folder and removes them after import. The layout
+   script now gives the library a temp folder of its own. Three builds at once then
+   ended without error and gave the same layout as before.
 
 Benches
 -------
