@@ -176,7 +176,7 @@ Results
 
 .. include:: datasheet_results.rst
 
-Every row comes from the CI run of commit 7c5f13f, in which each testbench that holds
+Every row comes from the CI run of commit b854455, in which each testbench that holds
 lna_core simulated it as extracted from its layout (capacitance only), with the coils
 attached as lumped models.
 Where the source reads "extracted core, calibration path schematic", the detector, holds
@@ -189,6 +189,12 @@ because the specification asks for IIP3 on the schematic, but this run measured 
 the extracted core. Where a row has two limits, the least and the greatest figure over
 the corners are given, with the corner of each.
 
+The model rows come from the Verilog-A model (model/halow_lna.va), fitted at each corner
+to the transistor AC at every code, the detector block alone at the tank amplitude and
+.noise at the best code, all from the same netlists. The logic rows come from the search
+in Icarus, and the flow rows from the search after the stock OpenROAD flow, timed at the
+slow and fast corners with a 5% derate (Search logic document).
+
 The calibration chose code 8 at tt, 4 at ss_cold and 13 at ff_hot. At ss_cold the best
 code of the AC sweep is 5, so ``cal_code`` reads 1 LSB there.
 
@@ -198,18 +204,18 @@ Plots
 .. figure:: datasheet_gain.png
 
    Voltage gain from rfin to out at every code, one panel per corner, from the cal
-   testbench's AC sweeps in the CI run of commit 7c5f13f (extracted core, calibration path
+   testbench's AC sweeps in the CI run of commit b854455 (extracted core, calibration path
    schematic). The heavy line is the code that the calibration chose at that corner.
 
 .. figure:: datasheet_nf_s11.png
 
    Noise figure (.noise) and S11 across the band at the calibrated code of each corner,
    with the specification's limits, from the noise and ac testbenches in the CI run of
-   commit 7c5f13f (extracted core, calibration path schematic).
+   commit b854455 (extracted core, calibration path schematic).
 
 .. figure:: datasheet_calibration.png
 
-   Calibration at tt in the CI run of commit 7c5f13f, whole circuit as transistors with
+   Calibration at tt in the CI run of commit b854455, whole circuit as transistors with
    the search in d_cosim (extracted core, calibration path schematic). The held level
    steps up while det rises towards code 8, then stays as det falls. The bumps on live
    and held at each strobe are the latch's kickback.
@@ -218,7 +224,7 @@ Plots
 
    Hold and latch offset of each of the 40 seeds at ss_cold and ff_hot, with the
    mean and 3 sigma bounds of the run and the limits, from the offset testbench in the
-   CI run of commit 7c5f13f (schematic). The testbench ramps the live level in steps of
+   CI run of commit b854455 (schematic). The testbench ramps the live level in steps of
    0.6 to 0.75 mV and takes the trip midway between two strobes, so the offsets fall on
    a few discrete values.
 
@@ -236,7 +242,7 @@ matched, with an area of 24683 um2 and 1029 fF of extracted wiring capacitance.
 
 .. figure:: lna_core_layout.png
 
-   lna_core, drawn from the layout of commit 7c5f13f by ``make layout-png``. The bank
+   lna_core, drawn from the layout of commit b854455 by ``make layout-png``. The bank
    array is on the left and the input row of M1, the mirror and M2 beside the larger
    capacitors on the right.
 
@@ -254,22 +260,14 @@ The layout is matched where the bank's steps and the mirror ratio depend on it:
 Limitations
 -----------
 
-The following rows and parts are not met or not built and stand in the pending list.
+One row of the specification's table is missed and stands in the pending list.
 
-- ``held_error`` is missed at ss_cold, 1.84 mV against 1 mV (0.67 mV at tt and 0.21 mV
+- ``held_error`` is missed at ss_cold, 1.97 mV against 1 mV (0.70 mV at tt and 0.16 mV
   at ff_hot). The detector's output network does not finish recharging the 1 pF hold
   within a sample, and det still carries a settling tail 100 ns after a code step. The
   attempts are in Design failures, section Detector and hold. The calibration still
-  ends within one LSB of the best code at ss_cold.
-- The Verilog-A model, its search at the offset bounds, and the model's search at five
-  resonance positions are not built, so ``model_offset`` and ``model_agreement`` are not
-  measured. The planted circuit fault that moves a figure of the model is not built.
-- The self-checking testbench of the search, the reset test in Icarus and the stock
-  OpenROAD flow on cal_search are not built, so ``logic_bench``, ``logic_reset`` and the
-  three ``flow`` rows are not measured. The planted logic fault is not built.
-- At the crossing ff_hot_low (ff, 1.08 V, 85 C, passives bcs), outside the three
-  corners, the detector rises 393.9 mV against the 400 mV of ``detector_rise`` with the
-  extracted core (Crossings, section Results).
+  ends within one LSB of the best code at ss_cold, and the model's search with the
+  offset at -6 mV picks the same code there.
 
 Other limits of the design and of its verification:
 
