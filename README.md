@@ -28,11 +28,14 @@ held level is acquired. The calibration path then powers down and the LNA runs a
 ## Results
 
 Every figure below is the worst of the corners tt, ss_cold and ff_hot, as `.ci/run` on a
-clean clone of commit 7c5f13f printed it (build/signoff/halow_lna/spec/table.md and
+clean clone of commit b854455 printed it (build/signoff/halow_lna/spec/table.md and
 build/signoff/lna_core/spec/table.md). In the column "netlist", "extracted" means that
 lna_core was extracted from its layout (capacitance only, coils attached as models) and
 the detector, holds and latch were schematics, while "schematic" means that the bench
-holds no part of the drawn core. The calibration rows come from the whole circuit as
+holds no part of the drawn core, "model" that the figure comes from the Verilog-A model
+fitted to the extracted core and schematic calibration path at that corner, "RTL" that
+it comes from the search in Icarus, and "routed" from the search after the stock flow.
+The calibration rows come from the whole circuit as
 transistors with the search logic in d_cosim through Verilator. signoff prints "met on
 the schematic" for every row of halow_lna because the calibration path is not drawn.
 
@@ -59,25 +62,39 @@ the schematic" for every row of halow_lna because the calibration path is not dr
 | power, mean plus 3 sigma of 40 seeds (power_mismatch) | at most 1.0 mW | 0.957 mW | tt | extracted |
 | mirror ratio, mean and 3 sigma of 40 seeds (mirror_ratio_mismatch) | 14.4 to 17.6 | 14.87 to 17.13 | tt | extracted |
 | bias loop phase margin, 1 pF on ibias (bias_loop_margin) | at least 45 degrees | 58.3 degrees | ff_hot | extracted |
-| detector rise at the best code (detector_rise) | at least 400 mV | 408.4 mV | ss_cold | extracted |
-| detector ripple (detector_ripple) | at most 1 mV | 0.54 mV | ff_hot | extracted |
-| error 100 ns after the largest code step (detector_settling) | at most 1 mV | 0.49 mV | ss_cold | extracted |
-| hold error after the search's strobe and sample (hold_acquisition) | at most 1 mV | 0.59 mV | ss_cold | extracted |
-| hold pedestal (hold_pedestal) | at most 0.5 mV | 0.14 mV | ss_cold | extracted |
-| held level after a sample against det settled (held_error) | at most 1 mV | 1.84 mV, missed | ss_cold | extracted |
+| detector rise at the best code (detector_rise) | at least 400 mV | 418.9 mV | ss_cold | extracted |
+| detector ripple (detector_ripple) | at most 1 mV | 0.55 mV | ff_hot | extracted |
+| error 100 ns after the largest code step (detector_settling) | at most 1 mV | 0.54 mV | ss_cold | extracted |
+| hold error after the search's strobe and sample (hold_acquisition) | at most 1 mV | 0.62 mV | ss_cold | extracted |
+| hold pedestal (hold_pedestal) | at most 0.5 mV | 0.15 mV | ss_cold | extracted |
+| held level after a sample against det settled (held_error) | at most 1 mV | 1.97 mV, missed | ss_cold | extracted |
 | voltage gain at 900 MHz, core alone, code 8 (core_gain) | at least 10 dB | 20.36 dB | ss_cold | extracted |
+| model peak gain less transistor peak gain (model_agreement) | -1 to 1 dB | -0.004 to 0.006 dB | ff_hot, ss_cold | model |
+| model search, vos_mv at -6 and 6 mV, against the AC best code (model_offset) | at most 1 LSB | 1 LSB | ss_cold, -6 mV | model |
+| model bit error against one unit capacitance (model_bits) | at most 0.25 LSB | 0.0088 LSB | ff_hot | model |
+| model search at five resonance positions, vos_mv at -6 and 6 mV (model_positions) | at most 1 LSB | 1 LSB | every corner | model |
+| model detector level less the transistors', best code and two neighbours each side (model_detector) | at most 2 mV | 1.66 mV | ff_hot | model |
+| failures of the search's self-checking testbench, 768 trials (logic_bench) | 0 | 0 | no corner | RTL |
+| unknown outputs after reset, Icarus (logic_reset) | 0 | 0 | no corner | RTL |
+| routing and DRC violations of the stock flow (flow_violations) | 0 | 0 | slow, fast | routed |
+| worst setup slack, 5% derate (flow_setup) | at least 0 ns | 38.4 ns | slow | routed |
+| worst hold slack, 5% derate (flow_hold) | at least 0 ns | 0.113 ns | fast | routed |
 
 lna_core passed DRC, LVS (88 devices and 14 ports) and extraction in the same run, with
-an area of 24683 um2, and its planted layout fault was caught by LVS. The planted bank
-fault of halow_lna was caught by the bank_static row. doc/faults.rst describes both.
+an area of 24683 um2. The four planted faults were caught: the missing bank via by LVS
+of lna_core, the bank resistor returned to vdd by the bank_static row, one unit too many
+in bit 1 by the model_bits row, and the inverted comparison of the search by the
+logic_bench row. doc/faults.rst gives each figure with and without its patch.
 
 The calibration chose code 8 at tt, 4 at ss_cold (the AC sweep's best is 5) and 13 at
-ff_hot. held_error is met at tt (0.67 mV) and ff_hot (0.21 mV) and missed at ss_cold,
-where the held level of an early code ends 1.84 mV from det settled before its strobe.
+ff_hot. held_error is met at tt (0.70 mV) and ff_hot (0.16 mV) and missed at ss_cold,
+where the held level of an early code ends 1.97 mV from det settled before its strobe.
 The detector's output network has not finished recharging the 1 pF hold within the
 sample, and det still carries a settling tail 100 ns after the code step. The attempts
-are in doc/failures.rst and the row stands in signoff/pending, with the model, logic and
-flow rows, the crossing miss below and the datasheet.
+are in doc/failures.rst, and the row stands in signoff/pending as the only unmet row.
+With no offset the model's search picks the AC best code at every corner (5 at
+ss_cold), and with vos_mv at -6 mV at ss_cold it picks code 4, the code that the
+transistors chose there. The datasheet (doc/datasheet.rst) has the plots.
 
 ## Drawn core
 
@@ -218,13 +235,18 @@ from a settled operating point, so the start-up wait holds at the slow corner. O
 commit that made the held level a row it printed a held_error of 1.45 mV (run
 build/run-cal-c, schematic), so the target fails on that row as the steady run does.
 
-CI (`.ci/run` on a clean clone of commit 7c5f13f, with the locked limits beside it and an
-empty HOME) took 2061 s, about 34 minutes, on 8 cores with nothing else running.
-`make signoff` starts every configuration at once, halow_lna on 6 cores and every other
-on 2 (`JOBS_<name>` in the Makefile), and prints each log whole once all have ended.
-lna_core's run takes about a minute. The three calibration transients set the time:
-with the extracted core each takes about 2.3 times as long as on the schematic (25 to
-35 minutes), which misses the aim of about 20 minutes. The cal bench's limit is 90
-minutes. The offset samples ramp over 32 strobes instead of 48 and stop at the
-decision. Trapezoidal integration cut the cal transient by 30% on the schematic but
-moved held_error by 0.05 mV, so the transient keeps gear and the header's reltol.
+CI (`.ci/run` on a clean clone of commit b854455, with the locked limits beside it and an
+empty HOME) took 2368 s, about 39 minutes, on 8 cores with nothing else running.
+`make signoff` starts every configuration at once, halow_lna on 8 jobs and lna_core on 2
+(`JOBS_<name>` in the Makefile), and prints each log whole once all have ended. The
+three calibration transients set the time. Each holds one core for about 35 minutes on
+the extracted core, while every other testbench of halow_lna (the offset and power
+samples, the seven model runs and the flow) ends within 30 minutes on the other five.
+The planted faults then take about 3 minutes. This misses the aim of 30 minutes. The
+calibration rows judge the whole circuit as transistors at every corner, so the cal
+transient cannot move into a make target. The cal bench's limit is 90 minutes. The
+offset samples ramp over 32 strobes instead of 48 and stop at the decision. Trapezoidal
+integration cut the cal transient by 30% on the schematic but moved held_error by
+0.05 mV, so the transient keeps gear and the header's reltol. The previous CI run, on
+commit 2c43180, took about 39 minutes and failed only because two fault builds ran the
+layout script at once (doc/failures.rst).
