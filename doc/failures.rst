@@ -321,6 +321,13 @@ Two fault builds at once broke the PCell library
    script now gives the library a temp folder of its own. Three builds at once then
    ended without error and gave the same layout as before.
 
+Bytecode cache left in the layout's temp folder
+   A CI run of the reworked calibration path, in an environment that did not set
+   PYTHONDONTWRITEBYTECODE, stopped at the last line of layout/lna_core.py. That line
+   removed the script's own temp folder with ``os.rmdir``, and the PCell library's
+   imports had left a ``__pycache__`` folder in it. The script now removes the folder
+   whole, and the layout built in that run's next attempt.
+
 Benches
 -------
 
