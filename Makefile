@@ -8,7 +8,7 @@ CASE78 := tests/cases/search_78_cycles.sv
 # more options of signoff sim, such as --out and -j
 SIMFLAGS ?=
 
-.PHONY: all cosim model layout rules layout-png test signoff cal case-cal78 case-startup crossings logic flow datasheet clean
+.PHONY: all cosim model layout rules layout-png test signoff cal cal-tone case-cal78 case-startup crossings logic flow datasheet clean
 
 all: cosim model layout
 
@@ -66,6 +66,26 @@ signoff: cosim model layout
 
 cal: cosim
 	signoff sim $(CONFIG) cal --corner tt $(SIMFLAGS)
+
+# the cal bench with the tone at both ends of its range at each corner, and at -25 dBm at
+# ss, 85 C and 1.08 V, outside CI; all seven at once, each in its own run folder
+CAL_TONES := -28 -22
+CAL_TONE_OUT ?= build/run-cal-tone
+
+cal-tone: cosim
+	@mkdir -p build/cal-tone
+	@pids=""; \
+	for corner in tt ss_cold ff_hot; do \
+	  for tone in $(CAL_TONES); do \
+	    HALOW_TONE_DBM=$$tone signoff sim $(CONFIG) cal --corner $$corner --out $(CAL_TONE_OUT)/$$corner$$tone \
+	      > build/cal-tone/$$corner$$tone.log 2>&1 & pids="$$pids $$!"; \
+	  done; \
+	done; \
+	signoff sim $(CONFIG) cal --corner ss_cold --at temp=85 --out $(CAL_TONE_OUT)/ss_hot \
+	  > build/cal-tone/ss_hot.log 2>&1 & pids="$$pids $$!"; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for log in build/cal-tone/*.log; do echo "$$log:"; grep -E "^(row|cycles|code|best_code|peak_mhz|held_error_mv|band_gain_db|tone_dbm) " $$log; done; \
+	exit $$status
 
 # search lengthened to 78 cycles: the cal bench must count 78 and pass
 case-cal78: build/cosim78/cal_search.so

@@ -17,20 +17,23 @@ rrst rst_src rst_n 50
 aadc [clk rst_n dec] [clk_d rst_d dec_d] to_logic
 .model to_logic adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p
 .model search d_cosim simulation="build/cosim/cal_search.so"
-alogic [clk_d rst_d dec_d] [done_d en_d stb_d smp_d c3_d c2_d c1_d c0_d] search
-adac [done_d en_d stb_d smp_d c3_d c2_d c1_d c0_d] [done en stb smp c3 c2 c1 c0] to_pins
+alogic [clk_d rst_d dec_d] [done_d en_d stb_d tb_d ta_d c3_d c2_d c1_d c0_d] search
+adac [done_d en_d stb_d tb_d ta_d c3_d c2_d c1_d c0_d] [done en stb tb ta c3 c2 c1 c0] to_pins
 .model to_pins dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
 * reset and 90.5 clock cycles; a search that ends stops the run early
 .csparam stop={reset + 90.5*50n}
 .csparam settled={0.95*vdd}
 
+* klu takes about 40% off the transient; it is kept out of the noise decks, which it breaks
+.options klu
+
 .control
-save v(clk) v(rst_n) v(done) v(c0) v(c1) v(c2) v(c3) v(stb) v(smp) v(xdut.det) v(xdut.live) v(xdut.held)
+save v(clk) v(rst_n) v(done) v(c0) v(c1) v(c2) v(c3) v(stb) v(ta) v(tb) v(xdut.latch_clk) v(xdut.det) v(xdut.a) v(xdut.b)
 stop when v(done) > $&settled
 tran 40p $&stop 0 40p
 set wr_singlescale
 set wr_vecnames
-wrdata cal_transient.txt v(clk) v(rst_n) v(done) v(c0) v(c1) v(c2) v(c3) v(stb) v(smp) v(xdut.det) v(xdut.live) v(xdut.held)
+wrdata cal_transient.txt v(clk) v(rst_n) v(done) v(c0) v(c1) v(c2) v(c3) v(stb) v(ta) v(tb) v(xdut.latch_clk) v(xdut.det) v(xdut.a) v(xdut.b)
 .endc
 .end

@@ -1,25 +1,27 @@
-detector: the largest code step, its hold acquisition through the search's strobe and sample, and the rise and ripple at the best code
+detector: the largest code step, its tracking hold through the search's sequence, and the rise and ripple at the best code
 .include benches/lna_bench.sp
 
 xport src rfin 0 rf_port
 * -25 dbm available at the port
 vsrc src 0 dc 0 ac 1 sin(0 35.57m 900meg)
 
-* the two codes of the largest level step, then the best code as the second sample ends
+* the two codes of the largest level step, then the best code once the step has settled
 .func bit(value, index) {floor(value / 2**index) - 2 * floor(value / 2**(index + 1))}
 .param best=0 first=0 second=0
-vc0 c0 0 pwl(0 {vdd*bit(first,0)} 300n {vdd*bit(first,0)} 300.1n {vdd*bit(second,0)} 700n {vdd*bit(second,0)} 700.1n {vdd*bit(best,0)})
-vc1 c1 0 pwl(0 {vdd*bit(first,1)} 300n {vdd*bit(first,1)} 300.1n {vdd*bit(second,1)} 700n {vdd*bit(second,1)} 700.1n {vdd*bit(best,1)})
-vc2 c2 0 pwl(0 {vdd*bit(first,2)} 300n {vdd*bit(first,2)} 300.1n {vdd*bit(second,2)} 700n {vdd*bit(second,2)} 700.1n {vdd*bit(best,2)})
-vc3 c3 0 pwl(0 {vdd*bit(first,3)} 300n {vdd*bit(first,3)} 300.1n {vdd*bit(second,3)} 700n {vdd*bit(second,3)} 700.1n {vdd*bit(best,3)})
+vc0 c0 0 pwl(0 {vdd*bit(first,0)} 250n {vdd*bit(first,0)} 250.1n {vdd*bit(second,0)} 700n {vdd*bit(second,0)} 700.1n {vdd*bit(best,0)})
+vc1 c1 0 pwl(0 {vdd*bit(first,1)} 250n {vdd*bit(first,1)} 250.1n {vdd*bit(second,1)} 700n {vdd*bit(second,1)} 700.1n {vdd*bit(best,1)})
+vc2 c2 0 pwl(0 {vdd*bit(first,2)} 250n {vdd*bit(first,2)} 250.1n {vdd*bit(second,2)} 700n {vdd*bit(second,2)} 700.1n {vdd*bit(best,2)})
+vc3 c3 0 pwl(0 {vdd*bit(first,3)} 250n {vdd*bit(first,3)} 250.1n {vdd*bit(second,3)} 700n {vdd*bit(second,3)} 700.1n {vdd*bit(best,3)})
 
-* calibration path on; each of the first two codes ends as the search ends it, a strobe
-* cycle with the live level held and the latch clocked, then a sample cycle. The held
-* level tracks the first code up to its strobe, as in the search.
+* calibration path on, driven as the search drives it: hold a tracks the first code from
+* the start wait to its strobe, hold b tracks the second code from its step to its
+* strobe, and then the best code from 700 ns on
 ven en 0 {vdd}
-vstb stb 0 pwl(0 0 200n 0 200.1n {vdd} 250n {vdd} 250.1n 0 600n 0 600.1n {vdd} 650n {vdd} 650.1n 0)
-vsmp smp 0 pwl(0 0 50n 0 50.1n {vdd} 200n {vdd} 200.1n 0 250n 0 250.1n {vdd} 300n {vdd} 300.1n 0
-+ 650n 0 650.1n {vdd} 700n {vdd} 700.1n 0)
+vta ta 0 pwl(0 0 50n 0 50.1n {vdd} 200n {vdd} 200.1n 0)
+vtb tb 0 pwl(0 0 250n 0 250.1n {vdd} 350n {vdd} 350.1n 0 700n 0 700.1n {vdd})
+vstb stb 0 pwl(0 0 200n 0 200.1n {vdd} 250n {vdd} 250.1n 0 350n 0 350.1n {vdd} 400n {vdd} 400.1n 0)
+
+.csparam half={vdd/2}
 
 .control
 * tank swing at every code, from the small-signal gain
@@ -59,17 +61,18 @@ alterparam best = $&best
 alterparam first = $&first
 alterparam second = $&second
 reset
-save v(xdut.det) v(xdut.held)
+save v(xdut.det) v(xdut.b) v(xdut.latch_clk)
 tran 20p 1000n 0 20p
 meas tran idle find v(xdut.det) at=1n
-meas tran before avg v(xdut.det) from=290n to=300n
-meas tran early avg v(xdut.det) from=395n to=405n
+meas tran before avg v(xdut.det) from=190n to=200n
+* the level that the search takes as settled is det over the 5 ns before the strobe
+meas tran early avg v(xdut.det) from=345n to=350n
 meas tran late avg v(xdut.det) from=580n to=590n
-* the level the search means to sample is det before the strobe, and the switch opens
-* at 700 ns, behind the buffers, as the code changes
-meas tran settled avg v(xdut.det) from=595n to=600n
-meas tran held_end find v(xdut.held) at=700n
-meas tran held_after find v(xdut.held) at=740n
+* hold b opens behind the gates as the strobe rises at 350 ns, and the latch fires a delay
+* cell later, which kicks both holds alike
+meas tran b_open find v(xdut.b) at=350n
+meas tran fire when v(xdut.latch_clk)=$&half rise=2
+meas tran b_after find v(xdut.b) at=$&fire
 meas tran level avg v(xdut.det) from=950n to=1000n
 meas tran top max v(xdut.det) from=950n to=1000n
 meas tran bottom min v(xdut.det) from=950n to=1000n
@@ -77,8 +80,8 @@ let rise_mv = (level - idle) * 1e3
 let ripple_mv = (top - bottom) * 1e3
 let step_mv = abs(late - before) * 1e3
 let settle_mv = abs(late - early) * 1e3
-let acquire_mv = abs(held_end - settled) * 1e3
-let pedestal_mv = abs(held_after - held_end) * 1e3
+let acquire_mv = abs(b_open - early) * 1e3
+let pedestal_mv = abs(b_after - b_open) * 1e3
 print rise_mv ripple_mv step_mv settle_mv acquire_mv pedestal_mv
 .endc
 .end

@@ -16,5 +16,5 @@ vsup_cal vdd_cal 0 dc {vdd} pwl(0 {vdd*(1-startup)} 100n {vdd})
 vsup_mix vdd_mix 0 dc {vdd} pwl(0 {vdd*(1-startup)} 100n {vdd})
 iref vdd ibias dc 44u pwl(0 {44u*(1-startup)} 100n 44u)
 
-xdut rfin out ibias c3 c2 c1 c0 smp stb en dec vdd vdd_cal 0 halow_lna
+xdut rfin out ibias c3 c2 c1 c0 ta tb stb en dec vdd vdd_cal 0 halow_lna
 xmix out vdd_mix 0 mixer_load

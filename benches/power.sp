@@ -5,7 +5,7 @@ power: lna and bias supply with the calibration path off, at code 0 and code 15
 xport src rfin 0 rf_port
 vsrc src 0 dc 0
 .param held_level=0
-.ic v(xdut.held)={held_level}
+.ic v(xdut.a)={held_level} v(xdut.b)={held_level}
 
 .control
 let worst_power = 0
@@ -34,7 +34,7 @@ print power_mw
 let bank_static_ua = (drawn_15 - drawn_0) * 1e6
 print bank_static_ua
 
-* calibration supply with cal_en low, from an empty to a full hold
+* calibration supply with cal_en low, from empty to full holds
 let cal_worst = 0
 foreach level 0 0.3 0.6
   alterparam held_level = $level

@@ -1,4 +1,4 @@
-.subckt halow_lna rfin out ibias code3 code2 code1 code0 sample strobe cal_en dec vdd vdd_cal vss
+.subckt halow_lna rfin out ibias code3 code2 code1 code0 track_a track_b strobe cal_en dec vdd vdd_cal vss
 + lg=17n ls=5.7n ltank=15n
 
 * coils, lumped with q 8 outside the core
@@ -21,29 +21,24 @@ xinv3 bn3 code3 vdd vss sg13g2_inv_1
 * calibration path controls
 xbuf_en en cal_en vdd_cal vss sg13g2_buf_1
 xinv_en en_n cal_en vdd_cal vss sg13g2_inv_1
-xbuf_strobe strobe_p strobe vdd_cal vss sg13g2_buf_1
 xbuf_dec dec dec_p vdd_cal vss sg13g2_buf_1
 
-* live hold control
-* held from the strobe to the end of a sample; it lets go only once the latch has reset
-* and the held switch has opened, because its bootstrap draws charge from det as it closes
-xdly_strobe strobe_late strobe vdd_cal vss sg13g2_dlygate4sd3_1
-xdly_sample1 sample_mid sample vdd_cal vss sg13g2_dlygate4sd3_1
-xdly_sample2 sample_late sample_mid vdd_cal vss sg13g2_dlygate4sd3_1
-xnor_live live_track strobe strobe_late sample sample_late vdd_cal vss sg13g2_nor4_1
-xinv_live live_hold live_track vdd_cal vss sg13g2_inv_1
-
-* held hold control
-* a sample starts only once the latch has reset, so that the latch's kick has left the
-* floating hold before it closes onto det; it ends as fast as through a buffer
-xnor_held held_track strobe_late sample vdd_cal vss sg13g2_nor2b_1
-xnand_held held_hold strobe_late sample vdd_cal vss sg13g2_nand2b_1
+* latch clock and hold gates
+* the latch fires one delay cell after the strobe, once the tracking hold has opened; a
+* hold that starts tracking as the strobe ends closes its switch one more delay later,
+* once the latch has reset, so that neither kick lands on det
+xdly_strobe1 strobe_late strobe vdd_cal vss sg13g2_dlygate4sd3_1
+xdly_strobe2 strobe_later strobe_late vdd_cal vss sg13g2_dlygate4sd3_1
+xbuf_strobe latch_clk strobe_late vdd_cal vss sg13g2_buf_1
+xnor_a a_track strobe_later track_a vdd_cal vss sg13g2_nor2b_1
+xnand_a a_hold strobe_later track_a vdd_cal vss sg13g2_nand2b_1
+xnor_b b_track strobe_later track_b vdd_cal vss sg13g2_nor2b_1
+xnand_b b_hold strobe_later track_b vdd_cal vss sg13g2_nand2b_1
 
 xdetector out det vdd_cal vss en en_n detector
-xhold det held held_track held_hold vdd_cal vss sample_hold
 
-* the live level is held too while the latch decides, so that its kickback
-* stays on both inputs alike instead of draining from the live side only
-xlive det live live_track live_hold vdd_cal vss sample_hold
-xlatch live held strobe_p dec_p vdd_cal vss strongarm
+* two equal holds, one keeping the best level and one tracking the code under test
+xhold_a det a a_track a_hold vdd_cal vss sample_hold
+xhold_b det b b_track b_hold vdd_cal vss sample_hold
+xlatch a b latch_clk dec_p vdd_cal vss strongarm
 .ends halow_lna

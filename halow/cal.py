@@ -25,6 +25,9 @@ NO_DONE = 91
 TONE_HZ = 900e6
 # det is averaged over the last 5 ns before each strobe, four and a half tone periods
 SETTLED_WINDOW = 5e-9
+TRACK_LEAD = 1e-9
+# tone available at the port; HALOW_TONE_DBM moves it from the deck's -25 dBm outside CI
+TONE_DBM = -25.0
 # a start from a supply and reference ramp holds reset for ten RG (Cdc + Ct) and more
 STARTUP = {"startup": "1", "reset": "4.1u"}
 COSIM_MODEL = re.compile(r'(\.model\s+search\s+d_cosim\s+simulation=)"[^"]*"')
@@ -92,30 +95,37 @@ def count_cycles(time, clock, reset, done, vdd, limit=CYCLES):
     return counted if counted <= limit else limit + 1
 
 
-def held_errors(time, det, held, strobe, sample, vdd):
-    """For each sample that starts after a strobe, the held level where sample falls less
-    the mean of det over the window before the last strobe, in mV. The held level's
-    tracking of the first code up to its strobe is not a sample."""
+def held_errors(time, det, holds, tracks, strobe, latch_clock, vdd):
+    """For each strobe, the level of the hold whose track fell at it, where the latch clock
+    rises, less the mean of det over the window before the strobe, in mV. holds and tracks
+    are the levels and track inputs of hold A and hold B, in that order."""
     threshold = vdd / 2
     strobes = rising_edges(time, strobe, threshold)
     if strobes.size == 0:
         raise ReadoutError("strobe never rose")
-    starts = rising_edges(time, sample, threshold)
-    starts = starts[starts > strobes[0]]
-    ends = falling_edges(time, sample, threshold)
-    if starts.size == 0:
-        raise ReadoutError("no sample after a strobe")
+    fires = rising_edges(time, latch_clock, threshold)
     errors = []
-    for start in starts:
-        end, before = ends[ends > start], strobes[strobes < start]
-        if end.size == 0:
-            raise ReadoutError(f"the sample at {start * 1e9:.1f} ns never ended")
-        if before[-1] - SETTLED_WINDOW < time[0]:
-            raise ReadoutError(f"no settled window before the strobe at {before[-1] * 1e9:.1f} ns")
-        window = np.linspace(before[-1] - SETTLED_WINDOW, before[-1], 101)
+    for edge in strobes:
+        fire = fires[(fires > edge) & (fires < edge + PERIOD)]
+        if fire.size == 0:
+            raise ReadoutError(f"the latch clock did not rise after the strobe at {edge * 1e9:.1f} ns")
+        if edge - SETTLED_WINDOW < time[0]:
+            raise ReadoutError(f"no settled window before the strobe at {edge * 1e9:.1f} ns")
+        # the track edges fall with the strobe's, so the tracking hold is read a little before it
+        tracking = [np.interp(edge - TRACK_LEAD, time, track) > threshold for track in tracks]
+        if sum(tracking) != 1:
+            raise ReadoutError(f"{sum(tracking)} holds tracked up to the strobe at {edge * 1e9:.1f} ns")
+        hold = holds[tracking.index(True)]
+        window = np.linspace(edge - SETTLED_WINDOW, edge, 101)
         settled = np.interp(window, time, det).mean()
-        errors.append((np.interp(end[0], time, held) - settled) * 1e3)
+        errors.append((np.interp(fire[0], time, hold) - settled) * 1e3)
     return np.array(errors)
+
+
+def tone_amplitude(dbm, source_ohm=50.0):
+    """Open-circuit peak of a source that makes dbm available into its own resistance."""
+    watts = 1e-3 * 10 ** (dbm / 10)
+    return 2 * np.sqrt(2 * source_ohm * watts)
 
 
 def final_code(table, vdd):
@@ -123,14 +133,16 @@ def final_code(table, vdd):
     return sum(int(bit) << index for index, bit in enumerate(bits))
 
 
-def figures(folder, vdd):
+def figures(folder, vdd, tone_dbm=TONE_DBM):
     table = wrdata.read(folder / "cal_transient.txt")
     time = wrdata.column(table, "time")
     cycles = count_cycles(time, wrdata.column(table, "v(clk)"), wrdata.column(table, "v(rst_n)"),
                           wrdata.column(table, "v(done)"), vdd)
     chosen = final_code(table, vdd)
-    held = held_errors(time, wrdata.column(table, "v(xdut.det)"), wrdata.column(table, "v(xdut.held)"),
-                       wrdata.column(table, "v(stb)"), wrdata.column(table, "v(smp)"), vdd)
+    holds = [wrdata.column(table, "v(xdut.a)"), wrdata.column(table, "v(xdut.b)")]
+    tracks = [wrdata.column(table, "v(ta)"), wrdata.column(table, "v(tb)")]
+    held = held_errors(time, wrdata.column(table, "v(xdut.det)"), holds, tracks, wrdata.column(table, "v(stb)"),
+                       wrdata.column(table, "v(xdut.latch_clk)"), vdd)
 
     sweeps, centre = {}, []
     for code in CODES:
@@ -148,6 +160,7 @@ def figures(folder, vdd):
         "band_gain_db": float(rf.in_band(freq, gain).min()),
         "peak_mhz": float(freq[int(np.argmax(gain))] / 1e6),
         "held_error_mv": float(np.abs(held).max()),
+        "tone_dbm": tone_dbm,
     }
 
 
@@ -168,13 +181,16 @@ def main():
 
     link_stdcells(folder, stdcells)
 
-    params = STARTUP if os.environ.get("HALOW_STARTUP") == "1" else None
+    params = dict(STARTUP) if os.environ.get("HALOW_STARTUP") == "1" else {}
+    tone_dbm = float(os.environ.get("HALOW_TONE_DBM", TONE_DBM))
+    if tone_dbm != TONE_DBM:
+        params["tone"] = f"{tone_amplitude(tone_dbm):.6g}"
     try:
-        (folder / "cal_transient.sp").write_text(deck_text(TRANSIENT, header, netlist, library, params))
+        (folder / "cal_transient.sp").write_text(deck_text(TRANSIENT, header, netlist, library, params or None))
         (folder / "cal_sweep.sp").write_text(deck_text(SWEEP, header, netlist))
         run_ngspice(folder / "cal_transient.sp", folder, "cal_transient.log")
         run_ngspice(folder / "cal_sweep.sp", folder, "cal_sweep.log")
-        result = figures(folder, vdd)
+        result = figures(folder, vdd, tone_dbm)
     except ReadoutError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -21,7 +21,7 @@ def waveforms(done_edge, stop=4.7e-6, step=25e-12):
     return time, clock, reset, done
 
 
-@pytest.mark.parametrize("cycles", [69, 78, 80])
+@pytest.mark.parametrize("cycles", [53, 69, 78, 80])
 def test_cycle_count_of_known_search(cycles):
     assert cal.count_cycles(*waveforms(cycles), VDD) == cycles
 
@@ -51,53 +51,83 @@ def test_reset_never_released():
         cal.count_cycles(time, clock, np.zeros_like(reset), done, VDD)
 
 
-def sample_sequence(levels, held_offsets, step=50e-12):
-    """det at each code's level, a strobe in the third cycle of each code and a sample in
-    the fourth, and held reaching its level plus the given offset by the sample's end."""
+LATCH_DELAY = 0.6e-9
+
+
+def track_sequence(levels, hold_offsets, winners=None, step=50e-12):
+    """Three cycles a code: det at the code's level, the tracking hold following it for two
+    cycles and keeping it plus the given offset from its strobe, in the third. The pointer
+    flips after each code that wins (every code by default), so the holds alternate."""
     cycle = cal.PERIOD
-    time = np.arange(0, 4 * cycle * len(levels) + cycle, step)
-    det, held = np.zeros_like(time), np.zeros_like(time)
-    strobe, sample = np.zeros_like(time), np.zeros_like(time)
-    for index, (level, offset) in enumerate(zip(levels, held_offsets)):
-        start = 4 * cycle * index
-        code = (time >= start) & (time < start + 4 * cycle)
-        det[code] = level
-        strobe[(time >= start + 2 * cycle) & (time < start + 3 * cycle)] = VDD
-        sample[(time >= start + 3 * cycle) & (time < start + 4 * cycle)] = VDD
-        # det dips after the strobe, so only the window before it is the settled level
-        det[(time >= start + 3 * cycle) & (time < start + 3.5 * cycle)] = level - 0.02
-        held[time >= start + 3 * cycle] = level + offset
-    return time, det, held, strobe, sample
+    time = np.arange(0, 3 * cycle * len(levels) + cycle, step)
+    det, strobe, clock = (np.zeros_like(time) for _ in range(3))
+    holds, tracks = [np.zeros_like(time), np.zeros_like(time)], [np.zeros_like(time), np.zeros_like(time)]
+    winners = [True] * len(levels) if winners is None else winners
+    tracking = 0
+    for index, (level, offset) in enumerate(zip(levels, hold_offsets)):
+        start = 3 * cycle * index
+        edge = start + 2 * cycle
+        det[(time >= start) & (time < start + 3 * cycle)] = level
+        # det dips as the latch fires, so only the window before the strobe is settled
+        det[(time >= edge + LATCH_DELAY) & (time < edge + 0.5 * cycle)] = level - 0.02
+        tracks[tracking][(time >= start) & (time < edge)] = VDD
+        holds[tracking][(time >= start) & (time < edge)] = level
+        holds[tracking][time >= edge] = level + offset
+        strobe[(time >= edge) & (time < edge + cycle)] = VDD
+        clock[(time >= edge + LATCH_DELAY) & (time < edge + cycle + LATCH_DELAY)] = VDD
+        if winners[index]:
+            tracking = 1 - tracking
+    return time, det, holds, tracks, strobe, clock
 
 
 def test_held_error_of_known_offset():
-    errors = cal.held_errors(*sample_sequence([0.45, 0.46], [-1.6e-3, 0.4e-3]), VDD)
-    assert errors == pytest.approx([-1.6, 0.4], abs=0.02)
+    errors = cal.held_errors(*track_sequence([0.45, 0.46, 0.44], [-1.6e-3, 0.4e-3, 0.7e-3]), VDD)
+    assert errors == pytest.approx([-1.6, 0.4, 0.7], abs=0.02)
+
+
+def test_held_error_follows_the_pointer():
+    # the second code loses, so hold b tracks the third code too
+    sequence = track_sequence([0.45, 0.44, 0.46], [0.2e-3, -0.9e-3, 0.5e-3], winners=[True, False, True])
+    assert sequence[3][1][int(7.5 * cal.PERIOD / 50e-12)] == VDD
+    errors = cal.held_errors(*sequence, VDD)
+    assert errors == pytest.approx([0.2, -0.9, 0.5], abs=0.02)
 
 
 @pytest.mark.parametrize("offsets", [[0.5e-3, -1.2e-3], [-1.2e-3, 0.5e-3]])
 def test_held_error_worst_in_either_order(offsets):
-    errors = cal.held_errors(*sample_sequence([0.45, 0.46], offsets), VDD)
+    errors = cal.held_errors(*track_sequence([0.45, 0.46], offsets), VDD)
     assert np.abs(errors).max() == pytest.approx(1.2, abs=0.02)
 
 
-def test_held_error_without_a_sample():
-    time, det, held, strobe, sample = sample_sequence([0.45], [0.0])
+def test_held_error_without_a_strobe():
+    time, det, holds, tracks, strobe, clock = track_sequence([0.45], [0.0])
     with pytest.raises(ReadoutError):
-        cal.held_errors(time, det, held, strobe, np.zeros_like(sample), VDD)
+        cal.held_errors(time, det, holds, tracks, np.zeros_like(strobe), clock, VDD)
 
 
-def test_held_error_without_a_strobe_before_the_sample():
-    time, det, held, strobe, sample = sample_sequence([0.45], [0.0])
+def test_held_error_without_a_latch_clock():
+    time, det, holds, tracks, strobe, clock = track_sequence([0.45], [0.0])
     with pytest.raises(ReadoutError):
-        cal.held_errors(time, det, held, np.zeros_like(strobe), sample, VDD)
+        cal.held_errors(time, det, holds, tracks, strobe, np.zeros_like(clock), VDD)
 
 
-def test_held_error_of_a_sample_that_never_ends():
-    time, det, held, strobe, sample = sample_sequence([0.45], [0.0])
-    sample[time > 3.5 * cal.PERIOD] = VDD
+def test_held_error_with_both_holds_tracking():
+    time, det, holds, tracks, strobe, clock = track_sequence([0.45, 0.46], [0.0, 0.0])
+    tracks[1][:] = np.maximum(tracks[0], tracks[1])
+    tracks[0][:] = tracks[1]
     with pytest.raises(ReadoutError):
-        cal.held_errors(time, det, held, strobe, sample, VDD)
+        cal.held_errors(time, det, holds, tracks, strobe, clock, VDD)
+
+
+def test_held_error_with_no_hold_tracking():
+    time, det, holds, tracks, strobe, clock = track_sequence([0.45], [0.0])
+    with pytest.raises(ReadoutError):
+        cal.held_errors(time, det, holds, [np.zeros_like(time)] * 2, strobe, clock, VDD)
+
+
+def test_tone_amplitude_of_the_deck():
+    assert cal.tone_amplitude(-25) == pytest.approx(35.566e-3, rel=1e-4)
+    assert cal.tone_amplitude(-22) / cal.tone_amplitude(-25) == pytest.approx(10 ** (3 / 20))
 
 
 def test_deck_text_puts_header_and_cells_after_the_title(tmp_path):
@@ -126,11 +156,3 @@ def test_deck_text_of_a_garbled_deck(tmp_path):
     deck.write_text("title line\nr1 a 0 1k\n.end\n")
     with pytest.raises(ReadoutError):
         cal.deck_text(deck, "/h.spice", "/c.spice", Path("/lib/search.so"))
-
-
-def test_held_error_skips_the_tracking_before_the_first_strobe():
-    time, det, held, strobe, sample = sample_sequence([0.45, 0.46], [-0.3e-3, -0.6e-3])
-    # the search's held level tracks the first code from the start wait up to its strobe
-    sample[(time > 0.5 * cal.PERIOD) & (time < 2 * cal.PERIOD)] = VDD
-    errors = cal.held_errors(time, det, held, strobe, sample, VDD)
-    assert errors == pytest.approx([-0.3, -0.6], abs=0.02)
