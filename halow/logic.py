@@ -1,6 +1,7 @@
 """Testbenches of the search in Icarus: tb/cal_search_tb.sv (logic, against a model of the
-tank, detector and latch) and tb/cal_search_reset_tb.sv (reset, unknown outputs). Run by
-signoff as command benches; `python3 -m halow.logic [reset]` runs one by hand."""
+tank, detector, two holds and latch) and tb/cal_search_reset_tb.sv (reset, unknown
+outputs). Run by signoff as command benches; `python3 -m halow.logic [reset]` runs one by
+hand."""
 
 import os
 import re

@@ -4,15 +4,15 @@ module cal_search_cosim #(
     parameter int START_WAIT = 4
 ) (
     input  logic [2:0] ins,
-    output logic [7:0] outs
+    output logic [8:0] outs
 );
 
     logic       clk, rst_n, dec;
     logic [3:0] code;
-    logic       sample, strobe, cal_en, done;
+    logic       track_a, track_b, strobe, cal_en, done;
 
     assign {clk, rst_n, dec} = ins;
-    assign outs = {done, cal_en, strobe, sample, code};
+    assign outs = {done, cal_en, strobe, track_b, track_a, code};
 
     cal_search #(.START_WAIT(START_WAIT)) search (.*);
 

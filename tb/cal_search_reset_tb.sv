@@ -11,7 +11,7 @@ module cal_search_reset_tb;
     logic       rst_n = 1'bx;
     logic       dec = 1'bx;
     logic [3:0] code;
-    logic       sample, strobe, cal_en, done;
+    logic       track_a, track_b, strobe, cal_en, done;
 
     cal_search dut (.*);
 
@@ -22,12 +22,12 @@ module cal_search_reset_tb;
     int checks = 0;
 
     task automatic check(input string phase);
-        logic [7:0] outputs = {done, cal_en, strobe, sample, code};
+        logic [8:0] outputs = {done, cal_en, strobe, track_b, track_a, code};
         checks++;
-        for (int bit_index = 0; bit_index < 8; bit_index++)
+        for (int bit_index = 0; bit_index < 9; bit_index++)
             if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) begin
                 unknown++;
-                $display("unknown: output bit %0d of {done, cal_en, strobe, sample, code} %s at %.1f ns", bit_index, phase, $realtime);
+                $display("unknown: output bit %0d of {done, cal_en, strobe, track_b, track_a, code} %s at %.1f ns", bit_index, phase, $realtime);
             end
     endtask
 

@@ -4,9 +4,10 @@ module cal_search_tb;
 
     localparam real PERIOD = 50.0;
     localparam int CODES = 16;
-    localparam int CYCLES = 69;
+    localparam int CYCLES = 53;
     localparam int CYCLE_LIMIT = 80;
     localparam int QUIET_CYCLES = 40;
+    localparam int TRACK_CYCLES = 2;
     localparam int TRIALS_EACH = 256;
     localparam real OFFSET_BOUND = 6e-3;
 
@@ -16,11 +17,15 @@ module cal_search_tb;
     localparam real SETTLE_NS = 10.0;
     localparam real DECIDE_NS = 2.0;
 
+    localparam int NONE = -1;
+    localparam int HOLD_A = 0;
+    localparam int HOLD_B = 1;
+
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       dec;
     logic [3:0] code;
-    logic       sample, strobe, cal_en, done;
+    logic       track_a, track_b, strobe, cal_en, done;
 
     cal_search dut (.*);
 
@@ -35,6 +40,10 @@ module cal_search_tb;
 
     function automatic real uniform(real low, real high);
         return low + (high - low) * ($unsigned($random(seed)) / 4294967296.0);
+    endfunction
+
+    function automatic string hold_name(input int hold);
+        return hold == HOLD_A ? "A" : hold == HOLD_B ? "B" : "none";
     endfunction
 
     task automatic fail(input string message);
@@ -78,19 +87,26 @@ module cal_search_tb;
 
     always @(code) step_det();
 
-    // live hold freezes while strobe is high, held hold tracks while sample is high
-    real live_frozen, held_frozen;
+    // each hold follows det while its track is high and keeps the level once it falls
+    real a_frozen, b_frozen;
 
-    function automatic real live_now();
-        return strobe ? live_frozen : det_now();
+    function automatic real a_now();
+        return track_a ? det_now() : a_frozen;
     endfunction
 
-    function automatic real held_now();
-        return sample ? det_now() : held_frozen;
+    function automatic real b_now();
+        return track_b ? det_now() : b_frozen;
     endfunction
 
-    always @(posedge strobe) live_frozen = det_now();
-    always @(negedge sample) held_frozen = det_now();
+    always @(negedge track_a) a_frozen = det_now();
+    always @(negedge track_b) b_frozen = det_now();
+
+    // edge times, so that a track is seen to fall at the strobe's own edge
+    realtime a_fell, b_fell, strobe_rose;
+
+    always @(negedge track_a) a_fell = $realtime;
+    always @(negedge track_b) b_fell = $realtime;
+    always @(posedge strobe) strobe_rose = $realtime;
 
     // latch resolves shortly after the strobe edge and holds its decision
     real margin;
@@ -98,23 +114,28 @@ module cal_search_tb;
 
     always @(posedge strobe) begin
         #(DECIDE_NS);
-        margin = live_now() - held_now() - offset;
+        margin = a_now() - b_now() - offset;
         decision = margin > 0.0;
         dec = decision;
     end
 
+    task automatic check_reset(input string when);
+        if ({done, cal_en, strobe, track_b, track_a, code} !== 9'b0)
+            fail($sformatf("outputs %b %s, not all low", {done, cal_en, strobe, track_b, track_a, code}, when));
+    endtask
+
     // one trial from reset to some tens of cycles after done
     task automatic run_trial(input real bound, input bit at_bound, input bit exact);
         int cycle, done_cycle, strobes, best, chosen;
-        bit last_strobe, last_decision, last_done, last_cal_en;
-        logic [3:0] strobe_code;
-        logic [7:0] settled;
+        int tracking, tracked, track_cycles, kept, kept_code;
+        bit last_strobe, last_track_a, last_track_b, last_decision, last_done, last_cal_en;
+        real last_margin;
+        logic [3:0] last_code, strobe_code;
+        logic [8:0] settled;
 
         trial++;
         draw_tank(bound, at_bound);
         best = best_code();
-        held_frozen = IDLE_LEVEL;
-        live_frozen = IDLE_LEVEL;
         dec = $random(seed) & 1;
 
         @(negedge clk);
@@ -122,16 +143,29 @@ module cal_search_tb;
         det_from = IDLE_LEVEL;
         det_to = IDLE_LEVEL;
         #1 step_det();
+        check_reset("as reset is asserted");
+        a_frozen = IDLE_LEVEL;
+        b_frozen = IDLE_LEVEL;
         repeat (4) @(negedge clk);
+        check_reset("under reset");
         #(PERIOD / 4) rst_n = 1'b1;
 
         cycle = 0;
         done_cycle = 0;
         strobes = 0;
+        tracking = NONE;
+        tracked = NONE;
+        track_cycles = 0;
+        kept = NONE;
+        kept_code = 0;
         last_strobe = 0;
+        last_track_a = 0;
+        last_track_b = 0;
         last_decision = 0;
+        last_margin = 0.0;
         last_done = 0;
         last_cal_en = 0;
+        last_code = code;
         strobe_code = 0;
 
         while (cycle < CYCLE_LIMIT + QUIET_CYCLES && (done_cycle == 0 || cycle < done_cycle + QUIET_CYCLES)) begin
@@ -142,36 +176,83 @@ module cal_search_tb;
             if (done && !last_done) begin
                 done_cycle = cycle;
                 if (cal_en || !last_cal_en) fail($sformatf("cal_en did not fall with done at cycle %0d", cycle));
-                settled = {done, cal_en, strobe, sample, code};
+                if (track_a || track_b || strobe) fail($sformatf("track or strobe high as done rises at cycle %0d", cycle));
+                settled = {done, cal_en, strobe, track_b, track_a, code};
             end
             if (!cal_en && last_cal_en && !done) fail($sformatf("cal_en fell before done at cycle %0d", cycle));
-            if (done_cycle != 0 && cycle > done_cycle && {done, cal_en, strobe, sample, code} !== settled)
+            if (done_cycle != 0 && cycle > done_cycle && {done, cal_en, strobe, track_b, track_a, code} !== settled)
                 fail($sformatf("outputs moved %0d cycles after done", cycle - done_cycle));
 
-            if (strobe) begin
+            if (track_a && track_b) fail($sformatf("both tracks high at cycle %0d", cycle));
+            if ((track_a || track_b || strobe) && !cal_en)
+                fail($sformatf("track or strobe high with cal_en low at cycle %0d", cycle));
+
+            // the pointer moves, in the model too, on the edge that ends the strobe cycle
+            if (last_strobe && !strobe) begin
+                if (strobes == 1) begin
+                    kept = tracked;
+                    kept_code = strobe_code;
+                end else if (tracked == HOLD_A ? last_decision : !last_decision) begin
+                    kept = tracked;
+                    kept_code = strobe_code;
+                end
+            end
+
+            // a track rises with cal_en for code 0, and after that only as a strobe cycle ends
+            if ((track_a && !last_track_a) || (track_b && !last_track_b)) begin
+                tracking = track_a ? HOLD_A : HOLD_B;
+                track_cycles = 0;
+                if (strobes == 0 && !(cal_en && !last_cal_en))
+                    fail($sformatf("hold %s starts tracking at cycle %0d, not with cal_en", hold_name(tracking), cycle));
+                if (strobes > 0 && !last_strobe)
+                    fail($sformatf("hold %s starts tracking at cycle %0d, not as a strobe cycle ends", hold_name(tracking), cycle));
+                if (strobes == 0 && code !== 4'd0)
+                    fail($sformatf("hold %s tracks code %0d first, not code 0", hold_name(tracking), code));
+                if (strobes > 0 && code !== strobe_code + 1'b1)
+                    fail($sformatf("hold %s tracks code %0d after code %0d", hold_name(tracking), code, strobe_code));
+                if (tracking == kept)
+                    fail($sformatf("hold %s tracks code %0d but keeps code %0d, the best so far (margin %+.2f mV)",
+                                   hold_name(tracking), code, kept_code, last_margin * 1e3));
+            end
+            if (track_a || track_b) track_cycles++;
+
+            if (cal_en && !last_cal_en && !(track_a || track_b))
+                fail($sformatf("no hold tracks code 0 as cal_en rises at cycle %0d", cycle));
+            if (done_cycle == 0 && last_strobe && !strobe && !(track_a || track_b) && !done)
+                fail($sformatf("no hold tracks the code after code %0d", strobe_code));
+            if (code !== last_code && !last_strobe)
+                fail($sformatf("code moved from %0d to %0d at cycle %0d, not as a strobe cycle ends", last_code, code, cycle));
+
+            if (strobe && last_strobe) fail($sformatf("strobe high for a second cycle at cycle %0d", cycle));
+            if (strobe && !last_strobe) begin
                 strobes++;
                 strobe_code = code;
-                if (!cal_en) fail($sformatf("strobe of code %0d with cal_en low", code));
+                tracked = tracking;
+                if (!(last_track_a || last_track_b)) begin
+                    fail($sformatf("strobe of code %0d with no hold tracking before it", code));
+                end else if (track_a || track_b) begin
+                    fail($sformatf("strobe of code %0d while hold %s still tracks", code, hold_name(tracking)));
+                end else if ((tracked == HOLD_A ? a_fell : b_fell) != strobe_rose) begin
+                    fail($sformatf("track of hold %s fell at %.3f ns, the strobe rose at %.3f ns",
+                                   hold_name(tracked), tracked == HOLD_A ? a_fell : b_fell, strobe_rose));
+                end
+                if (strobes > 1 && track_cycles != TRACK_CYCLES)
+                    fail($sformatf("hold %s tracked code %0d for %0d cycles, not %0d", hold_name(tracked), code,
+                                   track_cycles, TRACK_CYCLES));
+                if (strobes == 1 && track_cycles < TRACK_CYCLES)
+                    fail($sformatf("hold %s tracked code 0 for only %0d cycles", hold_name(tracked), track_cycles));
             end
-
-            // the first code is sampled whatever the latch says
-            if (done_cycle == 0 && last_strobe && strobes == 1) begin
-                if (!sample) fail("first code not sampled");
-            end else if (done_cycle == 0 && last_strobe) begin
-                if (sample && !last_decision)
-                    fail($sformatf("sample after code %0d whose live level was %.2f mV under held plus offset", strobe_code, -margin * 1e3));
-                if (!sample && last_decision)
-                    fail($sformatf("no sample after code %0d whose live level was %.2f mV over held plus offset", strobe_code, margin * 1e3));
-                if (sample && code !== strobe_code)
-                    fail($sformatf("code moved from %0d to %0d between strobe and sample", strobe_code, code));
-            end else if (done_cycle == 0 && sample && strobes > 0) begin
-                fail($sformatf("sample without a strobe before it at cycle %0d", cycle));
-            end
+            if (!strobe && ((track_a == 1'b0 && last_track_a) || (track_b == 1'b0 && last_track_b)))
+                fail($sformatf("a track fell at cycle %0d without a strobe", cycle));
 
             last_strobe = strobe;
+            last_track_a = track_a;
+            last_track_b = track_b;
             last_decision = decision;
+            last_margin = tracked == HOLD_A ? margin : -margin;
             last_done = done;
             last_cal_en = cal_en;
+            last_code = code;
         end
 
         chosen = code;
@@ -180,6 +261,8 @@ module cal_search_tb;
         else if (done_cycle > CYCLE_LIMIT) fail($sformatf("done after %0d cycles, limit %0d", done_cycle, CYCLE_LIMIT));
         else if (done_cycle != CYCLES) fail($sformatf("done after %0d cycles, not %0d", done_cycle, CYCLES));
         if (strobes != CODES) fail($sformatf("%0d strobes, not %0d", strobes, CODES));
+        if (chosen !== kept_code)
+            fail($sformatf("applied code %0d at the end, but hold %s keeps code %0d", chosen, hold_name(kept), kept_code));
 
         if (exact && chosen !== best)
             fail($sformatf("chose code %0d, best %0d, resonance at %.2f, no offset", chosen, best, position));

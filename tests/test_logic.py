@@ -5,10 +5,10 @@ import pytest
 from halow import logic
 from halow.wrdata import ReadoutError
 
-FINISH = "tb.sv:195: $finish called at 4377600000 (1ps)\n"
+FINISH = "tb.sv:280: $finish called at 3763200000 (1ps)\n"
 TWO_FAILURES = (
     "fail: trial 3, chose code 5, best 7, resonance at 6.80, no offset\n"
-    "fail: trial 9, sample after code 4 whose live level was 2.10 mV under held plus offset\n"
+    "fail: trial 9, hold B tracks code 5 but keeps code 4, the best so far (margin +2.10 mV)\n"
     "trials = 768\n"
     "failures = 2\n" + FINISH
 )
@@ -24,7 +24,7 @@ def test_clean_run_counts_zero():
 
 
 def test_unknown_outputs_are_counted():
-    text = ("unknown: output bit 7 of {done, cal_en, strobe, sample, code} after release at 3900.0 ns\n"
+    text = ("unknown: output bit 8 of {done, cal_en, strobe, track_b, track_a, code} after release at 3900.0 ns\n"
             "checks = 249\nunknown_outputs = 1\n" + FINISH)
     assert logic.count(0, text, "unknown_outputs", "unknown:") == 1
 
