@@ -5,7 +5,8 @@ model_static: ac and detector level of the model at every code and resonance pos
 
 xport src rfin 0 rf_port
 vsrc src 0 dc 0 ac 1
-nmodel rfin out c3 c2 c1 c0 smp stb det held live dec halow_lna_model
+* holds and latch idle; their pins are grounded here rather than taken from the code source
+nmodel rfin out c3 c2 c1 c0 0 0 0 det a b dec halow_lna_model
 .param best=0
 .csparam best={best}
 

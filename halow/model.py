@@ -270,6 +270,19 @@ def detector_codes(best):
     return [code for code in range(best - DETECTOR_SPAN, best + DETECTOR_SPAN + 1) if code in CODES]
 
 
+def search_code(table, vdd, name):
+    """The code that a model search ended on. The search must have finished, and its two
+    holds must never have tracked at once, which a deck with its vector out of order shows."""
+    if wrdata.column(table, "v(done)", name)[-1] < 0.5 * vdd:
+        raise ReadoutError(f"{name}: the search never finished")
+    tracking = [wrdata.column(table, f"v(track_{hold})", name) > 0.5 * vdd for hold in "ab"]
+    if not tracking[0].any() or not tracking[1].any():
+        raise ReadoutError(f"{name}: a hold never tracked")
+    if np.any(tracking[0] & tracking[1]):
+        raise ReadoutError(f"{name}: both holds tracked at once")
+    return final_code(table, vdd)
+
+
 def figures(bench, vos_mv):
     folder = bench.folder
     bench.run(AC, "model_ac")
@@ -324,10 +337,7 @@ def figures(bench, vos_mv):
     def search(name, position, offset):
         bench.run(SEARCH, name, params={**params, "position": position, "vos_mv": offset},
                   library=COSIM, tables=["search.txt"])
-        table = wrdata.read(folder / f"{name}_search.txt")
-        if wrdata.column(table, "v(done)")[-1] < 0.5 * float(os.environ["SIGNOFF_VDD"]):
-            raise ReadoutError(f"{name}: the search never finished")
-        return final_code(table, float(os.environ["SIGNOFF_VDD"]))
+        return search_code(wrdata.read(folder / f"{name}_search.txt"), float(os.environ["SIGNOFF_VDD"]), name)
 
     code = search("search", 0, vos_mv)
     lines, position_errors = [], []

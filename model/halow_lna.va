@@ -1,11 +1,11 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module halow_lna(rfin, out, c3, c2, c1, c0, sample, strobe, det, held, live, dec);
+module halow_lna(rfin, out, c3, c2, c1, c0, track_a, track_b, strobe, det, a, b, dec);
     inout rfin, out;
-    input c3, c2, c1, c0, sample, strobe;
-    output det, held, live, dec;
-    electrical rfin, out, c3, c2, c1, c0, sample, strobe, det, held, live, dec;
+    input c3, c2, c1, c0, track_a, track_b, strobe;
+    output det, a, b, dec;
+    electrical rfin, out, c3, c2, c1, c0, track_a, track_b, strobe, det, a, b, dec;
     electrical input_mid, gate, source, coil, channel;
     branch (input_mid, gate) input_coil;
     branch (out, coil) tank_coil;
@@ -60,7 +60,7 @@ module halow_lna(rfin, out, c3, c2, c1, c0, sample, strobe, det, held, live, dec
 
     real b0, b1, b2, b3, n, r_in, l_in, c_in, gm, c_tank, l_source, w, coil_mag;
     real y_re, y_im, miller_re, miller_im, z_tank, z_re, z_im, amplitude, level;
-    real sampling, tracking;
+    real tracking_a, tracking_b;
 
     analog function real fraction;
         input v, full;
@@ -123,16 +123,18 @@ module halow_lna(rfin, out, c3, c2, c1, c0, sample, strobe, det, held, live, dec
         level = d_idle + k_det * pow(amplitude, p_det);
         I(det) <+ V(det) - level + tau_det * ddt(V(det));
 
-        // held level tracks det while sampling and settles low by the held-level error
-        sampling = fraction(V(sample), vdd);
-        I(held) <+ sampling * (V(held) - V(det) + held_error_mv * 1e-3) / r_switch;
-        I(held) <+ g_leak * (V(held) - V(det)) + c_hold * ddt(V(held));
+        // each hold follows det, low by the held-level error, while its track is high, and
+        // floats but for its leak while the track is low
+        tracking_a = fraction(V(track_a), vdd);
+        I(a) <+ tracking_a * (V(a) - V(det) + held_error_mv * 1e-3) / r_switch;
+        I(a) <+ g_leak * (V(a) - V(det)) + c_hold * ddt(V(a));
 
-        // live level frozen while the latch is strobed
-        tracking = 1 - fraction(V(strobe), vdd);
-        I(live) <+ tracking * (V(live) - V(det)) / r_switch;
-        I(live) <+ g_leak * (V(live) - V(det)) + c_hold * ddt(V(live));
+        tracking_b = fraction(V(track_b), vdd);
+        I(b) <+ tracking_b * (V(b) - V(det) + held_error_mv * 1e-3) / r_switch;
+        I(b) <+ g_leak * (V(b) - V(det)) + c_hold * ddt(V(b));
 
-        V(dec) <+ vdd / 2 * (1 + tanh((V(live) - V(held) + vos_mv * 1e-3) / v_resolve));
+        // strobe is a pin only: the comparison is continuous, and the search reads it as the
+        // strobe cycle ends
+        V(dec) <+ vdd / 2 * (1 + tanh((V(a) - V(b) - vos_mv * 1e-3) / v_resolve));
     end
 endmodule

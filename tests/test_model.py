@@ -129,3 +129,25 @@ def test_miller_fit_recovers_elements_that_follow_the_tank():
     assert np.allclose(model.miller_fit(basis, elements), [1.6e-12, 0.02e-12, -0.05e-12], rtol=1e-6)
     assert basis[:, 1].max() == pytest.approx(
         max(abs(model.tank_impedance(900e6, values, C0 + CU * CODES).real)) / 1e3)
+
+
+def search_table(track_a, track_b, done=1.2, code=5):
+    time = np.arange(len(track_a)) * 50e-9
+    table = {"time": time, "v(done)": np.r_[np.zeros(len(time) - 1), done],
+             "v(track_a)": 1.2 * np.asarray(track_a, dtype=float), "v(track_b)": 1.2 * np.asarray(track_b, dtype=float)}
+    table.update({f"v(c{bit})": np.full(len(time), 1.2 * ((code >> bit) & 1)) for bit in range(4)})
+    return table
+
+
+def test_search_code_of_a_finished_search():
+    assert model.search_code(search_table([1, 1, 0, 0, 0, 1, 0], [0, 0, 0, 1, 0, 0, 0]), 1.2, "search") == 5
+
+
+@pytest.mark.parametrize("track_a, track_b, done", [
+    ([1, 1, 0, 0, 0, 1, 0], [0, 0, 0, 1, 0, 0, 0], 0.0),
+    ([1, 1, 0, 0, 0, 1, 0], [0, 1, 0, 1, 0, 0, 0], 1.2),
+    ([1, 1, 0, 0, 0, 1, 0], [0, 0, 0, 0, 0, 0, 0], 1.2),
+])
+def test_search_run_that_breaks_the_sequence_fails(track_a, track_b, done):
+    with pytest.raises(ReadoutError):
+        model.search_code(search_table(track_a, track_b, done), 1.2, "search")
