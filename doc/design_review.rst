@@ -224,3 +224,14 @@ transients and the netlists, added these cases.
        the detector block alone rather than the whole circuit, and takes about 100 s of
        one core a run. The flow of the search takes about 80 s on two cores.
      - the CI wall time in the README at each landing.
+
+Notes
+-----
+
+The review of the first landing (R14) put the detector's exponent at 1.25 to 1.3 at
+the peak, from the rises of codes 0, 1 and 4 at ss_cold. That no longer holds for the
+present detector: the model bench fits it with 2.1 to 2.2 around the best code. The
+logic testbench's committed trials draw the exponent from 1.8 to 2.4. The testbench of
+the earlier search, which copied det into one held hold, was run once by hand with 1.25
+to 1.3 (neighbours 4 to 5 mV apart) and had no failure; that run is not part of CI and
+was not repeated for the search with two equal holds.

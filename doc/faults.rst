@@ -33,7 +33,13 @@ that it is a deliberate test bug.
      - none, the testbench compiles the RTL
      - ``logic_bench`` row of the logic testbench, 0 failures
      - met, 0 failures in 768 trials
-     - missed, 12288 failures
+     - missed, 10823 failures
+   * - search_pointer_unflipped
+     - tests/faults/search_pointer_unflipped.patch
+     - none, the testbench compiles the RTL
+     - ``logic_bench`` row of the logic testbench, 0 failures
+     - met, 0 failures in 768 trials
+     - missed, 11088 failures
    * - bank_bit1_extra_unit
      - tests/faults/bank_bit1_extra_unit.patch
      - make layout
@@ -74,20 +80,31 @@ patched layout still passed ``signoff run signoff/lna_core.toml --only lvs`` the
 search_comparison_inverted
 --------------------------
 
-The patch inverts the test of ``dec`` in the STROBE state of rtl/cal_search.sv. The
-first code is still sampled, but every later code is sampled, and taken as the best,
-when the latch says that its live level is not above the held one. The held level then
-follows the detector downhill, and the search ends on a code far from the resonance.
-The logic testbench reports a wrong sample or a missed one after each of the 15 later
-strobes of every trial, and a wrong final code, so all 768 trials fail.
+The patch inverts the sense in which rtl/cal_search.sv reads ``dec`` through its pointer.
+The first code is still kept, but every later code is taken as the winner when the latch
+says that its level is not above the best so far, so the pointer follows the detector
+downhill and the search ends on a code far from the resonance. The logic testbench
+reports a wrong pointer, a wrong tracking hold or a wrong final code in every trial.
 
 No build is needed, because the logic testbench compiles the RTL on every run. The
 cosim library of the cal testbench is left stale under the patch, which is harmless
 because only the failing row is simulated under a fault.
 
-The figures come from ``signoff sim signoff/halow_lna.toml logic --corner tt`` (RTL in
-Icarus), in build/run-logic of a scratch clone of the project with the patch applied,
-and again there with the patch reversed.
+The figures come from ``python3 -m halow.logic`` (RTL in Icarus) in a scratch copy of
+the project with the patch applied, and in the project without it.
+
+search_pointer_unflipped
+------------------------
+
+The pointer names the hold that keeps the best level, and it must flip whenever the code
+under test wins, so that the hold that kept the old best tracks the next code. The patch
+flips it after the first code only. Hold A then keeps the level of code 0, every later
+code is tracked on hold B and compared with code 0 alone, and the search ends on the
+last code that beat code 0. The logic testbench keeps its own pointer from ``dec`` and
+flags the hold that tracks against it, and the final code against the model's best.
+
+The figures come from ``python3 -m halow.logic`` in a scratch copy of the project with
+the patch applied, and in the project without it.
 
 bank_bit1_extra_unit
 --------------------

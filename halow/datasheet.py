@@ -351,9 +351,10 @@ def plot_calibration(run, run_name, analog_cells, path, corner="tt"):
     upper.set_ylabel("code")
     upper.set_yticks([0, 4, 8, 12, 15])
     upper.set_title(f"calibration at {corner}, calibrated code {calibrated_code(run, corner)}", fontsize=9)
-    # live follows det between strobes, so det is drawn thin on top of it
-    for name, colour, width in (("live", "tab:cyan", 2.0), ("held", "tab:red", 1.2), ("det", "black", 0.6)):
-        lower.plot(time, wrdata.column(table, f"v(xdut.{name})"), color=colour, linewidth=width, label=name)
+    # the tracking hold follows det, so det is drawn thin on top of both holds
+    for name, label, colour, width in (("a", "hold A", "tab:red", 2.0), ("b", "hold B", "tab:cyan", 1.4),
+                                       ("det", "det", "black", 0.6)):
+        lower.plot(time, wrdata.column(table, f"v(xdut.{name})"), color=colour, linewidth=width, label=label)
     lower.set_ylabel("level (V)")
     lower.set_xlabel("time (us)")
     lower.legend(fontsize=7, loc="upper right")

@@ -4,12 +4,12 @@ ammis-halow is a sub-milliwatt low-noise amplifier for the 863 to 930 MHz band o
 IEEE 802.11ah (Wi-Fi HaLow) receiver on IHP SG13G2. A telescopic cascode of sg13_lv
 nMOS with inductive source degeneration drives an LC tank whose capacitance is a 4-bit
 binary cap_cmim bank. At start-up a 900 MHz tone at -25 dBm enters the port, a
-square-law detector reads the tank, a sample-and-hold keeps the best level so far, a
-StrongARM latch compares the live level with the held one, and a SystemVerilog search on
-a 20 MHz clock steps the codes and keeps the best. A second hold keeps the live level
-while the latch decides, so that the latch's kickback lands alike on both inputs, and
-until a sample has ended, so that its switch never closes onto the detector while the
-held level is acquired. The calibration path then powers down and the LNA runs alone.
+square-law detector reads the tank, two identical sample-and-holds keep the best level
+so far and the level of the code under test, a StrongARM latch compares them, and a
+SystemVerilog search on a 20 MHz clock steps the codes and keeps the best. The hold that
+tracks the code under test opens before the latch fires, and when that code wins the
+search flips its pointer, so that no level is ever copied from one hold to the other.
+The calibration path then powers down and the LNA runs alone.
 
 ```
             LG (Q 8)                      VDD ──┬─────────────┐
@@ -18,10 +18,9 @@ held level is acquired. The calibration path then powers down and the LNA runs a
               │          M1 ──┤  ∥ Cgs   M2 ──┴── out ──┬── mixer load
               │               │                 │       ├── bank b[3:0]
  ibias ─ mirror ─ RG (rhigh) ─┘                 │       └── Cc ─ detector ─ det
-              LS (Q 8) to VSS                   │                 │
-                                                │       sample ─ hold ─ held
- clk ─ cal_search (SV) ─ code[3:0], sample, strobe, cal_en  strobe ─ hold ─ live
-            ▲                                   StrongARM (live, held) ─ dec
+              LS (Q 8) to VSS                   │              ├─ hold A (track_a) ─ a
+ clk ─ cal_search (SV) ─ code, track_a, track_b, strobe, cal_en └─ hold B (track_b) ─ b
+            ▲                                   StrongARM (a, b) ─ dec
             └──────────────────────────────────────────────────────┘
 ```
 
@@ -173,10 +172,10 @@ build/flow). doc/logic.rst describes all three.
 | vdd, vss | supply | 1.08 to 1.32 V for the LNA, its bias and the code buffers |
 | vdd_cal | supply | same level as vdd, for the detector, hold and latch only |
 | code3 to code0 | in | bank code from the logic |
-| sample | in | held level tracks det while high |
-| strobe | in | latch clock; the live level is held from its rise to the end of the next sample |
+| track_a, track_b | in | hold A or hold B follows det while high; never both |
+| strobe | in | latch clock, delayed in the top level so that the tracking hold opens first |
 | cal_en | in | calibration path enable |
-| dec | out | latch decision to the logic, high when the live level exceeds the held level |
+| dec | out | latch decision to the logic, high when hold A's level exceeds hold B's |
 
 rst_n of the search logic must stay low for at least 4 us after vdd and ibias are
 valid. The gate of M1 charges the DC block and Ct through RG, and ten such time
