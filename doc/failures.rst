@@ -194,6 +194,18 @@ Detector rise short at fast, hot and low supply
    against 1.84 mV at ratio 34, since the larger step between codes leaves a larger
    share unrecovered (see above). The held_error row was already missed there.
 
+Held level copied from an older code
+   The sample copied det into the one held hold when a code won, starting from the level
+   of an older code, and the output network had not recharged 1 pF by the end of the
+   sample at ss_cold: 1.97 mV of held-level error in the CI run of commit b854455, after
+   the three attempts above. The search now uses the two holds as equals. The hold that
+   is not the pointer's tracks det from the code step to the strobe, two cycles, and
+   opens one gate after the strobe's edge, a delay cell before the latch fires. When the
+   code under test wins the pointer flips, so no level is copied. The cal bench at
+   ss_cold (run build/run-cal-lead, extracted core, calibration path as schematics with
+   the earlier latch and detector) gave 0.065 mV at worst over the 16 strobes, 53 cycles
+   and code 4 against the AC best code 5.
+
 StrongARM latch
 ---------------
 
