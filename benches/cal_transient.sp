@@ -25,8 +25,10 @@ adac [done_d en_d stb_d tb_d ta_d c3_d c2_d c1_d c0_d] [done en stb tb ta c3 c2 
 .csparam stop={reset + 90.5*50n}
 .csparam settled={0.95*vdd}
 
-* klu takes about 40% off the transient; it is kept out of the noise decks, which it breaks
-.options klu
+* klu takes about 40% off the transient; it is kept out of the noise decks, which it breaks.
+* Its gmin stepping finds no operating point with the floating holds, so every node gets
+* 1 tohm to ground, which droops a 1 pF hold by about 1 uV in 2.4 us
+.options klu rshunt=1e12
 
 .control
 save v(clk) v(rst_n) v(done) v(c0) v(c1) v(c2) v(c3) v(stb) v(ta) v(tb) v(xdut.latch_clk) v(xdut.det) v(xdut.a) v(xdut.b)

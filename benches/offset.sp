@@ -1,57 +1,95 @@
-offset: hold and latch trip point, the live input ramped through the detector's output network
+offset: hold and latch trip point on the search's sequence, det stepped through hold A's level
 .include sg13g2_stdcell.spice
 .include cells/detector.sp
 .include cells/sample_hold.sp
 .include cells/strongarm.sp
 
 vsup_cal vdd_cal 0 {vdd}
-
-* detector output current: level about 0.35 V, held at 50 to 150 ns, then a ramp from
-* 2.5% below it to 3.5% above over 32 strobes, 0.6 to 0.75 mV a strobe by corner. The
-* held level creeps up about 0.1 mV a strobe with the latch's kick, so the ramp reaches
-* further above; it covers an offset from -8 to +7 mV or more, over 1.5 times the worst
-* mean plus 3 sigma (4.28 mV). The trip is taken midway between the last strobe below
-* and the first above, so the step adds about 0.2 mV in quadrature to a sigma near
-* 1.1 mV and no bias.
-.param level=220u down=25m up=35m
-idet vdd_cal x pwl(0 {level} 200n {level} 210n {level*(1-down)} 3410n {level*(1+up)})
-xfilter x det vss detector_filter
 vss vss 0 0
 
-* sample once, then strobe for one 50 ns cycle in two, as long as the search holds it,
-* through the gates of the top level
-vsample sample_src 0 pwl(0 0 50n 0 50.1n {vdd} 150n {vdd} 150.1n 0)
-vstrobe strobe_src 0 pulse(0 {vdd} 225n 100p 100p 49.9n 100n)
-xbuf_strobe strobe strobe_src vdd_cal vss sg13g2_buf_1
-xdly_strobe strobe_late strobe_src vdd_cal vss sg13g2_dlygate4sd3_1
-xdly_sample1 sample_mid sample_src vdd_cal vss sg13g2_dlygate4sd3_1
-xdly_sample2 sample_late sample_mid vdd_cal vss sg13g2_dlygate4sd3_1
-xnor_live live_track strobe_src strobe_late sample_src sample_late vdd_cal vss sg13g2_nor4_1
-xinv_live live_hold live_track vdd_cal vss sg13g2_inv_1
-xnor_held held_track strobe_late sample_src vdd_cal vss sg13g2_nor2b_1
-xnand_held held_hold strobe_late sample_src vdd_cal vss sg13g2_nand2b_1
-xhold det held held_track held_hold vdd_cal vss sample_hold
-xlive det live live_track live_hold vdd_cal vss sample_hold
-xlatch live held strobe dec vdd_cal vss strongarm
-xbuf_dec dec_out dec vdd_cal vss sg13g2_buf_1
+* det through the detector's output network, held at level while A tracks, then one step
+* a code from 7.5 steps below level to 7.5 above, 16 codes in all, so that the ramp spans
+* the offset limit of 6 mV. The current that gives level is found from an operating point
+* before the transient.
+.param level=0.45 step=0.8m current=200u
+vlevel level_ref 0 {level}
+vcurrent current_ref 0 {current}
+vramp ramp 0 pwl(0 0 350n 0
++ 351n {-7.5*step} 500n {-7.5*step} 501n {-6.5*step} 650n {-6.5*step} 651n {-5.5*step}
++ 800n {-5.5*step} 801n {-4.5*step} 950n {-4.5*step} 951n {-3.5*step} 1100n {-3.5*step}
++ 1101n {-2.5*step} 1250n {-2.5*step} 1251n {-1.5*step} 1400n {-1.5*step} 1401n {-0.5*step}
++ 1550n {-0.5*step} 1551n {0.5*step} 1700n {0.5*step} 1701n {1.5*step} 1850n {1.5*step}
++ 1851n {2.5*step} 2000n {2.5*step} 2001n {3.5*step} 2150n {3.5*step} 2151n {4.5*step}
++ 2300n {4.5*step} 2301n {5.5*step} 2450n {5.5*step} 2451n {6.5*step} 2600n {6.5*step}
++ 2601n {7.5*step})
+bdet vdd_cal x i={current}*(1+v(ramp)/{level})
+xfilter x det vss detector_filter
+
+* the search's outputs: A tracks and is strobed once, then every code is three cycles,
+* B tracking from the code step to its strobe
+vtrack_a track_a 0 pwl(0 0 50n 0 50.1n {vdd} 300n {vdd} 300.1n 0)
+vtrack_b track_b 0 pulse(0 {vdd} 350n 100p 100p 99.9n 150n)
+vstrobe strobe 0 pulse(0 {vdd} 300n 100p 100p 49.9n 150n)
+
+* gates of the top level
+xdly_strobe1 strobe_late strobe vdd_cal vss sg13g2_dlygate4sd3_1
+xdly_strobe2 strobe_later strobe_late vdd_cal vss sg13g2_dlygate4sd3_1
+xbuf_strobe latch_clk strobe_late vdd_cal vss sg13g2_buf_1
+xnor_a a_track strobe_later track_a vdd_cal vss sg13g2_nor2b_1
+xnand_a a_hold strobe_later track_a vdd_cal vss sg13g2_nand2b_1
+xnor_b b_track strobe_later track_b vdd_cal vss sg13g2_nor2b_1
+xnand_b b_hold strobe_later track_b vdd_cal vss sg13g2_nand2b_1
+xhold_a det a a_track a_hold vdd_cal vss sample_hold
+xhold_b det b b_track b_hold vdd_cal vss sample_hold
+xlatch a b latch_clk dec_p vdd_cal vss strongarm
+xbuf_dec dec dec_p vdd_cal vss sg13g2_buf_1
+
+* both holds start near level, as after the search's earlier codes
+.ic v(a)={level} v(b)={level}
 
 .control
-save v(det) v(held) v(dec)
-* the run ends at the first rise of dec after the first strobe; a trip below the start of
-* the ramp gives no rise and fails the measure
-stop when time > 310n
-tran 50p 3500n 0 50p
+* current for level, two passes for the load resistor's voltage coefficient
+op
+let current = v(current_ref) * v(level_ref) / v(det)
+alterparam current = $&current
+reset
+op
+let current = v(current_ref) * v(level_ref) / v(det)
+alterparam current = $&current
+reset
+destroy all
+
+* the run ends at the first fall of dec after the first code on B, which A must win; a
+* trip outside the ramp leaves no figure
+save v(det) v(dec) v(dec_p) v(latch_clk) v(vdd_cal)
+stop when time > 500n
+tran 50p 2750n 0 50p
+meas tran first_code find v(dec) at=499n
+let half = v(vdd_cal)[0] / 2
+let low = 0.3 * v(vdd_cal)[0]
+if first_code < half
+  echo trip below the ramp
+  quit 1
+end
 delete all
-stop when v(dec) > 0.7
+stop when v(dec) < $&low
 resume
-meas tran flip when v(dec)=0.6 rise=1 from=310n
-* the strobe that decided is the last one to rise before dec
-let edge = 225n + 100n * floor((flip - 225n) / 100n)
-let below = edge - 100n
-meas tran det_at find v(det) at=$&edge
-meas tran det_below find v(det) at=$&below
-meas tran held_at find v(held) at=$&edge
-let vos_mv = ((det_at + det_below) / 2 - held_at) * 1e3
+meas tran flip when v(dec)=$&half fall=1 from=500n
+
+* code of the trip, its strobe and the one before
+let code = floor((flip - 350n) / 150n) + 1
+let strobe_at = 350n + 150n * (code - 1) + 100n
+let strobe_before = strobe_at - 150n
+meas tran det_at find v(det) at=$&strobe_at
+meas tran det_before find v(det) at=$&strobe_before
+meas tran det_kept find v(det) at=300n
+let vos_mv = ((det_at + det_before) / 2 - det_kept) * 1e3
 print vos_mv
+
+* decision at the trip, from the latch clock to its output
+meas tran clock_rise when v(latch_clk)=$&half rise=1 from=$&strobe_at
+meas tran decided when v(dec_p)=$&half fall=1 from=$&strobe_at
+let decision_ns = (decided - clock_rise) * 1e9
+print decision_ns
 .endc
 .end

@@ -1,41 +1,52 @@
 .subckt strongarm inp inn clk dec vdd_cal vss
 
 * clock inverter
-* clk low resets every node to vss with the tail off, so a held-low strobe draws only leakage
 xclk_n clkb clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xclk_p clkb clk vdd_cal vdd_cal sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* tail
-* small w/l limits the current, so the input pair stays near weak inversion and the latch pairs' offsets are divided down
-* a wider tail speeds the latch but doubles the latch share of the offset at ff_hot
-xtail tail clkb vdd_cal vdd_cal sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* nmos integrator
+xtail_n tail_n clk sink vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xreset_tn tail_n clk vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xin_np fall_p inp tail_n vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xin_nn fall_n inn tail_n vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xpre_p fall_p clk vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpre_n fall_n clk vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* input pair
-* 8 um2 each for 1.1 mV sigma, wide and short for high gm/id and current at 0.6 v input
-xin_p drain_p inp tail vdd_cal sg13_lv_pmos w=32u l=0.25u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
-xin_n drain_n inn tail vdd_cal sg13_lv_pmos w=32u l=0.25u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+* pmos integrator
+xtail_p tail_p clkb source vdd_cal sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xin_pp rise_p inp tail_p vdd_cal sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xin_pn rise_n inn tail_p vdd_cal sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xdis_p rise_p clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdis_n rise_n clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* cross-coupled pmos, 8 um2 each
-xlatch_pp out_p out_n drain_p vdd_cal sg13_lv_pmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xlatch_pn out_n out_p drain_n vdd_cal sg13_lv_pmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+* pmos integrator into the falling nodes
+xcross_p fall_p rise_n foot vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xcross_n fall_n rise_p foot vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xfoot foot clk sink vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* cross-coupled nmos, 8 um2 each
-* long l holds the pair off until the input pair has built up its difference
-xlatch_np out_p out_n vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xlatch_nn out_n out_p vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* integrators stop once the latch has decided
+xstop_na sink set_b stop_n vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xstop_nb stop_n reset_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xstop_pa stop_p out_p vdd_cal vdd_cal sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xstop_pb source out_n stop_p vdd_cal sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* reset to vss
-xreset_dp drain_p clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xreset_dn drain_n clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* regenerative stage
+xsecond_p mid_p fall_p vdd_cal vdd_cal sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xsecond_n mid_n fall_n vdd_cal vdd_cal sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xlatch_pp out_p out_n mid_p vdd_cal sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlatch_pn out_n out_p mid_n vdd_cal sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlatch_np out_p out_n vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlatch_nn out_n out_p vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xreset_mp mid_p clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xreset_mn mid_n clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xreset_op out_p clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xreset_on out_n clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output inverters
-* weak nmos raises the threshold above the common-mode rise of out_p and out_n before the latch resolves
-xinv_pn reset_b out_p vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xinv_pp reset_b out_p vdd_cal vdd_cal sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xinv_nn set_b out_n vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xinv_np set_b out_n vdd_cal vdd_cal sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xinv_pn set_b out_p vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xinv_pp set_b out_p vdd_cal vdd_cal sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xinv_nn reset_b out_n vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xinv_np reset_b out_n vdd_cal vdd_cal sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * sr latch, cross-coupled nands
 xset_pa dec set_b vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -48,12 +59,20 @@ xrst_na dec_b reset_b reset_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0
 xrst_nb reset_mid dec vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire loads
-xw_inp inp vss cparasitic c=5f
-xw_inn inn vss cparasitic c=5f
-xw_clkb clkb vss cparasitic c=8f
-xw_tail tail vss cparasitic c=10f
-xw_drain_p drain_p vss cparasitic c=8f
-xw_drain_n drain_n vss cparasitic c=8f
+xw_inp inp vss cparasitic c=8f
+xw_inn inn vss cparasitic c=8f
+xw_clkb clkb vss cparasitic c=10f
+xw_tail_n tail_n vss cparasitic c=6f
+xw_tail_p tail_p vss cparasitic c=6f
+xw_fall_p fall_p vss cparasitic c=6f
+xw_fall_n fall_n vss cparasitic c=6f
+xw_rise_p rise_p vss cparasitic c=6f
+xw_rise_n rise_n vss cparasitic c=6f
+xw_sink sink vss cparasitic c=4f
+xw_source source vss cparasitic c=4f
+xw_mid_p mid_p vss cparasitic c=3f
+xw_mid_n mid_n vss cparasitic c=3f
+xw_foot foot vss cparasitic c=4f
 xw_out_p out_p vss cparasitic c=4f
 xw_out_n out_n vss cparasitic c=4f
 xw_set set_b vss cparasitic c=2f

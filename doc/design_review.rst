@@ -225,6 +225,91 @@ transients and the netlists, added these cases.
        one core a run. The flow of the search takes about 80 s on two cores.
      - the CI wall time in the README at each landing.
 
+A review of the third landing, with the detector, ac and noise testbenches at slow
+process, 85 C and 1.08 V, and the whole-circuit cal testbench at ss_cold with the tone
+3 dB above -25 dBm, added these cases. R18, R20 and R22 belong to the issue on the model
+fitted from block runs and the bias held against the supply, and R23 and R24 to the
+input bank, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R18
+     - The model's gm for each code is fitted to the same whole-LNA AC runs with which
+       ``model_agreement`` compares its peak gain.
+     - high
+     - Not built yet: gm, the input network and the tank from runs of lna_core alone and
+       of the tank's admittance.
+     - not built yet (the issue on the model fitted from block runs).
+   * - R19
+     - CI took 2368 s against its aim of 1800 s, set by the three cal transients.
+     - medium
+     - The search takes 53 cycles instead of 69 (R21), and the cal transient deck solves
+       with KLU. The cal testbench at ss_cold took 16.5 minutes (run
+       build/run-cal-lead), against about 35 before.
+     - the CI wall time in the README.
+   * - R20
+     - The LNA and bias draw 1.05 mW at tt and 1.32 V, since the mirror ratio follows
+       the supply.
+     - medium
+     - Not built yet.
+     - not built yet (the issue on the bias held against the supply).
+   * - R21
+     - The sample copied det into the held hold from an older code's level, and the
+       held level ended 1.97 mV low at ss_cold.
+     - medium
+     - Two equal holds: the hold that is not the pointer's tracks det from the code step
+       to the strobe and opens before the latch fires, and the pointer flips when the
+       code under test wins. No level is copied, and a code takes three cycles.
+     - ``held_error`` (each hold as the latch fires against det settled before the
+       strobe, at every corner), the detector testbench on the new sequence
+       (``hold_acquisition``, ``hold_pedestal``), the logic testbench, and the
+       ``search_pointer_unflipped`` fault.
+   * - R22
+     - A model parameter, the held-level error, is a figure typed in from a CI run.
+     - low
+     - Not built yet. Both holds now carry the same term, so it no longer favours one
+       side of a comparison.
+     - not built yet (the issue on the model fitted from block runs).
+   * - R23
+     - A detector-driven input pass would run to the bank's smallest capacitance and
+       fail S11.
+     - high
+     - Not built yet: the input code is set from pins.
+     - not built yet (the input bank).
+   * - R24
+     - An input code change upsets M1's gate for about 330 ns.
+     - high
+     - Not built yet: the input code is static from reset.
+     - not built yet (the input bank).
+   * - R25
+     - A calibration of 77 cycles would keep CI near 43 minutes.
+     - medium
+     - No input pass, 53 cycles, KLU in the cal transient.
+     - ``cal_cycles`` at every corner, and the CI wall time in the README.
+   * - R26
+     - The detector rose 288.3 mV at ss, 85 C, 1.08 V (passives wcs) against the
+       400 mV of ``detector_rise``.
+     - high
+     - DETECTOR_FIX
+     - ``detector_rise``, ``detector_ripple``, ``detector_settling``,
+       ``hold_acquisition`` and ``hold_pedestal`` at -20 and 85 C at every corner, and
+       the cal testbench once at ss, 85 C, 1.08 V outside CI (``make cal-tone``,
+       doc/crossings.rst).
+   * - R27
+     - The pMOS-input latch misjudged levels above about 0.65 V at ss_cold with the tone
+       at -22 dBm, and the search chose code 8 against the AC best code 5.
+     - high
+     - LATCH_FIX
+     - LATCH_ROWS, and the cal testbench at -28 and -22 dBm at each corner outside CI
+       (``make cal-tone``, doc/crossings.rst).
+
 Notes
 -----
 
