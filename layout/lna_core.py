@@ -1,4 +1,5 @@
 import os
+import shutil
 import sys
 import tempfile
 
@@ -465,4 +466,5 @@ for net in BUS:
 out = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", "lna_core.gds")
 os.makedirs(os.path.dirname(out), exist_ok=True)
 layout.write(out)
-os.rmdir(tempfile.tempdir)
+# the imports may leave a bytecode cache beside the preprocessed modules
+shutil.rmtree(tempfile.tempdir)
