@@ -297,7 +297,11 @@ input bank, which are not built yet.
      - The detector rose 288.3 mV at ss, 85 C, 1.08 V (passives wcs) against the
        400 mV of ``detector_rise``.
      - high
-     - DETECTOR_FIX
+     - The detector's bias follows absolute temperature and its load is an rsil resistor
+       whose resistance rises with temperature, so the square-law gain no longer falls
+       when hot; a cascode keeps it from following the supply. The detector testbench
+       at ss, 85 C, 1.08 V rose 422.8 mV with passives wcs (build/run-det-ss85 of the
+       detector work, extracted core).
      - ``detector_rise``, ``detector_ripple``, ``detector_settling``,
        ``hold_acquisition`` and ``hold_pedestal`` at -20 and 85 C at every corner, and
        the cal testbench once at ss, 85 C, 1.08 V outside CI (``make cal-tone``,
@@ -306,8 +310,14 @@ input bank, which are not built yet.
      - The pMOS-input latch misjudged levels above about 0.65 V at ss_cold with the tone
        at -22 dBm, and the search chose code 8 against the AC best code 5.
      - high
-     - LATCH_FIX
-     - LATCH_ROWS, and the cal testbench at -28 and -22 dBm at each corner outside CI
+     - A double-tail latch with an nMOS and a pMOS integrating pair that steer one
+       regenerative stage, so that one pair works wherever the other has no headroom.
+       The cal testbench at ss_cold with the tone at -22 dBm then chose code 4 against
+       the AC best code 5 (build/run-cal-22 of a scratch copy, with an earlier sizing of
+       the same latch).
+     - ``hold_offset_top`` (offset testbench with both inputs at 0.93 V at ss_cold, 12
+       seeds), ``hold_offset`` (40 seeds at ss_cold and ff_hot), ``hold_droop``
+       (droop testbench at every corner), and the cal testbench at -28 and -22 dBm at each corner outside CI
        (``make cal-tone``, doc/crossings.rst).
 
 Notes

@@ -355,6 +355,22 @@ Offset ramp longer than its resolution needs
    build/run-cal-off), so the ramp covers an offset from about -8 to +7 mV, and a seed
    whose trip lies outside it fails its run.
 
+KLU found no operating point with the new latch
+   With ``.options klu`` in the cal transient and the double-tail latch, dynamic and true
+   gmin stepping and source stepping all failed, with singular-matrix warnings on the
+   latch clock and on hold B, which floats at the operating point. Without KLU the same
+   deck converged by dynamic gmin stepping (operating point alone, run folder
+   build/run-cal-22 of a scratch copy). Setting unknown logic outputs to 0 instead of
+   mid-supply did not help. ``rshunt=1e12`` beside KLU, 1 Tohm from every node to
+   ground, converged by dynamic gmin stepping. It droops a 1 pF hold at 0.5 V by about
+   1 uV in 2.4 us, so it is kept, and KLU with it.
+
+Bytecode cache left in the layout's temp folder
+   The first CI run of the reworked calibration path, with an environment that did not
+   set PYTHONDONTWRITEBYTECODE, stopped in layout/lna_core.py, whose last line removed
+   its own temp folder with ``os.rmdir``. The PCell library's imports had left a
+   ``__pycache__`` folder there. The script now removes the folder whole.
+
 Search logic
 ------------
 

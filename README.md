@@ -95,6 +95,37 @@ With no offset the model's search picks the AC best code at every corner (5 at
 ss_cold), and with vos_mv at -6 mV at ss_cold it picks code 4, the code that the
 transistors chose there. The datasheet (doc/datasheet.rst) has the plots.
 
+## Calibration path
+
+The search gives each code three cycles of its 20 MHz clock. The code steps, and the hold
+that the pointer does not name tracks det for two cycles. On the third the strobe rises
+and that hold's track falls on the same edge. The top level opens the hold one gate after
+the edge and fires the latch one delay cell later, so the latch's kick lands on two
+floating holds. A hold that starts tracking as the strobe ends closes its switch one more
+delay cell later, once the latch has reset. At the next edge the search reads dec
+through its pointer, and when the code under test won the pointer flips to the hold that
+tracked it. Both holds acquire det in the same way over the same two cycles, and no level
+is ever copied. With a start wait of four cycles the calibration takes 4 + 16 x 3 + 1 =
+53 cycles.
+
+The latch (cells/strongarm.sp) is a double-tail comparator with two integrating input
+pairs. An nMOS pair discharges two precharged nodes and a pMOS pair charges two
+discharged ones, both steer one regenerative stage, and an SR latch keeps dec. Both
+integrators' tails are cut once the stage has decided, which ends the kick on the holds
+early. One pair
+works wherever the other runs out of headroom, so the latch decides over the detector's
+whole output range, from near 0 V to its mirror's compliance about 0.15 V below vdd_cal.
+With the clock low every node is reset and only leakage flows.
+
+The detector (cells/detector.sp) runs its square-law device from a bias that follows
+absolute temperature, two branches that differ by one gate-source drop across an rppd,
+with a start-up device, all switched by cal_en. Its load is an rsil resistor whose
+resistance rises with temperature. Both make up for the fall of a square-law device's
+gain as the thermal voltage grows, so the rise holds 400 mV at slow process, 85 C and
+1.08 V, where the earlier detector rose 288 mV. A cascode on the detector's drain, biased
+by three gate-source drops, limits the drain only at high supply and when hot, where
+drain-induced barrier lowering would raise the gain with the supply.
+
 ## Drawn core
 
 The core (lna_core) is drawn by layout/lna_core.py with the kit's PCells into
