@@ -191,3 +191,67 @@ the drawn core. The cal testbench at ff_hot with the supply at 1.08 V, run on th
 schematic core in build/run-mirror (``signoff sim signoff/halow_lna.toml cal --corner ff_hot --at
 vdd=1.08``) chose code 12, the best code of its AC sweep, in 69 cycles, with the gain
 peak at 904 MHz and 20.93 dB of in-band gain. Every cal row was met.
+
+Calibration tone
+----------------
+
+``make cal-tone`` ran the cal testbench with the tone at -28 and -22 dBm at each locked
+corner, and at -25 dBm at ss, 85 C, 1.08 V, on commit b4ee858 (lna_core extracted, the
+detector, holds and latch as schematics, run folders build/run-cal-tone/CORNERTONE).
+Every run took 53 cycles and met every cal row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tone
+     - code
+     - AC best code
+     - gain peak
+     - held_error
+   * - tt
+     - -28 dBm
+     - 8
+     - 8
+     - 901 MHz
+     - 0.53 mV
+   * - tt
+     - -22 dBm
+     - 8
+     - 8
+     - 901 MHz
+     - 0.73 mV
+   * - ss_cold
+     - -28 dBm
+     - 4
+     - 5
+     - 902 MHz
+     - 0.46 mV
+   * - ss_cold
+     - -22 dBm
+     - 4
+     - 5
+     - 902 MHz
+     - 0.58 mV
+   * - ff_hot
+     - -28 dBm
+     - 13
+     - 13
+     - 901 MHz
+     - 0.58 mV
+   * - ff_hot
+     - -22 dBm
+     - 13
+     - 13
+     - 901 MHz
+     - 0.89 mV
+   * - ss, 85 C, 1.08 V
+     - -25 dBm
+     - 4
+     - 5
+     - 900 MHz
+     - 0.54 mV
+
+The -25 dBm figures at the locked corners come from the CI run of the same snapshot
+(codes 8, 4 and 13, held_error 0.46 to 0.70 mV). That run failed on other rows (see the
+closing note of the issue), so none of these figures has landed.
