@@ -194,6 +194,18 @@ Detector rise short at fast, hot and low supply
    against 1.84 mV at ratio 34, since the larger step between codes leaves a larger
    share unrecovered (see above). The held_error row was already missed there.
 
+Held level copied from an older code
+   The sample copied det into the one held hold when a code won, starting from the level
+   of an older code, and the output network had not recharged 1 pF by the end of the
+   sample at ss_cold: 1.97 mV of held-level error in the CI run of commit b854455, after
+   the three attempts above. The search now uses the two holds as equals. The hold that
+   is not the pointer's tracks det from the code step to the strobe, two cycles, and
+   opens one gate after the strobe's edge, a delay cell before the latch fires. When the
+   code under test wins the pointer flips, so no level is copied. The cal bench at
+   ss_cold (run build/run-cal-lead, extracted core, calibration path as schematics with
+   the earlier latch and detector) gave 0.065 mV at worst over the 16 strobes, 53 cycles
+   and code 4 against the AC best code 5.
+
 StrongARM latch
 ---------------
 
@@ -349,6 +361,22 @@ Offset ramp longer than its resolution needs
    level creeps up about 0.1 mV a strobe with the latch's kick (two ff_hot seeds in run
    build/run-cal-off), so the ramp covers an offset from about -8 to +7 mV, and a seed
    whose trip lies outside it fails its run.
+
+KLU found no operating point with the new latch
+   With ``.options klu`` in the cal transient and the double-tail latch, dynamic and true
+   gmin stepping and source stepping all failed, with singular-matrix warnings on the
+   latch clock and on hold B, which floats at the operating point. Without KLU the same
+   deck converged by dynamic gmin stepping (operating point alone, run folder
+   build/run-cal-22 of a scratch copy). Setting unknown logic outputs to 0 instead of
+   mid-supply did not help. ``rshunt=1e12`` beside KLU, 1 Tohm from every node to
+   ground, converged by dynamic gmin stepping. It droops a 1 pF hold at 0.5 V by about
+   1 uV in 2.4 us, so it is kept, and KLU with it.
+
+Bytecode cache left in the layout's temp folder
+   The first CI run of the reworked calibration path, with an environment that did not
+   set PYTHONDONTWRITEBYTECODE, stopped in layout/lna_core.py, whose last line removed
+   its own temp folder with ``os.rmdir``. The PCell library's imports had left a
+   ``__pycache__`` folder there. The script now removes the folder whole.
 
 Search logic
 ------------

@@ -4,12 +4,12 @@ ammis-halow is a sub-milliwatt low-noise amplifier for the 863 to 930 MHz band o
 IEEE 802.11ah (Wi-Fi HaLow) receiver on IHP SG13G2. A telescopic cascode of sg13_lv
 nMOS with inductive source degeneration drives an LC tank whose capacitance is a 4-bit
 binary cap_cmim bank. At start-up a 900 MHz tone at -25 dBm enters the port, a
-square-law detector reads the tank, a sample-and-hold keeps the best level so far, a
-StrongARM latch compares the live level with the held one, and a SystemVerilog search on
-a 20 MHz clock steps the codes and keeps the best. A second hold keeps the live level
-while the latch decides, so that the latch's kickback lands alike on both inputs, and
-until a sample has ended, so that its switch never closes onto the detector while the
-held level is acquired. The calibration path then powers down and the LNA runs alone.
+square-law detector reads the tank, two identical sample-and-holds keep the best level
+so far and the level of the code under test, a StrongARM latch compares them, and a
+SystemVerilog search on a 20 MHz clock steps the codes and keeps the best. The hold that
+tracks the code under test opens before the latch fires, and when that code wins the
+search flips its pointer, so that no level is ever copied from one hold to the other.
+The calibration path then powers down and the LNA runs alone.
 
 ```
             LG (Q 8)                      VDD ──┬─────────────┐
@@ -18,10 +18,9 @@ held level is acquired. The calibration path then powers down and the LNA runs a
               │          M1 ──┤  ∥ Cgs   M2 ──┴── out ──┬── mixer load
               │               │                 │       ├── bank b[3:0]
  ibias ─ mirror ─ RG (rhigh) ─┘                 │       └── Cc ─ detector ─ det
-              LS (Q 8) to VSS                   │                 │
-                                                │       sample ─ hold ─ held
- clk ─ cal_search (SV) ─ code[3:0], sample, strobe, cal_en  strobe ─ hold ─ live
-            ▲                                   StrongARM (live, held) ─ dec
+              LS (Q 8) to VSS                   │              ├─ hold A (track_a) ─ a
+ clk ─ cal_search (SV) ─ code, track_a, track_b, strobe, cal_en └─ hold B (track_b) ─ b
+            ▲                                   StrongARM (a, b) ─ dec
             └──────────────────────────────────────────────────────┘
 ```
 
@@ -95,6 +94,37 @@ are in doc/failures.rst, and the row stands in signoff/pending as the only unmet
 With no offset the model's search picks the AC best code at every corner (5 at
 ss_cold), and with vos_mv at -6 mV at ss_cold it picks code 4, the code that the
 transistors chose there. The datasheet (doc/datasheet.rst) has the plots.
+
+## Calibration path
+
+The search gives each code three cycles of its 20 MHz clock. The code steps, and the hold
+that the pointer does not name tracks det for two cycles. On the third the strobe rises
+and that hold's track falls on the same edge. The top level opens the hold one gate after
+the edge and fires the latch one delay cell later, so the latch's kick lands on two
+floating holds. A hold that starts tracking as the strobe ends closes its switch one more
+delay cell later, once the latch has reset. At the next edge the search reads dec
+through its pointer, and when the code under test won the pointer flips to the hold that
+tracked it. Both holds acquire det in the same way over the same two cycles, and no level
+is ever copied. With a start wait of four cycles the calibration takes 4 + 16 x 3 + 1 =
+53 cycles.
+
+The latch (cells/strongarm.sp) is a double-tail comparator with two integrating input
+pairs. An nMOS pair discharges two precharged nodes and a pMOS pair charges two
+discharged ones, both steer one regenerative stage, and an SR latch keeps dec. Both
+integrators' tails are cut once the stage has decided, which ends the kick on the holds
+early. One pair
+works wherever the other runs out of headroom, so the latch decides over the detector's
+whole output range, from near 0 V to its mirror's compliance about 0.15 V below vdd_cal.
+With the clock low every node is reset and only leakage flows.
+
+The detector (cells/detector.sp) runs its square-law device from a bias that follows
+absolute temperature, two branches that differ by one gate-source drop across an rppd,
+with a start-up device, all switched by cal_en. Its load is an rsil resistor whose
+resistance rises with temperature. Both make up for the fall of a square-law device's
+gain as the thermal voltage grows, so the rise holds 400 mV at slow process, 85 C and
+1.08 V, where the earlier detector rose 288 mV. A cascode on the detector's drain, biased
+by three gate-source drops, limits the drain only at high supply and when hot, where
+drain-induced barrier lowering would raise the gain with the supply.
 
 ## Drawn core
 
@@ -173,10 +203,10 @@ build/flow). doc/logic.rst describes all three.
 | vdd, vss | supply | 1.08 to 1.32 V for the LNA, its bias and the code buffers |
 | vdd_cal | supply | same level as vdd, for the detector, hold and latch only |
 | code3 to code0 | in | bank code from the logic |
-| sample | in | held level tracks det while high |
-| strobe | in | latch clock; the live level is held from its rise to the end of the next sample |
+| track_a, track_b | in | hold A or hold B follows det while high; never both |
+| strobe | in | latch clock, delayed in the top level so that the tracking hold opens first |
 | cal_en | in | calibration path enable |
-| dec | out | latch decision to the logic, high when the live level exceeds the held level |
+| dec | out | latch decision to the logic, high when hold A's level exceeds hold B's |
 
 rst_n of the search logic must stay low for at least 4 us after vdd and ibias are
 valid. The gate of M1 charges the DC block and Ct through RG, and ten such time
