@@ -15,10 +15,12 @@ vc3 c3 0 pwl(0 {vdd*bit(first,3)} 250n {vdd*bit(first,3)} 250.1n {vdd*bit(second
 
 * calibration path on, driven as the search drives it: hold a tracks the first code from
 * the start wait to its strobe, hold b tracks the second code from its step to its
-* strobe, and then the best code from 700 ns on
+* strobe, and then the best code from 700 ns on. Hold b first tracks the first code
+* beside a, so that it opens onto det from the level of the code before, as the hold that
+* lost the last comparison does, and not from whatever its operating point left on it
 ven en 0 {vdd}
 vta ta 0 pwl(0 0 50n 0 50.1n {vdd} 200n {vdd} 200.1n 0)
-vtb tb 0 pwl(0 0 250n 0 250.1n {vdd} 350n {vdd} 350.1n 0 700n 0 700.1n {vdd})
+vtb tb 0 pwl(0 0 50n 0 50.1n {vdd} 200n {vdd} 200.1n 0 250n 0 250.1n {vdd} 350n {vdd} 350.1n 0 700n 0 700.1n {vdd})
 vstb stb 0 pwl(0 0 200n 0 200.1n {vdd} 250n {vdd} 250.1n 0 350n 0 350.1n {vdd} 400n {vdd} 400.1n 0)
 
 .csparam half={vdd/2}

@@ -372,11 +372,16 @@ KLU found no operating point with the new latch
    ground, converged by dynamic gmin stepping. It droops a 1 pF hold at 0.5 V by about
    1 uV in 2.4 us, so it is kept, and KLU with it.
 
-Bytecode cache left in the layout's temp folder
-   The first CI run of the reworked calibration path, with an environment that did not
-   set PYTHONDONTWRITEBYTECODE, stopped in layout/lna_core.py, whose last line removed
-   its own temp folder with ``os.rmdir``. The PCell library's imports had left a
-   ``__pycache__`` folder there. The script now removes the folder whole.
+Operating point lost with both holds floating
+   The branch CI run of the reworked calibration path (3694 s) gave no figure for the
+   stability bench at ss_cold, for the droop bench at ss_cold and for 5 of the 80 seeds
+   of the offset bench: ngspice's operating point failed with "timestep too small", and
+   every node went to NaN. Both holds float at the operating point behind switches that
+   leak femtoamperes. The stability and droop benches at ss_cold failed the same way
+   when run alone. ``rshunt=1e12`` in the configuration's simulator options, as in the cal
+   transient, gives every node 1 Tohm to ground; both benches then converged at ss_cold
+   (mu 1.0017, the figure of the earlier landing; droop -0.22 to 0.66 mV), and the 8
+   offset runs at ss_cold (4 seeds at two levels) all converged.
 
 Search logic
 ------------
