@@ -48,6 +48,7 @@ while index < 3
   let value = levels[index]
   alterparam level = $&value
   reset
+  option reltol=1e-4
   op
   let current = v(current_ref) * v(level_ref) / v(det)
   alterparam current = $&current
@@ -58,9 +59,12 @@ while index < 3
   reset
   destroy all
 
-  * A from after its own strobe, once the latch has reset, to after the 16th code's
+  * A from after its own strobe, once the latch has reset, to after the 16th code's,
+  * at a tenth of the configuration's reltol, since the Newton residual stays on the
+  * floating hold as charge, as in the offset bench; the operating points keep 1e-4
+  option reltol=1e-5
   save v(a) v(dec)
-  tran 50p 2760n 0 50p
+  tran 50p 2760n 0 200p
   meas tran kept find v(a) at=360n
   meas tran after find v(a) at=2760n
   meas tran dec_least min v(dec) from=500n to=2750n

@@ -59,11 +59,16 @@ alterparam current = $&current
 reset
 destroy all
 
+* the transient at a tenth of the configuration's reltol: both holds float, and the
+* Newton residual, 93 uV at 0.93 V with 1e-4, stays on them as charge. The operating
+* points above keep 1e-4, at which they converge
+option reltol=1e-5
+
 * the run ends at the first fall of dec after the first code on B, which A must win; a
 * trip outside the ramp leaves no figure
 save v(det) v(dec) v(dec_p) v(latch_clk) v(vdd_cal)
 stop when time > 500n
-tran 50p 2750n 0 50p
+tran 50p 2750n 0 200p
 meas tran first_code find v(dec) at=499n
 let half = v(vdd_cal)[0] / 2
 let low = 0.3 * v(vdd_cal)[0]
