@@ -8,19 +8,19 @@ vsrc src 0 dc 0 ac 1 sin(0 35.57m 900meg)
 * the two codes of the largest level step, then the best code once the step has settled
 .func bit(value, index) {floor(value / 2**index) - 2 * floor(value / 2**(index + 1))}
 .param best=0 first=0 second=0
-vc0 c0 0 pwl(0 {vdd*bit(first,0)} 250n {vdd*bit(first,0)} 250.1n {vdd*bit(second,0)} 700n {vdd*bit(second,0)} 700.1n {vdd*bit(best,0)})
-vc1 c1 0 pwl(0 {vdd*bit(first,1)} 250n {vdd*bit(first,1)} 250.1n {vdd*bit(second,1)} 700n {vdd*bit(second,1)} 700.1n {vdd*bit(best,1)})
-vc2 c2 0 pwl(0 {vdd*bit(first,2)} 250n {vdd*bit(first,2)} 250.1n {vdd*bit(second,2)} 700n {vdd*bit(second,2)} 700.1n {vdd*bit(best,2)})
-vc3 c3 0 pwl(0 {vdd*bit(first,3)} 250n {vdd*bit(first,3)} 250.1n {vdd*bit(second,3)} 700n {vdd*bit(second,3)} 700.1n {vdd*bit(best,3)})
+vc0 c0 0 pwl(0 {vdd*bit(first,0)} 250n {vdd*bit(first,0)} 250.1n {vdd*bit(second,0)} 600n {vdd*bit(second,0)} 600.1n {vdd*bit(best,0)})
+vc1 c1 0 pwl(0 {vdd*bit(first,1)} 250n {vdd*bit(first,1)} 250.1n {vdd*bit(second,1)} 600n {vdd*bit(second,1)} 600.1n {vdd*bit(best,1)})
+vc2 c2 0 pwl(0 {vdd*bit(first,2)} 250n {vdd*bit(first,2)} 250.1n {vdd*bit(second,2)} 600n {vdd*bit(second,2)} 600.1n {vdd*bit(best,2)})
+vc3 c3 0 pwl(0 {vdd*bit(first,3)} 250n {vdd*bit(first,3)} 250.1n {vdd*bit(second,3)} 600n {vdd*bit(second,3)} 600.1n {vdd*bit(best,3)})
 
 * calibration path on, driven as the search drives it: hold a tracks the first code from
 * the start wait to its strobe, hold b tracks the second code from its step to its
-* strobe, and then the best code from 700 ns on. Hold b first tracks the first code
+* strobe, and then the best code from 600 ns on. Hold b first tracks the first code
 * beside a, so that it opens onto det from the level of the code before, as the hold that
 * lost the last comparison does, and not from whatever its operating point left on it
 ven en 0 {vdd}
 vta ta 0 pwl(0 0 50n 0 50.1n {vdd} 200n {vdd} 200.1n 0)
-vtb tb 0 pwl(0 0 50n 0 50.1n {vdd} 200n {vdd} 200.1n 0 250n 0 250.1n {vdd} 350n {vdd} 350.1n 0 700n 0 700.1n {vdd})
+vtb tb 0 pwl(0 0 50n 0 50.1n {vdd} 200n {vdd} 200.1n 0 250n 0 250.1n {vdd} 350n {vdd} 350.1n 0 600n 0 600.1n {vdd})
 vstb stb 0 pwl(0 0 200n 0 200.1n {vdd} 250n {vdd} 250.1n 0 350n 0 350.1n {vdd} 400n {vdd} 400.1n 0)
 
 .csparam half={vdd/2}
@@ -64,7 +64,7 @@ alterparam first = $&first
 alterparam second = $&second
 reset
 save v(xdut.det) v(xdut.b) v(xdut.latch_clk)
-tran 20p 1000n 0 20p
+tran 20p 900n 0 20p
 meas tran idle find v(xdut.det) at=1n
 meas tran before avg v(xdut.det) from=190n to=200n
 * the level that the search takes as settled is det over the 5 ns before the strobe
@@ -75,9 +75,9 @@ meas tran late avg v(xdut.det) from=580n to=590n
 meas tran b_open find v(xdut.b) at=350n
 meas tran fire when v(xdut.latch_clk)=$&half rise=2
 meas tran b_after find v(xdut.b) at=$&fire
-meas tran level avg v(xdut.det) from=950n to=1000n
-meas tran top max v(xdut.det) from=950n to=1000n
-meas tran bottom min v(xdut.det) from=950n to=1000n
+meas tran level avg v(xdut.det) from=850n to=900n
+meas tran top max v(xdut.det) from=850n to=900n
+meas tran bottom min v(xdut.det) from=850n to=900n
 let rise_mv = (level - idle) * 1e3
 let ripple_mv = (top - bottom) * 1e3
 let step_mv = abs(late - before) * 1e3

@@ -14,22 +14,23 @@ vss vss 0 0
 .param level=0.45 step=0.8m current=200u
 vlevel level_ref 0 {level}
 vcurrent current_ref 0 {current}
-vramp ramp 0 pwl(0 0 350n 0
-+ 351n {-7.5*step} 500n {-7.5*step} 501n {-6.5*step} 650n {-6.5*step} 651n {-5.5*step}
-+ 800n {-5.5*step} 801n {-4.5*step} 950n {-4.5*step} 951n {-3.5*step} 1100n {-3.5*step}
-+ 1101n {-2.5*step} 1250n {-2.5*step} 1251n {-1.5*step} 1400n {-1.5*step} 1401n {-0.5*step}
-+ 1550n {-0.5*step} 1551n {0.5*step} 1700n {0.5*step} 1701n {1.5*step} 1850n {1.5*step}
-+ 1851n {2.5*step} 2000n {2.5*step} 2001n {3.5*step} 2150n {3.5*step} 2151n {4.5*step}
-+ 2300n {4.5*step} 2301n {5.5*step} 2450n {5.5*step} 2451n {6.5*step} 2600n {6.5*step}
-+ 2601n {7.5*step})
+vramp ramp 0 pwl(0 0 150n 0
++ 151n {-7.5*step} 300n {-7.5*step} 301n {-6.5*step} 450n {-6.5*step} 451n {-5.5*step}
++ 600n {-5.5*step} 601n {-4.5*step} 750n {-4.5*step} 751n {-3.5*step} 900n {-3.5*step}
++ 901n {-2.5*step} 1050n {-2.5*step} 1051n {-1.5*step} 1200n {-1.5*step} 1201n {-0.5*step}
++ 1350n {-0.5*step} 1351n {0.5*step} 1500n {0.5*step} 1501n {1.5*step} 1650n {1.5*step}
++ 1651n {2.5*step} 1800n {2.5*step} 1801n {3.5*step} 1950n {3.5*step} 1951n {4.5*step}
++ 2100n {4.5*step} 2101n {5.5*step} 2250n {5.5*step} 2251n {6.5*step} 2400n {6.5*step}
++ 2401n {7.5*step})
 bdet vdd_cal x i={current}*(1+v(ramp)/{level})
 xfilter x det vss detector_filter
 
 * the search's outputs: A tracks and is strobed once, then every code is three cycles,
-* B tracking from the code step to its strobe
-vtrack_a track_a 0 pwl(0 0 50n 0 50.1n {vdd} 300n {vdd} 300.1n 0)
-vtrack_b track_b 0 pulse(0 {vdd} 350n 100p 100p 99.9n 150n)
-vstrobe strobe 0 pulse(0 {vdd} 300n 100p 100p 49.9n 150n)
+* B tracking from the code step to its strobe. A tracks for 80 ns only, since the
+* operating point already holds det and both holds at level
+vtrack_a track_a 0 pwl(0 0 20n 0 20.1n {vdd} 100n {vdd} 100.1n 0)
+vtrack_b track_b 0 pulse(0 {vdd} 150n 100p 100p 99.9n 150n)
+vstrobe strobe 0 pulse(0 {vdd} 100n 100p 100p 49.9n 150n)
 
 * gates of the top level
 xdly_strobe1 strobe_late strobe vdd_cal vss sg13g2_dlygate4sd3_1
@@ -67,9 +68,9 @@ option reltol=1e-5
 * the run ends at the first fall of dec after the first code on B, which A must win; a
 * trip outside the ramp leaves no figure
 save v(det) v(dec) v(dec_p) v(latch_clk) v(vdd_cal)
-stop when time > 500n
-tran 50p 2750n 0 200p
-meas tran first_code find v(dec) at=499n
+stop when time > 300n
+tran 50p 2550n 0 200p
+meas tran first_code find v(dec) at=299n
 let half = v(vdd_cal)[0] / 2
 let low = 0.3 * v(vdd_cal)[0]
 if first_code < half
@@ -79,15 +80,15 @@ end
 delete all
 stop when v(dec) < $&low
 resume
-meas tran flip when v(dec)=$&half fall=1 from=500n
+meas tran flip when v(dec)=$&half fall=1 from=300n
 
 * code of the trip, its strobe and the one before
-let code = floor((flip - 350n) / 150n) + 1
-let strobe_at = 350n + 150n * (code - 1) + 100n
+let code = floor((flip - 150n) / 150n) + 1
+let strobe_at = 150n + 150n * (code - 1) + 100n
 let strobe_before = strobe_at - 150n
 meas tran det_at find v(det) at=$&strobe_at
 meas tran det_before find v(det) at=$&strobe_before
-meas tran det_kept find v(det) at=300n
+meas tran det_kept find v(det) at=100n
 let vos_mv = ((det_at + det_before) / 2 - det_kept) * 1e3
 print vos_mv
 

@@ -206,6 +206,30 @@ Held level copied from an older code
    the earlier latch and detector) gave 0.065 mV at worst over the 16 strobes, 53 cycles
    and code 4 against the AC best code 5.
 
+Pedestal of an oversized dummy at ff_hot
+   The detector bench on the sequence with two equal holds gave a pedestal of 0.66 mV
+   at ff_hot and -20 C and 0.61 mV at 85 C, against the 0.5 mV of ``hold_pedestal``,
+   and 0.42 to 0.44 mV at ss_cold. The held level rose at every corner: the pMOS dummy
+   on the held node, 0.7 um wide, gave back more channel and overlap charge than the
+   series switch took, most at ff, where its threshold is lowest. Run alone at ff_hot
+   and -20 C, a dummy of 0.5 um gave 0.40 mV, 0.35 um 0.20 mV, and none 0.26 mV of the
+   other sign. At 0.3 um the pedestal is 0.09 to 0.14 mV at every corner and both
+   temperatures (schematic runs build/runs/det2-tt, det2-ss_cold and det2-ff_hot).
+
+Detector settling judged from an operating-point level
+   The branch CI run of the sequence with two equal holds read 1.23 mV of
+   ``detector_settling`` at ss_cold and 85 C on the extracted core, against 1 mV. In
+   the detector bench hold B first opened onto det at the code step with the level that
+   the operating point had left on it, 0.6 V against det near 0.39 V, and the charge it
+   shared raised det by 70 mV, which the mirror's diode node, with a time constant near
+   16 ns at slow process and 85 C, had not worked off 100 ns later (0.92 mV on the
+   schematic). In the search, the hold that tracks a code holds the level of a code
+   compared before. Hold B now tracks the first code beside hold A before the step, so
+   it opens from the level of the code before; the bench reads 0.60 mV at ss_cold and
+   85 C on the schematic. The mirror's diode pole is left as it is: a smaller capacitor
+   on it raises the ripple at ff_hot and -20 C (0.73 mV of 1 mV), and a wider diode
+   lowers the rise at slow process and 85 C (422.8 mV of 400 mV).
+
 StrongARM latch
 ---------------
 
@@ -382,6 +406,35 @@ Operating point lost with both holds floating
    transient, gives every node 1 Tohm to ground; both benches then converged at ss_cold
    (mu 1.0017, the figure of the earlier landing; droop -0.22 to 0.66 mV), and the 8
    offset runs at ss_cold (4 seeds at two levels) all converged.
+
+Newton residual left on the floating holds
+   At the configuration's reltol of 1e-4, a Newton solution may stop 93 uV from the
+   true node voltage at 0.93 V, and on a hold that floats the residual stays as
+   charge. The droop bench at ss_cold read -0.22 to 0.65 mV at 1e-4, -0.13 to -0.03 mV
+   at 1e-5 and -0.05 to -0.02 mV at 1e-6 (scratch copies of the deck run through
+   ``signoff sim``). The offset of seeds 1 to 4 at ss_cold read one ramp step, 0.8 mV,
+   lower at 1e-5 than at 1e-4 for five of the eight runs, and the same at 1e-6 as at
+   1e-5 for seven of them. Both benches now run their transients at 1e-5 with a 200 ps
+   step limit, which also halves their time (8 offset runs in 45 s on 8 cores against
+   94 s). The operating points stay at 1e-4: a second operating point at 1e-5 or 1e-6,
+   after the bench's current is set, failed with "timestep too small".
+
+CI over its 30 minutes with the holds reworked
+   A whole ``signoff run`` of halow_lna with the two equal holds, the detector rows at
+   two temperatures and the new offset and droop rows took 1949 s on 8 cores with
+   nothing else running (build/signoff/halow_lna of commit bdb662f): 1645 s of rows,
+   200 CPU-minutes, and 303 s of planted faults, most of it the bit-1 fault rerunning
+   the whole model bench at three corners for its bank fit. The bank's bit errors now
+   come from a bench of their own, ``model_bank``, which runs only the transistor AC and
+   the tank fit (38 s at tt against about 150 s for the model bench). The detector,
+   offset and droop rows, which start last in the order of the rows, now come first
+   among the project's rows. The offset bench lets hold A track for 80 ns instead of
+   250 ns, since its operating point already holds det and both holds at level, which
+   took 7% off its CPU time and left the eight runs at ss_cold on the same ramp step.
+   The detector bench steps to the best code at 600 ns instead of 700 ns and ends at
+   900 ns. A step limit of 40 ps instead of 20 ps in the detector bench, tried first,
+   lowered the rise at ss_cold and 85 C from 422.8 to 388.3 mV, since the square law
+   reads the tone's peaks, and took little time off; it was not kept.
 
 Search logic
 ------------

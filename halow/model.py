@@ -283,6 +283,15 @@ def search_code(table, vdd, name):
     return final_code(table, vdd)
 
 
+def bank_figures(bench):
+    """The bank's bit errors alone, from the transistor AC at every code and the tank fit."""
+    bench.run(AC, "model_ac")
+    forward, tanks = transistor_ac(bench.folder)
+    _, capacitances, _, _ = fit_ac(forward, tanks)
+    bits = bit_errors(capacitances)
+    return {"bit_error_lsb": float(np.abs(bits).max()), **{f"bit{bit}_error_lsb": float(bits[bit]) for bit in range(4)}}
+
+
 def figures(bench, vos_mv):
     folder = bench.folder
     bench.run(AC, "model_ac")
@@ -366,6 +375,8 @@ def figures(bench, vos_mv):
 
 
 def main():
+    """The whole model bench, or with the argument bank only the bank's bit errors, which
+    the model_bits row judges, so that a fault in the bank needs no detector or search run."""
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         float(os.environ["SIGNOFF_VDD"])
@@ -381,7 +392,8 @@ def main():
             return 2
     link_stdcells(folder, stdcells)
     try:
-        result = figures(Bench(folder, header, netlist), vos_mv)
+        bench = Bench(folder, header, netlist)
+        result = bank_figures(bench) if sys.argv[1:] == ["bank"] else figures(bench, vos_mv)
     except ReadoutError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
