@@ -117,6 +117,16 @@ works wherever the other runs out of headroom, so the latch decides over the det
 whole output range, from near 0 V to its mirror's compliance about 0.15 V below vdd_cal.
 With the clock low every node is reset and only leakage flows.
 
+Both holds are the same cell (cells/sample_hold.sp): a bootstrapped nMOS switch of two
+devices in series, whose middle node is pulled to vdd_cal while holding, onto 1 pF of
+cap_cmim, with a 0.3 um pMOS dummy on the held node that gives back most of the switch's
+charge as it opens. The pedestal is 0.09 to 0.14 mV at every corner at -20 and 85 C
+(schematic runs of the detector bench). Both holds float for microseconds, so the offset
+and droop benches run their transients at a reltol of 1e-5 instead of the configuration's
+1e-4, whose Newton residual stays on a floating node as charge (doc/failures.rst), and
+every bench has 1 Tohm from each node to ground (rshunt), without which the operating
+point of a floating hold was lost at ss_cold.
+
 The detector (cells/detector.sp) runs its square-law device from a bias that follows
 absolute temperature, two branches that differ by one gate-source drop across an rppd,
 with a start-up device, all switched by cal_en. Its load is an rsil resistor whose
@@ -181,7 +191,9 @@ The model testbench (`python3 -m halow.model`, a command bench) runs at its corn
 transistor AC at every code, the detector block alone at the tank amplitude of the best
 code and its neighbours, and .noise at the best code, fits the model, and then runs the
 model's AC, its noise and the same cal_search in d_cosim with vos_mv from the row, at the
-corner's resonance and at five resonance positions over one LSB. doc/failures.rst
+corner's resonance and at five resonance positions over one LSB. The model_bank testbench
+(`python3 -m halow.model bank`) runs only the transistor AC and the tank fit, and prints
+the bank's bit errors, which the model_bits row judges. doc/failures.rst
 records how the fit reached its present form.
 
 ## Search logic and flow
