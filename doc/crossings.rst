@@ -196,9 +196,11 @@ Calibration tone
 ----------------
 
 ``make cal-tone`` ran the cal testbench with the tone at -28 and -22 dBm at each locked
-corner, and at -25 dBm at ss, 85 C, 1.08 V, on commit b4ee858 (lna_core extracted, the
-detector, holds and latch as schematics, run folders build/run-cal-tone/CORNERTONE).
-Every run took 53 cycles and met every cal row.
+corner, and at -25 dBm at ss, 85 C, 1.08 V (the ss_cold corner at 85 C, passives wcs),
+on commit 8333274 (lna_core extracted, the detector, holds and latch as schematics, run
+folders build/run-cal-tone/CORNERTONE). Every run took 53 cycles and met every cal row;
+none failed. The in-band gain after calibration was 20.97 dB at tt, 20.08 dB at ss_cold,
+21.45 dB at ff_hot and 19.74 dB at ss, 85 C, 1.08 V.
 
 .. list-table::
    :header-rows: 1
@@ -214,44 +216,44 @@ Every run took 53 cycles and met every cal row.
      - 8
      - 8
      - 901 MHz
-     - 0.53 mV
+     - 0.13 mV
    * - tt
      - -22 dBm
      - 8
      - 8
      - 901 MHz
-     - 0.73 mV
+     - 0.18 mV
    * - ss_cold
      - -28 dBm
      - 4
      - 5
      - 902 MHz
-     - 0.46 mV
+     - 0.14 mV
    * - ss_cold
      - -22 dBm
      - 4
      - 5
      - 902 MHz
-     - 0.58 mV
+     - 0.17 mV
    * - ff_hot
      - -28 dBm
      - 13
      - 13
      - 901 MHz
-     - 0.58 mV
+     - 0.09 mV
    * - ff_hot
      - -22 dBm
      - 13
      - 13
      - 901 MHz
-     - 0.89 mV
+     - 0.19 mV
    * - ss, 85 C, 1.08 V
      - -25 dBm
      - 4
      - 5
      - 900 MHz
-     - 0.54 mV
+     - 0.22 mV
 
-The -25 dBm figures at the locked corners come from the CI run of the same snapshot
-(codes 8, 4 and 13, held_error 0.46 to 0.70 mV). That run failed on other rows (see the
-closing note of the issue), so none of these figures has landed.
+The same runs on the snapshot b4ee858, before the dummy of the holds was narrowed, chose
+the same codes with held_error from 0.46 to 0.89 mV. The -25 dBm figures at the locked
+corners are those of the CI run of the landed commit, in the README.

@@ -314,7 +314,8 @@ input bank, which are not built yet.
        regenerative stage, so that one pair works wherever the other has no headroom.
        The cal testbench at ss_cold with the tone at -22 dBm then chose code 4 against
        the AC best code 5 (build/run-cal-22 of a scratch copy, with an earlier sizing of
-       the same latch).
+       the same latch), and so did ``make cal-tone`` on commit 8333274 at -28 and -22 dBm
+       (doc/crossings.rst).
      - ``hold_offset_top`` (offset testbench with both inputs at 0.93 V at ss_cold, 12
        seeds), ``hold_offset`` (40 seeds at ss_cold and ff_hot), ``hold_droop``
        (droop testbench at every corner), and the cal testbench at -28 and -22 dBm at each corner outside CI
