@@ -64,7 +64,7 @@ signoff: cosim model layout
 	for name in $(names); do echo "signoff run signoff/$$name.toml:"; cat build/ci/$$name.log; done; \
 	exit $$status
 
-cal: cosim
+cal: cosim layout
 	signoff sim $(CONFIG) cal --corner tt $(SIMFLAGS)
 
 # the cal bench with the tone at both ends of its range at each corner, and at -25 dBm at
@@ -72,7 +72,7 @@ cal: cosim
 CAL_TONES := -28 -22
 CAL_TONE_OUT ?= build/run-cal-tone
 
-cal-tone: cosim
+cal-tone: cosim layout
 	@mkdir -p build/cal-tone
 	@pids=""; \
 	for corner in tt ss_cold ff_hot; do \
@@ -88,7 +88,7 @@ cal-tone: cosim
 	exit $$status
 
 # search lengthened to 78 cycles: the cal bench must count 78 and pass
-case-cal78: build/cosim78/cal_search.so
+case-cal78: build/cosim78/cal_search.so layout
 	HALOW_COSIM=$(CURDIR)/build/cosim78/cal_search.so signoff sim $(CONFIG) cal --corner tt $(SIMFLAGS) | tee build/case-cal78.log
 	grep -q "cycles=78," build/case-cal78.log
 	grep -q "row cal_cycles, met" build/case-cal78.log
@@ -114,7 +114,7 @@ datasheet:
 	$(PYTHON) -m halow.datasheet $(RUN) "$(RUN_NAME)" --also $(CORE_RUN)
 
 # start from a supply and reference ramp, reset held for 4.1 us
-case-startup: cosim
+case-startup: cosim layout
 	HALOW_STARTUP=1 signoff sim $(CONFIG) cal --corner ss_cold $(SIMFLAGS)
 
 # each block's short benches at the crossings of the supply, temperature, process and

@@ -218,6 +218,12 @@ none failed. The in-band gain after calibration was 20.97 dB at tt, 20.08 dB at 
      - 901 MHz
      - 0.13 mV
    * - tt
+     - -25 dBm (CI)
+     - 8
+     - 8
+     - 901 MHz
+     - 0.14 mV
+   * - tt
      - -22 dBm
      - 8
      - 8
@@ -225,6 +231,12 @@ none failed. The in-band gain after calibration was 20.97 dB at tt, 20.08 dB at 
      - 0.18 mV
    * - ss_cold
      - -28 dBm
+     - 4
+     - 5
+     - 902 MHz
+     - 0.14 mV
+   * - ss_cold
+     - -25 dBm (CI)
      - 4
      - 5
      - 902 MHz
@@ -242,6 +254,12 @@ none failed. The in-band gain after calibration was 20.97 dB at tt, 20.08 dB at 
      - 901 MHz
      - 0.09 mV
    * - ff_hot
+     - -25 dBm (CI)
+     - 13
+     - 13
+     - 901 MHz
+     - 0.13 mV
+   * - ff_hot
      - -22 dBm
      - 13
      - 13
@@ -254,6 +272,8 @@ none failed. The in-band gain after calibration was 20.97 dB at tt, 20.08 dB at 
      - 900 MHz
      - 0.22 mV
 
-The same runs on the snapshot b4ee858, before the dummy of the holds was narrowed, chose
-the same codes with held_error from 0.46 to 0.89 mV. The -25 dBm figures at the locked
-corners are those of the CI run of the landed commit, in the README.
+The rows marked CI, with the tone at the specification's -25 dBm, come from the cal
+testbench in the CI run of commit fb27a8a (build/signoff/halow_lna/spec/cal of that
+clone), whose circuits and benches are those of 8333274. The same
+``make cal-tone`` runs on the snapshot b4ee858, before the dummy of the holds was
+narrowed, chose the same codes with held_error from 0.46 to 0.89 mV.

@@ -11,11 +11,13 @@ across the gate and source of M1 sets the input match, and a current mirror fed 
 are lumped models with a Q of 8 at 900 MHz and are placed outside the drawn core.
 
 At start-up the tank is tuned by its own calibration path. A 900 MHz tone at -25 dBm
-is applied at the port while a square-law detector reads the tank. A sample-and-hold
-keeps the best detector level so far (``held``), a second one freezes the present level
-(``live``) while a StrongARM latch compares the two, and the search logic (cal_search)
-steps the codes on a 20 MHz clock and keeps the best. The calibration path is then
-powered down and the LNA runs alone.
+is applied at the port while a square-law detector reads the tank. Two identical
+sample-and-holds, hold A and hold B, keep the best detector level so far and the level
+of the code under test, a StrongARM latch compares them, and the search logic
+(cal_search) steps the codes on a 20 MHz clock and keeps the best. A pointer in the
+search names the hold that keeps the best; when the code under test wins, the pointer
+flips to the hold that tracked it, so no level is ever copied from one hold to the other.
+The calibration path is then powered down and the LNA runs alone.
 
 ::
 
@@ -25,10 +27,9 @@ powered down and the LNA runs alone.
                 │          M1 ──┤  ∥ Cgs   M2 ──┴── out ──┬── mixer load
                 │               │                 │       ├── bank b[3:0]
    ibias ─ mirror ─ RG (rhigh) ─┘                 │       └── Cc ─ detector ─ det
-                LS (Q 8) to VSS                   │                 │
-                                                  │       sample ─ hold ─ held
-   clk ─ cal_search (SV) ─ code[3:0], sample, strobe, cal_en  strobe ─ hold ─ live
-              ▲                                   StrongARM (live, held) ─ dec
+                LS (Q 8) to VSS                   │              ├─ hold A (track_a) ─ a
+   clk ─ cal_search (SV) ─ code, track_a, track_b, strobe, cal_en └─ hold B (track_b) ─ b
+              ▲                                   StrongARM (a, b) ─ dec
               └──────────────────────────────────────────────────────┘
 
 Ports
@@ -62,18 +63,18 @@ block that drives the code and control pins and reads ``dec``.
    * - code3 to code0
      - in
      - bank code; code 0 gives the highest resonance
-   * - sample
+   * - track_a, track_b
      - in
-     - the held level tracks det while high
+     - hold A or hold B follows det while high; never both
    * - strobe
      - in
-     - latch clock; the live level is held from its rise to the end of the next sample
+     - latch clock, delayed inside the top level so that the tracking hold opens first
    * - cal_en
      - in
      - calibration path enable
    * - dec
      - out
-     - latch decision, high when the live level exceeds the held level
+     - latch decision, high when hold A's level exceeds hold B's
 
 Operating conditions
 --------------------
@@ -133,12 +134,17 @@ ibias are valid. The gate of M1 charges the DC block and the gate capacitance th
 RG, and ten of these time constants (3.3 us at tt) settle it within a millivolt at every
 corner.
 
-Once ``rst_n`` rises, the search runs for exactly 69 clock cycles (3.45 us at 20 MHz).
-It raises ``cal_en`` at the first clock and waits four cycles while the detector and the
-bias settle. Each code from 0 to 15 then takes four cycles: two for the tank and the
-detector to settle, one with ``strobe`` high, and one in which ``sample`` is pulsed when
-``dec`` was high after the strobe. After code 15 the best code is applied, ``cal_en``
-falls and ``done`` rises. The signals behave as follows.
+Once ``rst_n`` rises, the search runs for exactly 53 clock cycles (2.65 us at 20 MHz).
+It raises ``cal_en`` and ``track_a`` at the first clock and waits four cycles while the
+detector and the bias settle, with hold A tracking code 0. Each code from 0 to 15 then
+takes three cycles. The code steps, and the hold that the pointer does not name tracks
+det for two cycles. On the third the strobe rises and that hold's track falls on the same
+edge; the top level opens the hold one gate after the edge and fires the latch one delay
+cell later, so the latch's kickback lands on two floating holds. At the next edge the
+search reads ``dec`` through its pointer. The first code is kept unread; for every later
+code the pointer flips to the tracking hold when its level exceeds the kept one. After
+code 15 the best code is applied, ``cal_en`` falls and ``done`` rises. The signals
+behave as follows.
 
 .. list-table::
    :header-rows: 1
@@ -150,22 +156,20 @@ falls and ``done`` rises. The signals behave as follows.
      - high from the first clock after reset to the end; powers the detector, holds and
        latch
    * - code3 to code0
-     - 0 during the wait, then 0 to 15 in steps of four cycles, then the best code
+     - 0 during the wait, then 0 to 15 in steps of three cycles, then the best code
    * - det
      - detector output, rising with the tank swing at 900 MHz
-   * - sample
-     - high through the wait and the first code up to its strobe, so that the held level
-       tracks the first code, which is always kept; afterwards one cycle after each
-       strobe whose decision was high
-   * - held
-     - the best detector level so far
+   * - track_a, track_b
+     - the hold that the pointer does not name tracks det from its code step to the
+       strobe; hold A tracks code 0 through the wait
+   * - a, b
+     - the outputs of hold A and hold B; the one that the pointer names keeps the best
+       level so far, the other the level of the code under test
    * - strobe
      - one cycle high in the third cycle of each code
-   * - live
-     - follows det, and is held from the strobe to the end of the next sample so that the
-       latch's kickback lands on both inputs alike
    * - dec
-     - high when live exceeds held; read one cycle after the strobe edge
+     - high when hold A's level exceeds hold B's; read at the clock edge that ends the
+       strobe
    * - done
      - high once the best code is applied
 
@@ -176,13 +180,14 @@ Results
 
 .. include:: datasheet_results.rst
 
-Every row comes from the CI run of commit b854455, in which each testbench that holds
+Every row comes from the CI run of commit fb27a8a, in which each testbench that holds
 lna_core simulated it as extracted from its layout (capacitance only), with the coils
 attached as lumped models.
 Where the source reads "extracted core, calibration path schematic", the detector, holds
 and latch were simulated from their schematics, because they are not drawn. The
-``hold_offset`` row comes from a testbench that holds only the two holds and the latch,
-so it is schematic alone, and ``core_gain`` is the lna_core configuration's own row on the
+``hold_offset``, ``hold_offset_top`` and ``hold_droop`` rows come from testbenches that
+hold only the two holds, the latch and the detector's output network, so they are
+schematic alone, and ``core_gain`` is the lna_core configuration's own row on the
 extracted core alone. signoff prints "met on the schematic" for the halow_lna rows, since
 part of each testbench has no layout. The ``iip3`` row's description says schematic
 because the specification asks for IIP3 on the schematic, but this run measured it with
@@ -195,8 +200,12 @@ to the transistor AC at every code, the detector block alone at the tank amplitu
 in Icarus, and the flow rows from the search after the stock OpenROAD flow, timed at the
 slow and fast corners with a 5% derate (Search logic document).
 
-The calibration chose code 8 at tt, 4 at ss_cold and 13 at ff_hot. At ss_cold the best
-code of the AC sweep is 5, so ``cal_code`` reads 1 LSB there.
+The calibration chose code 8 at tt, 4 at ss_cold and 13 at ff_hot, each in 53 cycles. At
+ss_cold the best code of the AC sweep is 5, so ``cal_code`` reads 1 LSB there. The level
+of each hold at its strobe lay within 0.15 mV of det settled before that strobe at
+every corner (``held_error``). The detector rows ran at -20 and 85 C at each corner, and
+their corner names the temperature. Commit fb27a8a changed documents only against the
+design of commit 00f0f5d, whose CI run gave the same results table.
 
 Plots
 -----
@@ -204,29 +213,31 @@ Plots
 .. figure:: datasheet_gain.png
 
    Voltage gain from rfin to out at every code, one panel per corner, from the cal
-   testbench's AC sweeps in the CI run of commit b854455 (extracted core, calibration path
+   testbench's AC sweeps in the CI run of commit fb27a8a (extracted core, calibration path
    schematic). The heavy line is the code that the calibration chose at that corner.
 
 .. figure:: datasheet_nf_s11.png
 
    Noise figure (.noise) and S11 across the band at the calibrated code of each corner,
    with the specification's limits, from the noise and ac testbenches in the CI run of
-   commit b854455 (extracted core, calibration path schematic).
+   commit fb27a8a (extracted core, calibration path schematic).
 
 .. figure:: datasheet_calibration.png
 
-   Calibration at tt in the CI run of commit b854455, whole circuit as transistors with
-   the search in d_cosim (extracted core, calibration path schematic). The held level
-   steps up while det rises towards code 8, then stays as det falls. The bumps on live
-   and held at each strobe are the latch's kickback.
+   Calibration at tt in the CI run of commit fb27a8a, whole circuit as transistors with
+   the search in d_cosim (extracted core, calibration path schematic). Hold A tracks
+   code 0 through the wait; from then on the two holds take turns as the pointer flips at
+   each code that wins, up to code 8, after which hold A keeps code 8's level while hold
+   B tracks every later code. The small steps on both holds at each strobe are the
+   latch's kickback and the pedestal.
 
 .. figure:: datasheet_offset.png
 
    Hold and latch offset of each of the 40 seeds at ss_cold and ff_hot, with the
    mean and 3 sigma bounds of the run and the limits, from the offset testbench in the
-   CI run of commit b854455 (schematic). The testbench ramps the live level in steps of
-   0.6 to 0.75 mV and takes the trip midway between two strobes, so the offsets fall on
-   a few discrete values.
+   CI run of commit fb27a8a (schematic). The testbench ramps the tracking hold's level in
+   steps of 0.6 to 0.75 mV and takes the trip midway between two strobes, so the offsets
+   fall on a few discrete values.
 
 Every plot is made by ``make datasheet RUN=<run folder> RUN_NAME="<name>"``, which runs
 halow/datasheet.py on a finished signoff run and also writes the results table. It reads
@@ -242,7 +253,7 @@ matched, with an area of 24683 um2 and 1029 fF of extracted wiring capacitance.
 
 .. figure:: lna_core_layout.png
 
-   lna_core, drawn from the layout of commit b854455 by ``make layout-png``. The bank
+   lna_core, drawn from the layout of commit fb27a8a by ``make layout-png``. The bank
    array is on the left and the input row of M1, the mirror and M2 beside the larger
    capacitors on the right.
 
@@ -260,16 +271,8 @@ The layout is matched where the bank's steps and the mirror ratio depend on it:
 Limitations
 -----------
 
-One row of the specification's table is missed and stands in the pending list.
-
-- ``held_error`` is missed at ss_cold, 1.97 mV against 1 mV (0.70 mV at tt and 0.16 mV
-  at ff_hot). The detector's output network does not finish recharging the 1 pF hold
-  within a sample, and det still carries a settling tail 100 ns after a code step. The
-  attempts are in Design failures, section Detector and hold. The calibration still
-  ends within one LSB of the best code at ss_cold, and the model's search with the
-  offset at -6 mV picks the same code there.
-
-Other limits of the design and of its verification:
+Every row of the specification is met, and the pending list is empty. The limits of the
+design and of its verification:
 
 - Power is bounded at tt only. The mirror ratio rises with the supply, and the LNA and
   bias draw 1.11 mW at ff_hot in the same CI run, and 1.113 mW at the crossing
@@ -278,4 +281,8 @@ Other limits of the design and of its verification:
   and the extraction of lna_core holds capacitance only, with no wire resistance.
 - The coils are series L and R with a Q of 8 at 900 MHz, with neither substrate
   capacitance nor self-resonance.
-- The hold and latch offset is untrimmed.
+- The hold and latch offset is untrimmed; its 3 sigma over 40 seeds is 3.9 mV at
+  ss_cold, and 4.7 mV over 12 seeds with both inputs at the top of the detector's range.
+- The model's gm for each code is fitted to the same whole-LNA AC runs with which its
+  peak gain is then compared, so ``model_agreement`` checks the fit rather than a
+  prediction.

@@ -436,6 +436,12 @@ CI over its 30 minutes with the holds reworked
    lowered the rise at ss_cold and 85 C from 422.8 to 388.3 mV, since the square law
    reads the tone's peaks, and took little time off; it was not kept.
 
+Start-up case without the layout
+   ``make case-startup`` on a checkout with no build folder gave no figure for any cal
+   row: the target built only the cosim library, and the cal bench found no
+   build/gds/lna_core.gds for the extracted core. The cal, cal-tone, case-cal78 and
+   case-startup targets now depend on the layout as well.
+
 Search logic
 ------------
 

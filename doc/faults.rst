@@ -26,8 +26,8 @@ that it is a deliberate test bug.
      - tests/faults/bank_resistor_to_bit.patch
      - make layout
      - ``bank_static`` row of the power testbench, -1 to 1 uA
-     - met, -0.0016 uA at tt
-     - missed, 6.08 uA at tt
+     - met, -0.36 to 0.0003 uA (-0.0018 uA at tt)
+     - missed, 3.94 to 9.83 uA (6.08 uA at tt)
    * - search_comparison_inverted
      - tests/faults/search_comparison_inverted.patch
      - none, the testbench compiles the RTL
@@ -44,8 +44,15 @@ that it is a deliberate test bug.
      - tests/faults/bank_bit1_extra_unit.patch
      - make layout
      - ``model_bits`` row of the model_bank testbench, at most 0.25 LSB
-     - met, 0.0085 LSB at tt
-     - missed, 0.923 LSB at tt
+     - met, 0.0085 to 0.0088 LSB
+     - missed, 0.922 to 0.923 LSB
+
+The figures in the table come from the CI run of commit fb27a8a on a clean clone: the
+figures without the patch from its rows, over tt, ss_cold and ff_hot, and those with the
+patch from its faults check, which ran each named row at the same three corners on the
+patched copy and found all four halow_lna faults caught in 68 s. The missing bank via
+was caught by lvs in the lna_core run of the same CI. The sections below name the
+earlier runs in which each fault was first checked.
 
 missing_bank_via
 ----------------

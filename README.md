@@ -27,7 +27,7 @@ The calibration path then powers down and the LNA runs alone.
 ## Results
 
 Every figure below is the worst of the corners tt, ss_cold and ff_hot, as `.ci/run` on a
-clean clone of commit b854455 printed it (build/signoff/halow_lna/spec/table.md and
+clean clone of commit fb27a8a printed it (build/signoff/halow_lna/spec/table.md and
 build/signoff/lna_core/spec/table.md). In the column "netlist", "extracted" means that
 lna_core was extracted from its layout (capacitance only, coils attached as models) and
 the detector, holds and latch were schematics, while "schematic" means that the bench
@@ -37,63 +37,67 @@ it comes from the search in Icarus, and "routed" from the search after the stock
 The calibration rows come from the whole circuit as
 transistors with the search logic in d_cosim through Verilator. signoff prints "met on
 the schematic" for every row of halow_lna because the calibration path is not drawn.
+The detector rows run at -20 and 85 C at each corner, and their worst case names the
+temperature.
 
 | row | limit | worst | at | netlist |
 |---|---|---|---|---|
 | in-band gain after calibration, typical (function_tt) | at least 10 dB | 20.97 dB | tt | extracted |
 | in-band gain after calibration (function) | at least 10 dB | 20.08 dB | ss_cold | extracted |
-| calibration length (cal_cycles) | at most 80 cycles | 69 cycles | every corner | extracted |
+| calibration length (cal_cycles) | at most 80 cycles | 53 cycles | every corner | extracted |
 | gain peak after calibration (cal_peak) | 870 to 925 MHz | 901 to 902 MHz | every corner | extracted |
 | calibrated code against the AC best code (cal_code) | at most 1 LSB | 1 LSB | ss_cold | extracted |
+| held level at the strobe against det settled before it, worst code (held_error) | at most 1 mV | 0.143 mV | ss_cold | extracted |
 | voltage gain, 863 to 930 MHz, best code and neighbours (gain) | at least 10 dB | 19.19 dB | ss_cold | extracted |
 | noise figure, 863 to 930 MHz (nf) | at most 6 dB | 3.53 dB | ff_hot | extracted |
 | input reflection, 863 to 930 MHz (s11) | at most -10 dB | -13.46 dB | ss_cold | extracted |
 | LNA and bias power, calibration path off (power) | at most 1.0 mW | 0.894 mW | tt | extracted |
 | stability factor mu, every code, 10 MHz to 20 GHz (stability) | at least 1 | 1.0017 | ss_cold | extracted |
-| hold and latch offset, mean and 3 sigma of 40 seeds (hold_offset) | within 6 mV | 4.62 mV | ff_hot | schematic |
+| hold and latch offset, mean and 3 sigma of 40 seeds (hold_offset) | within 6 mV | -2.97 to 3.92 mV | ff_hot, ss_cold | schematic |
+| the same with both inputs at 0.93 V, the top of the detector's range, 12 seeds (hold_offset_top) | within 6 mV | -0.53 to 4.67 mV | ss_cold | schematic |
+| droop of a hold that keeps its level for 16 codes, 2.4 us (hold_droop) | within 1.5 mV | -0.59 to 0.43 mV | ff_hot | schematic |
 | IIP3, 899 and 901 MHz (iip3, stretch) | at least -15 dBm | -3.19 dBm | tt | extracted |
 | reverse gain, 863 to 930 MHz (reverse_gain, stretch) | at most -30 dB | -46.5 dB | ff_hot | extracted |
 | tuning span, code 0 to code 15 (bank_span) | at least 140 MHz | 150.8 MHz | ss_cold | extracted |
 | in-band tuning step (bank_step_min, bank_step_max) | 8 to 12 MHz | 8.20 to 11.76 MHz | ff_hot, ss_cold | extracted |
-| calibration supply with cal_en low (cal_path_off) | at most 1 uA | 0.20 uA | ff_hot | extracted |
+| calibration supply with cal_en low (cal_path_off) | at most 1 uA | 0.24 uA | ff_hot | extracted |
 | bank static current, code 15 less code 0 (bank_static) | -1 to 1 uA | -0.36 uA | ff_hot | extracted |
 | mirror ratio (mirror_ratio) | 15.68 to 16.32 | 15.92 | tt | extracted |
 | power, mean plus 3 sigma of 40 seeds (power_mismatch) | at most 1.0 mW | 0.957 mW | tt | extracted |
 | mirror ratio, mean and 3 sigma of 40 seeds (mirror_ratio_mismatch) | 14.4 to 17.6 | 14.87 to 17.13 | tt | extracted |
 | bias loop phase margin, 1 pF on ibias (bias_loop_margin) | at least 45 degrees | 58.3 degrees | ff_hot | extracted |
-| detector rise at the best code (detector_rise) | at least 400 mV | 418.9 mV | ss_cold | extracted |
-| detector ripple (detector_ripple) | at most 1 mV | 0.55 mV | ff_hot | extracted |
-| error 100 ns after the largest code step (detector_settling) | at most 1 mV | 0.54 mV | ss_cold | extracted |
-| hold error after the search's strobe and sample (hold_acquisition) | at most 1 mV | 0.62 mV | ss_cold | extracted |
-| hold pedestal (hold_pedestal) | at most 0.5 mV | 0.15 mV | ss_cold | extracted |
-| held level after a sample against det settled (held_error) | at most 1 mV | 1.97 mV, missed | ss_cold | extracted |
+| detector rise at the best code (detector_rise) | at least 400 mV | 422.8 mV | ss_cold, 85 C | extracted |
+| detector ripple (detector_ripple) | at most 1 mV | 0.73 mV | ff_hot, -20 C | extracted |
+| error 100 ns after the largest code step (detector_settling) | at most 1 mV | 0.60 mV | ss_cold, 85 C | extracted |
+| tracking hold less det settled at the strobe (hold_acquisition) | at most 1 mV | 0.09 mV | ss_cold, 85 C | extracted |
+| hold pedestal, strobe to latch clock (hold_pedestal) | at most 0.5 mV | 0.14 mV | tt, -20 C | extracted |
 | voltage gain at 900 MHz, core alone, code 8 (core_gain) | at least 10 dB | 20.36 dB | ss_cold | extracted |
 | model peak gain less transistor peak gain (model_agreement) | -1 to 1 dB | -0.004 to 0.006 dB | ff_hot, ss_cold | model |
 | model search, vos_mv at -6 and 6 mV, against the AC best code (model_offset) | at most 1 LSB | 1 LSB | ss_cold, -6 mV | model |
-| model bit error against one unit capacitance (model_bits) | at most 0.25 LSB | 0.0088 LSB | ff_hot | model |
+| model bit error against one unit capacitance, model_bank testbench (model_bits) | at most 0.25 LSB | 0.0088 LSB | ff_hot | model |
 | model search at five resonance positions, vos_mv at -6 and 6 mV (model_positions) | at most 1 LSB | 1 LSB | every corner | model |
-| model detector level less the transistors', best code and two neighbours each side (model_detector) | at most 2 mV | 1.66 mV | ff_hot | model |
+| model detector level less the transistors', best code and two neighbours each side (model_detector) | at most 2 mV | 1.54 mV | ff_hot | model |
 | failures of the search's self-checking testbench, 768 trials (logic_bench) | 0 | 0 | no corner | RTL |
 | unknown outputs after reset, Icarus (logic_reset) | 0 | 0 | no corner | RTL |
 | routing and DRC violations of the stock flow (flow_violations) | 0 | 0 | slow, fast | routed |
-| worst setup slack, 5% derate (flow_setup) | at least 0 ns | 38.4 ns | slow | routed |
-| worst hold slack, 5% derate (flow_hold) | at least 0 ns | 0.113 ns | fast | routed |
+| worst setup slack, 5% derate (flow_setup) | at least 0 ns | 38.1 ns | slow | routed |
+| worst hold slack, 5% derate (flow_hold) | at least 0 ns | 0.107 ns | fast | routed |
 
 lna_core passed DRC, LVS (88 devices and 14 ports) and extraction in the same run, with
-an area of 24683 um2. The four planted faults were caught: the missing bank via by LVS
-of lna_core, the bank resistor returned to vdd by the bank_static row, one unit too many
-in bit 1 by the model_bits row, and the inverted comparison of the search by the
-logic_bench row. doc/faults.rst gives each figure with and without its patch.
+an area of 24683 um2. The five planted faults were caught: the missing bank via by LVS
+of lna_core, the bank resistor returned to its bit by the bank_static row, one unit too
+many in bit 1 by the model_bits row, and the inverted comparison and the pointer that
+never flips by the logic_bench row. doc/faults.rst gives each figure with and without
+its patch.
 
 The calibration chose code 8 at tt, 4 at ss_cold (the AC sweep's best is 5) and 13 at
-ff_hot. held_error is met at tt (0.70 mV) and ff_hot (0.16 mV) and missed at ss_cold,
-where the held level of an early code ends 1.97 mV from det settled before its strobe.
-The detector's output network has not finished recharging the 1 pF hold within the
-sample, and det still carries a settling tail 100 ns after the code step. The attempts
-are in doc/failures.rst, and the row stands in signoff/pending as the only unmet row.
-With no offset the model's search picks the AC best code at every corner (5 at
-ss_cold), and with vos_mv at -6 mV at ss_cold it picks code 4, the code that the
-transistors chose there. The datasheet (doc/datasheet.rst) has the plots.
+ff_hot, each in 53 cycles. held_error is met at every corner: 0.14 mV at tt, 0.14 mV at
+ss_cold and 0.13 mV at ff_hot. With two equal holds each level is acquired in the same
+way over two cycles and never copied, so the error is what remains of det's settling and
+the pedestal. With no offset the model's search picks the AC best code at every corner
+(5 at ss_cold), and with vos_mv at -6 mV at ss_cold it picks code 4, the code that the
+transistors chose there. signoff/pending is empty. The datasheet (doc/datasheet.rst) has
+the plots, and doc/crossings.rst the calibration at -28 and -22 dBm (`make cal-tone`).
 
 ## Calibration path
 
@@ -121,7 +125,7 @@ Both holds are the same cell (cells/sample_hold.sp): a bootstrapped nMOS switch 
 devices in series, whose middle node is pulled to vdd_cal while holding, onto 1 pF of
 cap_cmim, with a 0.3 um pMOS dummy on the held node that gives back most of the switch's
 charge as it opens. The pedestal is 0.09 to 0.14 mV at every corner at -20 and 85 C
-(schematic runs of the detector bench). Both holds float for microseconds, so the offset
+(the detector testbench in the CI run of commit fb27a8a, calibration path schematic). Both holds float for microseconds, so the offset
 and droop benches run their transients at a reltol of 1e-5 instead of the configuration's
 1e-4, whose Newton residual stays on a floating node as charge (doc/failures.rst), and
 every bench has 1 Tohm from each node to ground (rshunt), without which the operating
@@ -272,23 +276,27 @@ crossings/halow_lna.toml, one testbench at a time (about 25 minutes). It is not 
 of CI. Give a run folder with `CROSSINGS_OUT=build/run-NAME`.
 
 `make case-startup` ran at ss_cold from a supply and reference ramp with reset held for
-4.1 us. It chose code 3 with 20.63 dB of in-band gain in 69 cycles, the same as the run
-from a settled operating point, so the start-up wait holds at the slow corner. On the
-commit that made the held level a row it printed a held_error of 1.45 mV (run
-build/run-cal-c, schematic), so the target fails on that row as the steady run does.
+4.1 us, on the circuits of commit fb27a8a (run build/run-startup,
+extracted core, calibration path schematic, about 54 minutes alone on one core). It
+chose code 4 with 20.08 dB of in-band gain in 53 cycles, the peak at 902 MHz and
+held_error at 0.143 mV, the same as the CI run from a settled operating point, so the
+start-up wait holds at the slow corner with two equal holds.
 
-CI (`.ci/run` on a clean clone of commit b854455, with the locked limits beside it and an
-empty HOME) took 2368 s, about 39 minutes, on 8 cores with nothing else running.
-`make signoff` starts every configuration at once, halow_lna on 8 jobs and lna_core on 2
-(`JOBS_<name>` in the Makefile), and prints each log whole once all have ended. The
-three calibration transients set the time. Each holds one core for about 35 minutes on
-the extracted core, while every other testbench of halow_lna (the offset and power
-samples, the seven model runs and the flow) ends within 30 minutes on the other five.
-The planted faults then take about 3 minutes. This misses the aim of 30 minutes. The
-calibration rows judge the whole circuit as transistors at every corner, so the cal
-transient cannot move into a make target. The cal bench's limit is 90 minutes. The
-offset samples ramp over 32 strobes instead of 48 and stop at the decision. Trapezoidal
-integration cut the cal transient by 30% on the schematic but moved held_error by
-0.05 mV, so the transient keeps gear and the header's reltol. The previous CI run, on
-commit 2c43180, took about 39 minutes and failed only because two fault builds ran the
-layout script at once (doc/failures.rst).
+CI (`.ci/run` on a clean clone of commit fb27a8a, with the locked limits beside it and an
+empty HOME) took 1365 s, about 23 minutes, on 8 cores with nothing else running, within
+the aim of 30 minutes; both configurations ended at SIGNOFF PASS. The same run on commit
+00f0f5d, whose design is the same, took 1555 s. `make signoff` starts every configuration
+at once, halow_lna on 8 jobs and lna_core on 2 (`JOBS_<name>` in the Makefile), and
+prints each log whole once all have ended. The three calibration transients set the
+time: each held one core for 18 to 19.5 minutes, while the other testbenches of
+halow_lna shared its other five jobs, and the planted faults took 68 s after them. The levers that brought it from 2368 s (commit b854455) are: the search takes 53
+cycles instead of 69, the cal transient deck solves with KLU (in the deck, since KLU in
+the configuration's options breaks .noise), the bank's bit errors come from the short
+model_bank testbench instead of the whole model testbench under the bit-1 fault, the
+detector, offset and droop rows start first, the offset and droop transients run at a
+reltol of 1e-5 with a 200 ps step limit, and the offset and detector testbenches start
+closer to their measurement. A 40 ps step limit in the detector testbench, tried
+first, lowered the rise at ss_cold and 85 C from 422.8 to 388.3 mV and was not kept
+(doc/failures.rst). The calibration rows judge the whole circuit as transistors at
+every corner, so the cal transient cannot move into a make target; the cal bench's limit
+is 90 minutes.
