@@ -192,6 +192,45 @@ schematic core in build/run-mirror (``signoff sim signoff/halow_lna.toml cal --c
 vdd=1.08``) chose code 12, the best code of its AC sweep, in 69 cycles, with the gain
 peak at 904 MHz and 20.93 dB of in-band gain. Every cal row was met.
 
+Detector at slow process, 85 C and 1.08 V
+-----------------------------------------
+
+The detector testbench ran at both passive corners of ss, 85 C, 1.08 V, the crossings
+ss_hot_low (passives wcs) and ss_hot_low_bcs, on commit b00346c with the 1 Tohm shunts
+added to the crossings configuration's simulator options as in CI (``signoff sim crossings/halow_lna.toml
+detector --corner CORNER``, runs build/run-det-ss_hot_low and
+build/run-det-ss_hot_low_bcs, lna_core extracted, the detector, holds and latch as
+schematics). Every detector row was met at both. ss_hot_low is the condition of the CI
+row at ss_cold and 85 C, and gave the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - best code
+     - rise
+     - ripple
+     - settling
+     - acquisition
+     - pedestal
+   * - ss_hot_low
+     - 5
+     - 422.8 mV
+     - 0.08 mV
+     - 0.60 mV
+     - 0.09 mV
+     - 0.10 mV
+   * - ss_hot_low_bcs
+     - 13
+     - 443.9 mV
+     - 0.26 mV
+     - 0.11 mV
+     - 0.03 mV
+     - 0.16 mV
+
+Before the earlier detector was reworked, the same crossings rose 288.3 mV (wcs) and
+353.5 mV (bcs).
+
 Calibration tone
 ----------------
 

@@ -304,7 +304,8 @@ input bank, which are not built yet.
        whose resistance rises with temperature, so the square-law gain no longer falls
        when hot; a cascode keeps it from following the supply. The detector testbench
        at ss, 85 C, 1.08 V rose 422.8 mV with passives wcs (build/run-det-ss85 of the
-       detector work, extracted core).
+       detector work, extracted core), and 443.9 mV with passives bcs (crossing
+       ss_hot_low_bcs, doc/crossings.rst).
      - ``detector_rise``, ``detector_ripple``, ``detector_settling``,
        ``hold_acquisition`` and ``hold_pedestal`` at -20 and 85 C at every corner, and
        the cal testbench once at ss, 85 C, 1.08 V outside CI (``make cal-tone``,

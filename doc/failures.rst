@@ -442,6 +442,13 @@ Start-up case without the layout
    build/gds/lna_core.gds for the extracted core. The cal, cal-tone, case-cal78 and
    case-startup targets now depend on the layout as well.
 
+Crossings without the 1 Tohm shunts
+   The crossings configuration kept the simulator options of before the shunts, and the
+   detector testbench at ss_hot_low had not ended after 16 minutes, and the run was
+   stopped; with the shunts it ended in under 8 minutes. crossings/halow_lna.toml
+   now carries ``rshunt=1e12`` as signoff/halow_lna.toml does, and the run gave the CI
+   figures.
+
 Search logic
 ------------
 
