@@ -283,13 +283,17 @@ def search_code(table, vdd, name):
     return final_code(table, vdd)
 
 
+def bit_figures(capacitances):
+    """The largest bit error and each bit's, in units, as both model benches print them."""
+    bits = bit_errors(capacitances)
+    return {"bit_error_lsb": float(np.abs(bits).max()), **{f"bit{bit}_error_lsb": float(bits[bit]) for bit in range(4)}}
+
+
 def bank_figures(bench):
     """The bank's bit errors alone, from the transistor AC at every code and the tank fit."""
     bench.run(AC, "model_ac")
-    forward, tanks = transistor_ac(bench.folder)
-    _, capacitances, _, _ = fit_ac(forward, tanks)
-    bits = bit_errors(capacitances)
-    return {"bit_error_lsb": float(np.abs(bits).max()), **{f"bit{bit}_error_lsb": float(bits[bit]) for bit in range(4)}}
+    _, capacitances, _, _ = fit_ac(*transistor_ac(bench.folder))
+    return bit_figures(capacitances)
 
 
 def figures(bench, vos_mv):
@@ -357,7 +361,6 @@ def figures(bench, vos_mv):
             lines.append(f"{position / POSITIONS:.1f} {offset:+d} {chosen} {own_best[position]}\n")
     (folder / "model_positions.txt").write_text("shift_lsb vos_mv code best_code\n" + "".join(lines))
 
-    bits = bit_errors(capacitances)
     result = {
         "peak_error_db": peak_errors[best],
         "peak_error_worst_db": largest(peak_errors),
@@ -365,8 +368,7 @@ def figures(bench, vos_mv):
         "best_code": best,
         "code_error": abs(code - best),
         "position_error": max(position_errors),
-        "bit_error_lsb": float(np.abs(bits).max()),
-        **{f"bit{bit}_error_lsb": float(bits[bit]) for bit in range(4)},
+        **bit_figures(capacitances),
         "det_error_mv": abs(largest(det_errors)) * 1e3,
         "nf_db": nf_db,
         "model_nf_db": model_nf_db,
