@@ -180,7 +180,7 @@ Results
 
 .. include:: datasheet_results.rst
 
-Every row comes from the CI run of commit fb27a8a, in which each testbench that holds
+Every row comes from the CI run of commit 53cd037, in which each testbench that holds
 lna_core simulated it as extracted from its layout (capacitance only), with the coils
 attached as lumped models.
 Where the source reads "extracted core, calibration path schematic", the detector, holds
@@ -204,8 +204,8 @@ The calibration chose code 8 at tt, 4 at ss_cold and 13 at ff_hot, each in 53 cy
 ss_cold the best code of the AC sweep is 5, so ``cal_code`` reads 1 LSB there. The level
 of each hold at its strobe lay within 0.15 mV of det settled before that strobe at
 every corner (``held_error``). The detector rows ran at -20 and 85 C at each corner, and
-their corner names the temperature. Commit fb27a8a changed documents only against the
-design of commit 00f0f5d, whose CI run gave the same results table.
+their corner names the temperature. The CI runs of commits fb27a8a and 00f0f5d, with the
+same circuits and benches, gave the same results table.
 
 Plots
 -----
@@ -213,18 +213,18 @@ Plots
 .. figure:: datasheet_gain.png
 
    Voltage gain from rfin to out at every code, one panel per corner, from the cal
-   testbench's AC sweeps in the CI run of commit fb27a8a (extracted core, calibration path
+   testbench's AC sweeps in the CI run of commit 53cd037 (extracted core, calibration path
    schematic). The heavy line is the code that the calibration chose at that corner.
 
 .. figure:: datasheet_nf_s11.png
 
    Noise figure (.noise) and S11 across the band at the calibrated code of each corner,
    with the specification's limits, from the noise and ac testbenches in the CI run of
-   commit fb27a8a (extracted core, calibration path schematic).
+   commit 53cd037 (extracted core, calibration path schematic).
 
 .. figure:: datasheet_calibration.png
 
-   Calibration at tt in the CI run of commit fb27a8a, whole circuit as transistors with
+   Calibration at tt in the CI run of commit 53cd037, whole circuit as transistors with
    the search in d_cosim (extracted core, calibration path schematic). Hold A tracks
    code 0 through the wait; from then on the two holds take turns as the pointer flips at
    each code that wins, up to code 8, after which hold A keeps code 8's level while hold
@@ -235,7 +235,7 @@ Plots
 
    Hold and latch offset of each of the 40 seeds at ss_cold and ff_hot, with the
    mean and 3 sigma bounds of the run and the limits, from the offset testbench in the
-   CI run of commit fb27a8a (schematic). The testbench ramps the tracking hold's level in
+   CI run of commit 53cd037 (schematic). The testbench ramps the tracking hold's level in
    steps of 0.6 to 0.75 mV and takes the trip midway between two strobes, so the offsets
    fall on a few discrete values.
 
@@ -253,7 +253,7 @@ matched, with an area of 24683 um2 and 1029 fF of extracted wiring capacitance.
 
 .. figure:: lna_core_layout.png
 
-   lna_core, drawn from the layout of commit fb27a8a by ``make layout-png``. The bank
+   lna_core, drawn from the layout of commit 53cd037 by ``make layout-png``. The bank
    array is on the left and the input row of M1, the mirror and M2 beside the larger
    capacitors on the right.
 

@@ -255,7 +255,7 @@ input bank, which are not built yet.
        build/run-cal-lead), against about 35 before. The bank's bit errors come from the
        short model_bank testbench, the detector, offset and droop rows start first, and
        the offset and droop transients run at a reltol of 1e-5 with a 200 ps step. CI on
-       a clean clone of commit fb27a8a took 1365 s on 8 cores.
+       a clean clone of commit 53cd037 took 1279 s on 8 cores.
      - the CI wall time in the README.
    * - R20
      - The LNA and bias draw 1.05 mW at tt and 1.32 V, since the mirror ratio follows

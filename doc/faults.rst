@@ -47,10 +47,10 @@ that it is a deliberate test bug.
      - met, 0.0085 to 0.0088 LSB
      - missed, 0.922 to 0.923 LSB
 
-The figures in the table come from the CI run of commit fb27a8a on a clean clone: the
+The figures in the table come from the CI run of commit 53cd037 on a clean clone: the
 figures without the patch from its rows, over tt, ss_cold and ff_hot, and those with the
 patch from its faults check, which ran each named row at the same three corners on the
-patched copy and found all four halow_lna faults caught in 68 s. The missing bank via
+patched copy and found all four halow_lna faults caught in 56 s. The missing bank via
 was caught by lvs in the lna_core run of the same CI. The sections below name the
 earlier runs in which each fault was first checked.
 

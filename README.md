@@ -27,7 +27,7 @@ The calibration path then powers down and the LNA runs alone.
 ## Results
 
 Every figure below is the worst of the corners tt, ss_cold and ff_hot, as `.ci/run` on a
-clean clone of commit fb27a8a printed it (build/signoff/halow_lna/spec/table.md and
+clean clone of commit 53cd037 printed it (build/signoff/halow_lna/spec/table.md and
 build/signoff/lna_core/spec/table.md). In the column "netlist", "extracted" means that
 lna_core was extracted from its layout (capacitance only, coils attached as models) and
 the detector, holds and latch were schematics, while "schematic" means that the bench
@@ -125,7 +125,8 @@ Both holds are the same cell (cells/sample_hold.sp): a bootstrapped nMOS switch 
 devices in series, whose middle node is pulled to vdd_cal while holding, onto 1 pF of
 cap_cmim, with a 0.3 um pMOS dummy on the held node that gives back most of the switch's
 charge as it opens. The pedestal is 0.09 to 0.14 mV at every corner at -20 and 85 C
-(the detector testbench in the CI run of commit fb27a8a, calibration path schematic). Both holds float for microseconds, so the offset
+(the detector testbench in the CI run of commit 53cd037, calibration path schematic).
+Both holds float for microseconds, so the offset
 and droop benches run their transients at a reltol of 1e-5 instead of the configuration's
 1e-4, whose Newton residual stays on a floating node as charge (doc/failures.rst), and
 every bench has 1 Tohm from each node to ground (rshunt), without which the operating
@@ -282,14 +283,15 @@ chose code 4 with 20.08 dB of in-band gain in 53 cycles, the peak at 902 MHz and
 held_error at 0.143 mV, the same as the CI run from a settled operating point, so the
 start-up wait holds at the slow corner with two equal holds.
 
-CI (`.ci/run` on a clean clone of commit fb27a8a, with the locked limits beside it and an
-empty HOME) took 1365 s, about 23 minutes, on 8 cores with nothing else running, within
-the aim of 30 minutes; both configurations ended at SIGNOFF PASS. The same run on commit
-00f0f5d, whose design is the same, took 1555 s. `make signoff` starts every configuration
+CI (`.ci/run` on a clean clone of commit 53cd037, with the locked limits beside it and an
+empty HOME) took 1279 s, about 21 minutes, on 8 cores with nothing else running, within
+the aim of 30 minutes; both configurations ended at SIGNOFF PASS. The same run on
+commits fb27a8a and 00f0f5d, whose circuits and benches are the same, took 1365 s and
+1555 s and printed the same results table. `make signoff` starts every configuration
 at once, halow_lna on 8 jobs and lna_core on 2 (`JOBS_<name>` in the Makefile), and
 prints each log whole once all have ended. The three calibration transients set the
-time: each held one core for 18 to 19.5 minutes, while the other testbenches of
-halow_lna shared its other five jobs, and the planted faults took 68 s after them. The levers that brought it from 2368 s (commit b854455) are: the search takes 53
+time: each held one core for 17.5 to 19 minutes, while the other testbenches of
+halow_lna shared its other five jobs, and the planted faults took 56 s after them. The levers that brought it from 2368 s (commit b854455) are: the search takes 53
 cycles instead of 69, the cal transient deck solves with KLU (in the deck, since KLU in
 the configuration's options breaks .noise), the bank's bit errors come from the short
 model_bank testbench instead of the whole model testbench under the bit-1 fault, the
