@@ -30,13 +30,16 @@ TRACK_LEAD = 1e-9
 TONE_DBM = -25.0
 # a start from a supply and reference ramp holds reset for ten RG (Cdc + Ct) and more
 STARTUP = {"startup": "1", "reset": "4.1u"}
+STROBES = "strobes.txt"
 COSIM_MODEL = re.compile(r'(\.model\s+search\s+d_cosim\s+simulation=)"[^"]*"')
+TRAN_LINE = re.compile(r"^[ \t]*tran\s", re.MULTILINE)
 
 
-def deck_text(path, header, netlist, library=None, params=None):
+def deck_text(path, header, netlist, library=None, params=None, tran_options=None):
     """The deck with the corner's header and cells after its title line, so that the cells
     come before the fixture's own copies (ngspice keeps the first definition), the search
-    library in place of the project-relative one, and parameters that override the deck's."""
+    library in place of the project-relative one, parameters that override the deck's, and
+    simulator options set just before its one transient, after the deck's own."""
     lines = Path(path).read_text().splitlines()
     if len(lines) < 2 or lines[-1].strip().lower() != ".end":
         raise ReadoutError(f"{path}: not a deck with a title line and .end")
@@ -45,6 +48,10 @@ def deck_text(path, header, netlist, library=None, params=None):
         text, found = COSIM_MODEL.subn(lambda match: f'{match[1]}"{library}"', text)
         if found != 1:
             raise ReadoutError(f"{path}: no single d_cosim model of the search")
+    if tran_options:
+        text, found = TRAN_LINE.subn(lambda match: f"option {tran_options}\n{match[0]}", text)
+        if found != 1:
+            raise ReadoutError(f"{path}: no single tran line for the options {tran_options}")
     if params:
         text += "\n.param " + " ".join(f"{name}={value}" for name, value in params.items())
     return text + "\n.end\n"
@@ -95,16 +102,16 @@ def count_cycles(time, clock, reset, done, vdd, limit=CYCLES):
     return counted if counted <= limit else limit + 1
 
 
-def held_errors(time, det, holds, tracks, strobe, latch_clock, vdd):
-    """For each strobe, the level of the hold whose track fell at it, where the latch clock
-    rises, less the mean of det over the window before the strobe, in mV. holds and tracks
-    are the levels and track inputs of hold A and hold B, in that order."""
+def strobe_levels(time, det, holds, tracks, strobe, latch_clock, vdd):
+    """For each strobe, its time, the mean of det over the window before it, and the level
+    of the hold whose track fell at it where the latch clock rises. holds and tracks are
+    the levels and track inputs of hold A and hold B, in that order."""
     threshold = vdd / 2
     strobes = rising_edges(time, strobe, threshold)
     if strobes.size == 0:
         raise ReadoutError("strobe never rose")
     fires = rising_edges(time, latch_clock, threshold)
-    errors = []
+    settled, held = [], []
     for edge in strobes:
         fire = fires[(fires > edge) & (fires < edge + PERIOD)]
         if fire.size == 0:
@@ -117,9 +124,15 @@ def held_errors(time, det, holds, tracks, strobe, latch_clock, vdd):
             raise ReadoutError(f"{sum(tracking)} holds tracked up to the strobe at {edge * 1e9:.1f} ns")
         hold = holds[tracking.index(True)]
         window = np.linspace(edge - SETTLED_WINDOW, edge, 101)
-        settled = np.interp(window, time, det).mean()
-        errors.append((np.interp(fire[0], time, hold) - settled) * 1e3)
-    return np.array(errors)
+        settled.append(np.interp(window, time, det).mean())
+        held.append(np.interp(fire[0], time, hold))
+    return strobes, np.array(settled), np.array(held)
+
+
+def held_errors(time, det, holds, tracks, strobe, latch_clock, vdd):
+    """Each strobe's held level less det settled before it, in mV."""
+    _, settled, held = strobe_levels(time, det, holds, tracks, strobe, latch_clock, vdd)
+    return (held - settled) * 1e3
 
 
 def tone_amplitude(dbm, source_ohm=50.0):
@@ -133,6 +146,37 @@ def final_code(table, vdd):
     return sum(int(bit) << index for index, bit in enumerate(bits))
 
 
+def codes_at(table, times, vdd):
+    time = wrdata.column(table, "time")
+    codes = np.zeros(len(times), dtype=int)
+    for bit in range(4):
+        codes += (np.interp(times, time, wrdata.column(table, f"v(c{bit})")) > vdd / 2).astype(int) << bit
+    return codes
+
+
+def write_strobes(path, strobes, codes, settled, held):
+    rows = ["strobe time_ns code det_mv held_mv"]
+    for index, (edge, code, level, kept) in enumerate(zip(strobes, codes, settled, held)):
+        rows.append(f"{index} {edge * 1e9:.3f} {code} {level * 1e3:.4f} {kept * 1e3:.4f}")
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+def read_strobes(path):
+    table = wrdata.read(path)
+    for name in ("strobe", "time_ns", "code", "det_mv", "held_mv"):
+        wrdata.column(table, name, path)
+    return table
+
+
+def compare_strobes(reference, run):
+    """Per strobe, det of run less det of reference in mV; both runs must strobe the same
+    codes in the same order, since a level is only comparable at the same code."""
+    if len(reference["code"]) != len(run["code"]) or np.any(reference["code"] != run["code"]):
+        raise ReadoutError(f"the runs strobed different codes: {reference['code'].astype(int).tolist()} "
+                           f"against {run['code'].astype(int).tolist()}")
+    return run["det_mv"] - reference["det_mv"]
+
+
 def figures(folder, vdd, tone_dbm=TONE_DBM):
     table = wrdata.read(folder / "cal_transient.txt")
     time = wrdata.column(table, "time")
@@ -141,8 +185,11 @@ def figures(folder, vdd, tone_dbm=TONE_DBM):
     chosen = final_code(table, vdd)
     holds = [wrdata.column(table, "v(xdut.a)"), wrdata.column(table, "v(xdut.b)")]
     tracks = [wrdata.column(table, "v(ta)"), wrdata.column(table, "v(tb)")]
-    held = held_errors(time, wrdata.column(table, "v(xdut.det)"), holds, tracks, wrdata.column(table, "v(stb)"),
-                       wrdata.column(table, "v(xdut.latch_clk)"), vdd)
+    strobes, settled, held = strobe_levels(time, wrdata.column(table, "v(xdut.det)"), holds, tracks,
+                                           wrdata.column(table, "v(stb)"), wrdata.column(table, "v(xdut.latch_clk)"),
+                                           vdd)
+    codes = codes_at(table, strobes - TRACK_LEAD, vdd)
+    write_strobes(folder / STROBES, strobes, codes, settled, held)
 
     sweeps, centre = {}, []
     for code in CODES:
@@ -159,12 +206,41 @@ def figures(folder, vdd, tone_dbm=TONE_DBM):
         "code_error": abs(chosen - best_code(centre)),
         "band_gain_db": float(rf.in_band(freq, gain).min()),
         "peak_mhz": float(freq[int(np.argmax(gain))] / 1e6),
-        "held_error_mv": float(np.abs(held).max()),
+        "held_error_mv": float(np.abs(held - settled).max() * 1e3),
         "tone_dbm": tone_dbm,
     }
 
 
-def main():
+def compare(reference_path, run_path):
+    """Prints det at each strobe of a run beside a reference run of the same corner, and
+    the largest difference."""
+    reference, run = read_strobes(reference_path), read_strobes(run_path)
+    difference = compare_strobes(reference, run)
+    print("strobe code det_reference_mv det_run_mv difference_mv")
+    for index, (code, level, value, delta) in enumerate(zip(run["code"], reference["det_mv"], run["det_mv"],
+                                                             difference)):
+        print(f"{index} {int(code)} {level:.3f} {value:.3f} {delta:+.3f}")
+    worst = int(np.argmax(np.abs(difference)))
+    print(f"worst_difference_mv = {difference[worst]:+.3f} at strobe {worst}, code {int(run['code'][worst])}")
+    return float(np.abs(difference).max())
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv and argv[0] == "compare":
+        if len(argv) != 3:
+            print("usage: python3 -m halow.cal compare REFERENCE_STROBES RUN_STROBES", file=sys.stderr)
+            return 2
+        try:
+            compare(argv[1], argv[2])
+        except ReadoutError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if argv:
+        print("usage: python3 -m halow.cal [compare REFERENCE_STROBES RUN_STROBES]", file=sys.stderr)
+        return 2
+
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
@@ -185,8 +261,11 @@ def main():
     tone_dbm = float(os.environ.get("HALOW_TONE_DBM", TONE_DBM))
     if tone_dbm != TONE_DBM:
         params["tone"] = f"{tone_amplitude(tone_dbm):.6g}"
+    # solver options for convergence runs outside CI, set after the deck's own
+    tran_options = os.environ.get("HALOW_TRAN_OPTIONS")
     try:
-        (folder / "cal_transient.sp").write_text(deck_text(TRANSIENT, header, netlist, library, params or None))
+        (folder / "cal_transient.sp").write_text(deck_text(TRANSIENT, header, netlist, library, params or None,
+                                                           tran_options))
         (folder / "cal_sweep.sp").write_text(deck_text(SWEEP, header, netlist))
         run_ngspice(folder / "cal_transient.sp", folder, "cal_transient.log")
         run_ngspice(folder / "cal_sweep.sp", folder, "cal_sweep.log")

@@ -156,3 +156,60 @@ def test_deck_text_of_a_garbled_deck(tmp_path):
     deck.write_text("title line\nr1 a 0 1k\n.end\n")
     with pytest.raises(ReadoutError):
         cal.deck_text(deck, "/h.spice", "/c.spice", Path("/lib/search.so"))
+
+
+def test_strobe_levels_of_known_sequence():
+    strobes, settled, held = cal.strobe_levels(*track_sequence([0.45, 0.46, 0.44], [-1e-3, 0.0, 2e-3]), VDD)
+    assert strobes == pytest.approx([2 * cal.PERIOD, 5 * cal.PERIOD, 8 * cal.PERIOD], abs=100e-12)
+    assert settled == pytest.approx([0.45, 0.46, 0.44], abs=1e-5)
+    assert held == pytest.approx([0.449, 0.46, 0.442], abs=1e-5)
+
+
+def strobe_table(path, codes, levels):
+    strobes = np.arange(len(codes)) * 3 * cal.PERIOD + 2 * cal.PERIOD
+    cal.write_strobes(path, strobes, np.array(codes), np.array(levels), np.array(levels))
+    return cal.read_strobes(path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_strobe_difference_in_either_order(tmp_path, order):
+    reference = strobe_table(tmp_path / "a.txt", [0, 1, 2], [0.300, 0.320, 0.350][::order])
+    run = strobe_table(tmp_path / "b.txt", [0, 1, 2], [0.3004, 0.3185, 0.3502][::order])
+    difference = cal.compare_strobes(reference, run)
+    assert difference == pytest.approx(np.array([0.4, -1.5, 0.2])[::order], abs=1e-3)
+    assert cal.compare(tmp_path / "a.txt", tmp_path / "b.txt") == pytest.approx(1.5, abs=1e-3)
+
+
+def test_strobe_difference_of_other_codes(tmp_path):
+    reference = strobe_table(tmp_path / "a.txt", [0, 1, 2], [0.3, 0.32, 0.35])
+    with pytest.raises(ReadoutError):
+        cal.compare_strobes(reference, strobe_table(tmp_path / "b.txt", [0, 1, 3], [0.3, 0.32, 0.35]))
+    with pytest.raises(ReadoutError):
+        cal.compare_strobes(reference, strobe_table(tmp_path / "c.txt", [0, 1], [0.3, 0.32]))
+
+
+def test_strobe_table_missing_or_garbled(tmp_path):
+    with pytest.raises(ReadoutError):
+        cal.read_strobes(tmp_path / "missing.txt")
+    (tmp_path / "garbled.txt").write_text("strobe time_ns code det_mv held_mv\n0 100.0 3 x 1.0\n")
+    with pytest.raises(ReadoutError):
+        cal.read_strobes(tmp_path / "garbled.txt")
+    (tmp_path / "short.txt").write_text("strobe time_ns code det_mv\n0 100.0 3 1.0\n")
+    with pytest.raises(ReadoutError):
+        cal.read_strobes(tmp_path / "short.txt")
+
+
+def test_deck_text_sets_options_before_the_transient(tmp_path):
+    text = cal.deck_text(cal.TRANSIENT, "/h", "/c", tran_options="reltol=1e-6")
+    lines = text.splitlines()
+    index = next(number for number, line in enumerate(lines) if line.startswith("tran "))
+    assert lines[index - 1] == "option reltol=1e-6"
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title line\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(ReadoutError):
+        cal.deck_text(deck, "/h", "/c", tran_options="reltol=1e-6")
+
+
+def test_compare_usage():
+    assert cal.main(["compare", "only_one"]) == 2
+    assert cal.main(["other"]) == 2
