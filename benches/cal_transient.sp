@@ -27,12 +27,18 @@ adac [done_d en_d stb_d tb_d ta_d c3_d c2_d c1_d c0_d] [done en stb tb ta c3 c2 
 
 * klu takes about 40% off the transient; it is kept out of the noise decks, which it breaks.
 * Its gmin stepping finds no operating point with the floating holds, so every node gets
-* 1 tohm to ground, which droops a 1 pF hold by about 1 uV in 2.4 us
-.options klu rshunt=1e12
+* 1 tohm to ground, which droops a 1 pF hold by about 1 uV in 2.4 us. At a reltol of 1e-5
+* and below its operating point at ss_cold needs more iterations than the default
+.options klu rshunt=1e12 itl1=2000 itl6=2000
 
 .control
 save v(clk) v(rst_n) v(done) v(c0) v(c1) v(c2) v(c3) v(stb) v(ta) v(tb) v(xdut.latch_clk) v(xdut.det) v(xdut.a) v(xdut.b)
 stop when v(done) > $&settled
+
+* trapezoidal at a hundredth of the configuration's reltol, about 600 k time points. gear
+* damps the tone, and the trapezoidal rule's frequency warping at the steps that a reltol
+* of 1e-5 allows still moves det by up to 2.2 mV at a strobe
+option method=trap reltol=1e-6
 tran 40p $&stop 0 40p
 rusage trantime tranpoints traniter
 set wr_singlescale

@@ -29,6 +29,9 @@ xstart_pu start en_n vdd_cal vdd_cal sg13_lv_pmos w=0.5u l=20u ng=1 as=0.17p ad=
 xstart_sense start nref vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u
 xstart pref start vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xstart_off start en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* the same pulse pulls the mirror gate off vdd_cal, which the detector's idle current
+* alone takes about 400 ns to discharge at ss_cold, past the first strobe
+xstart_mirror pg start vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * bias
 * four branch currents into eight detector widths, so the detector idles below threshold
