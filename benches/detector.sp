@@ -64,6 +64,10 @@ alterparam first = $&first
 alterparam second = $&second
 reset
 save v(xdut.det) v(xdut.b) v(xdut.latch_clk)
+
+* trapezoidal, since gear damps the tone at this step: at ss, 85 C the rise read 422.8 mV
+* with gear at 20 ps and 429.3 mV at 10 ps, and 429.9 and 430.2 mV with trap at 20 and 10 ps
+option method=trap
 tran 20p 900n 0 20p
 meas tran idle find v(xdut.det) at=1n
 meas tran before avg v(xdut.det) from=190n to=200n

@@ -324,6 +324,46 @@ input bank, which are not built yet.
        seeds), ``hold_offset`` (40 seeds at ss_cold and ff_hot), ``hold_droop``
        (droop testbench at every corner), and the cal testbench at -28 and -22 dBm at each corner outside CI
        (``make cal-tone``, doc/crossings.rst).
+   * - R29
+     - The detector's rise at ss, 85 C, 1.08 V moved from 422.8 to 429.3 mV when gear's
+       20 ps step was halved, because gear damps the tone.
+     - low
+     - The detector testbench solves its transient with the trapezoidal rule at 20 ps:
+       429.9 mV, and 430.2 mV at 10 ps (doc/failures.rst).
+     - ``detector_rise`` at -20 and 85 C at every corner.
+   * - R30
+     - The detector's self-biased reference had no start-up row.
+     - medium
+     - The start-up testbench found the mirror gate released late (0.19 of the settled
+       current at the first strobe at ss_cold), and a start-up device on the mirror
+       gate mends it.
+     - ``detector_startup`` (start-up testbench at every corner), and the same
+       testbench at ss and ff with 1.08 V and 85 C outside CI (doc/crossings.rst);
+       ``bias_loop_margin`` for the bias mirror's loop.
+   * - R31
+     - A static input code fails S11 at the ends of the LG range at the cap corners.
+     - high
+     - Not built yet: the input code will be the strap plus an offset from the
+       calibrated tank code.
+     - not built yet (the input bank).
+   * - R32
+     - A second reference of the present size would give the low-power mode a mirror
+       ratio near 9 and 0.51 to 0.54 mW at tt.
+     - medium
+     - Not built yet: the low-power reference will be sized from a DC run at its own
+       operating point.
+     - not built yet (the low-power mode).
+   * - R33
+     - Nothing holds full power while the search runs.
+     - medium
+     - Not built yet: the low-power pin will take effect only once the search is done.
+     - not built yet (the low-power mode).
+   * - R34
+     - At 0.75 times the nominal LG the detector rises under 400 mV at ss_cold and 85 C.
+     - medium
+     - Not built yet: about 28% more detector conversion, with the top of its range
+       checked against the latch.
+     - not built yet (the input bank).
 
 Notes
 -----

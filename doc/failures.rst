@@ -230,6 +230,18 @@ Detector settling judged from an operating-point level
    on it raises the ripple at ff_hot and -20 C (0.73 mV of 1 mV), and a wider diode
    lowers the rise at slow process and 85 C (422.8 mV of 400 mV).
 
+Mirror gate released late at start-up
+   The start-up testbench read a calibration supply current of 0.19 of its settled
+   value 300 ns after cal_en at ss_cold (0.97 at tt). The reference branches settled
+   within about 25 ns, but the mirror gate, which a pMOS holds at vdd_cal while cal_en
+   is low, was then discharged only by the detector's idle current, about 0.75 uA into
+   0.75 pF, and took about 400 ns. A 1/1 um nMOS driven by the start-up node now pulls
+   the mirror gate down during the start-up pulse, and the ratio is 0.998 at ss_cold.
+   A 2/0.5 um device overshot to a 189 uA spike, and a 1/2 um device gave 0.963. The
+   device leaks about 12 nA at ff_hot, which raises the idle level at the filter input
+   by 1.2 mV and ``cal_path_off`` to 0.248 uA (runs build/run-startup-CORNER and
+   build/run-power-ff_hot).
+
 StrongARM latch
 ---------------
 
@@ -252,6 +264,29 @@ Offset of a floating held input
    the end of the ramp. Equal capacitance on the inputs does not remove it. A second
    sample-and-hold now holds the live level while the strobe is high, so both latch
    inputs float on 1 pF during the decision and take the same kick.
+
+Kept hold drained by the input pair's gate current
+   With the kept hold at the top of the detector's range and the other hold at 0.15 V,
+   the kept hold's nMOS input device carries the whole integrator current. Once the
+   integrators stop, its source and drain stay discharged under the held gate for the
+   50 ns that the latch clock is high, and the gate current of that 32 um2 thin-oxide
+   device takes about 0.24 fC a code from the 1 pF hold at ff_hot (0.034 at tt, 0.006
+   at ss_cold). The droop testbench's far case (``hold_droop_far``) read -3.63 mV at
+   ff_hot against 1.5 mV (run build/run-droop-1e6-ff-100p), and the row stands in
+   signoff/pending. Read at 360 ns, as the other cases are, it also held a step of
+   about -2.2 mV from the latch's floating pMOS tail, which follows the lower input
+   down and couples onto the kept hold through the overlap of its input device, so the
+   far case reads the kept level at 440 ns, once the tracking hold has settled.
+   Two attempts, on scratch copies of the decks, were not kept:
+
+   1. A latch clock of three delay cells from the strobe (0.83 ns at ff_hot) in place
+      of the whole strobe. The far case read -0.15 mV at ff_hot, but the offset
+      testbench at ss_cold decides in 10 to 14 ns at its trip, longer than any such
+      pulse, and with eight cells its operating points at ss_cold failed.
+   2. Two pMOS that pull the nMOS integrator's tail up once the latch has decided
+      (gates set_b and reset_b). The far case read +0.25 mV at ff_hot, but
+      ``hold_offset_top`` at ss_cold moved from -0.99 to 5.80 mV to -0.72 to 7.12 mV
+      (mean and 3 sigma of the same 4 seeds), past its 6 mV limit.
 
 Layout
 ------
@@ -448,6 +483,34 @@ Crossings without the 1 Tohm shunts
    stopped; with the shunts it ended in under 8 minutes. crossings/halow_lna.toml
    now carries ``rshunt=1e12`` as signoff/halow_lna.toml does, and the run gave the CI
    figures.
+
+Detector rise read through gear's damping
+   The detector testbench solved its transient with gear at a 20 ps step, which damps
+   the tone, and at ss, 85 C the rise moved from 422.8 to 429.3 mV when the step was
+   halved, more than a tenth of its 22.8 mV margin. With the trapezoidal rule the rise
+   read 429.9 mV at 20 ps and 430.2 mV at 10 ps (runs build/run-det-trap20 and
+   build/run-det-trap10), and at ff_hot the ripple read 0.745 and 0.744 mV at -20 C.
+   The testbench now solves its transient with trap at 20 ps.
+
+No operating point at a tight reltol with KLU
+   Rerun at a reltol of 1e-5, the cal transient's operating point at ss_cold failed with
+   "timestep too small" after gmin and source stepping. Without KLU it converged by
+   dynamic gmin stepping, and with KLU once the iteration limits were raised: itl1 and
+   itl6 at 500 served at 1e-5 but not at 1e-6, and at 2000 they served at 1e-6 and
+   1e-7. The cal transient deck sets 2000.
+
+Droop moved with the step limit
+   At a reltol of 1e-5 the droop testbench's cases moved by up to 0.18 mV when the step
+   limit was halved from 100 to 50 ps (mid-range at ff_hot, -0.204 against -0.383 mV),
+   and by 0.16 mV from 200 to 100 ps at tt, more than a tenth of their margin. The
+   Newton residual on the floating hold scatters the figure by about that much. At 1e-6
+   the same cases at ff_hot read 0.459, -0.044 and -0.601 mV at 100 ps and 0.451 and
+   -0.078 mV at 50 ps. The droop transient now runs at 1e-6 with a 100 ps step limit.
+
+A parameter named limit
+   ngspice rejects a parameter named ``limit`` with an expression error, because
+   ``limit`` is one of its functions. The droop testbench's step limit is
+   ``step_limit``.
 
 Search logic
 ------------
