@@ -316,3 +316,31 @@ testbench in the CI run of commit fb27a8a (build/signoff/halow_lna/spec/cal of t
 clone), whose circuits and benches are those of 8333274. The same
 ``make cal-tone`` runs on the snapshot b4ee858, before the dummy of the holds was
 narrowed, chose the same codes with held_error from 0.46 to 0.89 mV.
+
+Detector start-up
+-----------------
+
+The start-up testbench (benches/startup.sp) ramps vdd and vdd_cal from zero with
+cal_en low, raises cal_en at 1 us through the top level's own buffer, applies no tone,
+and divides the calibration supply current 300 ns after cal_en by its value at 3 us. It
+ran once at slow process and at fast process, each at 1.08 V and 85 C, with the
+start-up device on the mirror gate (``signoff sim signoff/halow_lna.toml startup
+--corner ss_cold --at temp=85`` and ``--corner ff_hot --at vdd=1.08``, runs
+build/run-startup-ss-85c and build/run-startup-ff-1v08, lna_core extracted, the
+detector as a schematic). Both are inside the 0.95 to 1.05 of ``detector_startup``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - current ratio
+     - settled current
+   * - ss, 1.08 V, 85 C
+     - 0.9988
+     - 58.4 uA
+   * - ff, 1.08 V, 85 C
+     - 0.99994
+     - 92.8 uA
+
+Before the start-up device was added, the ratio at ss_cold was 0.19, because the mirror
+gate was released from vdd_cal only by the detector's idle current (doc/failures.rst).

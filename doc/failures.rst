@@ -492,6 +492,17 @@ Detector rise read through gear's damping
    build/run-det-trap10), and at ff_hot the ripple read 0.745 and 0.744 mV at -20 C.
    The testbench now solves its transient with trap at 20 ps.
 
+Cal transient levels moved with the solver
+   The cal transient ran gear at the configuration's reltol of 1e-4 with a 40 ps step
+   limit, and at ff_hot det at a strobe lay up to 20.8 mV from a run with gear at 1e-6,
+   more than the 6 mV offset budget that protects the decisions near the peak. With the
+   trapezoidal rule at 1e-5 (335 k time points) det still lay up to 1.87 mV (tt),
+   1.67 mV (ss_cold) and 2.17 mV (ff_hot) from a run at 1e-6, high below the peak and
+   low above it, as the trapezoidal rule's frequency warping at a mean step of 8 ps
+   would give. The cal transient now runs the trapezoidal rule at 1e-6 (about 600 k
+   points), checked against 1e-7 in doc/crossings.rst. At ss_cold every trapezoidal run
+   chose code 5, the AC best code, where gear at 1e-4 chose code 4.
+
 No operating point at a tight reltol with KLU
    Rerun at a reltol of 1e-5, the cal transient's operating point at ss_cold failed with
    "timestep too small" after gmin and source stepping. Without KLU it converged by
