@@ -129,12 +129,6 @@ def strobe_levels(time, det, holds, tracks, strobe, latch_clock, vdd):
     return strobes, np.array(settled), np.array(held)
 
 
-def held_errors(time, det, holds, tracks, strobe, latch_clock, vdd):
-    """Each strobe's held level less det settled before it, in mV."""
-    _, settled, held = strobe_levels(time, det, holds, tracks, strobe, latch_clock, vdd)
-    return (held - settled) * 1e3
-
-
 def tone_amplitude(dbm, source_ohm=50.0):
     """Open-circuit peak of a source that makes dbm available into its own resistance."""
     watts = 1e-3 * 10 ** (dbm / 10)

@@ -80,8 +80,14 @@ def track_sequence(levels, hold_offsets, winners=None, step=50e-12):
     return time, det, holds, tracks, strobe, clock
 
 
+def held_errors(*waveforms):
+    """Each strobe's held level less det settled before it, in mV, as the cal bench reports it."""
+    _, settled, held = cal.strobe_levels(*waveforms)
+    return (held - settled) * 1e3
+
+
 def test_held_error_of_known_offset():
-    errors = cal.held_errors(*track_sequence([0.45, 0.46, 0.44], [-1.6e-3, 0.4e-3, 0.7e-3]), VDD)
+    errors = held_errors(*track_sequence([0.45, 0.46, 0.44], [-1.6e-3, 0.4e-3, 0.7e-3]), VDD)
     assert errors == pytest.approx([-1.6, 0.4, 0.7], abs=0.02)
 
 
@@ -89,26 +95,26 @@ def test_held_error_follows_the_pointer():
     # the second code loses, so hold b tracks the third code too
     sequence = track_sequence([0.45, 0.44, 0.46], [0.2e-3, -0.9e-3, 0.5e-3], winners=[True, False, True])
     assert sequence[3][1][int(7.5 * cal.PERIOD / 50e-12)] == VDD
-    errors = cal.held_errors(*sequence, VDD)
+    errors = held_errors(*sequence, VDD)
     assert errors == pytest.approx([0.2, -0.9, 0.5], abs=0.02)
 
 
 @pytest.mark.parametrize("offsets", [[0.5e-3, -1.2e-3], [-1.2e-3, 0.5e-3]])
 def test_held_error_worst_in_either_order(offsets):
-    errors = cal.held_errors(*track_sequence([0.45, 0.46], offsets), VDD)
+    errors = held_errors(*track_sequence([0.45, 0.46], offsets), VDD)
     assert np.abs(errors).max() == pytest.approx(1.2, abs=0.02)
 
 
 def test_held_error_without_a_strobe():
     time, det, holds, tracks, strobe, clock = track_sequence([0.45], [0.0])
     with pytest.raises(ReadoutError):
-        cal.held_errors(time, det, holds, tracks, np.zeros_like(strobe), clock, VDD)
+        held_errors(time, det, holds, tracks, np.zeros_like(strobe), clock, VDD)
 
 
 def test_held_error_without_a_latch_clock():
     time, det, holds, tracks, strobe, clock = track_sequence([0.45], [0.0])
     with pytest.raises(ReadoutError):
-        cal.held_errors(time, det, holds, tracks, strobe, np.zeros_like(clock), VDD)
+        held_errors(time, det, holds, tracks, strobe, np.zeros_like(clock), VDD)
 
 
 def test_held_error_with_both_holds_tracking():
@@ -116,13 +122,13 @@ def test_held_error_with_both_holds_tracking():
     tracks[1][:] = np.maximum(tracks[0], tracks[1])
     tracks[0][:] = tracks[1]
     with pytest.raises(ReadoutError):
-        cal.held_errors(time, det, holds, tracks, strobe, clock, VDD)
+        held_errors(time, det, holds, tracks, strobe, clock, VDD)
 
 
 def test_held_error_with_no_hold_tracking():
     time, det, holds, tracks, strobe, clock = track_sequence([0.45], [0.0])
     with pytest.raises(ReadoutError):
-        cal.held_errors(time, det, holds, [np.zeros_like(time)] * 2, strobe, clock, VDD)
+        held_errors(time, det, holds, [np.zeros_like(time)] * 2, strobe, clock, VDD)
 
 
 def test_tone_amplitude_of_the_deck():
