@@ -234,6 +234,100 @@ Before the earlier detector was reworked, the same crossings rose 288.3 mV (wcs)
 Calibration tone
 ----------------
 
+``make cal-tone`` ran again with the cal transient at the trapezoidal rule and a reltol
+of 1e-6, on the circuits of commit 1a9676e (lna_core extracted, the detector, holds and
+latch as schematics, run folders build/run-cal-tone/CORNERTONE). The machine was loaded,
+so ``CONFIG`` named a copy of signoff/halow_lna.toml with ``patience = 3`` added, which
+lengthens signoff's time-outs; the first try with the configuration as it is had been
+stopped at the cal bench's 90 minutes. The rows marked CI come from the CI run of commit
+1a9676e. Every run took 53 cycles and met every cal row. Each chose the AC best code except tt
+at -28 dBm, which chose code 9 against 8 (1 LSB, the peak at 892 MHz); at 1e-6 codes 8
+and 9 lie within 0.5 mV of each other at tt (Cal transient convergence below). At
+ss_cold every tone chose code 5, where the earlier runs chose code 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tone
+     - code
+     - AC best code
+     - gain peak
+     - in-band gain
+     - held_error
+   * - tt
+     - -28 dBm
+     - 9
+     - 8
+     - 892 MHz
+     - 20.72 dB
+     - 0.14 mV
+   * - tt
+     - -25 dBm (CI)
+     - 8
+     - 8
+     - 901 MHz
+     - 20.97 dB
+     - 0.14 mV
+   * - tt
+     - -22 dBm
+     - 8
+     - 8
+     - 901 MHz
+     - 20.97 dB
+     - 0.19 mV
+   * - ss_cold
+     - -28 dBm
+     - 5
+     - 5
+     - 892 MHz
+     - 19.89 dB
+     - 0.15 mV
+   * - ss_cold
+     - -25 dBm (CI)
+     - 5
+     - 5
+     - 892 MHz
+     - 19.89 dB
+     - 0.15 mV
+   * - ss_cold
+     - -22 dBm
+     - 5
+     - 5
+     - 892 MHz
+     - 19.89 dB
+     - 0.19 mV
+   * - ff_hot
+     - -28 dBm
+     - 13
+     - 13
+     - 901 MHz
+     - 21.45 dB
+     - 0.09 mV
+   * - ff_hot
+     - -25 dBm (CI)
+     - 13
+     - 13
+     - 901 MHz
+     - 21.45 dB
+     - 0.13 mV
+   * - ff_hot
+     - -22 dBm
+     - 13
+     - 13
+     - 901 MHz
+     - 21.45 dB
+     - 0.19 mV
+   * - ss, 85 C, 1.08 V
+     - -25 dBm
+     - 5
+     - 5
+     - 890 MHz
+     - 19.24 dB
+     - 0.22 mV
+
+The earlier runs below used gear at the configuration's reltol of 1e-4.
+
 ``make cal-tone`` ran the cal testbench with the tone at -28 and -22 dBm at each locked
 corner, and at -25 dBm at ss, 85 C, 1.08 V (the ss_cold corner at 85 C, passives wcs),
 on commit 8333274 (lna_core extracted, the detector, holds and latch as schematics, run
@@ -344,3 +438,156 @@ detector as a schematic). Both are inside the 0.95 to 1.05 of ``detector_startup
 
 Before the start-up device was added, the ratio at ss_cold was 0.19, because the mirror
 gate was released from vdd_cal only by the detector's idle current (doc/failures.rst).
+
+Cal transient convergence
+-------------------------
+
+The cal testbench ran at each locked corner with the trapezoidal rule at reltols of
+1e-5, 1e-6 and 1e-7, set through ``HALOW_TRAN_OPTIONS="method=trap reltol=..."`` for
+``signoff sim signoff/halow_lna.toml cal --corner CORNER`` (runs
+build/run-conv-trapRELTOL-CORNER), on the circuits of commit e2fc02b, which lack the
+start-up device on the detector's mirror gate. The 1e-7 runs outlasted the cal bench's
+90 minutes beside the other runs, so signoff stopped them, and their decks were then run
+again by ngspice in the same folders. They had passed about 1.1 M time points and not
+ended 110 minutes later, when this was written. Every earlier recorded run (the CI runs up to
+commit 53cd037, ``make cal-tone`` on commit 8333274 and ``make case-startup`` on commit
+fb27a8a) used gear at the configuration's reltol of 1e-4 with a 40 ps step limit and KLU.
+The run times below were measured with six to ten other simulations on the 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - reltol
+     - time points
+     - analysis time
+     - cycles
+     - code
+     - held_error
+   * - tt
+     - 1e-5
+     - 336 k
+     - 1474 s
+     - 53
+     - 8
+     - 0.141 mV
+   * - tt
+     - 1e-6
+     - 601 k
+     - 2873 s
+     - 53
+     - 8
+     - 0.141 mV
+   * - ss_cold
+     - 1e-5
+     - 342 k
+     - 1548 s
+     - 53
+     - 5
+     - 0.146 mV
+   * - ss_cold
+     - 1e-6
+     - 613 k
+     - 2952 s
+     - 53
+     - 5
+     - 0.146 mV
+   * - ff_hot
+     - 1e-5
+     - 328 k
+     - 1436 s
+     - 53
+     - 13
+     - 0.132 mV
+   * - ff_hot
+     - 1e-6
+     - 601 k
+     - 2868 s
+     - 53
+     - 13
+     - 0.132 mV
+
+The tables give det averaged over the 5 ns before each strobe, in mV, as
+``python3 -m halow.cal compare`` prints it from each run's strobes.txt. At 1e-5 det lay
+up to 1.87 mV (tt), 1.67 mV (ss_cold) and 2.17 mV (ff_hot) from the run at 1e-6, high
+below the peak and low above it, as if the tank's resonance had moved by a small part of
+a code. That is the trapezoidal rule's frequency warping, which falls with the square of
+the step. The runs at 1e-7, which would show whether 1e-6 lies within 1 mV of a tenth of its tolerance, did not finish in this session, so that check is still open.
+
+The start-up device, added after these runs, moved det in the CI run of commit 1a9676e
+by +0.94 to +1.14 mV at every code at ff_hot, through its leakage, and by under 0.03 mV
+at tt and ss_cold, against the runs at 1e-6 here. The difference between neighbouring
+codes, on which the search decides, moved by under 0.03 mV.
+
+tt
+^^
+
+====  ==========  ==========  ===============
+code  trap, 1e-5  trap, 1e-6  1e-5 less 1e-6
+====  ==========  ==========  ===============
+0     271.98      271.19      +0.78
+1     304.47      303.50      +0.97
+2     342.93      341.73      +1.19
+3     387.28      385.83      +1.45
+4     438.48      436.76      +1.71
+5     491.01      489.16      +1.86
+6     541.25      539.38      +1.87
+7     581.59      579.97      +1.62
+8     608.29      607.35      +0.94
+9     606.89      606.91      -0.02
+10    583.50      584.38      -0.88
+11    541.78      543.19      -1.41
+12    491.12      492.78      -1.66
+13    437.76      439.39      -1.63
+14    387.29      388.87      -1.58
+15    342.32      343.65      -1.33
+====  ==========  ==========  ===============
+
+ss_cold
+^^^^^^^
+
+====  ==========  ==========  ===============
+code  trap, 1e-5  trap, 1e-6  1e-5 less 1e-6
+====  ==========  ==========  ===============
+0     323.31      322.07      +1.24
+1     375.43      373.95      +1.48
+2     429.77      428.09      +1.67
+3     478.29      476.71      +1.58
+4     513.84      512.73      +1.10
+5     520.95      520.76      +0.19
+6     500.30      501.04      -0.74
+7     458.53      459.77      -1.24
+8     405.20      406.67      -1.47
+9     350.51      351.92      -1.41
+10    300.50      301.82      -1.32
+11    257.40      258.51      -1.11
+12    221.55      222.50      -0.95
+13    192.41      193.19      -0.78
+14    168.77      169.42      -0.65
+15    149.41      149.96      -0.55
+====  ==========  ==========  ===============
+
+ff_hot
+^^^^^^
+
+====  ==========  ==========  ===============
+code  trap, 1e-5  trap, 1e-6  1e-5 less 1e-6
+====  ==========  ==========  ===============
+0     242.23      241.76      +0.47
+1     259.86      259.30      +0.56
+2     280.40      279.72      +0.68
+3     304.43      303.61      +0.82
+4     333.00      332.01      +0.99
+5     365.74      364.55      +1.19
+6     403.41      401.99      +1.43
+7     445.96      444.29      +1.67
+8     495.90      493.97      +1.93
+9     545.48      543.40      +2.08
+10    594.59      592.42      +2.17
+11    636.89      634.84      +2.05
+12    668.46      666.88      +1.58
+13    681.04      680.29      +0.75
+14    674.11      674.29      -0.19
+15    648.38      649.36      -0.98
+====  ==========  ==========  ===============
+

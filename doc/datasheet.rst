@@ -180,12 +180,12 @@ Results
 
 .. include:: datasheet_results.rst
 
-Every row comes from the CI run of commit 53cd037, in which each testbench that holds
+Every row comes from the CI run of commit 1a9676e, in which each testbench that holds
 lna_core simulated it as extracted from its layout (capacitance only), with the coils
 attached as lumped models.
 Where the source reads "extracted core, calibration path schematic", the detector, holds
 and latch were simulated from their schematics, because they are not drawn. The
-``hold_offset``, ``hold_offset_top`` and ``hold_droop`` rows come from testbenches that
+``hold_offset``, ``hold_offset_top``, ``hold_droop`` and ``hold_droop_far`` rows come from testbenches that
 hold only the two holds, the latch and the detector's output network, so they are
 schematic alone, and ``core_gain`` is the lna_core configuration's own row on the
 extracted core alone. signoff prints "met on the schematic" for the halow_lna rows, since
@@ -200,12 +200,18 @@ to the transistor AC at every code, the detector block alone at the tank amplitu
 in Icarus, and the flow rows from the search after the stock OpenROAD flow, timed at the
 slow and fast corners with a 5% derate (Search logic document).
 
-The calibration chose code 8 at tt, 4 at ss_cold and 13 at ff_hot, each in 53 cycles. At
-ss_cold the best code of the AC sweep is 5, so ``cal_code`` reads 1 LSB there. The level
-of each hold at its strobe lay within 0.15 mV of det settled before that strobe at
-every corner (``held_error``). The detector rows ran at -20 and 85 C at each corner, and
-their corner names the temperature. The CI runs of commits fb27a8a and 00f0f5d, with the
-same circuits and benches, gave the same results table.
+The calibration chose code 8 at tt, 5 at ss_cold and 13 at ff_hot, each in 53 cycles
+and each the best code of the AC sweep at its corner. The cal transient ran the
+trapezoidal rule at a reltol of 1e-6, whose check against a run at a tenth of that tolerance is in
+doc/crossings.rst. The earlier runs at gear and 1e-4
+chose code 4 at ss_cold. The level of each hold at its strobe lay within 0.15 mV of det
+settled before that strobe at every corner (``held_error``). The detector rows ran at -20
+and 85 C at each corner, and their corner names the temperature.
+
+``hold_droop_far`` is unmet: with the kept hold at the top of the detector's range and
+the other hold at 0.15 V, the kept hold lost 3.63 mV over 16 codes at ff_hot, through
+the gate current of the latch's nMOS input device (doc/failures.rst). It stands in
+signoff/pending.
 
 Plots
 -----
@@ -213,18 +219,18 @@ Plots
 .. figure:: datasheet_gain.png
 
    Voltage gain from rfin to out at every code, one panel per corner, from the cal
-   testbench's AC sweeps in the CI run of commit 53cd037 (extracted core, calibration path
+   testbench's AC sweeps in the CI run of commit 1a9676e (extracted core, calibration path
    schematic). The heavy line is the code that the calibration chose at that corner.
 
 .. figure:: datasheet_nf_s11.png
 
    Noise figure (.noise) and S11 across the band at the calibrated code of each corner,
    with the specification's limits, from the noise and ac testbenches in the CI run of
-   commit 53cd037 (extracted core, calibration path schematic).
+   commit 1a9676e (extracted core, calibration path schematic).
 
 .. figure:: datasheet_calibration.png
 
-   Calibration at tt in the CI run of commit 53cd037, whole circuit as transistors with
+   Calibration at tt in the CI run of commit 1a9676e, whole circuit as transistors with
    the search in d_cosim (extracted core, calibration path schematic). Hold A tracks
    code 0 through the wait; from then on the two holds take turns as the pointer flips at
    each code that wins, up to code 8, after which hold A keeps code 8's level while hold
@@ -235,7 +241,7 @@ Plots
 
    Hold and latch offset of each of the 40 seeds at ss_cold and ff_hot, with the
    mean and 3 sigma bounds of the run and the limits, from the offset testbench in the
-   CI run of commit 53cd037 (schematic). The testbench ramps the tracking hold's level in
+   CI run of commit 1a9676e (schematic). The testbench ramps the tracking hold's level in
    steps of 0.6 to 0.75 mV and takes the trip midway between two strobes, so the offsets
    fall on a few discrete values.
 

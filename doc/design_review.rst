@@ -324,6 +324,18 @@ input bank, which are not built yet.
        seeds), ``hold_offset`` (40 seeds at ss_cold and ff_hot), ``hold_droop``
        (droop testbench at every corner), and the cal testbench at -28 and -22 dBm at each corner outside CI
        (``make cal-tone``, doc/crossings.rst).
+   * - R28
+     - The cal transient's det levels at ff_hot moved by up to 18 mV between reltols of
+       1e-4 and 1e-5, more than the 6 mV offset budget, and the best code's margin over
+       its neighbour with them.
+     - high
+     - The cal transient runs the trapezoidal rule at a reltol of 1e-6. At each corner
+       a run at 1e-7 that would check it within 1 mV did not finish in this session; the code,
+       ``held_error`` and the peak did not change (doc/crossings.rst). The droop
+       testbench adds the case with the other hold far below the kept one, which is
+       unmet (``hold_droop_far``, doc/failures.rst).
+     - the cal rows in CI at the converged settings, the convergence runs in
+       doc/crossings.rst, ``hold_droop`` and ``hold_droop_far``.
    * - R29
      - The detector's rise at ss, 85 C, 1.08 V moved from 422.8 to 429.3 mV when gear's
        20 ps step was halved, because gear damps the tone.

@@ -27,7 +27,7 @@ The calibration path then powers down and the LNA runs alone.
 ## Results
 
 Every figure below is the worst of the corners tt, ss_cold and ff_hot, as `.ci/run` on a
-clean clone of commit 53cd037 printed it (build/signoff/halow_lna/spec/table.md and
+clean clone of commit 1a9676e printed it (build/signoff/halow_lna/spec/table.md and
 build/signoff/lna_core/spec/table.md). In the column "netlist", "extracted" means that
 lna_core was extracted from its layout (capacitance only, coils attached as models) and
 the detector, holds and latch were schematics, while "schematic" means that the bench
@@ -43,11 +43,11 @@ temperature.
 | row | limit | worst | at | netlist |
 |---|---|---|---|---|
 | in-band gain after calibration, typical (function_tt) | at least 10 dB | 20.97 dB | tt | extracted |
-| in-band gain after calibration (function) | at least 10 dB | 20.08 dB | ss_cold | extracted |
+| in-band gain after calibration (function) | at least 10 dB | 19.89 dB | ss_cold | extracted |
 | calibration length (cal_cycles) | at most 80 cycles | 53 cycles | every corner | extracted |
-| gain peak after calibration (cal_peak) | 870 to 925 MHz | 901 to 902 MHz | every corner | extracted |
-| calibrated code against the AC best code (cal_code) | at most 1 LSB | 1 LSB | ss_cold | extracted |
-| held level at the strobe against det settled before it, worst code (held_error) | at most 1 mV | 0.143 mV | ss_cold | extracted |
+| gain peak after calibration (cal_peak) | 870 to 925 MHz | 892 to 901 MHz | ss_cold, tt | extracted |
+| calibrated code against the AC best code (cal_code) | at most 1 LSB | 0 LSB | every corner | extracted |
+| held level at the strobe against det settled before it, worst code (held_error) | at most 1 mV | 0.147 mV | ss_cold | extracted |
 | voltage gain, 863 to 930 MHz, best code and neighbours (gain) | at least 10 dB | 19.19 dB | ss_cold | extracted |
 | noise figure, 863 to 930 MHz (nf) | at most 6 dB | 3.53 dB | ff_hot | extracted |
 | input reflection, 863 to 930 MHz (s11) | at most -10 dB | -13.46 dB | ss_cold | extracted |
@@ -55,20 +55,22 @@ temperature.
 | stability factor mu, every code, 10 MHz to 20 GHz (stability) | at least 1 | 1.0017 | ss_cold | extracted |
 | hold and latch offset, mean and 3 sigma of 40 seeds (hold_offset) | within 6 mV | -2.97 to 3.92 mV | ff_hot, ss_cold | schematic |
 | the same with both inputs at 0.93 V, the top of the detector's range, 12 seeds (hold_offset_top) | within 6 mV | -0.53 to 4.67 mV | ss_cold | schematic |
-| droop of a hold that keeps its level for 16 codes, 2.4 us (hold_droop) | within 1.5 mV | -0.59 to 0.43 mV | ff_hot | schematic |
+| droop of a hold that keeps its level for 16 codes, 2.4 us, the other hold 5 mV below (hold_droop) | within 1.5 mV | -0.60 to 0.46 mV | ff_hot | schematic |
+| the same with the kept hold at the top and the other hold at 0.15 V (hold_droop_far) | within 1.5 mV | -3.63 mV, unmet | ff_hot | schematic |
 | IIP3, 899 and 901 MHz (iip3, stretch) | at least -15 dBm | -3.19 dBm | tt | extracted |
 | reverse gain, 863 to 930 MHz (reverse_gain, stretch) | at most -30 dB | -46.5 dB | ff_hot | extracted |
 | tuning span, code 0 to code 15 (bank_span) | at least 140 MHz | 150.8 MHz | ss_cold | extracted |
 | in-band tuning step (bank_step_min, bank_step_max) | 8 to 12 MHz | 8.20 to 11.76 MHz | ff_hot, ss_cold | extracted |
-| calibration supply with cal_en low (cal_path_off) | at most 1 uA | 0.24 uA | ff_hot | extracted |
+| calibration supply with cal_en low (cal_path_off) | at most 1 uA | 0.25 uA | ff_hot | extracted |
 | bank static current, code 15 less code 0 (bank_static) | -1 to 1 uA | -0.36 uA | ff_hot | extracted |
 | mirror ratio (mirror_ratio) | 15.68 to 16.32 | 15.92 | tt | extracted |
 | power, mean plus 3 sigma of 40 seeds (power_mismatch) | at most 1.0 mW | 0.957 mW | tt | extracted |
 | mirror ratio, mean and 3 sigma of 40 seeds (mirror_ratio_mismatch) | 14.4 to 17.6 | 14.87 to 17.13 | tt | extracted |
 | bias loop phase margin, 1 pF on ibias (bias_loop_margin) | at least 45 degrees | 58.3 degrees | ff_hot | extracted |
-| detector rise at the best code (detector_rise) | at least 400 mV | 422.8 mV | ss_cold, 85 C | extracted |
-| detector ripple (detector_ripple) | at most 1 mV | 0.73 mV | ff_hot, -20 C | extracted |
-| error 100 ns after the largest code step (detector_settling) | at most 1 mV | 0.60 mV | ss_cold, 85 C | extracted |
+| calibration supply 300 ns after cal_en over its settled value, from a supply ramp (detector_startup) | 0.95 to 1.05 | 0.998 | ss_cold | extracted |
+| detector rise at the best code (detector_rise) | at least 400 mV | 430.0 mV | ss_cold, 85 C | extracted |
+| detector ripple (detector_ripple) | at most 1 mV | 0.75 mV | ff_hot, -20 C | extracted |
+| error 100 ns after the largest code step (detector_settling) | at most 1 mV | 0.56 mV | ss_cold, 85 C | extracted |
 | tracking hold less det settled at the strobe (hold_acquisition) | at most 1 mV | 0.09 mV | ss_cold, 85 C | extracted |
 | hold pedestal, strobe to latch clock (hold_pedestal) | at most 0.5 mV | 0.14 mV | tt, -20 C | extracted |
 | voltage gain at 900 MHz, core alone, code 8 (core_gain) | at least 10 dB | 20.36 dB | ss_cold | extracted |
@@ -76,7 +78,7 @@ temperature.
 | model search, vos_mv at -6 and 6 mV, against the AC best code (model_offset) | at most 1 LSB | 1 LSB | ss_cold, -6 mV | model |
 | model bit error against one unit capacitance, model_bank testbench (model_bits) | at most 0.25 LSB | 0.0088 LSB | ff_hot | model |
 | model search at five resonance positions, vos_mv at -6 and 6 mV (model_positions) | at most 1 LSB | 1 LSB | every corner | model |
-| model detector level less the transistors', best code and two neighbours each side (model_detector) | at most 2 mV | 1.54 mV | ff_hot | model |
+| model detector level less the transistors', best code and two neighbours each side (model_detector) | at most 2 mV | 1.53 mV | ff_hot | model |
 | failures of the search's self-checking testbench, 768 trials (logic_bench) | 0 | 0 | no corner | RTL |
 | unknown outputs after reset, Icarus (logic_reset) | 0 | 0 | no corner | RTL |
 | routing and DRC violations of the stock flow (flow_violations) | 0 | 0 | slow, fast | routed |
@@ -90,14 +92,18 @@ many in bit 1 by the model_bits row, and the inverted comparison and the pointer
 never flips by the logic_bench row. doc/faults.rst gives each figure with and without
 its patch.
 
-The calibration chose code 8 at tt, 4 at ss_cold (the AC sweep's best is 5) and 13 at
-ff_hot, each in 53 cycles. held_error is met at every corner: 0.14 mV at tt, 0.14 mV at
-ss_cold and 0.13 mV at ff_hot. With two equal holds each level is acquired in the same
-way over two cycles and never copied, so the error is what remains of det's settling and
-the pedestal. With no offset the model's search picks the AC best code at every corner
-(5 at ss_cold), and with vos_mv at -6 mV at ss_cold it picks code 4, the code that the
-transistors chose there. signoff/pending is empty. The datasheet (doc/datasheet.rst) has
-the plots, and doc/crossings.rst the calibration at -28 and -22 dBm (`make cal-tone`).
+The calibration chose code 8 at tt, 5 at ss_cold and 13 at ff_hot, each in 53 cycles
+and each the AC sweep's best code. held_error is met at every corner: 0.14 mV at tt,
+0.15 mV at ss_cold and 0.13 mV at ff_hot. With two equal holds each level is acquired in
+the same way over two cycles and never copied, so the error is what remains of det's
+settling and the pedestal. The cal transient runs the trapezoidal rule at a reltol of
+1e-6 (see Solver settings below). The earlier runs, at gear and the configuration's
+reltol of 1e-4, chose code 4 at ss_cold, and at ff_hot their det at a strobe lay up to
+20.8 mV from a run with gear at 1e-6 (R28 of doc/design_review.rst). signoff/pending
+holds one row, ``hold_droop_far`` (-3.63 mV at ff_hot against 1.5 mV), so halow_lna
+ends at SIGNOFF OPEN. The datasheet (doc/datasheet.rst) has the plots, and
+doc/crossings.rst the calibration at -28 and -22 dBm (`make cal-tone`), the solver's
+convergence runs and the detector start-up at the crossings.
 
 ## Calibration path
 
@@ -116,30 +122,54 @@ The latch (cells/strongarm.sp) is a double-tail comparator with two integrating 
 pairs. An nMOS pair discharges two precharged nodes and a pMOS pair charges two
 discharged ones, both steer one regenerative stage, and an SR latch keeps dec. Both
 integrators' tails are cut once the stage has decided, which ends the kick on the holds
-early. One pair
-works wherever the other runs out of headroom, so the latch decides over the detector's
-whole output range, from near 0 V to its mirror's compliance about 0.15 V below vdd_cal.
-With the clock low every node is reset and only leakage flows.
+early. One pair works wherever the other runs out of headroom, so the latch decides over
+the detector's whole output range, from near 0 V to its mirror's compliance about 0.15 V
+below vdd_cal. With the clock low every node is reset and only leakage flows. While the
+clock is high the discharged nMOS integrator sits under both held gates. With the kept
+hold at the top of the range and the other hold at its bottom, the kept hold's input
+device carries the whole tail, and its gate current takes about 0.23 mV a code from the
+hold at ff_hot, so ``hold_droop_far`` is unmet (doc/failures.rst). A search meets that
+case only after the peak, where every later code lies far below the kept level.
 
 Both holds are the same cell (cells/sample_hold.sp): a bootstrapped nMOS switch of two
 devices in series, whose middle node is pulled to vdd_cal while holding, onto 1 pF of
 cap_cmim, with a 0.3 um pMOS dummy on the held node that gives back most of the switch's
 charge as it opens. The pedestal is 0.09 to 0.14 mV at every corner at -20 and 85 C
 (the detector testbench in the CI run of commit 53cd037, calibration path schematic).
-Both holds float for microseconds, so the offset
-and droop benches run their transients at a reltol of 1e-5 instead of the configuration's
-1e-4, whose Newton residual stays on a floating node as charge (doc/failures.rst), and
-every bench has 1 Tohm from each node to ground (rshunt), without which the operating
-point of a floating hold was lost at ss_cold.
+Both holds float for microseconds, so the offset bench runs its transient at a reltol
+of 1e-5 and the droop bench at 1e-6 with a 100 ps step limit, instead of the
+configuration's 1e-4, whose Newton residual stays on a floating node as charge
+(doc/failures.rst), and every bench has 1 Tohm from each node to ground (rshunt),
+without which the operating point of a floating hold was lost at ss_cold.
 
 The detector (cells/detector.sp) runs its square-law device from a bias that follows
 absolute temperature, two branches that differ by one gate-source drop across an rppd,
-with a start-up device, all switched by cal_en. Its load is an rsil resistor whose
+with a start-up device that also pulls the mirror gate off vdd_cal, all switched by
+cal_en. Its load is an rsil resistor whose
 resistance rises with temperature. Both make up for the fall of a square-law device's
 gain as the thermal voltage grows, so the rise holds 400 mV at slow process, 85 C and
 1.08 V, where the earlier detector rose 288 mV. A cascode on the detector's drain, biased
 by three gate-source drops, limits the drain only at high supply and when hot, where
-drain-induced barrier lowering would raise the gain with the supply.
+drain-induced barrier lowering would raise the gain with the supply. The detector
+testbench solves its transient with the trapezoidal rule at a 20 ps step, since gear
+damps the tone at that step.
+
+## Solver settings
+
+The cal transient (benches/cal_transient.sp) runs the trapezoidal rule at a reltol of
+1e-6 with KLU, about 600 k time points a corner. Gear damps the 900 MHz tone at the
+steps that a reltol of 1e-4 allows, and the trapezoidal rule's frequency warping at a
+coarser step shifts the tank's resonance by a fraction of a code, which skews det across
+the codes: at 1e-5 det at a strobe lay up to 2.2 mV from a run at 1e-6. A run at 1e-7 that would show 1e-6 converged within 1 mV did not finish in this session, so that check is still open (doc/crossings.rst).
+With KLU the operating point at ss_cold needs the iteration limits itl1 and itl6 at 2000
+at those tolerances. The detector testbench runs the trapezoidal rule at a 20 ps step,
+the droop testbench a reltol of 1e-6 with a 100 ps step limit, and the offset testbench
+1e-5 with 200 ps. In this landing the strobe levels of the cal transient and the
+detector, droop, start-up and power figures were each checked once at half the step or
+a tenth of the tolerance (doc/crossings.rst and doc/failures.rst; the power figures at
+tt and ff_hot did not move at a 0.5 ns step, runs build/run-power-full and
+build/run-power-half). The offset testbench's settings come from the earlier check that
+doc/failures.rst records, and the stretch row iip3 was not checked.
 
 ## Drawn core
 
@@ -277,28 +307,31 @@ crossings/halow_lna.toml, one testbench at a time (about 25 minutes). It is not 
 of CI. Give a run folder with `CROSSINGS_OUT=build/run-NAME`.
 
 `make case-startup` ran at ss_cold from a supply and reference ramp with reset held for
-4.1 us, on the circuits of commit fb27a8a (run build/run-startup,
-extracted core, calibration path schematic, about 54 minutes alone on one core). It
+4.1 us, on the circuits of commit fb27a8a with the cal transient at gear and a reltol of
+1e-4 (run build/run-startup, extracted core, calibration path schematic, about 54
+minutes alone on one core). It
 chose code 4 with 20.08 dB of in-band gain in 53 cycles, the peak at 902 MHz and
 held_error at 0.143 mV, the same as the CI run from a settled operating point, so the
 start-up wait holds at the slow corner with two equal holds.
 
-CI (`.ci/run` on a clean clone of commit 53cd037, with the locked limits beside it and an
-empty HOME) took 1279 s, about 21 minutes, on 8 cores with nothing else running, within
-the aim of 30 minutes; both configurations ended at SIGNOFF PASS. The same run on
-commits fb27a8a and 00f0f5d, whose circuits and benches are the same, took 1365 s and
-1555 s and printed the same results table. `make signoff` starts every configuration
-at once, halow_lna on 8 jobs and lna_core on 2 (`JOBS_<name>` in the Makefile), and
-prints each log whole once all have ended. The three calibration transients set the
-time: each held one core for 17.5 to 19 minutes, while the other testbenches of
-halow_lna shared its other five jobs, and the planted faults took 56 s after them. The levers that brought it from 2368 s (commit b854455) are: the search takes 53
-cycles instead of 69, the cal transient deck solves with KLU (in the deck, since KLU in
-the configuration's options breaks .noise), the bank's bit errors come from the short
-model_bank testbench instead of the whole model testbench under the bit-1 fault, the
-detector, offset and droop rows start first, the offset and droop transients run at a
-reltol of 1e-5 with a 200 ps step limit, and the offset and detector testbenches start
-closer to their measurement. A 40 ps step limit in the detector testbench, tried
-first, lowered the rise at ss_cold and 85 C from 422.8 to 388.3 mV and was not kept
-(doc/failures.rst). The calibration rows judge the whole circuit as transistors at
-every corner, so the cal transient cannot move into a make target; the cal bench's limit
-is 90 minutes.
+CI (`.ci/run` on a clean clone of commit 1a9676e, with the locked limits beside it and an
+empty HOME) passed in 3687 s, about 61 minutes, on 8 cores, against the aim of 30
+minutes. lna_core ended at SIGNOFF PASS and halow_lna at SIGNOFF OPEN, with
+``hold_droop_far`` its one open row. The machine was not quiet: ten cal transients of the
+convergence and tone runs ran beside it at a lower priority, and three at the same
+priority for its last eight minutes. The three calibration transients set the time. At
+a reltol of 1e-6 each takes about 600 k time points, and each took 3480 to 3551 s of
+analysis in that run, against 2870 s for the same transient in the convergence runs
+beside six others. The earlier transient at gear and 1e-4 took 164 k points and 17.5 to
+19 minutes, and CI then took 1279 s (commit 53cd037). Measured levers of the cal
+transient: the trapezoidal rule at 1e-5 takes 335 k points and 1474 s, but misses the
+convergence of the solver settings below by up to 2.2 mV; KLU takes about 40% off a
+transient of the extracted circuit (it stays in the deck, since KLU in the
+configuration's options breaks .noise); the 40 ps step limit does not bind at 1e-6,
+whose mean step is 4.6 ps. The saved vectors (14) were not varied. The cal rows come
+first in the locked limits, so the three transients start first, and every other row of
+halow_lna shares the other five jobs. The calibration rows judge the whole circuit as
+transistors at every corner, so the cal transient cannot move into a make target; the
+cal bench's limit is 90 minutes. `make signoff` starts every configuration at once,
+halow_lna on 8 jobs and lna_core on 2 (`JOBS_<name>` in the Makefile), and prints each
+log whole once all have ended.
