@@ -330,11 +330,12 @@ input bank, which are not built yet.
        its neighbour with them.
      - high
      - The cal transient runs the trapezoidal rule at a reltol of 1e-6. At each corner
-       a run at 1e-7 that would check it within 1 mV did not finish in this session; the code,
-       ``held_error`` and the peak did not change (doc/crossings.rst). The droop
+       a run at 1e-7 that would check it within 1 mV did not finish in this session. The
+       code, ``held_error`` and the peak were the same at 1e-5 and 1e-6
+       (doc/crossings.rst). The droop
        testbench adds the case with the other hold far below the kept one, which is
        unmet (``hold_droop_far``, doc/failures.rst).
-     - the cal rows in CI at the converged settings, the convergence runs in
+     - the cal rows in CI at trap and 1e-6, the convergence runs in
        doc/crossings.rst, ``hold_droop`` and ``hold_droop_far``.
    * - R29
      - The detector's rise at ss, 85 C, 1.08 V moved from 422.8 to 429.3 mV when gear's

@@ -500,7 +500,7 @@ Cal transient levels moved with the solver
    1.67 mV (ss_cold) and 2.17 mV (ff_hot) from a run at 1e-6, high below the peak and
    low above it, as the trapezoidal rule's frequency warping at a mean step of 8 ps
    would give. The cal transient now runs the trapezoidal rule at 1e-6 (about 600 k
-   points), checked against 1e-7 in doc/crossings.rst. At ss_cold every trapezoidal run
+   points); doc/crossings.rst holds its check against 1e-7. At ss_cold every trapezoidal run
    chose code 5, the AC best code, where gear at 1e-4 chose code 4.
 
 No operating point at a tight reltol with KLU
