@@ -202,8 +202,8 @@ slow and fast corners with a 5% derate (Search logic document).
 
 The calibration chose code 8 at tt, 5 at ss_cold and 13 at ff_hot, each in 53 cycles
 and each the best code of the AC sweep at its corner. The cal transient ran the
-trapezoidal rule at a reltol of 1e-6, whose check against a run at a tenth of that tolerance is in
-doc/crossings.rst. The earlier runs at gear and 1e-4
+trapezoidal rule at a reltol of 1e-6, at which det at each strobe is within 1 mV of a
+run at a tenth of that tolerance (doc/crossings.rst). The earlier runs at gear and 1e-4
 chose code 4 at ss_cold. The level of each hold at its strobe lay within 0.15 mV of det
 settled before that strobe at every corner (``held_error``). The detector rows ran at -20
 and 85 C at each corner, and their corner names the temperature.

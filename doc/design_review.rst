@@ -330,9 +330,8 @@ input bank, which are not built yet.
        its neighbour with them.
      - high
      - The cal transient runs the trapezoidal rule at a reltol of 1e-6. At each corner
-       a run at 1e-7 that would check it within 1 mV did not finish in this session. The
-       code, ``held_error`` and the peak were the same at 1e-5 and 1e-6
-       (doc/crossings.rst). The droop
+       det at every strobe lay within 0.50 mV of a run at 1e-7, and the code,
+       ``held_error`` and the peak did not change (doc/crossings.rst). The droop
        testbench adds the case with the other hold far below the kept one, which is
        unmet (``hold_droop_far``, doc/failures.rst).
      - the cal rows in CI at trap and 1e-6, the convergence runs in

@@ -160,7 +160,7 @@ The cal transient (benches/cal_transient.sp) runs the trapezoidal rule at a relt
 1e-6 with KLU, about 600 k time points a corner. Gear damps the 900 MHz tone at the
 steps that a reltol of 1e-4 allows, and the trapezoidal rule's frequency warping at a
 coarser step shifts the tank's resonance by a fraction of a code, which skews det across
-the codes: at 1e-5 det at a strobe lay up to 2.2 mV from a run at 1e-6. A run at 1e-7 that would show 1e-6 converged within 1 mV did not finish in this session, so that check is still open (doc/crossings.rst).
+the codes: at 1e-5 det at a strobe lay up to 2.2 mV from a run at 1e-6. At 1e-6 det at every strobe lay within 0.50 mV of a run at 1e-7 at each corner (0.43 mV at tt, 0.37 mV at ss_cold, 0.50 mV at ff_hot), and the code, held_error and the peak did not change (doc/crossings.rst).
 With KLU the operating point at ss_cold needs the iteration limits itl1 and itl6 at 2000
 at those tolerances. The detector testbench runs the trapezoidal rule at a 20 ps step,
 the droop testbench a reltol of 1e-6 with a 100 ps step limit, and the offset testbench
