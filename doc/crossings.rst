@@ -531,8 +531,11 @@ The tables give det averaged over the 5 ns before each strobe, in mV, as
 ``python3 -m halow.cal compare`` prints it from each run's strobes.txt. At 1e-5 det lay
 up to 1.87 mV (tt), 1.67 mV (ss_cold) and 2.17 mV (ff_hot) from the run at 1e-6, high
 below the peak and low above it, as if the tank's resonance had moved by a small part of
-a code. That is the trapezoidal rule's frequency warping, which falls with the square of
-the step. At 1e-6 det lay within 0.43 mV at tt, 0.37 mV at ss_cold, 0.50 mV at ff_hot of the run at 1e-7, inside the 1 mV that the convergence asks, and the cycles, the code and held_error (to 0.01 mV) were the same at every setting at each corner. The cal transient therefore runs at 1e-6.
+a code, which fits the trapezoidal rule's frequency warping, falling with the square of
+the step. At 1e-6 det lay within 0.43 mV at tt, 0.37 mV at ss_cold and 0.50 mV at ff_hot
+of the run at 1e-7, inside the 1 mV that the convergence asks, and the cycles, the code
+and held_error (to 0.01 mV) were the same at every setting at each corner. The cal
+transient therefore runs at 1e-6.
 
 The start-up device, added after these runs, moved det in the CI run of commit 1a9676e
 by +0.94 to +1.14 mV at every code at ff_hot, through its leakage, and by under 0.03 mV
