@@ -129,6 +129,11 @@ def strobe_levels(time, det, holds, tracks, strobe, latch_clock, vdd):
     return strobes, np.array(settled), np.array(held)
 
 
+def held_errors(settled, held):
+    """Each strobe's held level less det settled before it, in mV."""
+    return (held - settled) * 1e3
+
+
 def tone_amplitude(dbm, source_ohm=50.0):
     """Open-circuit peak of a source that makes dbm available into its own resistance."""
     watts = 1e-3 * 10 ** (dbm / 10)
@@ -200,7 +205,7 @@ def figures(folder, vdd, tone_dbm=TONE_DBM):
         "code_error": abs(chosen - best_code(centre)),
         "band_gain_db": float(rf.in_band(freq, gain).min()),
         "peak_mhz": float(freq[int(np.argmax(gain))] / 1e6),
-        "held_error_mv": float(np.abs(held - settled).max() * 1e3),
+        "held_error_mv": float(np.abs(held_errors(settled, held)).max()),
         "tone_dbm": tone_dbm,
     }
 

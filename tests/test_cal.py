@@ -81,9 +81,8 @@ def track_sequence(levels, hold_offsets, winners=None, step=50e-12):
 
 
 def held_errors(*waveforms):
-    """Each strobe's held level less det settled before it, in mV, as the cal bench reports it."""
     _, settled, held = cal.strobe_levels(*waveforms)
-    return (held - settled) * 1e3
+    return cal.held_errors(settled, held)
 
 
 def test_held_error_of_known_offset():
