@@ -169,7 +169,10 @@ detector, droop, start-up and power figures were each checked once at half the s
 a tenth of the tolerance (doc/crossings.rst and doc/failures.rst; the power figures at
 tt and ff_hot did not move at a 0.5 ns step, runs build/run-power-full and
 build/run-power-half). The offset testbench's settings come from the earlier check that
-doc/failures.rst records, and the stretch row iip3 was not checked.
+doc/failures.rst records. The stretch row iip3 was not checked, nor the model
+testbench's detector transient (benches/model_detector.sp), which still runs gear at the
+20 ps step at which the detector testbench's rise moved 6.5 mV, so the transistor levels
+that the model is fitted to and compared with are read through gear's damping.
 
 ## Drawn core
 
