@@ -1,16 +1,16 @@
 .subckt strongarm inp inn clk dec vdd_cal vss
 
 * clock inverter
-xclk_n clkb clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xclk_p clkb clk vdd_cal vdd_cal sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xclk_n clkb clki vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xclk_p clkb clki vdd_cal vdd_cal sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * nmos integrator
-xtail_n tail_n clk sink vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xreset_tn tail_n clk vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtail_n tail_n clki sink vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xreset_tn tail_n clki vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xin_np fall_p inp tail_n vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 xin_nn fall_n inn tail_n vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xpre_p fall_p clk vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpre_n fall_n clk vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpre_p fall_p clki vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpre_n fall_n clki vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * pmos integrator
 xtail_p tail_p clkb source vdd_cal sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -22,7 +22,7 @@ xdis_n rise_n clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 * pmos integrator into the falling nodes
 xcross_p fall_p rise_n foot vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xcross_n fall_n rise_p foot vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xfoot foot clk sink vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xfoot foot clki sink vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * integrators stop once the latch has decided
 xstop_na sink set_b stop_n vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -79,5 +79,37 @@ xw_set set_b vss cparasitic c=2f
 xw_reset reset_b vss cparasitic c=2f
 xw_dec dec vss cparasitic c=6f
 xw_dec_b dec_b vss cparasitic c=2f
+
+* self-timed clock: clki follows clk until the latch has decided, then falls and resets
+* the latch for the rest of the strobe, so that no input device sits with its channel
+* discharged under a held gate, whose gate current would drain a 1 pF hold. Drawn after
+* the devices above, so that each of those draws the same mismatch for a given seed
+* dcd = nand(set_b, reset_b), high once either output inverter has switched
+xdcd_pa dcd set_b vdd_cal vdd_cal sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdcd_pb dcd reset_b vdd_cal vdd_cal sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdcd_na dcd set_b dcd_mid vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdcd_nb dcd_mid reset_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* done_b = not(clk and (dcd or done)): set by a decision, cleared by clk low
+xdone_pc done_b clk vdd_cal vdd_cal sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdone_pd done_b dcd done_pm vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdone_pe done_pm done vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdone_nc done_b clk done_nm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdone_nd done_nm dcd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdone_ne done_nm done vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdone_in done done_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdone_ip done done_b vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* clki = and(clk, done_b); it drives what clk drove before, and the clock inverter above
+* takes clkb from it, so clki still rises before clkb falls
+xgate_pa clkg_b clk vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgate_pb clkg_b done_b vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgate_na clkg_b clk clkg_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgate_nb clkg_mid done_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* drives about 60 fF: the nmos tail, its reset, the precharge devices, foot and clock inverter
+xclki_n clki clkg_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xclki_p clki clkg_b vdd_cal vdd_cal sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xw_clki clki vss cparasitic c=10f
+xw_clkg clkg_b vss cparasitic c=2f
+xw_done done_b vss cparasitic c=2f
+xw_dcd dcd vss cparasitic c=2f
 
 .ends strongarm

@@ -268,25 +268,47 @@ Offset of a floating held input
 Kept hold drained by the input pair's gate current
    With the kept hold at the top of the detector's range and the other hold at 0.15 V,
    the kept hold's nMOS input device carries the whole integrator current. Once the
-   integrators stop, its source and drain stay discharged under the held gate for the
-   50 ns that the latch clock is high, and the gate current of that 32 um2 thin-oxide
-   device takes about 0.24 fC a code from the 1 pF hold at ff_hot (0.034 at tt, 0.006
-   at ss_cold). The droop testbench's far case (``hold_droop_far``) read -3.63 mV at
-   ff_hot against 1.5 mV (run build/run-droop-1e6-ff-100p), and the row stands in
-   signoff/pending. Read at 360 ns, as the other cases are, it also held a step of
-   about -2.2 mV from the latch's floating pMOS tail, which follows the lower input
-   down and couples onto the kept hold through the overlap of its input device, so the
-   far case reads the kept level at 440 ns, once the tracking hold has settled.
-   Two attempts, on scratch copies of the decks, were not kept:
+   integrators stopped, its source and drain stayed discharged under the held gate for
+   the 50 ns that the latch clock was high, and the gate current of that 32 um2
+   thin-oxide device took about 0.24 fC a code from the 1 pF hold at ff_hot (0.034 at
+   tt, 0.006 at ss_cold). The droop testbench's far case (``hold_droop_far``) read
+   -3.63 mV at ff_hot against 1.5 mV (run build/run-droop-1e6-ff-100p). Read at 360 ns,
+   as the other cases are, it also held a step of about -2.2 mV from the latch's
+   floating pMOS tail, which follows the lower input down and couples onto the kept
+   hold through the overlap of its input device, so the far case reads the kept level
+   at 440 ns, once the tracking hold has settled. Three attempts:
 
    1. A latch clock of three delay cells from the strobe (0.83 ns at ff_hot) in place
       of the whole strobe. The far case read -0.15 mV at ff_hot, but the offset
       testbench at ss_cold decides in 10 to 14 ns at its trip, longer than any such
-      pulse, and with eight cells its operating points at ss_cold failed.
+      pulse, and with eight cells its operating points at ss_cold failed. Not kept.
    2. Two pMOS that pull the nMOS integrator's tail up once the latch has decided
       (gates set_b and reset_b). The far case read +0.25 mV at ff_hot, but
       ``hold_offset_top`` at ss_cold moved from -0.99 to 5.80 mV to -0.72 to 7.12 mV
-      (mean and 3 sigma of the same 4 seeds), past its 6 mV limit.
+      (mean and 3 sigma of the same 4 seeds), past its 6 mV limit: the pull-up starts
+      while the outputs are still regenerating. Not kept.
+   3. A self-timed latch clock (kept). Inside the latch, clki is the strobe's clock
+      gated by a done flag that a NAND of set_b and reset_b sets and the clock's fall
+      clears; clki falls once either output inverter has switched and resets the whole
+      latch, tails and input devices included, for the rest of the strobe. The SR
+      latch holds the decision. In the offset testbench at ss_cold and 0.93 V (seeds
+      3 and 9, every strobe, transients rerun with the latch's nodes saved) dec and
+      dec_b were at their rails when the reset began, 0.65 ns after the NAND switched,
+      with decisions of 8.7 to 11.1 ns. The far case read
+      -0.265 mV at ff_hot (-0.262 mV with a 50 ps step limit), -0.046 mV at tt and
+      -0.026 mV at ss_cold; the near cases -0.161 to 0.490 mV at ff_hot (runs
+      build/run-droop-st-CORNER-FAR). The new devices come after the latch's other
+      devices in the netlist, so that every other device draws the same mismatch for
+      a given seed: over the same 40 seeds at 0.93 V and ss_cold, 37 offsets were
+      unchanged and 3 fell by one 0.8 mV step of the ramp (-0.47 to 5.28 mV, against
+      -0.58 to 5.51 mV before; runs build/run-offset-base40-top and
+      build/run-offset-st2-top, the latter on a scratch copy). A first cut, which took clkb from the gate before clki
+      so that clkb fell first, and a copy with the new devices first in the netlist
+      drew other mismatch for each seed. Over those two other sets of 40 seeds the
+      top-of-range offset read two seeds past the ramp's 6 mV, and -2.11 to 6.60 mV
+      (build/run-offset-st1-top and build/run-offset-st3-top, scratch copies);
+      the second of them has the same circuit as the kept one. The 12-seed row reads
+      -0.53 to 4.67 mV, so its margin depends on the draw (design review, notes).
 
 Layout
 ------
