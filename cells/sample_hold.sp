@@ -7,9 +7,11 @@ xn1 in boot mid vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 xn2 mid boot held vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * weak, so mid rises only after boot has fallen
 xpu mid sample vdd_cal vdd_cal sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* overlap and channel charge cancel most of the xn2 injection; at 0.7 um it gave +0.66 mV
-* at ff_hot and -20 C, at 0.35 um +0.20 mV, and without it -0.26 mV
-xdummy held sample_n held vdd_cal sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* overlap and channel charge give back most of the xn2 injection. Read once the switch
+* has opened and before the latch's own clock rises, the pedestal at 0.3 um was -0.32 to
+* -0.75 mV over the corners, at 0.6 um -0.08 to -0.36, at 0.7 um +0.00 to -0.24 and at
+* 0.8 um +0.08 to -0.11 mV
+xdummy held sample_n held vdd_cal sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
 * gate bootstrap
 * a transmission gate has no conductance near 0.55 V at 1.08 V, so the switch gate rides one supply above the input
