@@ -180,7 +180,7 @@ Results
 
 .. include:: datasheet_results.rst
 
-Every row comes from the CI run of commit 1a9676e, in which each testbench that holds
+Every row comes from the CI run of commit be3082e, in which each testbench that holds
 lna_core simulated it as extracted from its layout (capacitance only), with the coils
 attached as lumped models.
 Where the source reads "extracted core, calibration path schematic", the detector, holds
@@ -204,14 +204,14 @@ The calibration chose code 8 at tt, 5 at ss_cold and 13 at ff_hot, each in 53 cy
 and each the best code of the AC sweep at its corner. The cal transient ran the
 trapezoidal rule at a reltol of 1e-6, at which det at each strobe is within 1 mV of a
 run at a tenth of that tolerance (doc/crossings.rst). The earlier runs at gear and 1e-4
-chose code 4 at ss_cold. The level of each hold at its strobe lay within 0.15 mV of det
+chose code 4 at ss_cold. The level of each hold at its strobe lay within 0.13 mV of det
 settled before that strobe at every corner (``held_error``). The detector rows ran at -20
 and 85 C at each corner, and their corner names the temperature.
 
-``hold_droop_far`` is unmet: with the kept hold at the top of the detector's range and
-the other hold at 0.15 V, the kept hold lost 3.63 mV over 16 codes at ff_hot, through
-the gate current of the latch's nMOS input device (doc/failures.rst). It stands in
-signoff/pending.
+``hold_droop_far`` is met since the latch's clock became self-timed: the latch resets
+once it has decided, so the kept hold's nMOS input device no longer sits discharged
+under the held gate for the rest of the strobe. Before, the kept hold lost 3.63 mV over
+16 codes at ff_hot through that device's gate current (doc/failures.rst).
 
 Plots
 -----
@@ -219,18 +219,18 @@ Plots
 .. figure:: datasheet_gain.png
 
    Voltage gain from rfin to out at every code, one panel per corner, from the cal
-   testbench's AC sweeps in the CI run of commit 1a9676e (extracted core, calibration path
+   testbench's AC sweeps in the CI run of commit be3082e (extracted core, calibration path
    schematic). The heavy line is the code that the calibration chose at that corner.
 
 .. figure:: datasheet_nf_s11.png
 
    Noise figure (.noise) and S11 across the band at the calibrated code of each corner,
    with the specification's limits, from the noise and ac testbenches in the CI run of
-   commit 1a9676e (extracted core, calibration path schematic).
+   commit be3082e (extracted core, calibration path schematic).
 
 .. figure:: datasheet_calibration.png
 
-   Calibration at tt in the CI run of commit 1a9676e, whole circuit as transistors with
+   Calibration at tt in the CI run of commit be3082e, whole circuit as transistors with
    the search in d_cosim (extracted core, calibration path schematic). Hold A tracks
    code 0 through the wait; from then on the two holds take turns as the pointer flips at
    each code that wins, up to code 8, after which hold A keeps code 8's level while hold
@@ -241,7 +241,7 @@ Plots
 
    Hold and latch offset of each of the 40 seeds at ss_cold and ff_hot, with the
    mean and 3 sigma bounds of the run and the limits, from the offset testbench in the
-   CI run of commit 1a9676e (schematic). The testbench ramps the tracking hold's level in
+   CI run of commit be3082e (schematic). The testbench ramps the tracking hold's level in
    steps of 0.6 to 0.75 mV and takes the trip midway between two strobes, so the offsets
    fall on a few discrete values.
 
@@ -289,6 +289,13 @@ design and of its verification:
   capacitance nor self-resonance.
 - The hold and latch offset is untrimmed; its 3 sigma over 40 seeds is 3.9 mV at
   ss_cold, and 4.7 mV over 12 seeds with both inputs at the top of the detector's range.
+  That top-of-range figure depends on the draw: the same circuit with its latch devices
+  in another netlist order, so that each seed draws other mismatch, read -2.11 to
+  6.60 mV over 40 seeds, past the 6 mV bound, against -0.47 to 5.28 mV over 40 seeds in
+  the committed order (offset testbench at ss_cold, scratch runs outside CI). About
+  2 mV of the mean is a one-off step of hold A at the latch's first firing after the
+  operating point, which the offset testbench takes at A's strobe (doc/design_review.rst,
+  notes).
 - The model's gm for each code is fitted to the same whole-LNA AC runs with which its
   peak gain is then compared, so ``model_agreement`` checks the fit rather than a
   prediction.

@@ -332,8 +332,9 @@ input bank, which are not built yet.
      - The cal transient runs the trapezoidal rule at a reltol of 1e-6. At each corner
        det at every strobe lay within 0.50 mV of a run at 1e-7, and the code,
        ``held_error`` and the peak did not change (doc/crossings.rst). The droop
-       testbench adds the case with the other hold far below the kept one, which is
-       unmet (``hold_droop_far``, doc/failures.rst).
+       testbench adds the case with the other hold far below the kept one
+       (``hold_droop_far``); a self-timed latch clock meets it at -0.26 mV at ff_hot,
+       after two attempts that were not kept (doc/failures.rst).
      - the cal rows in CI at trap and 1e-6, the convergence runs in
        doc/crossings.rst, ``hold_droop`` and ``hold_droop_far``.
    * - R29
@@ -387,3 +388,22 @@ logic testbench's committed trials draw the exponent from 1.8 to 2.4. The testbe
 the earlier search, which copied det into one held hold, was run once by hand with 1.25
 to 1.3 (neighbours 4 to 5 mV apart) and had no failure; that run is not part of CI and
 was not repeated for the search with two equal holds.
+
+The offset with both inputs at the top of the detector's range has less margin than the
+12-seed ``hold_offset_top`` row suggests. The self-timed latch clock was checked with its
+new devices after the latch's others in the netlist, so that each seed draws the same
+mismatch as before: over 40 seeds at ss_cold and 0.93 V, 37 offsets were unchanged and 3
+fell by one 0.8 mV step (-0.47 to 5.28 mV, mean and 3 sigma). The same circuit with the
+new devices first draws other mismatch for each seed and read -2.11 to 6.60 mV over 40
+seeds, past the 6 mV bound; a first cut of the clock, with its own order, had two of 40
+seeds past the ramp's 6 mV. So the top-of-range 3 sigma lies near the bound whichever
+draw is taken, and the row's 12 seeds do not show it. About 2 mV of the mean is a
+one-off step of hold A rather than the latch: in the transient of seed 9 at 0.93 V the
+latch's kick reached about -50 mV on the strobed hold during the decision; after the
+latch's first firing since the operating point, at A's strobe, A ended 1.9 mV above det,
+while B, held at code 1 with the latch already cycling, ended 0.1 mV below det. At the
+trip of seeds 3 and 9 the latch flipped at held differences of +1.7 and -1.4 mV, against
+offsets of 4.0 and 0.8 mV read from det. The offset testbench fires the latch for the
+first time at A's strobe; whether the search's first strobe leaves its kept hold the same
+step, and whether firing the latch before A's strobe in the testbench is the closer
+stimulus, was not checked. It is the first lever for this margin.

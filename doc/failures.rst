@@ -216,6 +216,23 @@ Pedestal of an oversized dummy at ff_hot
    other sign. At 0.3 um the pedestal is 0.09 to 0.14 mV at every corner and both
    temperatures (schematic runs build/runs/det2-tt, det2-ss_cold and det2-ff_hot).
 
+Pedestal hidden by the latch clock's edge
+   With the latch's clock self-timed, the CI run of commit 51627a4 read ``hold_pedestal``
+   at 0.32 to 0.75 mV (0.75 mV at ff_hot and 85 C, against 0.5 mV), and ``held_error``
+   at 0.34 to 0.73 mV, against 0.09 to 0.14 mV before. The switch's pedestal had not
+   changed: rerun with the hold's nodes saved (ff_hot, 85 C), hold b fell 0.75 mV as
+   its switch opened in both circuits. The latch clock's rising edge then kicked both
+   holds up by about 1 mV, and with the clock buffer driving the latch's tail and
+   precharge devices directly, that edge had reached half swing when the testbench read
+   the hold, which cancelled most of the pedestal. The self-timed clock loads the buffer
+   with three small gates only, so its edge comes 0.06 ns sooner and the latch's own
+   clock rises two gates later, and the testbench now reads the pedestal alone. The
+   dummy had been sized against the cancelled figure. Widened from 0.3 to 0.8 um, it
+   gives -0.11 to +0.08 mV over the corners at -20 and 85 C (0.6 um: -0.08 to -0.36,
+   0.7 um: +0.00 to -0.24; scratch copies, detector testbench at every corner). At
+   ff_hot and 85 C the pedestal read 0.1055 mV at the testbench's 20 ps step and
+   0.1010 mV at 10 ps (the CI run of commit be3082e, and its deck rerun at half the step).
+
 Detector settling judged from an operating-point level
    The branch CI run of the sequence with two equal holds read 1.23 mV of
    ``detector_settling`` at ss_cold and 85 C on the extracted core, against 1 mV. In
@@ -307,7 +324,9 @@ Kept hold drained by the input pair's gate current
       drew other mismatch for each seed. Over those two other sets of 40 seeds the
       top-of-range offset read two seeds past the ramp's 6 mV, and -2.11 to 6.60 mV
       (build/run-offset-st1-top and build/run-offset-st3-top, scratch copies);
-      the second of them has the same circuit as the kept one. The 12-seed row reads
+      the second of them has the same circuit as the kept one. The new devices' leakage
+      raised ``cal_path_off`` at ff_hot from 0.248 to 0.274 uA (CI runs of commits
+      1a9676e and 51627a4). The 12-seed row reads
       -0.53 to 4.67 mV, so its margin depends on the draw (design review, notes).
 
 Layout

@@ -27,7 +27,7 @@ The calibration path then powers down and the LNA runs alone.
 ## Results
 
 Every figure below is the worst of the corners tt, ss_cold and ff_hot, as `.ci/run` on a
-clean clone of commit 1a9676e printed it (build/signoff/halow_lna/spec/table.md and
+clean clone of commit be3082e printed it (build/signoff/halow_lna/spec/table.md and
 build/signoff/lna_core/spec/table.md). In the column "netlist", "extracted" means that
 lna_core was extracted from its layout (capacitance only, coils attached as models) and
 the detector, holds and latch were schematics, while "schematic" means that the bench
@@ -47,21 +47,21 @@ temperature.
 | calibration length (cal_cycles) | at most 80 cycles | 53 cycles | every corner | extracted |
 | gain peak after calibration (cal_peak) | 870 to 925 MHz | 892 to 901 MHz | ss_cold, tt | extracted |
 | calibrated code against the AC best code (cal_code) | at most 1 LSB | 0 LSB | every corner | extracted |
-| held level at the strobe against det settled before it, worst code (held_error) | at most 1 mV | 0.147 mV | ss_cold | extracted |
+| held level at the strobe against det settled before it, worst code (held_error) | at most 1 mV | 0.128 mV | ff_hot | extracted |
 | voltage gain, 863 to 930 MHz, best code and neighbours (gain) | at least 10 dB | 19.19 dB | ss_cold | extracted |
 | noise figure, 863 to 930 MHz (nf) | at most 6 dB | 3.53 dB | ff_hot | extracted |
 | input reflection, 863 to 930 MHz (s11) | at most -10 dB | -13.46 dB | ss_cold | extracted |
 | LNA and bias power, calibration path off (power) | at most 1.0 mW | 0.894 mW | tt | extracted |
 | stability factor mu, every code, 10 MHz to 20 GHz (stability) | at least 1 | 1.0017 | ss_cold | extracted |
-| hold and latch offset, mean and 3 sigma of 40 seeds (hold_offset) | within 6 mV | -2.97 to 3.92 mV | ff_hot, ss_cold | schematic |
+| hold and latch offset, mean and 3 sigma of 40 seeds (hold_offset) | within 6 mV | -2.97 to 3.97 mV | ff_hot, ss_cold | schematic |
 | the same with both inputs at 0.93 V, the top of the detector's range, 12 seeds (hold_offset_top) | within 6 mV | -0.53 to 4.67 mV | ss_cold | schematic |
-| droop of a hold that keeps its level for 16 codes, 2.4 us, the other hold 5 mV below (hold_droop) | within 1.5 mV | -0.60 to 0.46 mV | ff_hot | schematic |
-| the same with the kept hold at the top and the other hold at 0.15 V (hold_droop_far) | within 1.5 mV | -3.63 mV, unmet | ff_hot | schematic |
+| droop of a hold that keeps its level for 16 codes, 2.4 us, the other hold 5 mV below (hold_droop) | within 1.5 mV | -0.17 to 0.52 mV | ff_hot | schematic |
+| the same with the kept hold at the top and the other hold at 0.15 V (hold_droop_far) | within 1.5 mV | -0.26 mV | ff_hot | schematic |
 | IIP3, 899 and 901 MHz (iip3, stretch) | at least -15 dBm | -3.19 dBm | tt | extracted |
 | reverse gain, 863 to 930 MHz (reverse_gain, stretch) | at most -30 dB | -46.5 dB | ff_hot | extracted |
 | tuning span, code 0 to code 15 (bank_span) | at least 140 MHz | 150.8 MHz | ss_cold | extracted |
 | in-band tuning step (bank_step_min, bank_step_max) | 8 to 12 MHz | 8.20 to 11.76 MHz | ff_hot, ss_cold | extracted |
-| calibration supply with cal_en low (cal_path_off) | at most 1 uA | 0.25 uA | ff_hot | extracted |
+| calibration supply with cal_en low (cal_path_off) | at most 1 uA | 0.27 uA | ff_hot | extracted |
 | bank static current, code 15 less code 0 (bank_static) | -1 to 1 uA | -0.36 uA | ff_hot | extracted |
 | mirror ratio (mirror_ratio) | 15.68 to 16.32 | 15.92 | tt | extracted |
 | power, mean plus 3 sigma of 40 seeds (power_mismatch) | at most 1.0 mW | 0.957 mW | tt | extracted |
@@ -72,7 +72,7 @@ temperature.
 | detector ripple (detector_ripple) | at most 1 mV | 0.75 mV | ff_hot, -20 C | extracted |
 | error 100 ns after the largest code step (detector_settling) | at most 1 mV | 0.56 mV | ss_cold, 85 C | extracted |
 | tracking hold less det settled at the strobe (hold_acquisition) | at most 1 mV | 0.09 mV | ss_cold, 85 C | extracted |
-| hold pedestal, strobe to latch clock (hold_pedestal) | at most 0.5 mV | 0.14 mV | tt, -20 C | extracted |
+| hold pedestal, strobe to latch clock (hold_pedestal) | at most 0.5 mV | 0.11 mV | ff_hot, 85 C | extracted |
 | voltage gain at 900 MHz, core alone, code 8 (core_gain) | at least 10 dB | 20.36 dB | ss_cold | extracted |
 | model peak gain less transistor peak gain (model_agreement) | -1 to 1 dB | -0.004 to 0.006 dB | ff_hot, ss_cold | model |
 | model search, vos_mv at -6 and 6 mV, against the AC best code (model_offset) | at most 1 LSB | 1 LSB | ss_cold, -6 mV | model |
@@ -93,15 +93,14 @@ never flips by the logic_bench row. doc/faults.rst gives each figure with and wi
 its patch.
 
 The calibration chose code 8 at tt, 5 at ss_cold and 13 at ff_hot, each in 53 cycles
-and each the AC sweep's best code. held_error is met at every corner: 0.14 mV at tt,
-0.15 mV at ss_cold and 0.13 mV at ff_hot. With two equal holds each level is acquired in
+and each the AC sweep's best code. held_error is met at every corner: 0.03 mV at tt,
+0.11 mV at ss_cold and 0.13 mV at ff_hot. With two equal holds each level is acquired in
 the same way over two cycles and never copied, so the error is what remains of det's
 settling and the pedestal. The cal transient runs the trapezoidal rule at a reltol of
 1e-6 (see Solver settings below). The earlier runs, at gear and the configuration's
 reltol of 1e-4, chose code 4 at ss_cold, and at ff_hot their det at a strobe lay up to
 20.8 mV from a run with gear at 1e-6 (R28 of doc/design_review.rst). signoff/pending
-holds one row, ``hold_droop_far`` (-3.63 mV at ff_hot against 1.5 mV), so halow_lna
-ends at SIGNOFF OPEN. The datasheet (doc/datasheet.rst) has the plots, and
+is empty, and both configurations end at SIGNOFF PASS. The datasheet (doc/datasheet.rst) has the plots, and
 doc/crossings.rst the calibration at -28 and -22 dBm (`make cal-tone`), the solver's
 convergence runs and the detector start-up at the crossings.
 
@@ -124,18 +123,42 @@ discharged ones, both steer one regenerative stage, and an SR latch keeps dec. B
 integrators' tails are cut once the stage has decided, which ends the kick on the holds
 early. One pair works wherever the other runs out of headroom, so the latch decides over
 the detector's whole output range, from near 0 V to its mirror's compliance about 0.15 V
-below vdd_cal. With the clock low every node is reset and only leakage flows. While the
-clock is high the discharged nMOS integrator sits under both held gates. With the kept
-hold at the top of the range and the other hold at its bottom, the kept hold's input
-device carries the whole tail, and its gate current takes about 0.23 mV a code from the
-hold at ff_hot, so ``hold_droop_far`` is unmet (doc/failures.rst). A search meets that
-case only after the peak, where every later code lies far below the kept level.
+below vdd_cal. With the clock low every node is reset and only leakage flows. The
+clock is self-timed inside the latch: a NAND of the two output inverters sets a done
+flag, which the strobe's fall clears, and the latch's own clock falls once it is set, so
+the whole latch resets about 0.65 ns after it has decided (8.7 to 11.1 ns after the clock
+at the ss_cold trip) and the SR latch holds dec for the rest of the strobe. Without it the
+discharged nMOS integrator sat under both held gates for the whole strobe; with the kept
+hold at the top of the range and the other at its bottom, the kept hold's input device
+carried the whole tail and its gate current took about 0.23 mV a code from the hold at
+ff_hot (``hold_droop_far`` -3.63 mV). With the self-timed clock that case reads
+-0.262 mV at ff_hot in the CI run of commit be3082e (doc/failures.rst).
+
+In reset the latch's pMOS tail floats a threshold above the lower input, and it couples
+onto each floating hold through its input device's overlap, about 0.3% of the tail's
+move. In the cal transients the kept hold, read 5 ns before each strobe, falls by up to
+0.19 mV a code after the peak, where the tracking hold falls by about 50 mV a code (tt
+and ss_cold of the CI runs of commits 1a9676e and 51627a4, read from cal_transient.txt
+with a scratch script). The
+droop testbench reads no such fall, because its tracking hold stays at one level. Run
+once with the tracking hold stepped down 100 mV a code for eight codes and then back to
+5 mV below the kept hold (tt, a scratch deck of the droop testbench's far case, run
+build/droop-reversal), the kept hold fell 0.33 mV a code and came back to within
+0.02 mV of where it started, so it is a shift and not lost charge. At a decision the
+tail is driven again, and what stays is about 0.3% of the difference between the tail's
+levels when the two holds were taken. For a close decision that is the step from the
+best code before the kept one to the kept one: about 0.1 mV for a step of 30 mV, an
+estimate from the coupling ratio above, not a run.
 
 Both holds are the same cell (cells/sample_hold.sp): a bootstrapped nMOS switch of two
 devices in series, whose middle node is pulled to vdd_cal while holding, onto 1 pF of
-cap_cmim, with a 0.3 um pMOS dummy on the held node that gives back most of the switch's
-charge as it opens. The pedestal is 0.09 to 0.14 mV at every corner at -20 and 85 C
-(the detector testbench in the CI run of commit 53cd037, calibration path schematic).
+cap_cmim, with a 0.8 um pMOS dummy on the held node that gives back most of the switch's
+charge as it opens. The pedestal is -0.11 to +0.08 mV at every corner at -20 and 85 C
+(the detector testbench in the CI run of commit be3082e, calibration path schematic),
+read once the switch has opened and before the latch's own clock rises. The dummy was
+0.3 um wide until the latch's clock became self-timed: till then the latch clock's
+rising edge, which kicks both holds up by about 1 mV, had reached half swing when the
+testbench read the hold, and hid a pedestal of -0.32 to -0.75 mV (doc/failures.rst).
 Both holds float for microseconds, so the offset bench runs its transient at a reltol
 of 1e-5 and the droop bench at 1e-6 with a 100 ps step limit, instead of the
 configuration's 1e-4, whose Newton residual stays on a floating node as charge
@@ -317,15 +340,14 @@ chose code 4 with 20.08 dB of in-band gain in 53 cycles, the peak at 902 MHz and
 held_error at 0.143 mV, the same as the CI run from a settled operating point, so the
 start-up wait holds at the slow corner with two equal holds.
 
-CI (`.ci/run` on a clean clone of commit 1a9676e, with the locked limits beside it and an
-empty HOME) passed in 3687 s, about 61 minutes, on 8 cores, against the aim of 30
-minutes. lna_core ended at SIGNOFF PASS and halow_lna at SIGNOFF OPEN, with
-``hold_droop_far`` its one open row. The machine was not quiet: ten cal transients of the
-convergence and tone runs ran beside it at a lower priority, and three at the same
-priority for its last eight minutes. The three calibration transients set the time. At
-a reltol of 1e-6 each takes about 600 k time points, and each took 3480 to 3551 s of
-analysis in that run, against 2870 s for the same transient in the convergence runs
-beside six others. The earlier transient at gear and 1e-4 took 164 k points and 17.5 to
+CI (`.ci/run` on a clean clone of commit be3082e, with the locked limits beside it and an
+empty HOME) passed in 2788 s, about 46 minutes, on 8 cores, against the aim of 30
+minutes. Both lna_core and halow_lna ended at SIGNOFF PASS, with signoff/pending empty.
+The machine ran one other ngspice job beside it, at a lower priority, for about 15
+minutes. The three calibration transients set the time: at a reltol of 1e-6 each took
+605 k to 618 k time points and 2639 to 2685 s of analysis in that run. The CI run of
+commit 1a9676e took 3687 s on a loaded machine, with 3480 to 3551 s for each transient.
+The earlier transient at gear and 1e-4 took 164 k points and 17.5 to
 19 minutes, and CI then took 1279 s (commit 53cd037). Measured levers of the cal
 transient: the trapezoidal rule at 1e-5 takes 335 k points and 1474 s, but misses the
 convergence of the solver settings below by up to 2.2 mV; KLU takes about 40% off a
