@@ -219,13 +219,14 @@ Pedestal of an oversized dummy at ff_hot
 Pedestal hidden by the latch clock's edge
    With the latch's clock self-timed, the CI run of commit 51627a4 read ``hold_pedestal``
    at 0.32 to 0.75 mV (0.75 mV at ff_hot and 85 C, against 0.5 mV), and ``held_error``
-   at 0.34 to 0.73 mV, against 0.09 to 0.14 mV before. The switch's pedestal had not
+   at 0.34 to 0.73 mV, against 0.09 to 0.14 and 0.13 to 0.15 mV in the CI run of commit
+   1a9676e. The switch's pedestal had not
    changed: rerun with the hold's nodes saved (ff_hot, 85 C), hold b fell 0.75 mV as
    its switch opened in both circuits. The latch clock's rising edge then kicked both
    holds up by about 1 mV, and with the clock buffer driving the latch's tail and
    precharge devices directly, that edge had reached half swing when the testbench read
    the hold, which cancelled most of the pedestal. The self-timed clock loads the buffer
-   with three small gates only, so its edge comes 0.06 ns sooner and the latch's own
+   with two small gates only, so its edge comes 0.06 ns sooner and the latch's own
    clock rises two gates later, and the testbench now reads the pedestal alone. The
    dummy had been sized against the cancelled figure. Widened from 0.3 to 0.8 um, it
    gives -0.11 to +0.08 mV over the corners at -20 and 85 C (0.6 um: -0.08 to -0.36,
