@@ -1,6 +1,6 @@
 .subckt strongarm inp inn clk dec vdd_cal vss
 
-* clock inverter
+* clock inverter, from the self-timed clock clki at the end of the cell
 xclk_n clkb clki vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xclk_p clkb clki vdd_cal vdd_cal sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -104,7 +104,8 @@ xgate_pa clkg_b clk vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0
 xgate_pb clkg_b done_b vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xgate_na clkg_b clk clkg_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xgate_nb clkg_mid done_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* drives about 60 fF: the nmos tail, its reset, the precharge devices, foot and clock inverter
+* drives the nmos tail, whose 1 x 4 um gate is most of its load, the tail reset, the precharge
+* devices, foot and the clock inverter
 xclki_n clki clkg_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xclki_p clki clkg_b vdd_cal vdd_cal sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xw_clki clki vss cparasitic c=10f

@@ -544,8 +544,9 @@ codes, on which the search decides, moved by under 0.03 mV.
 
 The self-timed latch clock (commit 51627a4) and the hold's wider dummy (commit be3082e)
 moved det at every strobe by at most 0.005 mV (the clock alone) and 0.009 mV (both) at
-each corner against the CI run of commit 1a9676e (``python3 -m halow.cal compare`` on the strobes.txt of the CI runs of
-1a9676e, 51627a4 and be3082e), and each chose the same code in 53 cycles.
+each corner against the CI run of commit 1a9676e (``python3 -m halow.cal compare`` on
+the strobes.txt of the CI runs of 1a9676e, 51627a4 and be3082e), and each chose the same
+code in 53 cycles.
 
 tt
 ^^

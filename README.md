@@ -127,7 +127,7 @@ below vdd_cal. With the clock low every node is reset and only leakage flows. Th
 clock is self-timed inside the latch: a NAND of the two output inverters sets a done
 flag, which the strobe's fall clears, and the latch's own clock falls once it is set, so
 the whole latch resets about 0.65 ns after it has decided (8.7 to 11.1 ns after the clock
-at the ss_cold trip) and the SR latch holds dec for the rest of the strobe. Without it the
+at the ss_cold trip, offset testbench at 0.93 V, schematic) and the SR latch holds dec for the rest of the strobe. Without it the
 discharged nMOS integrator sat under both held gates for the whole strobe; with the kept
 hold at the top of the range and the other at its bottom, the kept hold's input device
 carried the whole tail and its gate current took about 0.23 mV a code from the hold at
