@@ -195,8 +195,9 @@ the extracted core. Where a row has two limits, the least and the greatest figur
 the corners are given, with the corner of each.
 
 The model rows come from the Verilog-A model (model/halow_lna.va), fitted at each corner
-to the transistor AC at every code, the detector block alone at the tank amplitude and
-.noise at the best code, all from the same netlists. The logic rows come from the search
+to block runs from the same netlists (lna_core alone at every code, the load on out, the
+port, the detector block at the tank amplitude and one hold) with the coils as drawn, and
+compared with the whole LNA's AC and noise. The logic rows come from the search
 in Icarus, and the flow rows from the search after the stock OpenROAD flow, timed at the
 slow and fast corners with a 5% derate (Search logic document).
 
@@ -296,6 +297,3 @@ design and of its verification:
   2 mV of the mean is a one-off step of hold A at the latch's first firing after the
   operating point, which the offset testbench takes at A's strobe (doc/design_review.rst,
   notes).
-- The model's gm for each code is fitted to the same whole-LNA AC runs with which its
-  peak gain is then compared, so ``model_agreement`` checks the fit rather than a
-  prediction.

@@ -427,6 +427,18 @@ Channel noise straight into the tank
    now passes the same noise through the source coil's share of the loop, and gives
    3.90 dB. The rest of the gap is left in gamma, held at 1 and not fitted.
 
+Model fitted to the runs it was compared with
+   gm, the input network and the tank were fitted to the whole-LNA AC (model_ac) with
+   which model_agreement then compared the model, so the row read -0.004 to 0.006 dB and
+   could hardly fail. They now come from lna_core alone, the load on out and the port,
+   composed with the coils as drawn. The composed gain peaks within 0.17 dB and 1 MHz of
+   the whole LNA's at every code at tt, the rest being the ideal code drivers and DC
+   feeds of the block runs. The model's peak error at the AC best code is 0.06 dB at
+   tt, 0.10 dB at ss_cold and 0.02 dB at ff_hot, and 0.31 dB at worst over the codes.
+   gamma now comes from the core's short-circuit output noise, and the model's noise
+   figure lies 0.13 to 0.17 dB above the transistors' (build/run-model-tt,
+   build/run-model-ss_cold and build/run-model-ff_hot, signoff sim of the model bench).
+
 Two fault builds at once broke the PCell library
    The CI run of commit 2c43180 built the layouts of two planted faults at the same
    time, and one build stopped in the kit's PCell library, which writes its preprocessed

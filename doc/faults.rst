@@ -120,17 +120,15 @@ The patch turns the dummy unit of the bank, at row 1, column 2 of the array, int
 unit of bit 1, in the layout script and in the schematic together, so the drawn core still
 matches its schematic. Bit 1 then switches three units, and the step from code 7 to code 8
 nearly vanishes. The model_bank testbench (``python3 -m halow.model bank``) runs the
-model testbench's transistor AC at every code and its tank fit, fits one unit capacitance
-to the bank and then the capacitance of each bit by least squares over the 16 codes, and
-prints each bit's error in units. The one-unit fit absorbs a small part of the extra unit, so bit 1 reads 0.92
-units heavy and the other bits up to 0.18 units light. The faulty bank also moves the
-model's detector level 12.5 mV away from the transistors', which the ``model_detector``
-row misses as well.
+model testbench's block runs (lna_core alone at every code, the load on out and the port)
+and its tank fit, fits one unit capacitance to the bank and then the capacitance of each
+bit by least squares over the 16 codes, and prints each bit's error in units. The
+one-unit fit absorbs a small part of the extra unit, so bit 1 reads 0.93 units heavy and
+the other bits up to 0.18 units light. On the whole-LNA fit that this replaced, the
+faulty bank also moved the model's detector level 12.5 mV away from the transistors',
+which the ``model_detector`` row missed as well.
 
-The figures come from ``signoff sim signoff/halow_lna.toml model --corner tt`` on the
-extracted core, in build/run-model without the patch and in build/run-model-fault in a
-scratch copy with the patch applied and ``make model layout`` rerun, when the row was
-judged on the model testbench itself. The model_bank testbench runs the same AC and fit,
-and read 0.0085 LSB at tt without the patch (build/runs/mbank); with the patch it was
-run only by the faults check of CI.
+The figures come from ``signoff sim`` of the model_bank testbench at tt on the extracted
+core, in a scratch copy with the patch applied and ``make layout`` rerun
+(build/run-model-fault/bank), and without the patch (build/run-model-bank-tt, 0.0032 LSB).
 

@@ -48,14 +48,11 @@ module halow_lna(rfin, out, c3, c2, c1, c0, track_a, track_b, strobe, det, a, b,
     parameter real p_det = 1.3;
     parameter real tau_det = 20e-9;
 
-    // holds and latch
+    // holds and latch, with v_resolve the comparator's tanh width, a numerical setting
     parameter real r_switch = 3e3;
     parameter real c_hold = 1e-12;
     parameter real g_leak = 1e-12;
     parameter real vos_mv = 0.0;
-    // worst held-level error of the cal bench, 1.84 mV at ss_cold in the CI run of commit 7c5f13f,
-    // kept at every corner because a bench may not read another bench's result
-    parameter real held_error_mv = 1.84;
     parameter real v_resolve = 0.1e-3;
 
     real b0, b1, b2, b3, n, r_in, l_in, c_in, gm, c_tank, l_source, w, coil_mag;
@@ -123,14 +120,15 @@ module halow_lna(rfin, out, c3, c2, c1, c0, track_a, track_b, strobe, det, a, b,
         level = d_idle + k_det * pow(amplitude, p_det);
         I(det) <+ V(det) - level + tau_det * ddt(V(det));
 
-        // each hold follows det, low by the held-level error, while its track is high, and
-        // floats but for its leak while the track is low
+        // each hold follows det while its track is high, and floats but for its leak while the
+        // track is low. both holds are copies of one cell, so a held-level error shifts both
+        // alike and drops out of the comparison, and the model carries none.
         tracking_a = fraction(V(track_a), vdd);
-        I(a) <+ tracking_a * (V(a) - V(det) + held_error_mv * 1e-3) / r_switch;
+        I(a) <+ tracking_a * (V(a) - V(det)) / r_switch;
         I(a) <+ g_leak * (V(a) - V(det)) + c_hold * ddt(V(a));
 
         tracking_b = fraction(V(track_b), vdd);
-        I(b) <+ tracking_b * (V(b) - V(det) + held_error_mv * 1e-3) / r_switch;
+        I(b) <+ tracking_b * (V(b) - V(det)) / r_switch;
         I(b) <+ g_leak * (V(b) - V(det)) + c_hold * ddt(V(b));
 
         // strobe is a pin only: the comparison is continuous, and the search reads it as the

@@ -1,7 +1,10 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from halow import model
+from halow import model, wrdata
 from halow.wrdata import ReadoutError
 
 CODES = np.arange(16)
@@ -63,9 +66,9 @@ def test_step_response_needs_the_settled_window():
 def test_input_network_of_a_series_rlc():
     freq = np.linspace(863e6, 930e6, 68)
     omega = 2 * np.pi * freq
-    gate = 1 / (1j * omega * 1.6e-12 + 1 / model.R_BIAS)
+    gate = 1 / (1j * omega * 1.6e-12 + 1 / 20e3)
     zin = 46 + 1j * omega * 22e-9 + gate
-    r, l, c = model.input_network(freq, zin)
+    r, l, c = model.input_network(freq, zin, 20e3)
     assert r == pytest.approx(46, rel=1e-4)
     assert l == pytest.approx(22e-9, rel=1e-3) and c == pytest.approx(1.6e-12, rel=1e-3)
 
@@ -79,10 +82,16 @@ def test_tank_fit_of_a_known_tank():
         sweep = np.linspace(0.95, 1.05, 41) * centre
         freq.append(sweep)
         admittance.append(1 / model.tank_impedance(sweep, values, capacitance))
-    r_coil, l_tank, r_tank, fitted = model.tank(freq, admittance)
-    assert l_tank == pytest.approx(15e-9, rel=0.005)
-    assert r_coil == pytest.approx(10.0, rel=0.05) and r_tank == pytest.approx(3000, rel=0.05)
-    assert np.allclose(fitted, capacitances, rtol=0.005)
+    r_tank, fitted = model.tank(freq, admittance, 10.0, 15e-9)
+    assert r_tank == pytest.approx(3000, rel=1e-9)
+    assert np.allclose(fitted, capacitances, rtol=1e-9)
+
+
+def test_tank_fit_with_the_wrong_coil_fails():
+    sweep = np.linspace(0.95, 1.05, 41) * 900e6
+    admittance = 1 / model.tank_impedance(sweep, (10.0, 15e-9, 3000.0), 2e-12)
+    with pytest.raises(ReadoutError):
+        model.tank([sweep], [admittance], 10.0, 5e-9)
 
 
 @pytest.mark.parametrize("extra", [17e-15, -12e-15])
@@ -151,3 +160,146 @@ def test_search_code_of_a_finished_search():
 def test_search_run_that_breaks_the_sequence_fails(track_a, track_b, done):
     with pytest.raises(ReadoutError):
         model.search_code(search_table(track_a, track_b, done), 1.2, "search")
+
+
+CASES = Path(__file__).parent / "cases"
+COILS = CASES / "model_coils"
+OMEGA0 = 2 * np.pi * 900e6
+LINEAR_COILS = {frozenset(("rfin", "gate")): (17e-9, OMEGA0 * 17e-9 / 8),
+                frozenset(("src", "vss")): (5.7e-9, OMEGA0 * 5.7e-9 / 8),
+                frozenset(("vdd", "out")): (15e-9, OMEGA0 * 15e-9 / 8)}
+
+
+@pytest.mark.parametrize("text, value", [("17n", 17e-9), ("900meg", 9e8), ("2.5k", 2.5e3), ("1e-12", 1e-12),
+                                         ("5.7nH", 5.7e-9), ("8", 8.0)])
+def test_spice_number(text, value):
+    assert model.spice_number(text) == pytest.approx(value)
+
+
+def test_spice_number_rejects_an_expression():
+    with pytest.raises(ReadoutError):
+        model.spice_number("2*lg")
+
+
+def test_coils_of_the_project():
+    found = model.coils()
+    assert model.coil(found, "gate", "rfin") == pytest.approx((17e-9, OMEGA0 * 17e-9 / 8))
+    assert model.coil(found, "src", "vss") == pytest.approx((5.7e-9, OMEGA0 * 5.7e-9 / 8))
+    assert model.coil(found, "vdd", "out") == pytest.approx((15e-9, OMEGA0 * 15e-9 / 8))
+
+
+def test_coils_follow_the_cell_parameters_and_an_instance_q():
+    found = model.coils(COILS / "top.sp", COILS / "coil.sp", "top")
+    assert model.coil(found, "rfin", "gate") == pytest.approx((12e-9, OMEGA0 * 12e-9 / 8))
+    assert model.coil(found, "src", "vss") == pytest.approx((2.2e-9, OMEGA0 * 2.2e-9 / 10))
+    assert model.coil(found, "out", "vdd") == pytest.approx((9.5e-9, OMEGA0 * 9.5e-9 / 8))
+    with pytest.raises(ReadoutError):
+        model.coil(found, "gate", "src")
+
+
+def test_coils_need_the_known_loss_law():
+    with pytest.raises(ReadoutError):
+        model.coils(COILS / "top.sp", COILS / "coil_fixed_loss.sp", "top")
+    with pytest.raises(ReadoutError):
+        model.coils(COILS / "top.sp", COILS / "coil.sp", "halow_lna")
+
+
+def test_composed_blocks_match_the_whole_linear_lna(run_deck):
+    folder = run_deck("model_linear_lna.sp")
+    freq, core, load, port = model.block_ac(folder)
+    assert core.shape == (16, len(freq), 3, 3)
+    forward, tanks = model.compose(freq, core, load, port, LINEAR_COILS)
+    for code in model.CODES:
+        whole = wrdata.read(folder / f"forward_{code}.txt")
+        assert np.allclose(forward[code]["v(out)"], whole["v(whole_out)"], rtol=1e-5)
+        assert np.allclose(forward[code]["v(rfin)"], whole["v(rfin)"], rtol=1e-5)
+        assert np.allclose(forward[code]["i(port)"], -whole["i(vsrc)"], rtol=1e-5)
+        assert np.allclose(tanks[code][1], wrdata.read(folder / f"tank_{code}.txt")["v(whole_out)"], rtol=1e-5)
+    assert model.dc_block(freq, port) == pytest.approx(15e-12, rel=1e-6)
+    assert model.gate_bias(freq, core) == pytest.approx(20e3, rel=1e-4)
+
+
+def test_fit_of_the_composed_linear_lna(run_deck):
+    folder = run_deck("model_linear_lna.sp")
+    forward, tanks = model.compose(*model.block_ac(folder), LINEAR_COILS)
+    params, capacitances, amplitudes, gains = model.fit_ac(forward, tanks, LINEAR_COILS[frozenset(("vdd", "out"))], 16.0, 20e3)
+    # the bank steps by 50 fF, and cgd adds to every code alike
+    assert params["c_unit"] == pytest.approx(50e-15, rel=0.01)
+    assert np.allclose(np.diff(capacitances), 50e-15, rtol=0.02)
+    assert params["l_tank"] == 15e-9 and params["r_loss"] == 16.0
+    assert np.all(amplitudes > 0) and len(gains) == 16
+
+
+def test_block_tables_must_all_be_there(run_deck):
+    folder = run_deck("model_linear_lna.sp")
+    (folder / "blocks_src_7.txt").unlink()
+    with pytest.raises(ReadoutError):
+        model.block_ac(folder)
+
+
+def test_channel_noise_takes_off_the_output_conductance():
+    kt4 = 4 * 1.380649e-23 * 300.15
+    density = np.sqrt(kt4 * (0.8 * 9e-3 + 2e-4))
+    assert model.channel_noise(density, 2e-4 + 0.01j, 9e-3, 27.0) == pytest.approx(0.8, rel=1e-9)
+
+
+def test_channel_noise_below_the_output_conductance_fails():
+    kt4 = 4 * 1.380649e-23 * 300.15
+    with pytest.raises(ReadoutError):
+        model.channel_noise(np.sqrt(kt4 * 1e-4), 2e-4, 9e-3, 27.0)
+
+
+def test_hold_lag_of_a_first_order_hold():
+    time = np.linspace(0, 60e-9, 12001)
+    held = np.where(time < model.HOLD_STEP, 0.45, 0.46 - 0.01 * np.exp(-(time - model.HOLD_STEP) / 2.6e-9))
+    assert model.hold_lag(time, held) == pytest.approx(2.6e-9, rel=0.01)
+
+
+def test_hold_lag_needs_a_settled_hold():
+    time = np.linspace(0, 60e-9, 12001)
+    held = np.where(time < model.HOLD_STEP, 0.45, 0.46 - 0.01 * np.exp(-(time - model.HOLD_STEP) / 20e-9))
+    with pytest.raises(ReadoutError):
+        model.hold_lag(time, held)
+
+
+def test_hold_node_of_a_capacitor_with_a_leak():
+    freq = 10.0 ** np.arange(8)
+    impedance = 1 / (3e-12 + 2j * np.pi * freq * 1.01e-12)
+    assert model.hold_node(freq, impedance) == pytest.approx((1.01e-12, 3e-12))
+    with pytest.raises(ReadoutError):
+        model.hold_node(freq[1:], impedance[1:])
+
+
+def verilog_parameters():
+    text = (Path(model.ROOT) / "model/halow_lna.va").read_text()
+    return re.findall(r"parameter real (\w+)", text)
+
+
+def test_every_model_parameter_has_a_source():
+    names = verilog_parameters()
+    assert "held_error_mv" not in names
+    for name in names:
+        assert model.source(name)
+
+
+def test_the_card_passes_every_model_parameter():
+    card = (Path(model.ROOT) / "benches/model_card.sp").read_text()
+    passed = set(re.findall(r"(\w+)=\{", card))
+    assert set(verilog_parameters()) <= passed
+
+
+def test_a_parameter_without_a_source_fails(tmp_path):
+    with pytest.raises(ReadoutError):
+        model.write_params(tmp_path / "model_params.txt", {"r_tank": 5e3, "made_up": 1.0})
+    model.write_params(tmp_path / "model_params.txt", {"r_tank": 5e3, "gm_re": -3e-3})
+    lines = (tmp_path / "model_params.txt").read_text().splitlines()
+    assert lines[1].startswith("r_tank 5000 ") and lines[2].startswith("gm_re -0.003 blocks run")
+
+
+def test_gate_bias_needs_a_path_to_ground():
+    freq = np.linspace(750e6, 1150e6, 401)
+    core = np.zeros((16, len(freq), 3, 3), dtype=complex)
+    core[:, :, 0, 0] = 1j * 2 * np.pi * freq * 1e-12
+    core[:, :, 0, 1] = -core[:, :, 0, 0]
+    with pytest.raises(ReadoutError):
+        model.gate_bias(freq, core)

@@ -246,16 +246,35 @@ C with a transconductance, each moving with the tank's impedance at the tone (th
 path), and M1's current drives a parallel R, L and C(code) tank with one unit
 capacitance for the bank. The detector level at the tone is taken on the envelope from
 the tank amplitude through a local power law and one lag, so the search transient needs
-no RF simulation. The holds and latch carry the offset vos_mv and the held-level error.
+no RF simulation. The holds and latch carry the offset vos_mv. The two holds are copies
+of one cell, so a held-level error shifts both alike and the model carries none.
 
-The model testbench (`python3 -m halow.model`, a command bench) runs at its corner the
-transistor AC at every code, the detector block alone at the tank amplitude of the best
-code and its neighbours, and .noise at the best code, fits the model, and then runs the
-model's AC, its noise and the same cal_search in d_cosim with vos_mv from the row, at the
-corner's resonance and at five resonance positions over one LSB. The model_bank testbench
-(`python3 -m halow.model bank`) runs only the transistor AC and the tank fit, and prints
-the bank's bit errors, which the model_bits row judges. doc/failures.rst
-records how the fit reached its present form.
+The model testbench (`python3 -m halow.model`, a command bench) fits the model at its
+corner from block runs only, and then compares it with the whole LNA. The fit's inputs
+are listed below.
+
+| run | deck | what the fit takes from it |
+|---|---|---|
+| blocks | benches/model_blocks.sp | lna_core alone at its operating point (44 uA on ibias, ideal DC feeds through the coils' series resistance), its three-port impedance at gate, src and out at every code; the load on out (detector with cal_en low, mixer load); the RF port alone; the gate's resistance to ground (the real part of the core's gate current with its three ports driven alike, at 900 MHz); the core's short-circuit output noise at 900 MHz at every code |
+| detector_N | benches/model_detector.sp | the detector block with both holds at the tank amplitude of the block best code and its neighbours |
+| model_amplitude | benches/model_static.sp | the model's own amplitude, for the detector law |
+| hold | benches/model_hold.sp | one sample_hold alone: the capacitance and leak of the holding node, and its tracking lag at det's level |
+
+The coils are taken from cells/halow_lna.sp and cells/coil.sp as they are drawn there
+(LG, LS and LTANK with Q 8 at 900 MHz). The bench composes the whole LNA's AC response
+from the core's admittance matrix, the coils, the load and the port, and fits the input
+network, gm and the tank to it as before. gamma is the core's short-circuit output noise
+less the thermal noise of its own output conductance, which the tank's R already carries,
+over 4kT and the model's gm at the block best code. Every parameter and its source are
+written to model_params.txt in the run folder. The whole-LNA runs, model_ac
+(benches/model_ac.sp, gain at every code) and noise (benches/model_noise.sp, NF at the
+AC best code), feed no parameter. The bench then runs the model's AC, its noise and the
+same cal_search in d_cosim with vos_mv from the row, at the corner's resonance and at
+five resonance positions over one LSB. It prints peak_error_db (model peak gain less the
+whole LNA's at the AC best code), peak_error_worst_db (the code of the largest error),
+nf_db, model_nf_db and nf_error_db. The model_bank testbench (`python3 -m halow.model
+bank`) runs only the block runs and the tank fit, and prints the bank's bit errors, which
+the model_bits row judges. doc/failures.rst records how the fit reached its present form.
 
 ## Search logic and flow
 
