@@ -197,7 +197,11 @@ the corners are given, with the corner of each.
 The model rows come from the Verilog-A model (model/halow_lna.va), fitted at each corner
 to block runs from the same netlists (lna_core alone at every code, the load on out, the
 port, the detector block at the tank amplitude and one hold) with the coils as drawn, and
-compared with the whole LNA's AC and noise. The logic rows come from the search
+compared with the whole LNA's AC and noise. The model predicts the gain, resonance, noise
+figure and detector level against code, and the search's code under offset and between
+codes. Its peak gain is compared with the whole LNA's AC at the best code
+(``model_agreement``) and at every code (the worst printed beside it), and its noise
+figure with the transistors' at the best code. The logic rows come from the search
 in Icarus, and the flow rows from the search after the stock OpenROAD flow, timed at the
 slow and fast corners with a 5% derate (Search logic document).
 

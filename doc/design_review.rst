@@ -227,9 +227,8 @@ transients and the netlists, added these cases.
 
 A review of the third landing, with the detector, ac and noise testbenches at slow
 process, 85 C and 1.08 V, and the whole-circuit cal testbench at ss_cold with the tone
-3 dB above -25 dBm, added these cases. R18, R20 and R22 belong to the issue on the model
-fitted from block runs and the bias held against the supply, and R23 and R24 to the
-input bank, which are not built yet.
+3 dB above -25 dBm, added these cases. R23 and R24 belong to the input bank, which is
+not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -244,9 +243,13 @@ input bank, which are not built yet.
      - The model's gm for each code is fitted to the same whole-LNA AC runs with which
        ``model_agreement`` compares its peak gain.
      - high
-     - Not built yet: gm, the input network and the tank from runs of lna_core alone and
-       of the tank's admittance.
-     - not built yet (the issue on the model fitted from block runs).
+     - The model testbench fits gm, the input network and the tank to lna_core alone at
+       every code (its admittance matrix at gate, src and out), the load on out and the
+       port, composed with the coils as drawn. The whole LNA's AC and noise feed no
+       parameter.
+     - ``model_agreement`` at every corner on the whole LNA's AC, with the worst code's
+       error (``peak_error_worst_db``) and the noise figure error (``nf_error_db``)
+       printed beside it.
    * - R19
      - CI took 2368 s against its aim of 1800 s, set by the three cal transients.
      - medium
@@ -277,9 +280,12 @@ input bank, which are not built yet.
    * - R22
      - A model parameter, the held-level error, is a figure typed in from a CI run.
      - low
-     - Not built yet. Both holds now carry the same term, so it no longer favours one
-       side of a comparison.
-     - not built yet (the issue on the model fitted from block runs).
+     - The term is dropped. Both holds are copies of one cell, so a held-level error
+       shifts both alike, and held_error reads at most 0.13 mV at every corner. Every
+       other parameter comes from a run of the model testbench at its corner, a known
+       component value or a bench condition.
+     - model_params.txt in each model run folder, which names the source of every
+       parameter, and the unit test that fails on a parameter with no source.
    * - R23
      - A detector-driven input pass would run to the bank's smallest capacitance and
        fail S11.

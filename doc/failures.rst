@@ -557,6 +557,24 @@ Cal transient levels moved with the solver
    points); doc/crossings.rst holds its check against 1e-7. At ss_cold every trapezoidal run
    chose code 5, the AC best code, where gear at 1e-4 chose code 4.
 
+CI over its 30 minutes with the cal transient converged
+   Each cal transient at the trapezoidal rule and a reltol of 1e-6 takes about 606 k
+   time points and 2650 s, so CI cannot end in 30 minutes. The levers were measured on
+   20 ns segments of the tt deck of the CI run of commit be3082e, run by hand on one core
+   each. About 75% of the time is the kit's PSP evaluation (perf), and the time follows
+   the device count: with the holds and latch taken out (86 of 303 MOS devices) a
+   segment took 13.7 s against 18.7 s, with the same 4466 time points. The step is set
+   by the LNA's own tone. Taking out the detector, the holds and latch, the mixer load
+   or the code buffers, or simulating the core from its schematic, left 4460 to 4508
+   points. The trapezoidal rule's step follows the product of reltol and trtol only for
+   trtol under 1: trtol 1 and 7 at 1e-6 gave the same 4466 points, and reltol 1e-5 with
+   trtol 0.1 also gave 4466, with 12947 Newton iterations against 13129, so a looser
+   Newton tolerance at the same step saves nothing. Gear took 6111 points at 1e-6, the same
+   with maxord set to 2, 4 or 6. chgtol at 1e-12 took 13% of the points off and was not
+   checked for accuracy. None of these reaches the 40% that 30 minutes would need
+   without loosening the step, which the convergence check against 1e-7 forbids, so the
+   cal transient keeps its settings and CI its time.
+
 No operating point at a tight reltol with KLU
    Rerun at a reltol of 1e-5, the cal transient's operating point at ss_cold failed with
    "timestep too small" after gmin and source stepping. Without KLU it converged by

@@ -249,6 +249,11 @@ the tank amplitude through a local power law and one lag, so the search transien
 no RF simulation. The holds and latch carry the offset vos_mv. The two holds are copies
 of one cell, so a held-level error shifts both alike and the model carries none.
 
+The model predicts, at each corner and code, the gain against frequency and its peak,
+the resonance, the noise figure, the tank amplitude and the detector level at the tone,
+and the code that the search ends on under an offset and at resonance positions between
+codes, which the transistors cannot afford at every corner in CI.
+
 The model testbench (`python3 -m halow.model`, a command bench) fits the model at its
 corner from block runs only, and then compares it with the whole LNA. The fit's inputs
 are listed below.
@@ -307,17 +312,15 @@ corner.
 
 ## Tools
 
-The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, OpenVAF,
-Verilator, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts
-($FLOW_HOME), KLayout and its Python module, and Python 3 with the packages in
-requirements.txt. `.ci/run` stops at once when one of the tools is missing.
+The project needs the sign-off command `signoff`, which is installed on the machine and
+judges every row, together with ngspice 45 with d_cosim, OpenVAF, Verilator, Icarus
+Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts ($FLOW_HOME), KLayout
+and its Python module, and Python 3 with the packages in requirements.txt. `.ci/run`
+stops at once when one of the tools is missing. Only the last line of `signoff`,
+`SIGNOFF PASS`, means signed off; `SIGNOFF OPEN` means that everything that failed stands
+in `signoff/pending`, and the project's verdict is `SIGNOFF OPEN` while a row stands there.
 
 ## Use
-
-The project needs the sign-off command `signoff`, which is installed on the machine
-and judges every row. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN`
-means that everything that failed stands in `signoff/pending`. The project's verdict is
-`SIGNOFF OPEN` while a row stands there.
 
 Calibration at the typical corner, printing the chosen code, the cycle count and the
 in-band gain:
