@@ -8,14 +8,32 @@ xm1_0 m1_drain gate src vss sg13_lv_nmos w=30u l=0.13u ng=8 as=5.981p ad=5.7p ps
 xm1_1 m1_drain gate src vss sg13_lv_nmos w=30u l=0.13u ng=8 as=5.981p ad=5.7p ps=35.06u pd=33.04u
 xm1_2 m1_drain gate src vss sg13_lv_nmos w=30u l=0.13u ng=8 as=5.981p ad=5.7p ps=35.06u pd=33.04u
 xm1_3 m1_drain gate src vss sg13_lv_nmos w=30u l=0.13u ng=8 as=5.981p ad=5.7p ps=35.06u pd=33.04u
-* m2: 80 um keeps its drain load on the tank small and m1 above 0.45 V at 1.08 V
+* m2: 80 um keeps its drain load on the tank small and its gate-source drop low, which leaves
+* m1's drain at 0.44 V at tt and 0.33 V at ff_hot
 xm2 out cascode_gate m1_drain vss sg13_lv_nmos w=80u l=0.13u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 * cex: 1.45 pF, with cgs1 gives ct of about 1.53 pF for the input resonance at 897 MHz
 xcex gate src cap_cmim w=31u l=31u
 
-* cascode gate decoupling
+* cascode gate bias
+* two diodes fed from a copy of the reference hold the cascode gate near 0.98 V at tt, so
+* m1's drain and the mirror ratio no longer follow the supply. mp_1 keeps 0.1 V across it at
+* 1.08 V. at ss_cold it runs out of headroom and the gate sits just below vdd, as before.
+* mt: long, for 0.9 uA from mirror_gate that moves little with its drain voltage
+xmt reference_copy mirror_gate vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* mp: 1:1, long for output resistance
+xmp_0 reference_copy reference_copy vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp_1 cascode_bias reference_copy vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* mc: two diodes, each three fingers in series at m1's length, so the bias follows m1 and
+* m2 over process and temperature. one 0.5 um finger each gave the cascode gate a sigma of
+* 22 mV over 40 seeds, against 9 mV here, and the ratio moves by 8.5 a volt of it.
+xmc_0_0 cascode_bias cascode_bias cascode_0_1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmc_0_1 cascode_0_1 cascode_bias cascode_0_2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmc_0_2 cascode_0_2 cascode_bias cascode_mid vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmc_1_0 cascode_mid cascode_mid cascode_1_1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmc_1_1 cascode_1_1 cascode_mid cascode_1_2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmc_1_2 cascode_1_2 cascode_mid vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 * the rc keeps the gate quiet on chip whatever the supply impedance
-xrcg vdd cascode_gate vss rhigh w=0.5u l=5u
+xrcg cascode_bias cascode_gate vss rhigh w=0.5u l=5u
 xccg cascode_gate vss cap_cmim w=26u l=26u
 
 * bias mirror, ratio 16
@@ -23,7 +41,7 @@ xccg cascode_gate vss cap_cmim w=26u l=26u
 * two fingers gave a ratio sigma of 8%. stacking brings their current at m1's gate
 * voltage down to the reference. a source resistor doing the same set the ratio by its
 * own value and moved it by 15% at the resistor corners. the stacks pull less with drain
-* voltage than m1, so the ratio rises by 15% from 1.08 to 1.32 V.
+* voltage than m1, which is why the cascode gate is held against the supply.
 * m2r copies m2 at 1/16, so mb sees the drain voltage of m1 at every supply.
 * mq shifts the loop down from ibias to the diode node and keeps m2r saturated,
 * and md sinks the 1 to 2 uA of mq.
@@ -54,8 +72,9 @@ xmb_7_2 mirror_7_2 mirror_gate mirror_source vss sg13_lv_nmos w=3.75u l=0.13u ng
 xmb_8_0 mirror_drain mirror_gate mirror_8_1 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
 xmb_8_1 mirror_8_1 mirror_gate mirror_8_2 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
 xmb_8_2 mirror_8_2 mirror_gate mirror_source vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
-* about 27 ohm: trims the ratio to 15.9 for the dc drop across ls and the current of md
-xrmb mirror_source vss vss rppd w=6u l=0.5u
+* about 220 ohm: trims the ratio to 15.85 at m1's drain voltage of 0.44 V, where its
+* barrier lowering is weaker, and for the dc drop across ls and the current of md
+xrmb mirror_source vss vss rppd w=1u l=0.58u
 xm2r ibias cascode_gate mirror_drain vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * narrow and short for a source-gate drop of about 0.4 V, which keeps m2r saturated
 xmq mirror_gate mirror_drain ibias ibias sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -26,13 +26,16 @@ M2_FINGER_W = 5.0
 M2R_W = 5.0
 MQ_W = 1.0
 MD_W, MD_L = 0.5, 4.0
+TAP_W, TAP_L = 0.5, 8.0
+COPY_W, COPY_L = 1.0, 1.0
+STACK_W, STACK_SERIES = 1.5, 3
 CEX = 31.0
 CTANK = 30.15
 CCG = 26.0
 CGATE = 36.0
 RCG_L = 5.0
 RG_L = 6.7
-RMB_W, RMB_L = 6.0, 0.5
+RMB_W, RMB_L = 1.0, 0.58
 RZ_L = 2.0
 UNIT_CAP = 5.86
 SWITCH_W = 10.0
@@ -370,14 +373,14 @@ rect(METAL[3], first.left, 44.4, strings[-1].drains[-1].center().x + 0.145, 45.1
 rect(METAL[3], first.left, 44.4, first.left + 0.8, 54.1)
 rect(METAL[2], strings[0].source.left + 0.1, 35.13, strings[-1].source.left + 0.4, 35.43)
 
-# rmb under the first block, its far head on the tank's bottom plate
+# rmb under the first block, its near head under the sources' metal2 at 35.13 to 35.43,
+# its far head on the tank's bottom plate
 rmb_x = strings[0].source.left
-place("rppd", {"w": f"{RMB_W}u", "l": f"{RMB_L}u"}, rmb_x, 34.5)
-for index in range(4):
-    cut = rmb_x + 0.5 + index * 1.5
-    rect(CUT[1], cut, 35.185, cut + 0.19, 35.375)
-rect(METAL[5], rmb_x - 0.3, CTANK - 0.5, rmb_x + RMB_W + 0.3, 34.37)
-via(rmb_x, 32.3, rmb_x + RMB_W, 34.37, 1, 5)
+rmb_y = 35.0 - RMB_L
+place("rppd", {"w": f"{RMB_W}u", "l": f"{RMB_L}u"}, rmb_x, rmb_y)
+rect(CUT[1], rmb_x + RMB_W / 2 - 0.095, 35.185, rmb_x + RMB_W / 2 + 0.095, 35.375)
+rect(METAL[5], rmb_x - 0.3, CTANK - 0.5, rmb_x + RMB_W + 0.3, rmb_y - 0.13)
+via(rmb_x, 32.3, rmb_x + RMB_W, rmb_y - 0.13, 1, 5)
 
 # substrate tie for the right part of the row, on metal5 from the tank's bottom plate
 tie_x = strings[-1].strips[-1].right + 1.0
@@ -453,11 +456,73 @@ rect(METAL[5], 138.0, rz_y - 2.4, rz_x + 1.6, rz_y - 0.35)
 via(rz_x - 0.2, rz_y + RZ_L + 0.35, rz_x + 1.6, rz_y + RZ_L + 2.4, 1, 5)
 rect(METAL[5], rz_x - 0.2, rz_y + RZ_L + 0.35, cex_x, rz_y + RZ_L + 2.4)
 
+# cascode bias, between the cascode gate capacitor and cgate, with the pmos mirror below
+# the row of the tap and the diode stack
+copy_y, tap_y = 59.0, 66.0
+
+# pmos mirror in one well, sources and ntap on vdd
+copy_out = Mos(146.0, copy_y, COPY_W, 1, length=COPY_L, model="pmos")
+copy_diode = Mos(149.5, copy_y, COPY_W, 1, length=COPY_L, model="pmos")
+place("ntap1", {"w": "1u", "l": "1u"}, 152.0, copy_y)
+rect((31, 0), 145.69, copy_y - 0.31, 153.24, copy_y + COPY_W + 0.31)
+rect(METAL[1], copy_out.source.left, copy_out.source.bottom, 152.92, copy_out.source.top)
+rect(METAL[1], 152.08, copy_out.source.top - 0.4, 152.92, copy_y + 0.03)
+rect(METAL[1], copy_out.gate.left, copy_out.gate.bottom, copy_diode.gate.right, copy_out.gate.top)
+copy_drain = copy_diode.drains[0].center().x
+rect(METAL[1], copy_drain - 0.145, copy_y + COPY_W, copy_drain + 0.145, copy_diode.gate.top)
+rect(METAL[1], copy_diode.gate.right, copy_diode.gate.bottom, copy_drain + 0.145, copy_diode.gate.top)
+
+# tap from mirror_gate, its drain down to the diode of the mirror
+tap = Mos(142.5, tap_y, TAP_W, 1, length=TAP_L, gate_top=False)
+assert abs(tap.drains[0].center().x - copy_drain) < 0.01
+rect(METAL[2], copy_drain - 0.145, copy_y, copy_drain + 0.145, tap_y + TAP_W)
+via(143.3, tap.gate.bottom, 143.8, tap.gate.top, 1, 2)
+rect(METAL[2], 143.3, 55.0, 143.6, tap.gate.top)
+via(tap.source.left, tap.source.bottom, 143.2, tap.source.top, 1, 5)
+rect(METAL[5], 138.0, tap.source.bottom, 143.2, tap.source.top)
+
+# diode stack, mc_0 on mc_1, each a string of three fingers with its drain on the gate bar
+stack_top = Mos(153.3, tap_y, STACK_W, STACK_SERIES, series=STACK_SERIES, gate_top=False)
+stack_bottom = Mos(155.6, tap_y, STACK_W, STACK_SERIES, series=STACK_SERIES, gate_top=False)
+for diode in (stack_top, stack_bottom):
+    drain = diode.drains[0].center().x
+    rect(METAL[1], drain - 0.145, diode.gate.bottom, drain + 0.145, tap_y + 0.3)
+    rect(METAL[1], diode.gate.right, diode.gate.bottom, drain + 0.145, diode.gate.top)
+
+# cascode_mid on metal2 over the row, from the top string's sources to the bottom string's drain
+mid = stack_bottom.drains[0].center().x
+mid_left, mid_right = stack_top.source.left + 0.03, stack_top.source.left + 0.63
+via(mid_left, stack_top.source.bottom, mid_right, stack_top.source.top, 1, 2)
+rect(METAL[2], mid_left, stack_top.source.bottom, mid_right, 69.2)
+rect(METAL[2], mid_left, 68.9, mid + 0.145, 69.2)
+rect(METAL[2], mid - 0.145, tap_y + 0.3, mid + 0.145, 69.2)
+
+# bottom string's sources, with a substrate tie, up to the vss bar of rz
+vss_left, vss_right = stack_bottom.source.left, stack_bottom.source.left + 0.83
+via(vss_left, stack_bottom.source.bottom, vss_right, stack_bottom.source.top, 1, 5)
+rect(METAL[5], vss_left, stack_bottom.source.bottom, vss_right, 77.6)
+tie = ptap(156.6, 69.0)
+rect(METAL[1], tie[0], stack_bottom.source.top, tie[2], tie[1])
+
+# cascode_bias on metal4: mirror output, stack top, and down to the far head of rcg
+bias_lo, bias_hi = 62.7, 63.0
+out_drain = copy_out.drains[0].center().x
+top_drain = stack_top.drains[0].center().x
+rect(METAL[2], out_drain - 0.145, copy_y, out_drain + 0.145, bias_hi + 0.1)
+rect(METAL[2], top_drain - 0.145, bias_lo - 0.1, top_drain + 0.145, tap_y + STACK_W - 0.3)
+for drain in (out_drain, top_drain):
+    via(drain - 0.25, bias_lo - 0.1, drain + 0.25, bias_hi + 0.1, 2, 4)
+rect(METAL[4], 144.0, bias_lo, top_drain + 0.25, bias_hi)
+rect(METAL[4], 144.0, 48.9, 144.3, bias_hi)
+rect(METAL[4], 123.0, 48.9, 144.3, 49.2)
+rect(METAL[1], 123.02, 48.8, 123.48, 50.0 - 0.15)
+via(123.0, 48.8, 123.6, 49.4, 1, 4)
+
 # ports
 label("gate", 6, 126.0, 45.5, 130.0, 48.5)
 label("src", 3, 140.0, 37.5, 142.0, 39.7)
 label("out", 6, spine, 30.0, spine + 4.0, 34.0)
-label("vdd", 1, 123.02, 50.0 - 0.41, 123.48, 50.0 - 0.15)
+label("vdd", 1, 147.7, copy_out.source.bottom, 149.5, copy_out.source.top)
 label("ibias", 2, 120.0, 57.2, 121.0, 57.7)
 for net in BUS:
     depth = 1.0 + 0.8 * BUS.index(net)
