@@ -180,7 +180,7 @@ Results
 
 .. include:: datasheet_results.rst
 
-Every row comes from the CI run of commit be3082e, in which each testbench that holds
+Every row comes from the CI run of commit a0d4c7b, in which each testbench that holds
 lna_core simulated it as extracted from its layout (capacitance only), with the coils
 attached as lumped models.
 Where the source reads "extracted core, calibration path schematic", the detector, holds
@@ -205,8 +205,10 @@ figure with the transistors' at the best code. The logic rows come from the sear
 in Icarus, and the flow rows from the search after the stock OpenROAD flow, timed at the
 slow and fast corners with a 5% derate (Search logic document).
 
-The calibration chose code 8 at tt, 5 at ss_cold and 13 at ff_hot, each in 53 cycles
-and each the best code of the AC sweep at its corner. The cal transient ran the
+The calibration chose code 9 at tt, 5 at ss_cold and 13 at ff_hot, each in 53 cycles.
+At ss_cold and ff_hot that is the best code of the AC sweep. At tt codes 8 and 9 differ
+by 0.004 dB at 900 MHz in the AC sweep, and the detector put code 9 1.5 mV higher, so the
+chosen code is one LSB from the AC best, inside ``cal_code``. The cal transient ran the
 trapezoidal rule at a reltol of 1e-6, at which det at each strobe is within 1 mV of a
 run at a tenth of that tolerance (doc/crossings.rst). The earlier runs at gear and 1e-4
 chose code 4 at ss_cold. The level of each hold at its strobe lay within 0.13 mV of det
@@ -224,29 +226,29 @@ Plots
 .. figure:: datasheet_gain.png
 
    Voltage gain from rfin to out at every code, one panel per corner, from the cal
-   testbench's AC sweeps in the CI run of commit be3082e (extracted core, calibration path
+   testbench's AC sweeps in the CI run of commit a0d4c7b (extracted core, calibration path
    schematic). The heavy line is the code that the calibration chose at that corner.
 
 .. figure:: datasheet_nf_s11.png
 
    Noise figure (.noise) and S11 across the band at the calibrated code of each corner,
    with the specification's limits, from the noise and ac testbenches in the CI run of
-   commit be3082e (extracted core, calibration path schematic).
+   commit a0d4c7b (extracted core, calibration path schematic).
 
 .. figure:: datasheet_calibration.png
 
-   Calibration at tt in the CI run of commit be3082e, whole circuit as transistors with
+   Calibration at tt in the CI run of commit a0d4c7b, whole circuit as transistors with
    the search in d_cosim (extracted core, calibration path schematic). Hold A tracks
    code 0 through the wait; from then on the two holds take turns as the pointer flips at
-   each code that wins, up to code 8, after which hold A keeps code 8's level while hold
-   B tracks every later code. The small steps on both holds at each strobe are the
+   each code that wins, up to code 9, after which hold B keeps code 9's level while hold
+   A tracks every later code. The small steps on both holds at each strobe are the
    latch's kickback and the pedestal.
 
 .. figure:: datasheet_offset.png
 
    Hold and latch offset of each of the 40 seeds at ss_cold and ff_hot, with the
    mean and 3 sigma bounds of the run and the limits, from the offset testbench in the
-   CI run of commit be3082e (schematic). The testbench ramps the tracking hold's level in
+   CI run of commit a0d4c7b (schematic). The testbench ramps the tracking hold's level in
    steps of 0.6 to 0.75 mV and takes the trip midway between two strobes, so the offsets
    fall on a few discrete values.
 
@@ -285,9 +287,9 @@ Limitations
 Every row of the specification is met, and the pending list is empty. The limits of the
 design and of its verification:
 
-- Power is bounded at tt only. The mirror ratio rises with the supply, and the LNA and
-  bias draw 1.11 mW at ff_hot in the same CI run, and 1.113 mW at the crossing
-  ff_hot_wcs.
+- Power is bounded at tt only, at 1.08, 1.2 and 1.32 V. At 1.32 V the LNA and bias draw
+  0.988 mW, 12 uW under the bound, and 1.059 mW at mean plus 3 sigma of 40 seeds, which
+  no row bounds. They draw 0.919 mW at ff_hot in the same CI run.
 - Only lna_core is drawn. The detector, holds and latch are simulated as schematics,
   and the extraction of lna_core holds capacitance only, with no wire resistance.
 - The coils are series L and R with a Q of 8 at 900 MHz, with neither substrate

@@ -264,8 +264,13 @@ not built yet.
      - The LNA and bias draw 1.05 mW at tt and 1.32 V, since the mirror ratio follows
        the supply.
      - medium
-     - Not built yet.
-     - not built yet (the issue on the bias held against the supply).
+     - The cascode gate is held by two diodes fed from a copy of the reference rather
+       than tied to vdd, so M1's drain and the mirror ratio hold against the supply
+       (15.64 to 15.96 from 1.08 to 1.32 V at tt), and rmb is retrimmed for the lower
+       drain voltage.
+     - ``power_supply``, the power testbench at tt with the supply at 1.08 and 1.32 V,
+       at most 1.0 mW, beside ``power``, ``mirror_ratio``, the 40-seed rows and
+       ``bias_loop_margin``.
    * - R21
      - The sample copied det into the held hold from an older code's level, and the
        held level ended 1.97 mV low at ss_cold.
@@ -281,7 +286,8 @@ not built yet.
      - A model parameter, the held-level error, is a figure typed in from a CI run.
      - low
      - The term is dropped. Both holds are copies of one cell, so a held-level error
-       shifts both alike, and held_error reads at most 0.13 mV at every corner. Every
+       shifts both alike, and held_error reads at most 0.13 mV at every corner in the CI
+       run of commit a0d4c7b. Every
        other parameter comes from a run of the model testbench at its corner, a known
        component value or a bench condition.
      - model_params.txt in each model run folder, which names the source of every
@@ -413,3 +419,18 @@ offsets of 4.0 and 0.8 mV read from det. The offset testbench fires the latch fo
 first time at A's strobe; whether the search's first strobe leaves its kept hold the same
 step, and whether firing the latch before A's strobe in the testbench is the closer
 stimulus, was not checked. It is the first lever for this margin.
+
+The power_supply row has little margin at 1.32 V, and cannot have much more. At a fixed
+ratio the power grows with the supply, and the LNA's 44 uA reference times a ratio plus
+one of 17 at 1.32 V is already 0.987 mW, so the lower edge of the mirror_ratio band
+(15.68) would leave about 30 uW. Over 40 seeds at tt and 1.32 V the LNA and bias draw
+1.059 mW at mean plus 3 sigma (``signoff sim`` of the power testbench at tt with vdd at
+1.32 V, on the circuit of commit c5e71a9), which no row bounds, since the 40-seed rows
+run at 1.2 V.
+At ss_cold and 1.32 V, which no locked corner takes, the nominal circuit draws 1.011 mW,
+and with both holds at 0.6 V and cal_en low its calibration supply draws 30 uA, because
+the operating point leaves the latch's output SR latch at a balanced state (dec_b at
+0.64 V) that the transient keeps, while each of the 40 mismatch samples settles to a rail
+and draws about 1 nA (run build/run-power-ss132, ``signoff sim`` of the power testbench
+at ss_cold with vdd at 1.32 V). A latch in silicon leaves such a balanced state through
+noise, and none of these was changed.

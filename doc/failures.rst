@@ -431,13 +431,12 @@ Model fitted to the runs it was compared with
    gm, the input network and the tank were fitted to the whole-LNA AC (model_ac) with
    which model_agreement then compared the model, so the row read -0.004 to 0.006 dB and
    could hardly fail. They now come from lna_core alone, the load on out and the port,
-   composed with the coils as drawn. The composed gain peaks within 0.17 dB and 1 MHz of
-   the whole LNA's at every code at tt, the rest being the ideal code drivers and DC
-   feeds of the block runs. The model's peak error at the AC best code is 0.06 dB at
-   tt, 0.10 dB at ss_cold and 0.02 dB at ff_hot, and 0.31 dB at worst over the codes.
-   gamma now comes from the core's short-circuit output noise, and the model's noise
-   figure lies 0.13 to 0.17 dB above the transistors' (build/run-model-tt,
-   build/run-model-ss_cold and build/run-model-ff_hot, signoff sim of the model bench).
+   composed with the coils as drawn. On the circuit of commit 4a02b49 at tt the composed
+   gain peaked within 0.17 dB and 1 MHz of the whole LNA's at every code; the ideal code
+   drivers and DC feeds of the block runs are the likely rest, which was not traced. In the CI run of commit a0d4c7b the model's peak error at the
+   AC best code is 0.06 dB at tt, 0.10 dB at ss_cold and 0.02 dB at ff_hot, and 0.26 dB
+   at worst over the codes. gamma now comes from the core's short-circuit output noise,
+   and the model's noise figure lies 0.13 to 0.17 dB above the transistors'.
 
 Two fault builds at once broke the PCell library
    The CI run of commit 2c43180 built the layouts of two planted faults at the same

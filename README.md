@@ -27,7 +27,7 @@ The calibration path then powers down and the LNA runs alone.
 ## Results
 
 Every figure below is the worst of the corners tt, ss_cold and ff_hot, as `.ci/run` on a
-clean clone of commit be3082e printed it (build/signoff/halow_lna/spec/table.md and
+clean clone of commit a0d4c7b printed it (build/signoff/halow_lna/spec/table.md and
 build/signoff/lna_core/spec/table.md). In the column "netlist", "extracted" means that
 lna_core was extracted from its layout (capacitance only, coils attached as models) and
 the detector, holds and latch were schematics, while "schematic" means that the bench
@@ -42,58 +42,62 @@ temperature.
 
 | row | limit | worst | at | netlist |
 |---|---|---|---|---|
-| in-band gain after calibration, typical (function_tt) | at least 10 dB | 20.97 dB | tt | extracted |
-| in-band gain after calibration (function) | at least 10 dB | 19.89 dB | ss_cold | extracted |
+| in-band gain after calibration, typical (function_tt) | at least 10 dB | 20.76 dB | tt | extracted |
+| in-band gain after calibration (function) | at least 10 dB | 20.36 dB | ss_cold | extracted |
 | calibration length (cal_cycles) | at most 80 cycles | 53 cycles | every corner | extracted |
-| gain peak after calibration (cal_peak) | 870 to 925 MHz | 892 to 901 MHz | ss_cold, tt | extracted |
-| calibrated code against the AC best code (cal_code) | at most 1 LSB | 0 LSB | every corner | extracted |
-| held level at the strobe against det settled before it, worst code (held_error) | at most 1 mV | 0.128 mV | ff_hot | extracted |
-| voltage gain, 863 to 930 MHz, best code and neighbours (gain) | at least 10 dB | 19.19 dB | ss_cold | extracted |
-| noise figure, 863 to 930 MHz (nf) | at most 6 dB | 3.53 dB | ff_hot | extracted |
-| input reflection, 863 to 930 MHz (s11) | at most -10 dB | -13.46 dB | ss_cold | extracted |
-| LNA and bias power, calibration path off (power) | at most 1.0 mW | 0.894 mW | tt | extracted |
+| gain peak after calibration (cal_peak) | 870 to 925 MHz | 893 to 903 MHz | tt and ss_cold, ff_hot | extracted |
+| calibrated code against the AC best code (cal_code) | at most 1 LSB | 1 LSB | tt | extracted |
+| held level at the strobe against det settled before it, worst code (held_error) | at most 1 mV | 0.130 mV | ff_hot | extracted |
+| voltage gain, 863 to 930 MHz, best code and neighbours (gain) | at least 10 dB | 19.67 dB | ss_cold | extracted |
+| noise figure, 863 to 930 MHz (nf) | at most 6 dB | 3.74 dB | ff_hot | extracted |
+| input reflection, 863 to 930 MHz (s11) | at most -10 dB | -13.77 dB | ff_hot | extracted |
+| LNA and bias power, calibration path off (power) | at most 1.0 mW | 0.891 mW | tt | extracted |
+| the same at 1.08 and 1.32 V (power_supply) | at most 1.0 mW | 0.792 and 0.988 mW | tt | extracted |
 | stability factor mu, every code, 10 MHz to 20 GHz (stability) | at least 1 | 1.0017 | ss_cold | extracted |
 | hold and latch offset, mean and 3 sigma of 40 seeds (hold_offset) | within 6 mV | -2.97 to 3.97 mV | ff_hot, ss_cold | schematic |
 | the same with both inputs at 0.93 V, the top of the detector's range, 12 seeds (hold_offset_top) | within 6 mV | -0.53 to 4.67 mV | ss_cold | schematic |
 | droop of a hold that keeps its level for 16 codes, 2.4 us, the other hold 5 mV below (hold_droop) | within 1.5 mV | -0.17 to 0.52 mV | ff_hot | schematic |
 | the same with the kept hold at the top and the other hold at 0.15 V (hold_droop_far) | within 1.5 mV | -0.26 mV | ff_hot | schematic |
-| IIP3, 899 and 901 MHz (iip3, stretch) | at least -15 dBm | -3.19 dBm | tt | extracted |
-| reverse gain, 863 to 930 MHz (reverse_gain, stretch) | at most -30 dB | -46.5 dB | ff_hot | extracted |
+| IIP3, 899 and 901 MHz (iip3, stretch) | at least -15 dBm | -3.61 dBm | tt | extracted |
+| reverse gain, 863 to 930 MHz (reverse_gain, stretch) | at most -30 dB | -48.3 dB | ff_hot | extracted |
 | tuning span, code 0 to code 15 (bank_span) | at least 140 MHz | 150.8 MHz | ss_cold | extracted |
-| in-band tuning step (bank_step_min, bank_step_max) | 8 to 12 MHz | 8.20 to 11.76 MHz | ff_hot, ss_cold | extracted |
+| in-band tuning step (bank_step_min, bank_step_max) | 8 to 12 MHz | 8.26 to 11.76 MHz | ff_hot, ss_cold | extracted |
 | calibration supply with cal_en low (cal_path_off) | at most 1 uA | 0.27 uA | ff_hot | extracted |
 | bank static current, code 15 less code 0 (bank_static) | -1 to 1 uA | -0.36 uA | ff_hot | extracted |
-| mirror ratio (mirror_ratio) | 15.68 to 16.32 | 15.92 | tt | extracted |
-| power, mean plus 3 sigma of 40 seeds (power_mismatch) | at most 1.0 mW | 0.957 mW | tt | extracted |
-| mirror ratio, mean and 3 sigma of 40 seeds (mirror_ratio_mismatch) | 14.4 to 17.6 | 14.87 to 17.13 | tt | extracted |
-| bias loop phase margin, 1 pF on ibias (bias_loop_margin) | at least 45 degrees | 58.3 degrees | ff_hot | extracted |
+| mirror ratio (mirror_ratio) | 15.68 to 16.32 | 15.84 | tt | extracted |
+| power, mean plus 3 sigma of 40 seeds (power_mismatch) | at most 1.0 mW | 0.956 mW | tt | extracted |
+| mirror ratio, mean and 3 sigma of 40 seeds (mirror_ratio_mismatch) | 14.4 to 17.6 | 14.72 to 17.07 | tt | extracted |
+| bias loop phase margin, 1 pF on ibias (bias_loop_margin) | at least 45 degrees | 61.6 degrees | ff_hot | extracted |
 | calibration supply 300 ns after cal_en over its settled value, from a supply ramp (detector_startup) | 0.95 to 1.05 | 0.998 | ss_cold | extracted |
-| detector rise at the best code (detector_rise) | at least 400 mV | 430.0 mV | ss_cold, 85 C | extracted |
-| detector ripple (detector_ripple) | at most 1 mV | 0.75 mV | ff_hot, -20 C | extracted |
-| error 100 ns after the largest code step (detector_settling) | at most 1 mV | 0.56 mV | ss_cold, 85 C | extracted |
-| tracking hold less det settled at the strobe (hold_acquisition) | at most 1 mV | 0.09 mV | ss_cold, 85 C | extracted |
+| detector rise at the best code (detector_rise) | at least 400 mV | 460.1 mV | ss_cold, 85 C | extracted |
+| detector ripple (detector_ripple) | at most 1 mV | 0.66 mV | ff_hot, -20 C | extracted |
+| error 100 ns after the largest code step (detector_settling) | at most 1 mV | 0.52 mV | ss_cold, 85 C | extracted |
+| tracking hold less det settled at the strobe (hold_acquisition) | at most 1 mV | 0.10 mV | ss_cold, 85 C | extracted |
 | hold pedestal, strobe to latch clock (hold_pedestal) | at most 0.5 mV | 0.11 mV | ff_hot, 85 C | extracted |
-| voltage gain at 900 MHz, core alone, code 8 (core_gain) | at least 10 dB | 20.36 dB | ss_cold | extracted |
-| model peak gain less transistor peak gain (model_agreement) | -1 to 1 dB | -0.004 to 0.006 dB | ff_hot, ss_cold | model |
+| voltage gain at 900 MHz, core alone, code 8 (core_gain) | at least 10 dB | 20.53 dB | ff_hot | extracted |
+| model peak gain less the whole LNA's, AC best code (model_agreement) | -1 to 1 dB | 0.016 to 0.101 dB | ff_hot, ss_cold | model |
 | model search, vos_mv at -6 and 6 mV, against the AC best code (model_offset) | at most 1 LSB | 1 LSB | ss_cold, -6 mV | model |
-| model bit error against one unit capacitance, model_bank testbench (model_bits) | at most 0.25 LSB | 0.0088 LSB | ff_hot | model |
+| model bit error against one unit capacitance, model_bank testbench (model_bits) | at most 0.25 LSB | 0.0044 LSB | ff_hot | model |
 | model search at five resonance positions, vos_mv at -6 and 6 mV (model_positions) | at most 1 LSB | 1 LSB | every corner | model |
-| model detector level less the transistors', best code and two neighbours each side (model_detector) | at most 2 mV | 1.53 mV | ff_hot | model |
+| model detector level less the transistors', best code and two neighbours each side (model_detector) | at most 2 mV | 1.03 mV | tt | model |
 | failures of the search's self-checking testbench, 768 trials (logic_bench) | 0 | 0 | no corner | RTL |
 | unknown outputs after reset, Icarus (logic_reset) | 0 | 0 | no corner | RTL |
 | routing and DRC violations of the stock flow (flow_violations) | 0 | 0 | slow, fast | routed |
 | worst setup slack, 5% derate (flow_setup) | at least 0 ns | 38.1 ns | slow | routed |
 | worst hold slack, 5% derate (flow_hold) | at least 0 ns | 0.107 ns | fast | routed |
 
-lna_core passed DRC, LVS (88 devices and 14 ports) and extraction in the same run, with
+lna_core passed DRC, LVS (97 devices and 14 ports) and extraction in the same run, with
 an area of 24683 um2. The five planted faults were caught: the missing bank via by LVS
 of lna_core, the bank resistor returned to its bit by the bank_static row, one unit too
 many in bit 1 by the model_bits row, and the inverted comparison and the pointer that
 never flips by the logic_bench row. doc/faults.rst gives each figure with and without
 its patch.
 
-The calibration chose code 8 at tt, 5 at ss_cold and 13 at ff_hot, each in 53 cycles
-and each the AC sweep's best code. held_error is met at every corner: 0.03 mV at tt,
+The calibration chose code 9 at tt, 5 at ss_cold and 13 at ff_hot, each in 53 cycles.
+At ss_cold and ff_hot that is the AC sweep's best code. At tt the resonance now falls
+between codes 8 and 9, whose gains at 900 MHz differ by 0.004 dB in the AC sweep, and the
+detector put code 9 1.5 mV above code 8, so the chosen code is one LSB from the AC best,
+inside the cal_code row. held_error is met at every corner: 0.03 mV at tt,
 0.11 mV at ss_cold and 0.13 mV at ff_hot. With two equal holds each level is acquired in
 the same way over two cycles and never copied, so the error is what remains of det's
 settling and the pedestal. The cal transient runs the trapezoidal rule at a reltol of
@@ -230,13 +234,27 @@ violation and on a missing or unreadable file. It found no violation on the core
 
 ## Bias mirror
 
-The mirror device is nine strings of three M1 fingers in series with a 27 ohm rppd,
+The mirror device is nine strings of three M1 fingers in series with a 220 ohm rppd,
 and M1 is four devices of eight fingers, so the ratio sigma fell from 8% to about 3%
-over 40 seeds. The stacked strings follow their drain voltage less than M1 does, so the
-ratio rises from 14.8 at 1.08 V to 17.1 at 1.32 V at tt. No row bounds power away from
-tt, and the LNA draws 1.11 mW at ff_hot_wcs. A 2 pF capacitor with a 5.6 kohm zero
-resistor on mirror_gate keeps the bias loop's phase margin at 58 degrees or more with
-1 pF on the ibias pin (benches/loop.sp, Middlebrook's double injection).
+over 40 seeds. The stacked strings follow their drain voltage less than M1 does, and
+in the DC runs made while sizing the bias the ratio moved by about 8.5 per volt of the
+cascode gate. The cascode gate is therefore held
+by two diodes, each three fingers of M1's length in series, fed with 0.9 uA copied from
+the mirror gate through a pMOS pair, so M1's drain sits near 0.44 V at tt over the whole
+supply range. In the same runs the gate sat at 0.968, 0.978 and 0.982 V at 1.08, 1.2 and
+1.32 V at tt.
+At ss_cold the pMOS pair runs out of headroom and the gate sits just below vdd, as it did
+when it was tied to vdd. In the CI run of commit a0d4c7b the ratio at tt is 15.64, 15.84
+and 15.96 at 1.08, 1.2 and 1.32 V, against 14.8, 15.9 and 17.1 with the gate on vdd, and
+the LNA and bias draw 0.792, 0.891 and 0.988 mW. The power_supply row holds the two ends
+of the supply at tt. At ff_hot the LNA now runs 17% less current (0.919 mW against
+1.111 mW in the CI run of commit be3082e), which costs 0.63 dB of gain (20.35 dB worst in
+band) and adds 0.21 dB of noise figure (3.74 dB). The figure of merit G / ((F - 1) P),
+with G the in-band worst voltage gain as a ratio, F the worst noise factor and P in mW,
+rose from 8.04 to 8.29 at ff_hot between those two runs; with G as a power ratio it fell
+from 90.0 to 86.3. A 2 pF capacitor with a 5.6 kohm zero resistor on mirror_gate keeps the
+bias loop's phase margin at 58 degrees or more with 1 pF on the ibias pin
+(benches/loop.sp, Middlebrook's double injection).
 
 ## Model
 
@@ -247,7 +265,10 @@ path), and M1's current drives a parallel R, L and C(code) tank with one unit
 capacitance for the bank. The detector level at the tone is taken on the envelope from
 the tank amplitude through a local power law and one lag, so the search transient needs
 no RF simulation. The holds and latch carry the offset vos_mv. The two holds are copies
-of one cell, so a held-level error shifts both alike and the model carries none.
+of one cell, so a held-level error shifts both alike and the model carries none; the cal
+testbench's held_error, each hold against det before its strobe, reads at most 0.13 mV
+at every corner in the CI run of commit a0d4c7b, and what differs between the holds is
+in hold_offset, which the model takes as vos_mv.
 
 The model predicts, at each corner and code, the gain against frequency and its peak,
 the resonance, the noise figure, the tank amplitude and the detector level at the tone,
@@ -280,6 +301,12 @@ whole LNA's at the AC best code), peak_error_worst_db (the code of the largest e
 nf_db, model_nf_db and nf_error_db. The model_bank testbench (`python3 -m halow.model
 bank`) runs only the block runs and the tank fit, and prints the bank's bit errors, which
 the model_bits row judges. doc/failures.rst records how the fit reached its present form.
+
+In the CI run of commit a0d4c7b the model's peak gain lay 0.057, 0.101 and 0.016 dB above
+the whole LNA's at the AC best code at tt, ss_cold and ff_hot, and 0.25, 0.16 and
+0.26 dB at the worst code. Its noise figure lay 0.15, 0.13 and 0.17 dB above the
+transistors' (3.41, 3.21 and 3.74 dB), and its detector level within 1.03 mV of the
+detector block's.
 
 ## Search logic and flow
 
@@ -362,13 +389,16 @@ chose code 4 with 20.08 dB of in-band gain in 53 cycles, the peak at 902 MHz and
 held_error at 0.143 mV, the same as the CI run from a settled operating point, so the
 start-up wait holds at the slow corner with two equal holds.
 
-CI (`.ci/run` on a clean clone of commit be3082e, with the locked limits beside it and an
-empty HOME) passed in 2788 s, about 46 minutes, on 8 cores, against the aim of 30
+CI (`.ci/run` on a clean clone of commit a0d4c7b, with the locked limits beside it and an
+empty HOME) passed in 2931 s, about 49 minutes, on 8 cores, against the aim of 30
 minutes. Both lna_core and halow_lna ended at SIGNOFF PASS, with signoff/pending empty.
-The machine ran one other ngspice job beside it, at a lower priority, for about 15
-minutes. The three calibration transients set the time: at a reltol of 1e-6 each took
-605 k to 618 k time points and 2639 to 2685 s of analysis in that run. The CI run of
-commit 1a9676e took 3687 s on a loaded machine, with 3480 to 3551 s for each transient.
+The three calibration transients set the time: at a reltol of 1e-6 each took 605 k to
+610 k time points and 2814 to 2829 s of analysis in that run, beside one more ngspice
+job of a power testbench for part of it. The CI run of commit be3082e took 2788 s, with
+2639 to 2685 s for each transient, and that of commit 1a9676e took 3687 s on a loaded
+machine. doc/failures.rst records why no lever of the solver or the circuit reaches 30
+minutes with the cal transient converged: the step is set by the LNA's own tone, and
+the time per step follows the count of MOS devices.
 The earlier transient at gear and 1e-4 took 164 k points and 17.5 to
 19 minutes, and CI then took 1279 s (commit 53cd037). Measured levers of the cal
 transient: the trapezoidal rule at 1e-5 takes 335 k points and 1474 s, but misses the
