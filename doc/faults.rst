@@ -20,13 +20,13 @@ that it is a deliberate test bug.
      - tests/faults/missing_bank_via.patch
      - make layout
      - lvs of lna_core
-     - pass, 88 devices and 14 ports match
-     - fail, 54 nets in the layout against 53 in the schematic
+     - pass, 97 devices and 14 ports match
+     - fail, 61 nets in the layout against 60 in the schematic
    * - bank_resistor_to_bit
      - tests/faults/bank_resistor_to_bit.patch
      - make layout
      - ``bank_static`` row of the power testbench, -1 to 1 uA
-     - met, -0.36 to 0.0003 uA (-0.0018 uA at tt)
+     - met, -0.36 to 0.0002 uA (-0.0018 uA at tt)
      - missed, 3.94 to 9.83 uA (6.08 uA at tt)
    * - search_comparison_inverted
      - tests/faults/search_comparison_inverted.patch
@@ -44,10 +44,10 @@ that it is a deliberate test bug.
      - tests/faults/bank_bit1_extra_unit.patch
      - make layout
      - ``model_bits`` row of the model_bank testbench, at most 0.25 LSB
-     - met, 0.0085 to 0.0088 LSB
-     - missed, 0.922 to 0.923 LSB
+     - met, 0.0025 to 0.0044 LSB
+     - missed, 0.931 to 0.936 LSB
 
-The figures in the table come from the CI run of commit 53cd037 on a clean clone: the
+The figures in the table come from the CI run of commit a0d4c7b on a clean clone: the
 figures without the patch from its rows, over tt, ss_cold and ff_hot, and those with the
 patch from its faults check, which ran each named row at the same three corners on the
 patched copy and found all four halow_lna faults caught in 56 s. The missing bank via
@@ -129,6 +129,8 @@ faulty bank also moved the model's detector level 12.5 mV away from the transist
 which the ``model_detector`` row missed as well.
 
 The figures come from ``signoff sim`` of the model_bank testbench at tt on the extracted
-core, in a scratch copy with the patch applied and ``make layout`` rerun
-(build/run-model-fault/bank), and without the patch (build/run-model-bank-tt, 0.0032 LSB).
+core of commit 4a02b49 with the block fit, in a scratch copy with the patch applied and
+``make layout`` rerun (0.93 LSB in bit 1), and without the patch (0.0032 LSB). In the CI
+run of commit a0d4c7b the faults check read 0.931 to 0.936 LSB with the patch over the
+three corners, and ``model_bits`` read 0.0025 to 0.0044 LSB without it.
 
