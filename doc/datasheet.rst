@@ -260,13 +260,14 @@ Drawn core
 ----------
 
 Only lna_core is drawn. It contains M1 and M2, Cex, the fixed tank capacitor, the bank
-with its switches and bias resistors, the bias mirror, and the decoupling capacitors. In
-the same CI run it passed DRC with no violation and LVS with 88 devices and 14 ports
-matched, with an area of 24683 um2 and 1029 fF of extracted wiring capacitance.
+with its switches and bias resistors, the bias mirror, the cascode gate's bias branch,
+and the decoupling capacitors. In the same CI run it passed DRC with no violation and LVS
+with 97 devices and 14 ports matched, with an area of 24683 um2 and 1041 fF of extracted
+wiring capacitance.
 
 .. figure:: lna_core_layout.png
 
-   lna_core, drawn from the layout of commit 53cd037 by ``make layout-png``. The bank
+   lna_core, drawn from the layout of commit a0d4c7b by ``make layout-png``. The bank
    array is on the left and the input row of M1, the mirror and M2 beside the larger
    capacitors on the right.
 
@@ -280,6 +281,10 @@ The layout is matched where the bank's steps and the mirror ratio depend on it:
   end. Each of the three gaps between the groups holds three of the mirror's nine strings
   of three series fingers, so the row is symmetric about its middle block and M1 and the
   mirror device share one centroid.
+- The cascode gate's bias branch (the copy of the reference, its pMOS pair and the two
+  diode strings) sits between the cascode gate capacitor and the loop capacitor. Its
+  diodes are strings of M1's finger length, so the cascode gate follows M1 and M2 over
+  process and temperature.
 
 Limitations
 -----------

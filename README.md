@@ -210,7 +210,8 @@ dummy in two of the centre cells. M1's 32 fingers are drawn as four groups of ei
 one row, with a dummy finger at each end. Each of the three gaps between the groups
 holds three of the mirror's nine strings of three series fingers, so the row is
 symmetric about its middle block and both devices share one centroid. M2 sits beside
-M1. signoff/lna_core.toml runs DRC, LVS and extraction on it and one row on the core
+M1, and the cascode gate's bias branch between the cascode gate capacitor and the loop
+capacitor. signoff/lna_core.toml runs DRC, LVS and extraction on it and one row on the core
 alone (benches/core.sp). Every bench of signoff/halow_lna.toml and of the crossings
 simulates the extracted core.
 
@@ -219,7 +220,8 @@ simulates the extracted core.
 The extracted core adds about 100 fF on out, so the fixed tank capacitor and the bank
 unit were re-centred on it. Code 0 now sits at 996 MHz at tt, where the schematic put it
 near 976 MHz, because only there do the in-band steps stay within 8 to 12 MHz at both
-cap corners. The margins are thin (8.20 MHz at ff_hot, 11.76 MHz at ss_cold).
+cap corners. The margins are thin (8.26 MHz at ff_hot, 11.76 MHz at ss_cold, in the CI run
+of commit a0d4c7b).
 
     make layout        # the GDS
     make rules         # tie distance and wide-line spacing, measured on the GDS
