@@ -173,6 +173,14 @@ def power_law(amplitudes, levels, idle):
     return float(np.exp(log_k)), float(p)
 
 
+def lag(time, values, start, initial, final):
+    """First-order lag with the same area as the fraction of a step from initial to final
+    that remains after start."""
+    after = time >= start
+    remaining = (final - values[after]) / (final - initial)
+    return float(np.sum(0.5 * (remaining[1:] + remaining[:-1]) * np.diff(time[after])))
+
+
 def step_response(time, det, start=TONE_START):
     """Idle and settled levels of a detector step, and the first-order lag with the same area."""
     window = lambda low, high: det[(time >= low) & (time <= high)]
@@ -180,9 +188,7 @@ def step_response(time, det, start=TONE_START):
     if idle_samples.size == 0 or settled_samples.size == 0 or time[-1] < SETTLED[1] * (1 - 1e-9):
         raise ReadoutError("detector transient does not cover the idle and settled windows")
     idle, level = idle_samples.mean(), settled_samples.mean()
-    after = time >= start
-    remaining = (level - det[after]) / (level - idle)
-    tau = float(np.sum(0.5 * (remaining[1:] + remaining[:-1]) * np.diff(time[after])))
+    tau = lag(time, det, start, idle, level)
     if tau <= 0:
         raise ReadoutError("detector step has no positive lag")
     return float(idle), float(level), tau
@@ -199,12 +205,10 @@ def hold_lag(time, held, start=HOLD_STEP):
     initial, final = before.mean(), last.mean()
     if abs(final - initial) <= 0 or np.ptp(last) > 0.01 * abs(final - initial):
         raise ReadoutError("the hold did not settle after its step")
-    after = time >= start
-    remaining = (final - held[after]) / (final - initial)
-    lag = float(np.sum(0.5 * (remaining[1:] + remaining[:-1]) * np.diff(time[after])))
-    if lag <= 0:
+    tau = lag(time, held, start, initial, final)
+    if tau <= 0:
         raise ReadoutError("hold step has no positive lag")
-    return lag
+    return tau
 
 
 def hold_node(freq, impedance, leak_hz=HOLD_LEAK_HZ):
