@@ -64,6 +64,18 @@ Stacked mirror lost the supply tracking
    costs 0.4 dB: the cal testbench started from a supply and reference ramp chose
    code 3 with 20.23 dB of in-band gain, against 20.63 dB before.
 
+   Fixed later by holding M1's drain rather than tracking it: the cascode gate, which
+   was tied to vdd through its RC filter, is now set by two diode strings fed with a
+   copy of the reference, so M1's drain no longer follows the supply. A first cut with
+   one 0.5 um diode finger in each string gave the cascode gate a sigma of 22 mV over
+   40 seeds, and the ratio moves by about 8.5 per volt of that gate; strings of three
+   M1-length fingers give about 9 mV. rmb went from 27 to about 220 ohm to put the ratio
+   back near 15.9 at the lower drain voltage. In the CI run of commit a0d4c7b the ratio
+   at tt is 15.64 to 15.96 from 1.08 to 1.32 V and the power 0.792 to 0.988 mW
+   (``power_supply``), on the extracted core. The 1.32 V figure read 0.98756 mW at the
+   bench's 1 ns step, at 0.5 ns and at a reltol of 1e-5 alike (that run's deck, rerun by
+   hand).
+
 Bias loop margin with a capacitive reference pin
    The mirror loop (mirror_gate, mirror device, replica, ibias, level shift) has a
    second pole at the ibias pin. With 1 pF on the pin the loop testbench gave a phase
@@ -436,7 +448,9 @@ Model fitted to the runs it was compared with
    drivers and DC feeds of the block runs are the likely rest, which was not traced. In the CI run of commit a0d4c7b the model's peak error at the
    AC best code is 0.06 dB at tt, 0.10 dB at ss_cold and 0.02 dB at ff_hot, and 0.26 dB
    at worst over the codes. gamma now comes from the core's short-circuit output noise,
-   and the model's noise figure lies 0.13 to 0.17 dB above the transistors'.
+   and the model's noise figure lies 0.13 to 0.17 dB above the transistors'. A first
+   cut of the block fit still took the gate bias resistor as the drawn 20 kohm; it now
+   comes from the block run as the gate's conductance to ground (18.7 kohm at tt).
 
 Two fault builds at once broke the PCell library
    The CI run of commit 2c43180 built the layouts of two planted faults at the same

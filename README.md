@@ -236,27 +236,26 @@ violation and on a missing or unreadable file. It found no violation on the core
 
 ## Bias mirror
 
-The mirror device is nine strings of three M1 fingers in series with a 220 ohm rppd,
-and M1 is four devices of eight fingers, so the ratio sigma fell from 8% to about 3%
-over 40 seeds. The stacked strings follow their drain voltage less than M1 does, and
-in the DC runs made while sizing the bias the ratio moved by about 8.5 per volt of the
-cascode gate. The cascode gate is therefore held
-by two diodes, each three fingers of M1's length in series, fed with 0.9 uA copied from
-the mirror gate through a pMOS pair, so M1's drain sits near 0.44 V at tt over the whole
-supply range. In the same runs the gate sat at 0.968, 0.978 and 0.982 V at 1.08, 1.2 and
-1.32 V at tt.
-At ss_cold the pMOS pair runs out of headroom and the gate sits just below vdd, as it did
-when it was tied to vdd. In the CI run of commit a0d4c7b the ratio at tt is 15.64, 15.84
-and 15.96 at 1.08, 1.2 and 1.32 V, against 14.8, 15.9 and 17.1 with the gate on vdd, and
-the LNA and bias draw 0.792, 0.891 and 0.988 mW. The power_supply row holds the two ends
-of the supply at tt. At ff_hot the LNA now runs 17% less current (0.919 mW against
-1.111 mW in the CI run of commit be3082e), which costs 0.63 dB of gain (20.35 dB worst in
-band) and adds 0.21 dB of noise figure (3.74 dB). The figure of merit G / ((F - 1) P),
-with G the in-band worst voltage gain as a ratio, F the worst noise factor and P in mW,
-rose from 8.04 to 8.29 at ff_hot between those two runs; with G as a power ratio it fell
-from 90.0 to 86.3. A 2 pF capacitor with a 5.6 kohm zero resistor on mirror_gate keeps the
-bias loop's phase margin at 58 degrees or more with 1 pF on the ibias pin
-(benches/loop.sp, Middlebrook's double injection).
+The mirror device is nine strings of three M1 fingers in series with a 220 ohm rppd, and
+M1 is four devices of eight fingers, so the ratio sigma fell from 8% to about 3% over 40
+seeds. The stacked strings follow their drain voltage less than M1 does, and in the DC
+runs made while sizing the bias the ratio moved by about 8.5 per volt of the cascode
+gate (`signoff sim` runs of the power testbench on the extracted core). The cascode gate
+is therefore held by two diodes, each three fingers of M1's length in series, fed with
+0.9 uA copied from the mirror gate through a pMOS pair, so M1's drain sits near 0.44 V
+at tt over the whole supply range. In the same runs the gate sat at 0.968, 0.978 and
+0.982 V at 1.08, 1.2 and 1.32 V at tt. At ss_cold the pMOS pair runs out of headroom and
+the gate sits just below vdd, as it did when it was tied to vdd. In the CI run of commit
+a0d4c7b the ratio at tt is 15.64, 15.84 and 15.96 at 1.08, 1.2 and 1.32 V, against 14.8,
+15.9 and 17.1 with the gate on vdd, and the LNA and bias draw 0.792, 0.891 and 0.988 mW.
+The power_supply row holds the two ends of the supply at tt. At ff_hot the LNA now runs
+17% less current (0.919 mW against 1.111 mW in the CI run of commit be3082e), which
+costs 0.63 dB of gain (20.35 dB worst in band) and adds 0.21 dB of noise figure (3.74
+dB). The figure of merit G / ((F - 1) P), with G the in-band worst voltage gain as a
+ratio, F the worst noise factor and P in mW, rose from 8.04 to 8.29 at ff_hot between
+those two runs; with G as a power ratio it fell from 90.0 to 86.3. A 2 pF capacitor with
+a 5.6 kohm zero resistor on mirror_gate keeps the bias loop's phase margin at 58 degrees
+or more with 1 pF on the ibias pin (benches/loop.sp, Middlebrook's double injection).
 
 ## Model
 
@@ -398,7 +397,9 @@ The three calibration transients set the time: at a reltol of 1e-6 each took 605
 610 k time points and 2814 to 2829 s of analysis in that run, beside one more ngspice
 job of a power testbench for part of it. The CI run of commit be3082e took 2788 s, with
 2639 to 2685 s for each transient, and that of commit 1a9676e took 3687 s on a loaded
-machine. doc/failures.rst records why no lever of the solver or the circuit reaches 30
+machine. CI ran again on a clean clone of commit 4d3a5af, which changes only documents
+after a0d4c7b, and passed in 2798 s with the same figure for every row. doc/failures.rst
+records why no lever of the solver or the circuit reaches 30
 minutes with the cal transient converged: the step is set by the LNA's own tone, and
 the time per step follows the count of MOS devices.
 The earlier transient at gear and 1e-4 took 164 k points and 17.5 to
