@@ -398,7 +398,9 @@ The three calibration transients set the time: at a reltol of 1e-6 each took 605
 job of a power testbench for part of it. The CI run of commit be3082e took 2788 s, with
 2639 to 2685 s for each transient, and that of commit 1a9676e took 3687 s on a loaded
 machine. CI ran again on a clean clone of commit 4d3a5af, which changes only documents
-after a0d4c7b, and passed in 2798 s with the same figure for every row. doc/failures.rst
+after a0d4c7b, and passed in 2798 s with the same figure for every row, and on commit
+4e14a7a (a shared lag helper in the model bench, and documents) in 2701 s, again with the
+same figures. doc/failures.rst
 records why no lever of the solver or the circuit reaches 30
 minutes with the cal transient converged: the step is set by the LNA's own tone, and
 the time per step follows the count of MOS devices.
