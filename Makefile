@@ -8,7 +8,7 @@ CASE78 := tests/cases/search_78_cycles.sv
 # more options of signoff sim, such as --out and -j
 SIMFLAGS ?=
 
-.PHONY: all cosim model layout rules layout-png test signoff cal cal-tone case-cal78 case-startup crossings logic flow datasheet clean
+.PHONY: all cosim model layout rules layout-png test validate signoff cal cal-tone case-cal78 case-startup crossings logic flow datasheet clean
 
 all: cosim model layout
 
@@ -43,11 +43,17 @@ layout-png: $(GDS)
 	klayout -zz -r layout/picture.py -rd gds=$(GDS) -rd png=doc/lna_core_layout.png
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# configurations that CI does not run, read so that one that no longer loads fails
+OTHER_CONFIGS := $(wildcard crossings/*.toml)
 
 test: cosim model layout
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) rules
+	$(MAKE) validate
 	$(MAKE) signoff
+
+validate:
+	@for config in $(OTHER_CONFIGS); do echo "signoff validate $$config"; signoff validate $$config || exit 1; done
 
 # every configuration runs at once, in its own folder; each log is printed whole once all
 # have ended. halow_lna takes all eight cores, since lna_core's run ends within minutes
@@ -68,7 +74,8 @@ cal: cosim layout
 	signoff sim $(CONFIG) cal --corner tt $(SIMFLAGS)
 
 # the cal bench with the tone at both ends of its range at each corner, and at -25 dBm at
-# ss, 85 C and 1.08 V, outside CI; all seven at once, each in its own run folder
+# ss, 85 C and 1.08 V, at ss, -20 C and 1.32 V and at tt, 85 C and 1.08 V, outside CI; all
+# nine at once, each in its own run folder
 CAL_TONES := -28 -22
 CAL_TONE_OUT ?= build/run-cal-tone
 
@@ -83,6 +90,10 @@ cal-tone: cosim layout
 	done; \
 	signoff sim $(CONFIG) cal --corner ss_cold --at temp=85 --out $(CAL_TONE_OUT)/ss_hot \
 	  > build/cal-tone/ss_hot.log 2>&1 & pids="$$pids $$!"; \
+	signoff sim $(CONFIG) cal --corner ss_cold --at vdd=1.32 --out $(CAL_TONE_OUT)/ss_cold_high \
+	  > build/cal-tone/ss_cold_high.log 2>&1 & pids="$$pids $$!"; \
+	signoff sim $(CONFIG) cal --corner tt --at vdd=1.08 --at temp=85 --out $(CAL_TONE_OUT)/tt_hot_low \
+	  > build/cal-tone/tt_hot_low.log 2>&1 & pids="$$pids $$!"; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for log in build/cal-tone/*.log; do echo "$$log:"; grep -E "^(row|cycles|code|best_code|peak_mhz|held_error_mv|band_gain_db|tone_dbm) " $$log; done; \
 	exit $$status

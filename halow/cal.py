@@ -1,6 +1,7 @@
-"""Calibration bench: benches/cal_transient.sp (whole circuit from reset to done, the search
-in d_cosim) and benches/cal_sweep.sp (AC at every code), run at one corner with the corner's
-header and cells in front. Run by signoff as a command bench."""
+"""Calibration bench: benches/cal_op.sp (the whole circuit's operating point at the
+configuration's tolerance), benches/cal_transient.sp (from that point, reset to done, the
+search in d_cosim) and benches/cal_sweep.sp (AC at every code), run at one corner with the
+corner's header and cells in front. Run by signoff as a command bench."""
 
 import os
 import re
@@ -15,7 +16,9 @@ from .post import CODES, at_frequency, best_code, print_figures
 from .wrdata import ReadoutError
 
 ROOT = Path(__file__).resolve().parent.parent
+OPERATING_POINT = ROOT / "benches/cal_op.sp"
 TRANSIENT = ROOT / "benches/cal_transient.sp"
+INITIAL = "cal_op.ic"
 SWEEP = ROOT / "benches/cal_sweep.sp"
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 PERIOD = 50e-9
@@ -73,6 +76,19 @@ def run_ngspice(deck, folder, log):
     if result.returncode != 0 or failed:
         raise ReadoutError(f"ngspice failed on {deck.name}: {failed[:1] or result.returncode}, see {log}")
     return text
+
+
+def initial_conditions(path):
+    """The node voltages that cal_op wrote, one .ic line each; the transient starts from
+    them with uic, so a missing or empty file must stop the bench."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError:
+        raise ReadoutError(f"{Path(path).name} is missing: the operating point wrote no node voltages")
+    settings = [line for line in lines if line.startswith(".ic v(")]
+    if not settings or any(not line.startswith(("*", ".ic v(")) for line in lines if line.strip()):
+        raise ReadoutError(f"{Path(path).name}: not a list of .ic lines")
+    return len(settings)
 
 
 def rising_edges(time, values, threshold):
@@ -263,9 +279,13 @@ def main(argv=None):
     # solver options for convergence runs outside CI, set after the deck's own
     tran_options = os.environ.get("HALOW_TRAN_OPTIONS")
     try:
+        (folder / "cal_op.sp").write_text(deck_text(OPERATING_POINT, header, netlist, library, params or None))
         (folder / "cal_transient.sp").write_text(deck_text(TRANSIENT, header, netlist, library, params or None,
                                                            tran_options))
         (folder / "cal_sweep.sp").write_text(deck_text(SWEEP, header, netlist))
+        (folder / INITIAL).unlink(missing_ok=True)
+        run_ngspice(folder / "cal_op.sp", folder, "cal_op.log")
+        initial_conditions(folder / INITIAL)
         run_ngspice(folder / "cal_transient.sp", folder, "cal_transient.log")
         run_ngspice(folder / "cal_sweep.sp", folder, "cal_sweep.log")
         result = figures(folder, vdd, tone_dbm)

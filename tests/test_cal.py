@@ -147,10 +147,37 @@ def test_deck_text_puts_header_and_cells_after_the_title(tmp_path):
 
 
 def test_deck_text_of_the_bench_decks():
-    for deck in (cal.TRANSIENT, cal.SWEEP):
+    for deck in (cal.OPERATING_POINT, cal.TRANSIENT, cal.SWEEP):
         text = cal.deck_text(deck, "/h.spice", "/c.spice")
         assert text.splitlines()[1] == ".include /h.spice"
-    assert "/lib/search.so" in cal.deck_text(cal.TRANSIENT, "/h", "/c", Path("/lib/search.so"))
+    for deck in (cal.OPERATING_POINT, cal.TRANSIENT):
+        assert "/lib/search.so" in cal.deck_text(deck, "/h", "/c", Path("/lib/search.so"))
+
+
+def test_transient_starts_from_the_operating_point():
+    operating_point = cal.deck_text(cal.OPERATING_POINT, "/h", "/c")
+    transient = cal.deck_text(cal.TRANSIENT, "/h", "/c", tran_options="reltol=1e-6")
+    assert f"wrnodev {cal.INITIAL}" in operating_point and "tran " not in operating_point
+    assert f".include {cal.INITIAL}" in transient
+    assert next(line for line in transient.splitlines() if line.startswith("tran ")).endswith(" uic")
+
+
+def test_initial_conditions_of_a_written_point(tmp_path):
+    path = tmp_path / "point.ic"
+    path.write_text("* Intermediate Transient Solution\n* Recorded at simulation time: 0\n"
+                    ".ic v(vdd) = 1.2\n.ic v(xdut.det) = 2.71415e-06\n.ic v(xdut.a) = 0.544236\n")
+    assert cal.initial_conditions(path) == 3
+
+
+def test_initial_conditions_missing_empty_or_garbled(tmp_path):
+    with pytest.raises(ReadoutError):
+        cal.initial_conditions(tmp_path / "missing.ic")
+    (tmp_path / "empty.ic").write_text("* Intermediate Transient Solution\n")
+    with pytest.raises(ReadoutError):
+        cal.initial_conditions(tmp_path / "empty.ic")
+    (tmp_path / "garbled.ic").write_text(".ic v(vdd) = 1.2\nerror: singular matrix\n")
+    with pytest.raises(ReadoutError):
+        cal.initial_conditions(tmp_path / "garbled.ic")
 
 
 def test_deck_text_of_a_garbled_deck(tmp_path):
