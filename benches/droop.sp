@@ -1,6 +1,6 @@
 droop: change of hold A while it keeps its level for 16 codes, B tracking and the latch clocked every code
 .include sg13g2_stdcell.spice
-.include cells/detector.sp
+.include cells/bench_fixture.sp
 .include cells/sample_hold.sp
 .include cells/strongarm.sp
 
@@ -14,7 +14,7 @@ vlevel level_ref 0 {level}
 vcurrent current_ref 0 {current}
 vramp ramp 0 pwl(0 0 350n 0 351n {-below})
 bdet vdd_cal x i={current}*(1+v(ramp)/{level})
-xfilter x det vss detector_filter
+xfilter x det vss detector_output
 
 * the search's outputs, as in the offset bench
 vtrack_a track_a 0 pwl(0 0 50n 0 50.1n {vdd} 300n {vdd} 300.1n 0)

@@ -1,6 +1,6 @@
 offset: hold and latch trip point on the search's sequence, det stepped through hold A's level
 .include sg13g2_stdcell.spice
-.include cells/detector.sp
+.include cells/bench_fixture.sp
 .include cells/sample_hold.sp
 .include cells/strongarm.sp
 
@@ -23,7 +23,7 @@ vramp ramp 0 pwl(0 0 150n 0
 + 2100n {4.5*step} 2101n {5.5*step} 2250n {5.5*step} 2251n {6.5*step} 2400n {6.5*step}
 + 2401n {7.5*step})
 bdet vdd_cal x i={current}*(1+v(ramp)/{level})
-xfilter x det vss detector_filter
+xfilter x det vss detector_output
 
 * the search's outputs: A tracks and is strobed once, then every code is three cycles,
 * B tracking from the code step to its strobe. A tracks for 80 ns only, since the

@@ -17,3 +17,14 @@ xrd1 vdd d1 vss rhigh w=0.5u l=20u
 xrd2 vdd d2 vss rhigh w=0.5u l=20u
 xrs s vss vss rhigh w=0.5u l=10u
 .ends mixer_load
+
+* source network of det for the hold and latch benches: kit devices of the same sizes as
+* the detector's own output network, since a bench cannot reach inside the drawn detector
+.subckt detector_output x det vss
+xrl x vss vss rsil w=1u l=240u
+xc1 x vss cap_cmim w=31.6u l=31.6u
+xr2 x det vss rppd w=1u l=7.7u
+xc2 det vss cap_cmim w=25.8u l=25.8u
+xpar_x x vss cparasitic c=10f
+xpar_det det vss cparasitic c=10f
+.ends detector_output
