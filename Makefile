@@ -1,6 +1,7 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 GDS := build/gds/lna_core.gds
+SAMPLE_HOLD_GDS := build/gds/sample_hold.gds
 CONFIG := signoff/halow_lna.toml
 RTL := rtl/cal_search.sv rtl/cal_search_cosim.sv
 VLNGGEN := ngspice -b vlnggen --
@@ -34,10 +35,14 @@ model: build/model/halow_lna.osdi
 $(GDS): layout/lna_core.py
 	$(KLAYOUT_PYTHON) layout/lna_core.py
 
-layout: $(GDS)
+$(SAMPLE_HOLD_GDS): layout/sample_hold.py
+	$(KLAYOUT_PYTHON) layout/sample_hold.py
 
-rules: $(GDS)
+layout: $(GDS) $(SAMPLE_HOLD_GDS)
+
+rules: $(GDS) $(SAMPLE_HOLD_GDS)
 	$(KLAYOUT_PYTHON) layout/rules.py $(GDS)
+	$(KLAYOUT_PYTHON) layout/rules.py $(SAMPLE_HOLD_GDS)
 
 layout-png: $(GDS)
 	klayout -zz -r layout/picture.py -rd gds=$(GDS) -rd png=doc/lna_core_layout.png

@@ -28,11 +28,8 @@ xmq3 q boot bot vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u 
 * cascode keeps the pull-down within one supply of the boosted gate
 xmg2 boot vdd_cal fall vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmg1 fall sample_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpar_top top vss cparasitic c=5f
-xpar_boot boot vss cparasitic c=3f
 
 * hold capacitor
 * 1 pF
 xch held vss cap_cmim w=25.8u l=25.8u
-xpar_held held vss cparasitic c=5f
 .ends sample_hold
