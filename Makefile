@@ -1,6 +1,7 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 GDS := build/gds/lna_core.gds
+STRONGARM_GDS := build/gds/strongarm.gds
 CONFIG := signoff/halow_lna.toml
 RTL := rtl/cal_search.sv rtl/cal_search_cosim.sv
 VLNGGEN := ngspice -b vlnggen --
@@ -34,7 +35,10 @@ model: build/model/halow_lna.osdi
 $(GDS): layout/lna_core.py
 	$(KLAYOUT_PYTHON) layout/lna_core.py
 
-layout: $(GDS)
+$(STRONGARM_GDS): layout/strongarm.py
+	$(KLAYOUT_PYTHON) layout/strongarm.py
+
+layout: $(GDS) $(STRONGARM_GDS)
 
 rules: $(GDS)
 	$(KLAYOUT_PYTHON) layout/rules.py $(GDS)

@@ -58,28 +58,6 @@ xrst_pb dec_b dec vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.3
 xrst_na dec_b reset_b reset_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrst_nb reset_mid dec vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* wire loads
-xw_inp inp vss cparasitic c=8f
-xw_inn inn vss cparasitic c=8f
-xw_clkb clkb vss cparasitic c=10f
-xw_tail_n tail_n vss cparasitic c=6f
-xw_tail_p tail_p vss cparasitic c=6f
-xw_fall_p fall_p vss cparasitic c=6f
-xw_fall_n fall_n vss cparasitic c=6f
-xw_rise_p rise_p vss cparasitic c=6f
-xw_rise_n rise_n vss cparasitic c=6f
-xw_sink sink vss cparasitic c=4f
-xw_source source vss cparasitic c=4f
-xw_mid_p mid_p vss cparasitic c=3f
-xw_mid_n mid_n vss cparasitic c=3f
-xw_foot foot vss cparasitic c=4f
-xw_out_p out_p vss cparasitic c=4f
-xw_out_n out_n vss cparasitic c=4f
-xw_set set_b vss cparasitic c=2f
-xw_reset reset_b vss cparasitic c=2f
-xw_dec dec vss cparasitic c=6f
-xw_dec_b dec_b vss cparasitic c=2f
-
 * self-timed clock: clki follows clk until the latch has decided, then falls and resets
 * the latch for the rest of the strobe, so that no input device sits with its channel
 * discharged under a held gate, whose gate current would drain a 1 pF hold. Drawn after
@@ -108,9 +86,5 @@ xgate_nb clkg_mid done_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34
 * devices, foot and the clock inverter
 xclki_n clki clkg_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xclki_p clki clkg_b vdd_cal vdd_cal sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xw_clki clki vss cparasitic c=10f
-xw_clkg clkg_b vss cparasitic c=2f
-xw_done done_b vss cparasitic c=2f
-xw_dcd dcd vss cparasitic c=2f
 
 .ends strongarm

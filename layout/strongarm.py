@@ -1,0 +1,408 @@
+import os
+import shutil
+import sys
+import tempfile
+
+# the PCell library writes its preprocessed modules under fixed names in the temp folder,
+# so two layout builds at once must not share one
+tempfile.tempdir = tempfile.mkdtemp(prefix="strongarm-")
+
+pdk = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
+sys.path += [pdk, os.path.join(pdk, "pycell4klayout-api/source/python")]
+import klayout.db as pya  # noqa: E402
+
+sys.modules["pya"] = pya
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+# input pairs, per finger, from cells/strongarm.sp
+IN_N_W, IN_N_L, IN_N_FINGERS = 4.0, 2.0, 4
+IN_P_W, IN_P_L, IN_P_FINGERS = 5.0, 1.0, 2
+assert IN_N_FINGERS % 2 == 0 and IN_P_FINGERS % 2 == 0
+
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0)}
+CUT = {1: (19, 0), 2: (29, 0)}
+POLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
+
+GAP = 0.7                 # active to active between devices of a row
+TRACK = 0.7               # metal2 track pitch in a channel
+SLOT = 0.9                # metal3 riser pitch in a bus column
+
+# nets whose two halves are drawn as mirror images, the p side on the left
+PAIRS = [("inp", "inn"), ("fall_p", "fall_n"), ("rise_p", "rise_n"), ("mid_p", "mid_n"), ("out_p", "out_n")]
+# names swapped by a mirror image; set_b and reset_b are no pair of their own
+MIRRORED = dict(PAIRS + [("set_b", "reset_b")])
+MIRRORED |= {n: p for p, n in MIRRORED.items()}
+PORTS = ["inp", "inn", "clk", "dec", "vdd_cal", "vss"]
+
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("strongarm")
+cache = {}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(layer, x1, y1, x2, y2):
+    box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+    top.shapes(layout.layer(*layer)).insert(box)
+
+
+def pcell(name, params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in cache:
+        cache[key] = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+    return cache[key]
+
+
+def shapes_of(cell, trans, layer):
+    found = []
+    for shape in cell.begin_shapes_rec(layout.layer(*layer)).each():
+        if shape.shape().is_box() or shape.shape().is_polygon():
+            found.append(shape.shape().dbbox().transformed(trans * shape.dtrans()))
+    return sorted(found, key=lambda box: (box.left, box.bottom))
+
+
+def cut(level, x, y):
+    rect(CUT[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def label(net, level, x1, y1, x2, y2):
+    rect(METAL[level], x1, y1, x2, y2)
+    rect((METAL[level][0], 2), x1, y1, x2, y2)
+    text = pya.DText(net, pya.DTrans(snap((x1 + x2) / 2), snap((y1 + y2) / 2)))
+    top.shapes(layout.layer(METAL[level][0], 25)).insert(text)
+
+
+def mos(finger_w, length, strips, gates):
+    """One diffusion: strip nets left to right, and the gate net of each finger between them."""
+    assert len(strips) == len(gates) + 1
+    return {"w": finger_w, "l": length, "strips": strips, "gates": gates}
+
+
+def tap():
+    return {"tap": True}
+
+
+def mirror(piece):
+    if "tap" in piece:
+        return piece
+    return mos(piece["w"], piece["l"], [MIRRORED.get(net, net) for net in reversed(piece["strips"])],
+               [MIRRORED.get(net, net) for net in reversed(piece["gates"])])
+
+
+def halves(left, middle=()):
+    """A row whose outer pieces are mirror images about the centre."""
+    return list(left) + list(middle) + [mirror(piece) for piece in reversed(left)]
+
+
+# a pair in one diffusion, each half with its own fingers and sources outside, so that the
+# halves are mirror images; a common-centroid order in one row would give the two inputs
+# unequal coupling to the tail
+def pair_row(finger_w, length, source, drains, gate_nets, fingers):
+    strips, gates = [source, source], [source]
+    for drain, gate in zip(drains, gate_nets):
+        for finger in range(fingers):
+            strips.append(drain if finger % 2 == 0 else source)
+            gates.append(gate)
+    return mos(finger_w, length, strips + [source], gates + [source])
+
+
+# rows, bottom to top, each device a diffusion of its own unless shared; the logic rows
+# sit side by side at the top to keep their wiring short
+ROWS = [
+    ("nmos", [tap(), mos(4, 1.0, ["out_p", "vss", "out_n"], ["out_n", "out_p"]), tap()]),
+    ("nmos", [tap(), pair_row(2, 1.0, "foot", ["fall_p", "fall_n"], ["rise_n", "rise_p"], 2), tap()]),
+    ("nmos", halves([tap(), mos(1, 0.13, ["vss", "mid_p"], ["clkb"]), mos(1, 0.13, ["vss", "out_p"], ["clkb"]),
+                     mos(1, 0.13, ["vss", "rise_p"], ["clkb"])], [
+        mos(2, 0.13, ["vss", "stop_n"], ["reset_b"]),
+        mos(2, 0.13, ["stop_n", "sink"], ["set_b"]),
+        mos(2, 0.13, ["sink", "foot"], ["clki"]),
+        mos(1, 4.0, ["sink", "tail_n"], ["clki"]),
+        mos(1, 0.13, ["clkb", "vss"], ["clki"]),
+    ])),
+    ("nmos", [tap(), pair_row(IN_N_W, IN_N_L, "tail_n", ["fall_p", "fall_n"], ["inp", "inn"], IN_N_FINGERS), tap()]),
+    ("pmos", [tap(), pair_row(IN_P_W, IN_P_L, "tail_p", ["rise_p", "rise_n"], ["inp", "inn"], IN_P_FINGERS), tap()]),
+    # reset_tn and clk_p are as wide as each other, so the stop pair's gates sit at mirror places
+    ("pmos", [
+        tap(),
+        mos(1, 0.13, ["vdd_cal", "fall_p"], ["clki"]),
+        mos(1, 0.13, ["vdd_cal", "tail_n"], ["clki"]),
+        mos(2, 0.13, ["vdd_cal", "stop_p"], ["out_p"]),
+        mos(1, 2.0, ["source", "tail_p"], ["clkb"]),
+        mos(2, 0.13, ["stop_p", "source"], ["out_n"]),
+        mos(2, 0.13, ["clkb", "vdd_cal"], ["clki"]),
+        mos(1, 0.13, ["fall_n", "vdd_cal"], ["clki"]),
+        tap(),
+    ]),
+    ("pmos", halves([tap(), mos(4, 1.0, ["mid_p", "out_p"], ["out_n"])], [
+        pair_row(4, 1.0, "vdd_cal", ["mid_p", "mid_n"], ["fall_p", "fall_n"], 2),
+    ])),
+    ("nmos", halves([tap(), mos(0.5, 0.26, ["vss", "set_b"], ["out_p"])], [
+        mos(1, 0.13, ["dec", "set_mid"], ["set_b"]),
+        mos(1, 0.13, ["set_mid", "vss"], ["dec_b"]),
+        mos(1, 0.13, ["dec_b", "reset_mid"], ["reset_b"]),
+        mos(1, 0.13, ["reset_mid", "vss"], ["dec"]),
+        mos(0.5, 0.13, ["dcd", "dcd_mid"], ["set_b"]),
+        mos(0.5, 0.13, ["dcd_mid", "vss"], ["reset_b"]),
+        mos(0.5, 0.13, ["done_b", "done_nm"], ["clk"]),
+        mos(0.5, 0.13, ["done_nm", "vss"], ["dcd"]),
+        mos(0.5, 0.13, ["done_nm", "vss"], ["done"]),
+        mos(0.5, 0.13, ["done", "vss"], ["done_b"]),
+        mos(1, 0.13, ["clkg_b", "clkg_mid"], ["clk"]),
+        mos(1, 0.13, ["clkg_mid", "vss"], ["done_b"]),
+        mos(2, 0.13, ["clki", "vss"], ["clkg_b"]),
+    ])),
+    ("pmos", halves([tap(), mos(1.5, 0.13, ["vdd_cal", "set_b"], ["out_p"])], [
+        mos(1, 0.13, ["vdd_cal", "dec"], ["set_b"]),
+        mos(1, 0.13, ["dec", "vdd_cal"], ["dec_b"]),
+        mos(1, 0.13, ["vdd_cal", "dec_b"], ["reset_b"]),
+        mos(1, 0.13, ["dec_b", "vdd_cal"], ["dec"]),
+        mos(0.5, 0.13, ["vdd_cal", "dcd"], ["set_b"]),
+        mos(0.5, 0.13, ["dcd", "vdd_cal"], ["reset_b"]),
+        mos(0.5, 0.13, ["vdd_cal", "done_b"], ["clk"]),
+        mos(1, 0.13, ["done_b", "done_pm"], ["dcd"]),
+        mos(1, 0.13, ["done_pm", "vdd_cal"], ["done"]),
+        mos(1, 0.13, ["vdd_cal", "done"], ["done_b"]),
+        mos(1, 0.13, ["vdd_cal", "clkg_b"], ["clk"]),
+        mos(1, 0.13, ["clkg_b", "vdd_cal"], ["done_b"]),
+        mos(4, 0.13, ["vdd_cal", "clki"], ["clkg_b"]),
+    ])),
+]
+
+
+def cell_of(model, piece):
+    if "tap" in piece:
+        if model == "nmos":
+            return pcell("ptap1", {"w": "0.78u", "l": "0.78u"})
+        return pcell("ntap1", {"w": "1u", "l": "1u"})
+    count = len(piece["gates"])
+    return pcell(model, {"w": f"{piece['w'] * count:.3f}u", "l": f"{piece['l']}u", "ng": count})
+
+
+def active_width(cell):
+    return cell.dbbox_per_layer(layout.layer(1, 0)).width()
+
+
+def is_dummy(piece, finger):
+    strips, gates = piece["strips"], piece["gates"]
+    return strips[finger] == strips[finger + 1] == gates[finger]
+
+
+def runs_of(piece):
+    """Runs of fingers on one gate net, dummies left out."""
+    runs, start = [], 0
+    gates = piece["gates"]
+    for finger in range(1, len(gates) + 1):
+        if finger == len(gates) or gates[finger] != gates[start]:
+            if not is_dummy(piece, start):
+                runs.append((start, finger))
+            start = finger
+    return runs
+
+
+def geometry(model, pieces, y0):
+    """Each piece's cell and transformation, its strips and gates, the row centred on x = 0."""
+    cells = [cell_of(model, piece) for piece in pieces]
+    width = sum(active_width(cell) for cell in cells) + GAP * (len(cells) - 1)
+    x, placed = -width / 2, []
+    for piece, cell in zip(pieces, cells):
+        active = cell.dbbox_per_layer(layout.layer(1, 0))
+        trans = pya.DCplxTrans(1, 0, False, snap(x - active.left), snap(y0))
+        strips, polys = [], []
+        if "tap" not in piece:
+            w = piece["w"]
+            found = {round(b.left, 3): b for b in shapes_of(cell, trans, METAL[1]) if b.height() > w - 0.01}
+            strips = [found[key] for key in sorted(found)]
+            found = {round(b.left, 3): b for b in shapes_of(cell, trans, POLY)}
+            polys = [found[key] for key in sorted(found)]
+            assert len(strips) == len(piece["strips"]) and len(polys) == len(piece["gates"])
+        placed.append((piece, cell, trans, strips, polys, pya.DBox(x, y0, x + active.width(), y0 + piece.get("w", 1.0))))
+        x += active.width() + GAP
+    return placed
+
+
+def connections(model, placed):
+    """The x of every strip stub and gate riser, by net, below and above the row."""
+    supply = "vss" if model == "nmos" else "vdd_cal"
+    below, above = {}, {}
+    for piece, cell, trans, strips, polys, extent in placed:
+        if "tap" in piece:
+            metal = shapes_of(cell, trans, METAL[1])[0]
+            below.setdefault(supply, []).append(metal.center().x)
+            continue
+        for strip, net in zip(strips, piece["strips"]):
+            below.setdefault(net, []).append(strip.center().x)
+        for first, last in runs_of(piece):
+            above.setdefault(piece["gates"][first], []).append((polys[first].left + polys[last - 1].right) / 2)
+    return below, above
+
+
+# channels: below each row its strips, above it its gates
+channels = []
+for model, pieces in ROWS:
+    channels += list(connections(model, geometry(model, pieces, 0.0)))
+reach = {}
+for index, nets in enumerate(channels):
+    for net in nets:
+        reach.setdefault(net, set()).add(index)
+paired = {net: side for pair in PAIRS for side, net in enumerate(pair)}
+partner = dict(PAIRS) | {n: p for p, n in PAIRS}
+risers = [net for net in reach if len(reach[net]) > 1 or net in PORTS]
+# the integrators' nets take the inner slots, for the shortest tracks
+INNER = ["tail_n", "tail_p", "foot", "clki", "clkb", "fall_p", "rise_p", "inp", "mid_p", "out_p"]
+slots = {}
+for net in sorted(risers, key=lambda net: INNER.index(net) if net in INNER else len(INNER)):
+    if paired.get(net) != 1:
+        slots[net] = len(slots)
+for p, n in PAIRS:
+    slots[n] = slots[p]
+
+
+def tracks_of(points):
+    """Track numbers by net. The halves of a pair share a track where they do not cross the centre.
+    Where they do, the p half goes below every other track and the n half above, so that each half
+    runs beside the same neighbours over mirror spans."""
+    shared, crossing = [], []
+    for net, xs in points.items():
+        if net in shared or net in crossing or (len(xs) < 2 and net not in risers):
+            continue
+        other = partner.get(net)
+        if other not in points:
+            shared.append(net)
+            continue
+        left, right = (net, other) if paired[net] == 0 else (other, net)
+        if max(points[left]) > -0.5 or min(points[right]) < 0.5:
+            crossing += [left, right]
+        else:
+            shared += [left, right]
+    numbers, order = {}, 0
+    for net in crossing[0::2]:
+        numbers[net] = order
+        order += 1
+    for net in shared:
+        if partner.get(net) in numbers and net not in crossing:
+            numbers[net] = numbers[partner[net]]
+        else:
+            numbers[net] = order
+            order += 1
+    for net in reversed(crossing[1::2]):
+        numbers[net] = order
+        order += 1
+    # a channel with a crossing pair gets an empty track at each side, so that the row below
+    # and the channel above sit as far from one half as from the other
+    if crossing:
+        numbers = {net: number + 1 for net, number in numbers.items()}
+        order += 2
+    return numbers, order
+
+
+# row heights and positions
+half_width = max(-geometry(model, pieces, 0.0)[0][5].left for model, pieces in ROWS)
+bus_x0 = half_width + 1.5
+
+track_y = [dict() for _ in channels]
+y = 0.0
+rows_drawn = []
+for index, (model, pieces) in enumerate(ROWS):
+    strip_tracks, strip_count = tracks_of(channels[2 * index])
+    gate_tracks, gate_count = tracks_of(channels[2 * index + 1])
+    y += 0.9 + TRACK * (strip_count - 1) + 0.6
+    for net, order in strip_tracks.items():
+        track_y[2 * index][net] = y - 0.9 - TRACK * order
+    height = max(piece["w"] for piece in pieces if "w" in piece)
+    for net, order in gate_tracks.items():
+        track_y[2 * index + 1][net] = y + height + 1.1 + TRACK * order
+    rows_drawn.append((model, pieces, y, height))
+    y += height + 1.1 + TRACK * max(gate_count - 1, 0) + 0.8
+
+
+def stub(channel, net, cx, y_end):
+    ty = track_y[channel].get(net)
+    if ty is None:
+        return
+    rect(METAL[1], cx - 0.145, ty - 0.145 if ty < y_end else ty + 0.145, cx + 0.145, y_end)
+    cut(1, cx, ty)
+
+
+# devices: strips down to their channel, gates up to theirs, dummies tied on their own strip
+def draw_row(index, model, pieces, y0, height):
+    below, above = 2 * index, 2 * index + 1
+    supply = "vss" if model == "nmos" else "vdd_cal"
+    placed = geometry(model, pieces, y0)
+    for piece, cell, trans, strips, polys, extent in placed:
+        top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+        if "tap" in piece:
+            metal = shapes_of(cell, trans, METAL[1])[0]
+            stub(below, supply, metal.center().x, metal.bottom + 0.1)
+            continue
+        for strip, net in zip(strips, piece["strips"]):
+            stub(below, net, strip.center().x, y0 + 0.1)
+        extend = 0.1 if piece["l"] < 0.5 else 0.0
+        edge = y0 + piece["w"]
+        for finger in range(len(polys)):
+            if is_dummy(piece, finger):
+                gate = polys[finger]
+                outer = strips[finger] if finger == 0 else strips[finger + 1]
+                rect(POLY, gate.left, edge + 0.18, gate.right, edge + 0.56)
+                rect(CONT, gate.center().x - 0.08, edge + 0.29, gate.center().x + 0.08, edge + 0.45)
+                rect(METAL[1], min(outer.left, gate.left), edge + 0.23, max(outer.right, gate.right), edge + 0.53)
+                rect(METAL[1], outer.left, edge - 0.1, outer.right, edge + 0.53)
+        for first, last in runs_of(piece):
+            x1, x2 = polys[first].left - extend, polys[last - 1].right + extend
+            rect(POLY, x1, edge + 0.18, x2, edge + 0.56)
+            for gate in polys[first:last]:
+                cx = gate.center().x
+                rect(CONT, cx - 0.08, edge + 0.29, cx + 0.08, edge + 0.45)
+            rect(METAL[1], x1, edge + 0.23, x2, edge + 0.53)
+            stub(above, piece["gates"][first], (x1 + x2) / 2, edge + 0.23)
+    # the deck grows a buried layer 1 um inside a wide well; a margin of 1.3 um makes it cover the
+    # ntap's own, so that their union leaves no notch narrower than NBL.a
+    if model == "pmos":
+        rect(NWELL, placed[0][5].left - 1.3, y0 - 1.3, placed[-1][5].right + 1.3, y0 + height + 1.3)
+
+
+for index, (model, pieces, y0, height) in enumerate(rows_drawn):
+    draw_row(index, model, pieces, y0, height)
+
+
+def bus_xs(net):
+    x = bus_x0 + SLOT * slots[net]
+    side = paired.get(net)
+    return [-x] if side == 0 else [x] if side == 1 else [-x, x]
+
+
+# metal2 tracks, the halves of a pair made mirror images, then metal3 risers
+for channel, nets in enumerate(track_y):
+    spans = {}
+    for net in nets:
+        xs = channels[channel][net] + (bus_xs(net) if net in risers else [])
+        spans[net] = (min(xs), max(xs))
+    for p, n in PAIRS:
+        if p in spans and n in spans:
+            left = min(spans[p][0], -spans[n][1])
+            right = max(spans[p][1], -spans[n][0])
+            spans[p], spans[n] = (left, right), (-right, -left)
+    for net, (x1, x2) in spans.items():
+        ty = track_y[channel][net]
+        rect(METAL[2], x1 - 0.2, ty - 0.13, x2 + 0.2, ty + 0.13)
+
+for net in risers:
+    ys = [track_y[channel][net] for channel in range(len(channels)) if net in track_y[channel]]
+    for x in bus_xs(net):
+        for ty in ys:
+            cut(2, x, ty)
+        rect(METAL[3], x - 0.13, min(ys) - 0.2, x + 0.13, max(ys) + 0.2)
+
+# ports, on the top end of each riser
+for net in PORTS:
+    ys = [track_y[channel][net] for channel in range(len(channels)) if net in track_y[channel]]
+    x = bus_xs(net)[0]
+    label(net, 3, x - 0.13, max(ys) - 0.3, x + 0.13, max(ys) + 0.2)
+
+out = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", "strongarm.gds")
+os.makedirs(os.path.dirname(out), exist_ok=True)
+layout.write(out)
+# the imports may leave a bytecode cache beside the preprocessed modules
+shutil.rmtree(tempfile.tempdir)
