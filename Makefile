@@ -1,7 +1,7 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-GDS := build/gds/lna_core.gds
-SAMPLE_HOLD_GDS := build/gds/sample_hold.gds
+DRAWN := lna_core sample_hold strongarm
+LAYOUTS := $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN)))
 CONFIG := signoff/halow_lna.toml
 RTL := rtl/cal_search.sv rtl/cal_search_cosim.sv
 VLNGGEN := ngspice -b vlnggen --
@@ -32,20 +32,16 @@ build/model/halow_lna.osdi: model/halow_lna.va
 
 model: build/model/halow_lna.osdi
 
-$(GDS): layout/lna_core.py
-	$(KLAYOUT_PYTHON) layout/lna_core.py
+build/gds/%.gds: layout/%.py
+	$(KLAYOUT_PYTHON) $<
 
-$(SAMPLE_HOLD_GDS): layout/sample_hold.py
-	$(KLAYOUT_PYTHON) layout/sample_hold.py
+layout: $(LAYOUTS)
 
-layout: $(GDS) $(SAMPLE_HOLD_GDS)
+rules: $(LAYOUTS)
+	@status=0; for gds in $(LAYOUTS); do $(KLAYOUT_PYTHON) layout/rules.py $$gds || status=1; done; exit $$status
 
-rules: $(GDS) $(SAMPLE_HOLD_GDS)
-	$(KLAYOUT_PYTHON) layout/rules.py $(GDS)
-	$(KLAYOUT_PYTHON) layout/rules.py $(SAMPLE_HOLD_GDS)
-
-layout-png: $(GDS)
-	klayout -zz -r layout/picture.py -rd gds=$(GDS) -rd png=doc/lna_core_layout.png
+layout-png: $(LAYOUTS)
+	for block in $(DRAWN); do klayout -zz -r layout/picture.py -rd gds=build/gds/$$block.gds -rd png=doc/$${block}_layout.png || exit 1; done
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # configurations that CI does not run, read so that one that no longer loads fails
