@@ -21,15 +21,20 @@ vramp ramp 0 pwl(0 0 150n 0
 + 1350n {-0.5*step} 1351n {0.5*step} 1500n {0.5*step} 1501n {1.5*step} 1650n {1.5*step}
 + 1651n {2.5*step} 1800n {2.5*step} 1801n {3.5*step} 1950n {3.5*step} 1951n {4.5*step}
 + 2100n {4.5*step} 2101n {5.5*step} 2250n {5.5*step} 2251n {6.5*step} 2400n {6.5*step}
-+ 2401n {7.5*step})
++ 2401n {7.5*step}) td={lead}
 bdet vdd_cal x i={current}*(1+v(ramp)/{level})
 xfilter x det vss detector_output
 
-* the search's outputs: A tracks and is strobed once, then every code is three cycles,
-* B tracking from the code step to its strobe. A tracks for 80 ns only, since the
-* operating point already holds det and both holds at level
-vtrack_a track_a 0 pwl(0 0 20n 0 20.1n {vdd} 100n {vdd} 100.1n 0)
-vtrack_b track_b 0 pulse(0 {vdd} 150n 100p 100p 99.9n 150n)
+* the search's outputs: B tracks one code and is strobed, A tracks and is strobed once,
+* then every code is three cycles, B tracking from the code step to its strobe. The first
+* code fires the latch for the first time since the operating point, which steps both
+* floating holds by about 2 mV, as the search's code 0 does; A then sits on a latch that
+* has fired before, as the kept hold does at every decisive strobe. B's first code tracks
+* for 80 ns only, since the operating point already holds det and both holds at level
+.param lead=150n
+vtrack_a track_a 0 pwl(0 0 {lead} 0 {lead+0.1n} {vdd} {lead+100n} {vdd} {lead+100.1n} 0)
+vtrack_b track_b first_b pulse(0 {vdd} {lead+150n} 100p 100p 99.9n 150n)
+vfirst_b first_b 0 pwl(0 0 20n 0 20.1n {vdd} 100n {vdd} 100.1n 0)
 vstrobe strobe 0 pulse(0 {vdd} 100n 100p 100p 49.9n 150n)
 
 * gates of the top level
@@ -47,6 +52,7 @@ xbuf_dec dec dec_p vdd_cal vss sg13g2_buf_1
 
 * both holds start near level, as after the search's earlier codes
 .ic v(a)={level} v(b)={level}
+.csparam lead={lead}
 
 .control
 * current for level, two passes for the load resistor's voltage coefficient
@@ -65,12 +71,15 @@ destroy all
 * points above keep 1e-4, at which they converge
 option reltol=1e-5
 
-* the run ends at the first fall of dec after the first code on B, which A must win; a
-* trip outside the ramp leaves no figure
+* the run ends at the first fall of dec after the first code of the ramp, which A must
+* win; a trip outside the ramp leaves no figure
+let ramp_start = lead + 300n
+let first_read = lead + 299n
+let run_end = lead + 2550n
 save v(det) v(dec) v(dec_p) v(latch_clk) v(vdd_cal)
-stop when time > 300n
-tran 50p 2550n 0 200p
-meas tran first_code find v(dec) at=299n
+stop when time > $&ramp_start
+tran 50p $&run_end 0 200p
+meas tran first_code find v(dec) at=$&first_read
 let half = v(vdd_cal)[0] / 2
 let low = 0.3 * v(vdd_cal)[0]
 if first_code < half
@@ -80,15 +89,16 @@ end
 delete all
 stop when v(dec) < $&low
 resume
-meas tran flip when v(dec)=$&half fall=1 from=300n
+meas tran flip when v(dec)=$&half fall=1 from=$&ramp_start
 
 * code of the trip, its strobe and the one before
-let code = floor((flip - 150n) / 150n) + 1
-let strobe_at = 150n + 150n * (code - 1) + 100n
+let code = floor((flip - lead - 150n) / 150n) + 1
+let strobe_at = lead + 150n + 150n * (code - 1) + 100n
 let strobe_before = strobe_at - 150n
+let kept_at = lead + 100n
 meas tran det_at find v(det) at=$&strobe_at
 meas tran det_before find v(det) at=$&strobe_before
-meas tran det_kept find v(det) at=100n
+meas tran det_kept find v(det) at=$&kept_at
 let vos_mv = ((det_at + det_before) / 2 - det_kept) * 1e3
 print vos_mv
 
