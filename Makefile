@@ -1,6 +1,7 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 GDS := build/gds/lna_core.gds
+DETECTOR_GDS := build/gds/detector.gds
 CONFIG := signoff/halow_lna.toml
 RTL := rtl/cal_search.sv rtl/cal_search_cosim.sv
 VLNGGEN := ngspice -b vlnggen --
@@ -34,7 +35,10 @@ model: build/model/halow_lna.osdi
 $(GDS): layout/lna_core.py
 	$(KLAYOUT_PYTHON) layout/lna_core.py
 
-layout: $(GDS)
+$(DETECTOR_GDS): layout/detector.py
+	$(KLAYOUT_PYTHON) layout/detector.py
+
+layout: $(GDS) $(DETECTOR_GDS)
 
 rules: $(GDS)
 	$(KLAYOUT_PYTHON) layout/rules.py $(GDS)
