@@ -1,6 +1,6 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-DRAWN := lna_core sample_hold strongarm
+DRAWN := lna_core detector sample_hold strongarm
 LAYOUTS := $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN)))
 CONFIG := signoff/halow_lna.toml
 RTL := rtl/cal_search.sv rtl/cal_search_cosim.sv
