@@ -97,23 +97,31 @@ def halves(left, middle=()):
     return list(left) + list(middle) + [mirror(piece) for piece in reversed(left)]
 
 
-# a pair in one diffusion, each half with its own fingers and sources outside, so that the
-# halves are mirror images; a common-centroid order in one row would give the two inputs
-# unequal coupling to the tail
-def pair_row(finger_w, length, source, drains, gate_nets, fingers):
-    strips, gates = [source, source], [source]
-    for drain, gate in zip(drains, gate_nets):
-        for finger in range(fingers):
-            strips.append(drain if finger % 2 == 0 else source)
-            gates.append(gate)
-    return mos(finger_w, length, strips + [source], gates + [source])
+def centroid_row(finger_w, length, source, drains, gate_nets, fingers, dummies=False):
+    """A pair in common-centroid order. Four fingers each share one diffusion as A A B B B B A A,
+    the sources outside. Two fingers each are A B B A in two diffusions, the sources inside, so
+    that each drain has two strips alike; dummies then go at both ends of both diffusions."""
+    a, b = [(drain, gate) for drain, gate in zip(drains, gate_nets)]
+    if fingers == 4:
+        strips = [source, a[0], source, b[0], source, b[0], source, a[0], source]
+        gates = [a[1], a[1], b[1], b[1], b[1], b[1], a[1], a[1]]
+        if dummies:
+            strips, gates = [source] + strips + [source], [source] + gates + [source]
+        return [mos(finger_w, length, strips, gates)]
+    assert fingers == 2
+    strips, gates = [a[0], source, b[0]], [a[1], b[1]]
+    if dummies:
+        strips, gates = [a[0]] + strips + [b[0]], [a[0]] + gates + [b[0]]
+    left = mos(finger_w, length, strips, gates)
+    return [left, mos(finger_w, length, strips[::-1], gates[::-1])]
 
 
 # rows, bottom to top, each device a diffusion of its own unless shared; the logic rows
 # sit side by side at the top to keep their wiring short
 ROWS = [
-    ("nmos", [tap(), mos(4, 1.0, ["out_p", "vss", "out_n"], ["out_n", "out_p"]), tap()]),
-    ("nmos", [tap(), pair_row(2, 1.0, "foot", ["fall_p", "fall_n"], ["rise_n", "rise_p"], 2), tap()]),
+    ("nmos", [tap(), mos(4, 1.0, ["vss", "vss", "out_p"], ["vss", "out_n"]),
+              mos(4, 1.0, ["out_n", "vss", "vss"], ["out_p", "vss"]), tap()]),
+    ("nmos", [tap(), *centroid_row(2, 1.0, "foot", ["fall_p", "fall_n"], ["rise_n", "rise_p"], 2), tap()]),
     ("nmos", halves([tap(), mos(1, 0.13, ["vss", "mid_p"], ["clkb"]), mos(1, 0.13, ["vss", "out_p"], ["clkb"]),
                      mos(1, 0.13, ["vss", "rise_p"], ["clkb"])], [
         mos(2, 0.13, ["vss", "stop_n"], ["reset_b"]),
@@ -122,8 +130,10 @@ ROWS = [
         mos(1, 4.0, ["sink", "tail_n"], ["clki"]),
         mos(1, 0.13, ["clkb", "vss"], ["clki"]),
     ])),
-    ("nmos", [tap(), pair_row(IN_N_W, IN_N_L, "tail_n", ["fall_p", "fall_n"], ["inp", "inn"], IN_N_FINGERS), tap()]),
-    ("pmos", [tap(), pair_row(IN_P_W, IN_P_L, "tail_p", ["rise_p", "rise_n"], ["inp", "inn"], IN_P_FINGERS), tap()]),
+    ("nmos", [tap(), *centroid_row(IN_N_W, IN_N_L, "tail_n", ["fall_p", "fall_n"], ["inp", "inn"], IN_N_FINGERS,
+                                   True), tap()]),
+    ("pmos", [tap(), *centroid_row(IN_P_W, IN_P_L, "tail_p", ["rise_p", "rise_n"], ["inp", "inn"], IN_P_FINGERS,
+                                   True), tap()]),
     # reset_tn and clk_p are as wide as each other, so the stop pair's gates sit at mirror places
     ("pmos", [
         tap(),
@@ -136,9 +146,9 @@ ROWS = [
         mos(1, 0.13, ["fall_n", "vdd_cal"], ["clki"]),
         tap(),
     ]),
-    ("pmos", halves([tap(), mos(4, 1.0, ["mid_p", "out_p"], ["out_n"])], [
-        pair_row(4, 1.0, "vdd_cal", ["mid_p", "mid_n"], ["fall_p", "fall_n"], 2),
-    ])),
+    ("pmos", [tap(), mos(4, 1.0, ["mid_p", "mid_p", "out_p"], ["mid_p", "out_n"]),
+              mos(4, 1.0, ["out_n", "mid_n", "mid_n"], ["out_p", "mid_n"]), tap()]),
+    ("pmos", [tap(), *centroid_row(4, 1.0, "vdd_cal", ["mid_p", "mid_n"], ["fall_p", "fall_n"], 2), tap()]),
     ("nmos", halves([tap(), mos(0.5, 0.26, ["vss", "set_b"], ["out_p"])], [
         mos(1, 0.13, ["dec", "set_mid"], ["set_b"]),
         mos(1, 0.13, ["set_mid", "vss"], ["dec_b"]),
@@ -261,9 +271,9 @@ for p, n in PAIRS:
 
 
 def tracks_of(points):
-    """Track numbers by net. The halves of a pair share a track where they do not cross the centre.
-    Where they do, the p half goes below every other track and the n half above, so that each half
-    runs beside the same neighbours over mirror spans."""
+    """Track numbers by net, 0 beside the row. The halves of a pair share a track where they do not
+    cross the centre. Where they do, every other net goes nearer the row, so that the stubs of both
+    halves cross the same tracks, and the two halves sit side by side with an empty track at each side."""
     shared, crossing = [], []
     for net, xs in points.items():
         if net in shared or net in crossing or (len(xs) < 2 and net not in risers):
@@ -278,23 +288,18 @@ def tracks_of(points):
         else:
             shared += [left, right]
     numbers, order = {}, 0
-    for net in crossing[0::2]:
-        numbers[net] = order
-        order += 1
     for net in shared:
-        if partner.get(net) in numbers and net not in crossing:
+        if partner.get(net) in numbers:
             numbers[net] = numbers[partner[net]]
         else:
             numbers[net] = order
             order += 1
-    for net in reversed(crossing[1::2]):
-        numbers[net] = order
-        order += 1
-    # a channel with a crossing pair gets an empty track at each side, so that the row below
-    # and the channel above sit as far from one half as from the other
     if crossing:
-        numbers = {net: number + 1 for net, number in numbers.items()}
-        order += 2
+        order += 1
+        for net in crossing:
+            numbers[net] = order
+            order += 1
+        order += 1
     return numbers, order
 
 
