@@ -33,10 +33,11 @@ xstop_pb source out_n stop_p vdd_cal sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=
 * regenerative stage
 xsecond_p mid_p fall_p vdd_cal vdd_cal sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xsecond_n mid_n fall_n vdd_cal vdd_cal sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xlatch_pp out_p out_n mid_p vdd_cal sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xlatch_pn out_n out_p mid_n vdd_cal sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xlatch_np out_p out_n vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xlatch_nn out_n out_p vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* latch devices in two fingers of 2 um, one in each quadrant of a cross-quad; w and l as before
+xlatch_pp out_p out_n mid_p vdd_cal sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xlatch_pn out_n out_p mid_n vdd_cal sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xlatch_np out_p out_n vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xlatch_nn out_n out_p vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xreset_mp mid_p clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xreset_mn mid_n clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xreset_op out_p clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -28,10 +28,9 @@ TRACK = 0.7               # metal2 track pitch in a channel
 SLOT = 0.9                # metal3 riser pitch in a bus column
 
 # nets whose two halves are drawn as mirror images, the p side on the left
-PAIRS = [("inp", "inn"), ("fall_p", "fall_n"), ("rise_p", "rise_n"), ("mid_p", "mid_n"), ("out_p", "out_n")]
-# names swapped by a mirror image; set_b and reset_b are no pair of their own
-MIRRORED = dict(PAIRS + [("set_b", "reset_b")])
-MIRRORED |= {n: p for p, n in MIRRORED.items()}
+PAIRS = [("inp", "inn"), ("fall_p", "fall_n"), ("rise_p", "rise_n"), ("mid_p", "mid_n"), ("out_p", "out_n"),
+         ("set_b", "reset_b")]
+MIRRORED = dict(PAIRS) | {n: p for p, n in PAIRS}
 PORTS = ["inp", "inn", "clk", "dec", "vdd_cal", "vss"]
 
 layout = pya.Layout()
@@ -86,7 +85,7 @@ def tap():
 
 
 def mirror(piece):
-    if "tap" in piece:
+    if "strips" not in piece:
         return piece
     return mos(piece["w"], piece["l"], [MIRRORED.get(net, net) for net in reversed(piece["strips"])],
                [MIRRORED.get(net, net) for net in reversed(piece["gates"])])
@@ -97,31 +96,29 @@ def halves(left, middle=()):
     return list(left) + list(middle) + [mirror(piece) for piece in reversed(left)]
 
 
-def centroid_row(finger_w, length, source, drains, gate_nets, fingers, dummies=False):
-    """A pair in common-centroid order. Four fingers each share one diffusion as A A B B B B A A,
-    the sources outside. Two fingers each are A B B A in two diffusions, the sources inside, so
-    that each drain has two strips alike; dummies then go at both ends of both diffusions."""
-    a, b = [(drain, gate) for drain, gate in zip(drains, gate_nets)]
-    if fingers == 4:
-        strips = [source, a[0], source, b[0], source, b[0], source, a[0], source]
-        gates = [a[1], a[1], b[1], b[1], b[1], b[1], a[1], a[1]]
-        if dummies:
-            strips, gates = [source] + strips + [source], [source] + gates + [source]
-        return [mos(finger_w, length, strips, gates)]
-    assert fingers == 2
-    strips, gates = [a[0], source, b[0]], [a[1], b[1]]
-    if dummies:
-        strips, gates = [a[0]] + strips + [b[0]], [a[0]] + gates + [b[0]]
-    left = mos(finger_w, length, strips, gates)
-    return [left, mos(finger_w, length, strips[::-1], gates[::-1])]
+def swapped(piece):
+    """The same piece with each net of a pair renamed to its twin, for the second row of a quad."""
+    if "strips" not in piece:
+        return piece
+    return mos(piece["w"], piece["l"], [MIRRORED.get(net, net) for net in piece["strips"]],
+               [MIRRORED.get(net, net) for net in piece["gates"]])
+
+
+def quad(row):
+    """A pair as a cross-quad: the given row (p half left) on top, its twin (n half left) below.
+    The centre line maps each row onto itself with the pair's names swapped."""
+    return [row, (row[0], [swapped(piece) for piece in row[1]])]
+
+
+def space(width):
+    return {"space": width}
 
 
 # rows, bottom to top, each device a diffusion of its own unless shared; the logic rows
 # sit side by side at the top to keep their wiring short
 ROWS = [
-    ("nmos", [tap(), mos(4, 1.0, ["vss", "vss", "out_p"], ["vss", "out_n"]),
-              mos(4, 1.0, ["out_n", "vss", "vss"], ["out_p", "vss"]), tap()]),
-    ("nmos", [tap(), *centroid_row(2, 1.0, "foot", ["fall_p", "fall_n"], ["rise_n", "rise_p"], 2), tap()]),
+    *quad(("nmos", [tap(), mos(2, 1.0, ["out_p", "vss", "out_n"], ["out_n", "out_p"]), tap()])),
+    *quad(("nmos", [tap(), mos(2, 1.0, ["fall_p", "foot", "fall_n"], ["rise_n", "rise_p"]), tap()])),
     ("nmos", halves([tap(), mos(1, 0.13, ["vss", "mid_p"], ["clkb"]), mos(1, 0.13, ["vss", "out_p"], ["clkb"]),
                      mos(1, 0.13, ["vss", "rise_p"], ["clkb"])], [
         mos(2, 0.13, ["vss", "stop_n"], ["reset_b"]),
@@ -130,10 +127,11 @@ ROWS = [
         mos(1, 4.0, ["sink", "tail_n"], ["clki"]),
         mos(1, 0.13, ["clkb", "vss"], ["clki"]),
     ])),
-    ("nmos", [tap(), *centroid_row(IN_N_W, IN_N_L, "tail_n", ["fall_p", "fall_n"], ["inp", "inn"], IN_N_FINGERS,
-                                   True), tap()]),
-    ("pmos", [tap(), *centroid_row(IN_P_W, IN_P_L, "tail_p", ["rise_p", "rise_n"], ["inp", "inn"], IN_P_FINGERS,
-                                   True), tap()]),
+    *quad(("nmos", [tap(), mos(IN_N_W, IN_N_L, ["tail_n", "tail_n", "fall_p", "tail_n", "fall_n", "tail_n", "tail_n"],
+                               ["tail_n", "inp", "inp", "inn", "inn", "tail_n"]), tap()])),
+    # dummies on the source, so the rising nodes carry no more diffusion than their own
+    *quad(("pmos", halves([tap(), mos(IN_P_W, IN_P_L, ["tail_p", "tail_p", "rise_p"], ["tail_p", "inp"])],
+                          [space(1.0)]))),
     # reset_tn and clk_p are as wide as each other, so the stop pair's gates sit at mirror places
     ("pmos", [
         tap(),
@@ -146,9 +144,10 @@ ROWS = [
         mos(1, 0.13, ["fall_n", "vdd_cal"], ["clki"]),
         tap(),
     ]),
-    ("pmos", [tap(), mos(4, 1.0, ["mid_p", "mid_p", "out_p"], ["mid_p", "out_n"]),
-              mos(4, 1.0, ["out_n", "mid_n", "mid_n"], ["out_p", "mid_n"]), tap()]),
-    ("pmos", [tap(), *centroid_row(4, 1.0, "vdd_cal", ["mid_p", "mid_n"], ["fall_p", "fall_n"], 2), tap()]),
+    # the two halves have sources of their own, so a space on the centre line keeps the mid
+    # strips clear of the crossings there
+    *quad(("pmos", halves([tap(), mos(2, 1.0, ["mid_p", "out_p"], ["out_n"])], [space(1.0)]))),
+    *quad(("pmos", [tap(), mos(4, 1.0, ["mid_p", "vdd_cal", "mid_n"], ["fall_p", "fall_n"]), tap()])),
     ("nmos", halves([tap(), mos(0.5, 0.26, ["vss", "set_b"], ["out_p"])], [
         mos(1, 0.13, ["dec", "set_mid"], ["set_b"]),
         mos(1, 0.13, ["set_mid", "vss"], ["dec_b"]),
@@ -214,10 +213,14 @@ def runs_of(piece):
 
 def geometry(model, pieces, y0):
     """Each piece's cell and transformation, its strips and gates, the row centred on x = 0."""
-    cells = [cell_of(model, piece) for piece in pieces]
-    width = sum(active_width(cell) for cell in cells) + GAP * (len(cells) - 1)
+    cells = [None if "space" in piece else cell_of(model, piece) for piece in pieces]
+    width = sum(piece["space"] if cell is None else active_width(cell) for piece, cell in zip(pieces, cells))
+    width += GAP * (len(cells) - 1)
     x, placed = -width / 2, []
     for piece, cell in zip(pieces, cells):
+        if cell is None:
+            x += piece["space"] + GAP
+            continue
         active = cell.dbbox_per_layer(layout.layer(1, 0))
         trans = pya.DCplxTrans(1, 0, False, snap(x - active.left), snap(y0))
         strips, polys = [], []
@@ -258,73 +261,94 @@ for index, nets in enumerate(channels):
     for net in nets:
         reach.setdefault(net, set()).add(index)
 paired = {net: side for pair in PAIRS for side, net in enumerate(pair)}
-partner = dict(PAIRS) | {n: p for p, n in PAIRS}
 risers = [net for net in reach if len(reach[net]) > 1 or net in PORTS]
-# the integrators' nets take the inner slots, for the shortest tracks
-INNER = ["tail_n", "tail_p", "foot", "clki", "clkb", "fall_p", "rise_p", "inp", "mid_p", "out_p"]
+# shared nets rise beyond the rows at both sides, the integrators' nets on the inner slots; each
+# net of a pair rises over the quads beside the centre line, its twin at the mirror place
+INNER = ["tail_n", "tail_p", "foot", "clki", "clkb"]
 slots = {}
 for net in sorted(risers, key=lambda net: INNER.index(net) if net in INNER else len(INNER)):
-    if paired.get(net) != 1:
+    if net not in paired:
         slots[net] = len(slots)
-for p, n in PAIRS:
-    slots[n] = slots[p]
+for order, (p, n) in enumerate(PAIRS[1:3] + PAIRS[3:5] + PAIRS[:1] + PAIRS[5:]):
+    slots[p] = slots[n] = order
 
 
-def tracks_of(points):
-    """Track numbers by net, 0 beside the row. The halves of a pair share a track where they do not
-    cross the centre. Where they do, every other net goes nearer the row, so that the stubs of both
-    halves cross the same tracks, and the two halves sit side by side with an empty track at each side."""
-    shared, crossing = [], []
-    for net, xs in points.items():
-        if net in shared or net in crossing or (len(xs) < 2 and net not in risers):
+def bus_xs(net):
+    x = (CENTRE_BUS if net in paired else bus_x0) + SLOT * slots[net]
+    side = paired.get(net)
+    return [-x] if side == 0 else [x] if side == 1 else [-x, x]
+
+
+def segment_gap(left, right):
+    return min(right) - max(left) - 0.4 if left and right else 10.0
+
+
+def plan(points):
+    """Levels of one channel, 0 beside the row. A level holds a net on the left and its mirror
+    image on the right, so one level serves a shared net or the two halves of a pair. Where a
+    net of a pair has stubs on both sides it twists at the centre: the p net on metal3 from its
+    own level on the left to its twin's level on the right, the n net on metal2 between the
+    same two levels. Returns the segments by level, the level of each (net, side) and the twists."""
+    segments, assign, twists = {}, {}, []
+    nets = [net for net, xs in points.items() if len(xs) > 1 or net in risers]
+    xs_of = {net: points[net] + (bus_xs(net) if net in risers else []) for net in nets}
+    for net in nets:
+        if net not in paired:
+            segments[net] = [xs_of[net]]
+            assign[(net, "L")] = assign[(net, "R")] = net
+    for p, n in PAIRS:
+        if p not in xs_of and n not in xs_of:
             continue
-        other = partner.get(net)
-        if other not in points:
-            shared.append(net)
-            continue
-        left, right = (net, other) if paired[net] == 0 else (other, net)
-        if max(points[left]) > -0.5 or min(points[right]) < 0.5:
-            crossing += [left, right]
-        else:
-            shared += [left, right]
-    numbers, order = {}, 0
-    for net in shared:
-        if partner.get(net) in numbers:
-            numbers[net] = numbers[partner[net]]
-        else:
-            numbers[net] = order
-            order += 1
-    if crossing:
-        order += 1
-        for net in crossing:
-            numbers[net] = order
-            order += 1
-        order += 1
-    return numbers, order
+        left = {net: [x for x in xs_of.get(net, []) if x < 0] for net in (p, n)}
+        right = {net: [x for x in xs_of.get(net, []) if x > 0] for net in (p, n)}
+        twist = {net: bool(left[net] and right[net]) for net in (p, n)}
+        if twist[p]:
+            left[p], right[p] = left[p] + [-TWIST], right[p] + [TWIST]
+        if twist[n]:
+            left[n], right[n] = left[n] + [0.0], right[n] + [0.0]
+        assert segment_gap(left[p], right[n]) > 0.21 and segment_gap(left[n], right[p]) > 0.21, (p, points)
+        for key, other in ((p, n), (n, p)):
+            if left[key] or right[other]:
+                segments[key] = [xs for xs in (left[key], right[other]) if xs]
+                assign[(key, "L")] = assign[(other, "R")] = key
+        if twist[p] or twist[n]:
+            twists.append((p, n, twist[p], twist[n]))
+    # shared nets beside the row, each pair's two levels side by side beyond them
+    order = [net for net in segments if net not in paired]
+    order += [net for pair in PAIRS for net in pair if net in segments]
+    return {key: order.index(key) for key in order}, segments, assign, twists, len(order)
 
 
 # row heights and positions
 half_width = max(-geometry(model, pieces, 0.0)[0][5].left for model, pieces in ROWS)
 bus_x0 = half_width + 1.5
+CENTRE_BUS = 1.5
+TWIST = 0.7
 
+plans = [plan(points) for points in channels]
 track_y = [dict() for _ in channels]
 y = 0.0
 rows_drawn = []
 for index, (model, pieces) in enumerate(ROWS):
-    strip_tracks, strip_count = tracks_of(channels[2 * index])
-    gate_tracks, gate_count = tracks_of(channels[2 * index + 1])
-    y += 0.9 + TRACK * (strip_count - 1) + 0.6
-    for net, order in strip_tracks.items():
-        track_y[2 * index][net] = y - 0.9 - TRACK * order
+    strip_levels, gate_levels = plans[2 * index][0], plans[2 * index + 1][0]
+    y += 0.9 + TRACK * (len(strip_levels) - 1) + 0.6
+    for key, order in strip_levels.items():
+        track_y[2 * index][key] = y - 0.9 - TRACK * order
     height = max(piece["w"] for piece in pieces if "w" in piece)
-    for net, order in gate_tracks.items():
-        track_y[2 * index + 1][net] = y + height + 1.1 + TRACK * order
+    for key, order in gate_levels.items():
+        track_y[2 * index + 1][key] = y + height + 1.1 + TRACK * order
     rows_drawn.append((model, pieces, y, height))
-    y += height + 1.1 + TRACK * max(gate_count - 1, 0) + 0.8
+    y += height + 1.1 + TRACK * max(len(gate_levels) - 1, 0) + 0.8
+
+
+def level_y(channel, net, x):
+    key = plans[channel][2].get((net, "L" if x < 0 else "R"))
+    assert x != 0 or net not in paired
+    return None if key is None else track_y[channel][key]
 
 
 def stub(channel, net, cx, y_end):
-    ty = track_y[channel].get(net)
+    ty = level_y(channel, net, cx)
     if ty is None:
         return
     rect(METAL[1], cx - 0.145, ty - 0.145 if ty < y_end else ty + 0.145, cx + 0.145, y_end)
@@ -372,40 +396,48 @@ for index, (model, pieces, y0, height) in enumerate(rows_drawn):
     draw_row(index, model, pieces, y0, height)
 
 
-def bus_xs(net):
-    x = bus_x0 + SLOT * slots[net]
-    side = paired.get(net)
-    return [-x] if side == 0 else [x] if side == 1 else [-x, x]
+# metal2 levels, the twists at the centre, then metal3 risers
+for channel, (levels, segments, assign, twists, count) in enumerate(plans):
+    for key, parts in segments.items():
+        ty = track_y[channel][key]
+        for xs in parts:
+            # short pieces grow away from the centre line to the metal2 minimum area
+            x1, x2 = min(xs) - 0.2, max(xs) + 0.2
+            if x1 > 0:
+                x2 = max(x2, x1 + 0.6)
+            elif x2 < 0:
+                x1 = min(x1, x2 - 0.6)
+            rect(METAL[2], x1, ty - 0.13, x2, ty + 0.13)
+    for p, n, p_twists, n_twists in twists:
+        y_p, y_n = track_y[channel][p], track_y[channel][n]
+        low, high = sorted((y_p, y_n))
+        if p_twists:
+            cut(2, -TWIST, y_p)
+            cut(2, TWIST, y_n)
+            rect(METAL[3], -TWIST - 0.2, y_p - 0.13, TWIST + 0.13, y_p + 0.13)
+            rect(METAL[3], TWIST - 0.13, low - 0.2, TWIST + 0.13, high + 0.2)
+        if n_twists:
+            rect(METAL[2], -0.13, low - 0.13, 0.13, high + 0.13)
 
-
-# metal2 tracks, the halves of a pair made mirror images, then metal3 risers
-for channel, nets in enumerate(track_y):
-    spans = {}
-    for net in nets:
-        xs = channels[channel][net] + (bus_xs(net) if net in risers else [])
-        spans[net] = (min(xs), max(xs))
-    for p, n in PAIRS:
-        if p in spans and n in spans:
-            left = min(spans[p][0], -spans[n][1])
-            right = max(spans[p][1], -spans[n][0])
-            spans[p], spans[n] = (left, right), (-right, -left)
-    for net, (x1, x2) in spans.items():
-        ty = track_y[channel][net]
-        rect(METAL[2], x1 - 0.2, ty - 0.13, x2 + 0.2, ty + 0.13)
 
 for net in risers:
-    ys = [track_y[channel][net] for channel in range(len(channels)) if net in track_y[channel]]
     for x in bus_xs(net):
+        ys = [level_y(channel, net, x) for channel in range(len(channels)) if net in channels[channel]]
+        ys = [ty for ty in ys if ty is not None]
         for ty in ys:
             cut(2, x, ty)
         rect(METAL[3], x - 0.13, min(ys) - 0.2, x + 0.13, max(ys) + 0.2)
 
 # ports, on the top end of each riser
 for net in PORTS:
-    ys = [track_y[channel][net] for channel in range(len(channels)) if net in track_y[channel]]
     x = bus_xs(net)[0]
-    label(net, 3, x - 0.13, max(ys) - 0.3, x + 0.13, max(ys) + 0.2)
+    ys = [level_y(channel, net, x) for channel in range(len(channels)) if net in channels[channel]]
+    top_y = max(ty for ty in ys if ty is not None)
+    label(net, 3, x - 0.13, top_y - 0.3, x + 0.13, top_y + 0.2)
 
+if os.environ.get("SA_DEBUG"):
+    for channel, (levels, segments, assign, twists, count) in enumerate(plans):
+        print(channel, {k: [(round(min(x),2), round(max(x),2)) for x in v] for k, v in segments.items()}, twists)
 out = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", "strongarm.gds")
 os.makedirs(os.path.dirname(out), exist_ok=True)
 layout.write(out)
