@@ -96,6 +96,19 @@ def halves(left, middle=()):
     return list(left) + list(middle) + [mirror(piece) for piece in reversed(left)]
 
 
+def cell_of(model, piece):
+    if "tap" in piece:
+        if model == "nmos":
+            return pcell("ptap1", {"w": "0.78u", "l": "0.78u"})
+        return pcell("ntap1", {"w": "1u", "l": "1u"})
+    count = len(piece["gates"])
+    return pcell(model, {"w": f"{piece['w'] * count:.3f}u", "l": f"{piece['l']}u", "ng": count})
+
+
+def active_width(cell):
+    return cell.dbbox_per_layer(layout.layer(1, 0)).width()
+
+
 def swapped(piece):
     """The same piece with each net of a pair renamed to its twin, for the second row of a quad."""
     if "strips" not in piece:
@@ -114,47 +127,47 @@ def space(width):
     return {"space": width}
 
 
+def centred(model, left, core, right):
+    """A row with the mirror-image core on the centre line and single devices at both ends."""
+    def width(pieces):
+        return sum(active_width(cell_of(model, piece)) + GAP for piece in pieces)
+
+    extra = width(right) - width(left)
+    return model, [*left, space(max(extra, 0.0) + 0.5), *core, space(max(-extra, 0.0) + 0.5), *right]
+
+
 # rows, bottom to top, each device a diffusion of its own unless shared; the logic rows
 # sit side by side at the top to keep their wiring short
 ROWS = [
     *quad(("nmos", [tap(), mos(2, 1.0, ["out_p", "vss", "out_n"], ["out_n", "out_p"]), tap()])),
     *quad(("nmos", [tap(), mos(2, 1.0, ["fall_p", "foot", "fall_n"], ["rise_n", "rise_p"]), tap()])),
-    ("nmos", halves([tap(), mos(1, 0.13, ["vss", "mid_p"], ["clkb"]), mos(1, 0.13, ["vss", "out_p"], ["clkb"]),
-                     mos(1, 0.13, ["vss", "rise_p"], ["clkb"])], [
-        mos(2, 0.13, ["vss", "stop_n"], ["reset_b"]),
-        mos(2, 0.13, ["stop_n", "sink"], ["set_b"]),
-        mos(2, 0.13, ["sink", "foot"], ["clki"]),
-        mos(1, 4.0, ["sink", "tail_n"], ["clki"]),
-        mos(1, 0.13, ["clkb", "vss"], ["clki"]),
-    ])),
+    centred("nmos", [tap(), mos(2, 0.13, ["vss", "stop_n"], ["reset_b"]), mos(2, 0.13, ["stop_n", "sink"], ["set_b"]),
+                      mos(2, 0.13, ["sink", "foot"], ["clki"])],
+                     halves([mos(1, 0.13, ["vss", "mid_p"], ["clkb"]), mos(1, 0.13, ["vss", "out_p"], ["clkb"]),
+                             mos(1, 0.13, ["vss", "rise_p"], ["clkb"])], [space(1.0)]),
+                     [mos(1, 4.0, ["sink", "tail_n"], ["clki"]), mos(1, 0.13, ["clkb", "vss"], ["clki"]), tap()]),
     *quad(("nmos", [tap(), mos(IN_N_W, IN_N_L, ["tail_n", "tail_n", "fall_p", "tail_n", "fall_n", "tail_n", "tail_n"],
                                ["tail_n", "inp", "inp", "inn", "inn", "tail_n"]), tap()])),
     # dummies on the source, so the rising nodes carry no more diffusion than their own
     *quad(("pmos", halves([tap(), mos(IN_P_W, IN_P_L, ["tail_p", "tail_p", "rise_p"], ["tail_p", "inp"])],
                           [space(1.0)]))),
-    # reset_tn and clk_p are as wide as each other, so the stop pair's gates sit at mirror places
-    ("pmos", [
-        tap(),
-        mos(1, 0.13, ["vdd_cal", "fall_p"], ["clki"]),
-        mos(1, 0.13, ["vdd_cal", "tail_n"], ["clki"]),
-        mos(2, 0.13, ["vdd_cal", "stop_p"], ["out_p"]),
-        mos(1, 2.0, ["source", "tail_p"], ["clkb"]),
-        mos(2, 0.13, ["stop_p", "source"], ["out_n"]),
-        mos(2, 0.13, ["clkb", "vdd_cal"], ["clki"]),
-        mos(1, 0.13, ["fall_n", "vdd_cal"], ["clki"]),
-        tap(),
-    ]),
+    centred("pmos", [tap(), mos(1, 0.13, ["vdd_cal", "tail_n"], ["clki"]), mos(1, 2.0, ["source", "tail_p"], ["clkb"])],
+                     halves([mos(1, 0.13, ["vdd_cal", "fall_p"], ["clki"])], [
+                         mos(2, 0.13, ["vdd_cal", "stop_p"], ["out_p"]), space(3.0),
+                         mos(2, 0.13, ["stop_p", "source"], ["out_n"])]),
+                     [mos(2, 0.13, ["clkb", "vdd_cal"], ["clki"]), tap()]),
     # the two halves have sources of their own, so a space on the centre line keeps the mid
     # strips clear of the crossings there
     *quad(("pmos", halves([tap(), mos(2, 1.0, ["mid_p", "out_p"], ["out_n"])], [space(1.0)]))),
     *quad(("pmos", [tap(), mos(4, 1.0, ["mid_p", "vdd_cal", "mid_n"], ["fall_p", "fall_n"]), tap()])),
-    ("nmos", halves([tap(), mos(0.5, 0.26, ["vss", "set_b"], ["out_p"])], [
+    centred("nmos", [tap(), *[
         mos(1, 0.13, ["dec", "set_mid"], ["set_b"]),
         mos(1, 0.13, ["set_mid", "vss"], ["dec_b"]),
         mos(1, 0.13, ["dec_b", "reset_mid"], ["reset_b"]),
         mos(1, 0.13, ["reset_mid", "vss"], ["dec"]),
         mos(0.5, 0.13, ["dcd", "dcd_mid"], ["set_b"]),
         mos(0.5, 0.13, ["dcd_mid", "vss"], ["reset_b"]),
+    ]], halves([mos(0.5, 0.26, ["vss", "set_b"], ["out_p"])], [space(2.0)]), [
         mos(0.5, 0.13, ["done_b", "done_nm"], ["clk"]),
         mos(0.5, 0.13, ["done_nm", "vss"], ["dcd"]),
         mos(0.5, 0.13, ["done_nm", "vss"], ["done"]),
@@ -162,14 +175,16 @@ ROWS = [
         mos(1, 0.13, ["clkg_b", "clkg_mid"], ["clk"]),
         mos(1, 0.13, ["clkg_mid", "vss"], ["done_b"]),
         mos(2, 0.13, ["clki", "vss"], ["clkg_b"]),
-    ])),
-    ("pmos", halves([tap(), mos(1.5, 0.13, ["vdd_cal", "set_b"], ["out_p"])], [
+        tap(),
+    ]),
+    centred("pmos", [tap(), *[
         mos(1, 0.13, ["vdd_cal", "dec"], ["set_b"]),
         mos(1, 0.13, ["dec", "vdd_cal"], ["dec_b"]),
         mos(1, 0.13, ["vdd_cal", "dec_b"], ["reset_b"]),
         mos(1, 0.13, ["dec_b", "vdd_cal"], ["dec"]),
         mos(0.5, 0.13, ["vdd_cal", "dcd"], ["set_b"]),
         mos(0.5, 0.13, ["dcd", "vdd_cal"], ["reset_b"]),
+    ]], halves([mos(1.5, 0.13, ["vdd_cal", "set_b"], ["out_p"])], [space(2.0)]), [
         mos(0.5, 0.13, ["vdd_cal", "done_b"], ["clk"]),
         mos(1, 0.13, ["done_b", "done_pm"], ["dcd"]),
         mos(1, 0.13, ["done_pm", "vdd_cal"], ["done"]),
@@ -177,21 +192,9 @@ ROWS = [
         mos(1, 0.13, ["vdd_cal", "clkg_b"], ["clk"]),
         mos(1, 0.13, ["clkg_b", "vdd_cal"], ["done_b"]),
         mos(4, 0.13, ["vdd_cal", "clki"], ["clkg_b"]),
-    ])),
+        tap(),
+    ]),
 ]
-
-
-def cell_of(model, piece):
-    if "tap" in piece:
-        if model == "nmos":
-            return pcell("ptap1", {"w": "0.78u", "l": "0.78u"})
-        return pcell("ntap1", {"w": "1u", "l": "1u"})
-    count = len(piece["gates"])
-    return pcell(model, {"w": f"{piece['w'] * count:.3f}u", "l": f"{piece['l']}u", "ng": count})
-
-
-def active_width(cell):
-    return cell.dbbox_per_layer(layout.layer(1, 0)).width()
 
 
 def is_dummy(piece, finger):
@@ -269,7 +272,7 @@ slots = {}
 for net in sorted(risers, key=lambda net: INNER.index(net) if net in INNER else len(INNER)):
     if net not in paired:
         slots[net] = len(slots)
-for order, (p, n) in enumerate(PAIRS[1:3] + PAIRS[3:5] + PAIRS[:1] + PAIRS[5:]):
+for order, (p, n) in enumerate(PAIRS[4:] + PAIRS[1:4] + PAIRS[:1]):
     slots[p] = slots[n] = order
 
 
@@ -288,7 +291,7 @@ def plan(points):
     image on the right, so one level serves a shared net or the two halves of a pair. Where a
     net of a pair has stubs on both sides it twists at the centre: the p net on metal3 from its
     own level on the left to its twin's level on the right, the n net on metal2 between the
-    same two levels. Returns the segments by level, the level of each (net, side) and the twists."""
+    same two levels, under the p net's jumper, which is the mirror image of the n net's path. Returns the segments by level, the level of each (net, side) and the twists."""
     segments, assign, twists = {}, {}, []
     nets = [net for net, xs in points.items() if len(xs) > 1 or net in risers]
     xs_of = {net: points[net] + (bus_xs(net) if net in risers else []) for net in nets}
@@ -322,7 +325,7 @@ def plan(points):
 # row heights and positions
 half_width = max(-geometry(model, pieces, 0.0)[0][5].left for model, pieces in ROWS)
 bus_x0 = half_width + 1.5
-CENTRE_BUS = 1.5
+CENTRE_BUS = 1.8
 TWIST = 0.7
 
 plans = [plan(points) for points in channels]
@@ -414,8 +417,9 @@ for channel, (levels, segments, assign, twists, count) in enumerate(plans):
         if p_twists:
             cut(2, -TWIST, y_p)
             cut(2, TWIST, y_n)
-            rect(METAL[3], -TWIST - 0.2, y_p - 0.13, TWIST + 0.13, y_p + 0.13)
-            rect(METAL[3], TWIST - 0.13, low - 0.2, TWIST + 0.13, high + 0.2)
+            rect(METAL[3], -TWIST - 0.2, y_p - 0.13, 0.13, y_p + 0.13)
+            rect(METAL[3], -0.13, low - 0.13, 0.13, high + 0.13)
+            rect(METAL[3], -0.13, y_n - 0.13, TWIST + 0.2, y_n + 0.13)
         if n_twists:
             rect(METAL[2], -0.13, low - 0.13, 0.13, high + 0.13)
 
