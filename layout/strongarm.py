@@ -15,9 +15,8 @@ sys.modules["pya"] = pya
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 # input pairs, per finger, from cells/strongarm.sp
-IN_N_W, IN_N_L, IN_N_FINGERS = 4.0, 2.0, 4
-IN_P_W, IN_P_L, IN_P_FINGERS = 5.0, 1.0, 2
-assert IN_N_FINGERS % 2 == 0 and IN_P_FINGERS % 2 == 0
+IN_N_W, IN_N_L = 4.0, 2.0
+IN_P_W, IN_P_L = 5.0, 1.0
 
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0)}
 CUT = {1: (19, 0), 2: (29, 0)}
@@ -120,7 +119,7 @@ def swapped(piece):
 def quad(row):
     """A pair as a cross-quad: the given row (p half left) on top, its twin (n half left) below.
     The centre line maps each row onto itself with the pair's names swapped."""
-    return [row, (row[0], [swapped(piece) for piece in row[1]])]
+    return [(row[0], [swapped(piece) for piece in row[1]]), row]
 
 
 def space(width):
@@ -272,8 +271,9 @@ slots = {}
 for net in sorted(risers, key=lambda net: INNER.index(net) if net in INNER else len(INNER)):
     if net not in paired:
         slots[net] = len(slots)
-for order, (p, n) in enumerate(PAIRS[4:] + PAIRS[1:4] + PAIRS[:1]):
-    slots[p] = slots[n] = order
+# out and set_b, which reach the logic rows, nearest the centre
+for order, net in enumerate(["out_p", "set_b", "fall_p", "rise_p", "mid_p", "inp"]):
+    slots[net] = slots[MIRRORED[net]] = order
 
 
 def bus_xs(net):
@@ -286,12 +286,14 @@ def segment_gap(left, right):
     return min(right) - max(left) - 0.4 if left and right else 10.0
 
 
-def plan(points):
+def plan(points, twisted):
     """Levels of one channel, 0 beside the row. A level holds a net on the left and its mirror
     image on the right, so one level serves a shared net or the two halves of a pair. Where a
-    net of a pair has stubs on both sides it twists at the centre: the p net on metal3 from its
-    own level on the left to its twin's level on the right, the n net on metal2 between the
-    same two levels, under the p net's jumper, which is the mirror image of the n net's path. Returns the segments by level, the level of each (net, side) and the twists."""
+    net of a pair has stubs on both sides it twists at the centre, one net of the pair on a
+    metal3 jumper from its own level on the left to its twin's level on the right, the other on
+    metal2 under it, whose path is the jumper's mirror image. The two take the jumper in turn
+    from one twist of the pair to the next, so that neither carries the metal3 at every twist.
+    Returns the segments by level, the level of each (net, side) and the twists."""
     segments, assign, twists = {}, {}, []
     nets = [net for net, xs in points.items() if len(xs) > 1 or net in risers]
     xs_of = {net: points[net] + (bus_xs(net) if net in risers else []) for net in nets}
@@ -305,17 +307,19 @@ def plan(points):
         left = {net: [x for x in xs_of.get(net, []) if x < 0] for net in (p, n)}
         right = {net: [x for x in xs_of.get(net, []) if x > 0] for net in (p, n)}
         twist = {net: bool(left[net] and right[net]) for net in (p, n)}
-        if twist[p]:
-            left[p], right[p] = left[p] + [-TWIST], right[p] + [TWIST]
-        if twist[n]:
-            left[n], right[n] = left[n] + [0.0], right[n] + [0.0]
+        upper, lower = (p, n) if twisted.count(p) % 2 == 0 else (n, p)
+        if twist[upper]:
+            left[upper], right[upper] = left[upper] + [-TWIST], right[upper] + [TWIST]
+        if twist[lower]:
+            left[lower], right[lower] = left[lower] + [0.0], right[lower] + [0.0]
         assert segment_gap(left[p], right[n]) > 0.21 and segment_gap(left[n], right[p]) > 0.21, (p, points)
         for key, other in ((p, n), (n, p)):
             if left[key] or right[other]:
                 segments[key] = [xs for xs in (left[key], right[other]) if xs]
                 assign[(key, "L")] = assign[(other, "R")] = key
         if twist[p] or twist[n]:
-            twists.append((p, n, twist[p], twist[n]))
+            twists.append((upper, lower, twist[upper], twist[lower]))
+            twisted.append(p)
     # shared nets beside the row, each pair's two levels side by side beyond them
     order = [net for net in segments if net not in paired]
     order += [net for pair in PAIRS for net in pair if net in segments]
@@ -328,7 +332,8 @@ bus_x0 = half_width + 1.5
 CENTRE_BUS = 1.8
 TWIST = 0.7
 
-plans = [plan(points) for points in channels]
+twisted = []
+plans = [plan(points, twisted) for points in channels]
 track_y = [dict() for _ in channels]
 y = 0.0
 rows_drawn = []
@@ -411,16 +416,16 @@ for channel, (levels, segments, assign, twists, count) in enumerate(plans):
             elif x2 < 0:
                 x1 = min(x1, x2 - 0.6)
             rect(METAL[2], x1, ty - 0.13, x2, ty + 0.13)
-    for p, n, p_twists, n_twists in twists:
-        y_p, y_n = track_y[channel][p], track_y[channel][n]
-        low, high = sorted((y_p, y_n))
-        if p_twists:
-            cut(2, -TWIST, y_p)
-            cut(2, TWIST, y_n)
-            rect(METAL[3], -TWIST - 0.2, y_p - 0.13, 0.13, y_p + 0.13)
+    for upper, lower, upper_twists, lower_twists in twists:
+        y_left, y_right = track_y[channel][upper], track_y[channel][lower]
+        low, high = sorted((y_left, y_right))
+        if upper_twists:
+            cut(2, -TWIST, y_left)
+            cut(2, TWIST, y_right)
+            rect(METAL[3], -TWIST - 0.2, y_left - 0.13, 0.13, y_left + 0.13)
             rect(METAL[3], -0.13, low - 0.13, 0.13, high + 0.13)
-            rect(METAL[3], -0.13, y_n - 0.13, TWIST + 0.2, y_n + 0.13)
-        if n_twists:
+            rect(METAL[3], -0.13, y_right - 0.13, TWIST + 0.2, y_right + 0.13)
+        if lower_twists:
             rect(METAL[2], -0.13, low - 0.13, 0.13, high + 0.13)
 
 
@@ -439,9 +444,6 @@ for net in PORTS:
     top_y = max(ty for ty in ys if ty is not None)
     label(net, 3, x - 0.13, top_y - 0.3, x + 0.13, top_y + 0.2)
 
-if os.environ.get("SA_DEBUG"):
-    for channel, (levels, segments, assign, twists, count) in enumerate(plans):
-        print(channel, {k: [(round(min(x),2), round(max(x),2)) for x in v] for k, v in segments.items()}, twists)
 out = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", "strongarm.gds")
 os.makedirs(os.path.dirname(out), exist_ok=True)
 layout.write(out)
