@@ -140,11 +140,12 @@ def centred(model, left, core, right):
 ROWS = [
     *quad(("nmos", [tap(), mos(2, 1.0, ["out_p", "vss", "out_n"], ["out_n", "out_p"]), tap()])),
     *quad(("nmos", [tap(), mos(2, 1.0, ["fall_p", "foot", "fall_n"], ["rise_n", "rise_p"]), tap()])),
-    centred("nmos", [tap(), mos(2, 0.13, ["vss", "stop_n"], ["reset_b"]), mos(2, 0.13, ["stop_n", "sink"], ["set_b"]),
-                      mos(2, 0.13, ["sink", "foot"], ["clki"])],
+    # the stop pair apart, each gate on its own side
+    centred("nmos", [tap(), mos(2, 0.13, ["stop_n", "sink"], ["set_b"]), mos(2, 0.13, ["sink", "foot"], ["clki"])],
                      halves([mos(1, 0.13, ["vss", "mid_p"], ["clkb"]), mos(1, 0.13, ["vss", "out_p"], ["clkb"]),
                              mos(1, 0.13, ["vss", "rise_p"], ["clkb"])], [space(1.0)]),
-                     [mos(1, 4.0, ["sink", "tail_n"], ["clki"]), mos(1, 0.13, ["clkb", "vss"], ["clki"]), tap()]),
+                     [mos(1, 4.0, ["sink", "tail_n"], ["clki"]), mos(1, 0.13, ["clkb", "vss"], ["clki"]),
+                      mos(2, 0.13, ["vss", "stop_n"], ["reset_b"]), tap()]),
     *quad(("nmos", [tap(), mos(IN_N_W, IN_N_L, ["tail_n", "tail_n", "fall_p", "tail_n", "fall_n", "tail_n", "tail_n"],
                                ["tail_n", "inp", "inp", "inn", "inn", "tail_n"]), tap()])),
     # dummies on the source, so the rising nodes carry no more diffusion than their own
@@ -152,42 +153,45 @@ ROWS = [
                           [space(1.0)]))),
     centred("pmos", [tap(), mos(1, 0.13, ["vdd_cal", "tail_n"], ["clki"]), mos(1, 2.0, ["source", "tail_p"], ["clkb"])],
                      halves([mos(1, 0.13, ["vdd_cal", "fall_p"], ["clki"])], [
-                         mos(2, 0.13, ["vdd_cal", "stop_p"], ["out_p"]), space(3.0),
-                         mos(2, 0.13, ["stop_p", "source"], ["out_n"])]),
+                         mos(2, 0.13, ["stop_p", "vdd_cal"], ["out_p"]), space(3.0),
+                         mos(2, 0.13, ["source", "stop_p"], ["out_n"])]),
                      [mos(2, 0.13, ["clkb", "vdd_cal"], ["clki"]), tap()]),
     # the two halves have sources of their own, so a space on the centre line keeps the mid
     # strips clear of the crossings there
     *quad(("pmos", halves([tap(), mos(2, 1.0, ["mid_p", "out_p"], ["out_n"])], [space(1.0)]))),
     *quad(("pmos", [tap(), mos(4, 1.0, ["mid_p", "vdd_cal", "mid_n"], ["fall_p", "fall_n"]), tap()])),
-    centred("nmos", [tap(), *[
-        mos(1, 0.13, ["dec", "set_mid"], ["set_b"]),
-        mos(1, 0.13, ["set_mid", "vss"], ["dec_b"]),
-        mos(1, 0.13, ["dec_b", "reset_mid"], ["reset_b"]),
-        mos(1, 0.13, ["reset_mid", "vss"], ["dec"]),
-        mos(0.5, 0.13, ["dcd", "dcd_mid"], ["set_b"]),
-        mos(0.5, 0.13, ["dcd_mid", "vss"], ["reset_b"]),
-    ]], halves([mos(0.5, 0.26, ["vss", "set_b"], ["out_p"])], [space(2.0)]), [
+    # the logic with its set half left of the output inverters and its reset half right of them
+    centred("nmos", [
+        tap(),
         mos(0.5, 0.13, ["done_b", "done_nm"], ["clk"]),
         mos(0.5, 0.13, ["done_nm", "vss"], ["dcd"]),
         mos(0.5, 0.13, ["done_nm", "vss"], ["done"]),
         mos(0.5, 0.13, ["done", "vss"], ["done_b"]),
+        mos(1, 0.13, ["set_mid", "vss"], ["dec_b"]),
+        mos(1, 0.13, ["dec", "set_mid"], ["set_b"]),
+        mos(0.5, 0.13, ["dcd", "dcd_mid"], ["set_b"]),
+    ], halves([mos(0.5, 0.26, ["vss", "set_b"], ["out_p"])], [space(2.0)]), [
+        mos(0.5, 0.13, ["dcd_mid", "vss"], ["reset_b"]),
+        mos(1, 0.13, ["dec_b", "reset_mid"], ["reset_b"]),
+        mos(1, 0.13, ["reset_mid", "vss"], ["dec"]),
         mos(1, 0.13, ["clkg_b", "clkg_mid"], ["clk"]),
         mos(1, 0.13, ["clkg_mid", "vss"], ["done_b"]),
         mos(2, 0.13, ["clki", "vss"], ["clkg_b"]),
         tap(),
     ]),
-    centred("pmos", [tap(), *[
-        mos(1, 0.13, ["vdd_cal", "dec"], ["set_b"]),
-        mos(1, 0.13, ["dec", "vdd_cal"], ["dec_b"]),
-        mos(1, 0.13, ["vdd_cal", "dec_b"], ["reset_b"]),
-        mos(1, 0.13, ["dec_b", "vdd_cal"], ["dec"]),
-        mos(0.5, 0.13, ["vdd_cal", "dcd"], ["set_b"]),
-        mos(0.5, 0.13, ["dcd", "vdd_cal"], ["reset_b"]),
-    ]], halves([mos(1.5, 0.13, ["vdd_cal", "set_b"], ["out_p"])], [space(2.0)]), [
+    centred("pmos", [
+        tap(),
         mos(0.5, 0.13, ["vdd_cal", "done_b"], ["clk"]),
         mos(1, 0.13, ["done_b", "done_pm"], ["dcd"]),
         mos(1, 0.13, ["done_pm", "vdd_cal"], ["done"]),
         mos(1, 0.13, ["vdd_cal", "done"], ["done_b"]),
+        mos(1, 0.13, ["dec", "vdd_cal"], ["dec_b"]),
+        mos(1, 0.13, ["vdd_cal", "dec"], ["set_b"]),
+        mos(0.5, 0.13, ["vdd_cal", "dcd"], ["set_b"]),
+    ], halves([mos(1.5, 0.13, ["vdd_cal", "set_b"], ["out_p"])], [space(2.0)]), [
+        mos(0.5, 0.13, ["dcd", "vdd_cal"], ["reset_b"]),
+        mos(1, 0.13, ["vdd_cal", "dec_b"], ["reset_b"]),
+        mos(1, 0.13, ["dec_b", "vdd_cal"], ["dec"]),
         mos(1, 0.13, ["vdd_cal", "clkg_b"], ["clk"]),
         mos(1, 0.13, ["clkg_b", "vdd_cal"], ["done_b"]),
         mos(4, 0.13, ["vdd_cal", "clki"], ["clkg_b"]),
@@ -320,8 +324,9 @@ def plan(points, twisted):
         if twist[p] or twist[n]:
             twists.append((upper, lower, twist[upper], twist[lower]))
             twisted.append(p)
-    # shared nets beside the row, each pair's two levels side by side beyond them
-    order = [net for net in segments if net not in paired]
+    # shared nets beside the row, each pair's two levels side by side beyond them; a twist's
+    # metal2 is not the mirror image of its own, so an empty level keeps it off the shared nets
+    order = [net for net in segments if net not in paired] + ([""] if twists else [])
     order += [net for pair in PAIRS for net in pair if net in segments]
     return {key: order.index(key) for key in order}, segments, assign, twists, len(order)
 
