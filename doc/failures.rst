@@ -384,6 +384,73 @@ Bank steps off the window on the extracted core
    to 5.86 um, in the layout and the schematic. Code 0 is now at 996 MHz at tt, the span
    150.8 to 154.3 MHz and the steps 8.20 to 11.76 MHz over the three corners.
 
+Detector drawn with a wide mirror finger
+   The first cut drew the mirror output xmp2 as two fingers of 94 um. The detector's own
+   testbench then rose 0.86 mV, because a pMOS finger that wide carries far less current
+   per um than the 4 um diode at L = 0.3 um, so the mirror fell below the replica's
+   current. In the kit's models the current per um of an nMOS at 0.13 um near
+   threshold changes by three to four and a half times between 1 and 24 um fingers, and
+   that of a pMOS at 0.3 um falls steeply above about 12 um. Every current ratio of the
+   detector now uses one finger width on both sides: xmd is one 3 um finger among the
+   replica's 47, xnb eight 4 um fingers beside xna, xmp1 one 4 um finger between two
+   halves of xmp2. xmp2 is 20 fingers of 9.78 um (195.6 um against 188 um), which makes
+   up the 4% less current per um of its wider finger and puts det's idle level within
+   4 mV of the earlier schematic at every corner. xmd's 3 um finger raised the
+   detector's conversion by 14 to 18% over its 1 um fingers (detector testbench at tt,
+   566 to 647 mV of rise at -20 C and 462 to 529 mV at 85 C, the detector a schematic).
+
+Detector extracted with 111 devices
+   Extraction makes each finger a device, and the cal transient's time follows the MOS
+   count. With every current ratio on one finger width the replica alone is 47 fingers,
+   so the drawn detector extracts to 111 MOS devices against 25 instances in the
+   schematic, which had 324 fingers. The whole circuit has 422.
+
+Resistor lengths refused by LVS
+   LVS compares a resistor's length to 1%, and the output network's rsil (240 um) and
+   rppd (7.7 um) were drawn as folded segments whose heads shorten the body (236 um).
+   The schematic now gives xrl as four segments of 59 um and xr2 as two of 3.715 um,
+   the same resistance. xrp and xrg keep their lengths, since their heads stay within
+   1%.
+
+Buried layer notched beside the n-taps
+   The kit's rule deck grows a buried layer 1 um inside every wide n-well, and its union
+   with the ntap PCell's own left notches under 1 um (NBL.a), in the detector and in the
+   latch's pMOS rows. The n-taps now sit 1.3 um or more inside the well's edge.
+
+Dummy of the hold switch took the held node's junction
+   Magic gives a device whose source is also its drain the node's whole metal1 area as
+   its junction. The hold's pMOS dummy, whose both sides are the held node, came out with
+   10.1 um2 of source area and 29.8 um of perimeter on the held node. The held node's bar and
+   stack are now on metal2, so its metal1 is only the contact pads (0.61 um2 and
+   5.9 um extracted, against 0.27 um2 in the schematic).
+
+Latch pairs drawn in one row lost their symmetry
+   A first cut drew each pair as mirror-image halves, which matched the two sides'
+   wiring by construction but is no common centroid. Interleaving the nMOS input pair in
+   one row (A B B A) then coupled inp to tail_n with 5.90 fF against 1.84 fF for inn,
+   and a one-row centroid (A A B B B B A A) left inp and inn at 0.31 and 0.59 fF to
+   clkb with their gate tracks at unequal distances from the row. The extracted latch
+   decided the wrong way at ff_hot with 1 mV on its inputs, an offset of 1 to 4 mV
+   (latch testbench, ``signoff run signoff/strongarm.toml``). A one-row centroid has no
+   mirror that swaps the pair's nets, so its wiring is symmetric only by care. Every
+   pair is now a cross-quad, A B over B A, and the whole latch is drawn mirror-symmetric
+   about its vertical centre line with the pair nets swapped, so each net's parasitics
+   equal its twin's by construction. The one-finger latch pairs became two fingers of
+   2 um to fill a quad. Where a net's quadrants sit on both sides it crosses its twin at
+   a twist, and the two nets take the upper layer in turn from one twist to the next.
+   No coupling of the two sides now differs by more than 0.05 fF or 2%, and set_b and
+   reset_b fall within 0.03 ns of each other with 1 mV either way at every corner.
+
+Latch too slow with its pair tracks run to side buses
+   The first cross-quad ran each pair's tracks the full width of the latch to buses at
+   its sides, which put 34, 32 and 56 fF on fall, mid and out, against 22, 14 and 40 fF
+   before. At ss_cold the latch had not decided 20 ns after its clock with 1 mV on its
+   inputs. The pair risers now run beside the centre line, and the pMOS input pair's
+   dummies are tied to tail_p rather than to the rise nodes. The decision at 1 mV is
+   14.7, 20.9 and 11.7 ns at tt, ss_cold and ff_hot, against 7.9 ns at tt for the
+   schematic with its estimated wire loads; the clock and tail nets extract to 49, 48
+   and 46 fF, against the 10, 10 and 6 fF that the schematic estimated.
+
 Model
 -----
 
