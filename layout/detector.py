@@ -65,26 +65,6 @@ def shapes_of(cell, trans, layer):
     return sorted(found, key=lambda box: (box.left, box.bottom))
 
 
-def cuts(level, x1, y1, x2, y2):
-    size, pitch, margin = (0.42, 0.84, 0.42) if level >= 5 else (0.19, 0.48, 0.06)
-
-    def centred(lo, hi):
-        count = max(1, int((hi - lo - 2 * margin - size) / pitch + 1e-6) + 1)
-        start = (lo + hi) / 2 - ((count - 1) * pitch + size) / 2
-        return [start + i * pitch for i in range(count)]
-
-    for x in centred(x1, x2):
-        for y in centred(y1, y2):
-            rect(CUT[level], x, y, x + size, y + size)
-
-
-def via(x1, y1, x2, y2, low, high):
-    for level in range(low, high + 1):
-        rect(METAL[level], x1, y1, x2, y2)
-    for level in range(low, high):
-        cuts(level, x1, y1, x2, y2)
-
-
 def stack(x, y, low, high):
     """One cut per level at (x, y), pads no larger than each level needs."""
     for level in range(low, high + 1):
@@ -115,6 +95,10 @@ class Channel:
     def reach(self, net, x):
         lo, hi = self.span.get(net, (x, x))
         self.span[net] = (min(lo, x - 0.2), max(hi, x + 0.2))
+
+    def shield(self, net, neighbours):
+        """A supply track along the whole length of the tracks beside it."""
+        self.reach(net, min(self.span[other][0] for other in neighbours))
 
     def tap(self, net, x, y):
         """Metal2 from a via1 pad at (x, y) to the track."""
@@ -226,13 +210,14 @@ right = Mos(right_x, 0.0, FINGER_W, REPLICA[1] + 1)
 replica_gates = left.gates[1:-1] + right.gates[:-1]
 assert abs(sum(replica_gates) / len(replica_gates) - md_x) < 0.01
 
-# bias bar over every replica gate
-for block, gates in ((left, left.gates[1:-1]), (right, right.gates[:-1])):
+# bias bar on poly over every replica gate, contacted at one end of each block only: a metal1
+# bar along the row faces the ends of the x strips and adds about 0.7 fF from x to bias
+bias_taps = [left.gates[1], right.gates[-2]]
+for gates, tap in ((left.gates[1:-1], bias_taps[0]), (right.gates[:-1], bias_taps[1])):
     rect(POLY, gates[0] - 0.165, FINGER_W + 0.18, gates[-1] + 0.165, FINGER_W + 0.56)
-    for cx in gates:
-        rect(CONT, cx - 0.08, FINGER_W + 0.29, cx + 0.08, FINGER_W + 0.45)
-bias_bar = (left.gates[1] - 0.165, FINGER_W + 0.23, right.gates[-2] + 0.165, FINGER_W + 0.53)
-rect(METAL[1], *bias_bar)
+    rect(CONT, tap - 0.08, FINGER_W + 0.29, tap + 0.08, FINGER_W + 0.45)
+    rect(METAL[1], tap - 0.15, FINGER_W + 0.23, tap + 0.15, FINGER_W + 1.0)
+    rect(CUT[1], tap - 0.095, FINGER_W + 0.655, tap + 0.095, FINGER_W + 0.845)
 
 # vss bars under each block, the end dummies' gates tied into them
 sources = [left.strips[0]] + left.strips[1::2] + right.strips[1::2] + [right.strips[-1]]
@@ -246,17 +231,26 @@ for cx in (left.gates[0], right.gates[-1]):
     rect(POLY, cx - 0.15, -0.9, cx + 0.15, -0.5)
     rect(CONT, cx - 0.08, -0.78, cx + 0.08, -0.62)
 
-# drains: two x straps on metal2, xmd's drain a pad of its own
-for block, strips in ((left, left.strips[2:-2:2]), (right, right.strips[0:-2:2])):
-    for cx in strips:
-        rect(METAL[1], cx - 0.145, 0.3, cx + 0.145, FINGER_W - 0.3)
-        cuts(1, cx - 0.145, 0.3, cx + 0.145, FINGER_W - 0.3)
-    rect(METAL[2], strips[0] - 0.145, 0.3, strips[-1] + 0.145, FINGER_W - 0.3)
-x_taps = [left.strips[2], right.strips[-3]]
+# drains: one via1 at the foot of each strip and an x strap on metal2 below the row, clear of
+# the gates, which a strap over the fingers or a strip widened for via1 couples to x by several fF
+LANDING_Y = 0.145
+STRAP = (-0.6, -0.4)
+
+
+def drain_landing(cx):
+    rect(METAL[1], cx - 0.105, LANDING_Y - 0.145, cx + 0.105, LANDING_Y + 0.145)
+    rect(CUT[1], cx - 0.095, LANDING_Y - 0.095, cx + 0.095, LANDING_Y + 0.095)
+
+
+# x leaves the row once, past the right end dummy, away from the bias bar and its tap
+x_drains = left.strips[2:-2:2] + right.strips[0:-2:2]
+x_tap = right.strips[-1] + 0.6
+for cx in x_drains:
+    drain_landing(cx)
+    rect(METAL[2], cx - 0.1, STRAP[0], cx + 0.1, LANDING_Y + 0.145)
+rect(METAL[2], x_drains[0] - 0.1, STRAP[0], x_tap + 0.1, STRAP[1])
 md_drain = left.strips[-1]
-rect(METAL[1], md_drain - 0.145, 0.3, md_drain + 0.145, FINGER_W - 0.3)
-cuts(1, md_drain - 0.145, 0.3, md_drain + 0.145, FINGER_W - 0.3)
-rect(METAL[2], md_drain - 0.145, 0.3, md_drain + 0.145, FINGER_W - 0.3)
+drain_landing(md_drain)
 
 # xmd gate below the row, on metal3 to the left
 rect(POLY, md_x - 0.065, 0.0, md_x + 0.065, -1.3)
@@ -276,14 +270,14 @@ for cx in sources[::4] + [sources[-1]]:
         rect(METAL[1], cx - 0.15, -3.0, cx + 0.15, -1.1)
 
 # channel between the row and the nmos row
-c1 = Channel(4.5, ["bias", "x", "drain", "vss", "pg", "nref", "pref", "nsrc", "foot", "start", "vcas",
-                   "stack1", "stack2"])
-for cx in x_taps:
-    c1.tap("x", cx, 1.5)
-c1.tap("drain", md_drain, 1.5)
-bias_x = left.strips[13]
-stack(bias_x, bias_bar[1] + 0.15, 1, 2)
-c1.tap("bias", bias_x, bias_bar[1] + 0.15)
+# track order: a supply or enable track between x and bias, and between the reference nets
+# (nref, pref, nsrc, foot) and every net that moves with the detector's level
+c1 = Channel(4.5, ["x", "vss", "bias", "en_n", "stack2", "stack1", "vcas", "start", "drain", "pg", "vdd_cal",
+                   "foot", "nsrc", "nref", "pref"])
+c1.tap("x", x_tap, sum(STRAP) / 2)
+c1.tap("drain", md_drain, LANDING_Y)
+for tap in bias_taps:
+    c1.tap("bias", tap, FINGER_W + 0.75)
 rect(METAL[1], row_right - 0.5, -3.0, row_right, -2.0)
 stack(row_right - 0.25, -2.3, 1, 2)
 c1.tap("vss", row_right - 0.25, -2.3)
@@ -331,7 +325,7 @@ def row(devices, x, y, model, below, above):
 
 
 # nmos row: xmb in fingers of xmd's width, xna between two halves of xnb in fingers of its width
-ROW_N = 14.0
+ROW_N = 15.4
 NMOS = [
     "tie",
     (FINGER_W, L, strips("vss", "bias", 8), "bias", 0),                 # xmb
@@ -353,8 +347,8 @@ NMOS = [
     (1.0, 1.0, ["vss", "stack2"], "stack2", 0),                         # xstack3
     "tie",
 ]
-c2 = Channel(ROW_N + 12.0 + 1.3, ["bias", "vcas", "en_n", "nref", "en", "start", "stack1", "stack2",
-                                   "vdd_cal", "pref", "pg", "x"])
+c2 = Channel(ROW_N + 12.0 + 1.3, ["nref", "pref", "en", "start", "stack1", "stack2", "vcas", "en_n", "bias",
+                                   "vss", "pg", "vdd_cal", "x"])
 # each row starts where the one below ends, so that no two rows' verticals share a channel's width
 nmos_right = row(NMOS, row_right + 1.5, ROW_N, "nmos", c1, c2)
 
@@ -377,8 +371,8 @@ PMOS = [
     (MIRROR_W, MIRROR_L, strips("vdd_cal", "x", MIRROR_FINGERS), "pg", 0),  # xmp2
     "tie",
 ]
-c3 = Channel(ROW_P + MIRROR_W + 1.3, ["pref", "en", "en_n", "x", "vss", "det", "bias", "pg", "vdd_cal",
-                                      "nsrc", "foot"])
+c3 = Channel(ROW_P + MIRROR_W + 1.3, ["pg", "vdd_cal", "pref", "nsrc", "foot", "en", "en_n", "bias", "vss",
+                                      "x", "det"])
 pmos_left = nmos_right
 pmos_right = row(PMOS, pmos_left, ROW_P, "pmos", c2, c3)
 # the deck grows a buried layer 1 um inside every well, which each ntap must not notch
@@ -406,11 +400,22 @@ for name, top_net, bottom_net in (("xc1", "x", "vss"), ("xc2", "det", "vss"), ("
     rect(METAL[5], bottom_x - 0.4, c3.y[bottom_net], bottom_x + 0.4, box.bottom)
     x = box.right + 3.0
 
-# spines on metal4 right of everything, one for each net on more than one channel
+# shields
+c1.shield("vss", ["x", "bias"])
+c1.shield("en_n", ["bias", "stack2"])
+c1.shield("vdd_cal", ["pg", "foot"])
+c2.shield("vss", ["bias", "pg"])
+c2.shield("vdd_cal", ["pg", "x"])
+c3.shield("vdd_cal", ["pg", "pref"])
+c3.shield("vss", ["bias", "x"])
+
+# spines on metal4 right of everything, one for each net on more than one channel; pg and x sit
+# between supply spines, and each supply track runs on past the spine of the net it shields
 channels = [c1, c2, c3]
 spine_x = max(x, pmos_right) + 3.0
 spines = {}
-for net in sorted({net for channel in channels for net in channel.span}):
+for net in ["nsrc", "nref", "pref", "start", "foot", "stack1", "stack2", "vcas", "en", "en_n", "bias", "vss", "pg",
+            "vdd_cal", "x"]:
     reached = [channel.y[net] for channel in channels if net in channel.span]
     if len(reached) > 1 or net in ("vdd_cal", "vss", "en", "en_n"):
         spines[net] = spine_x
