@@ -390,6 +390,64 @@ not built yet.
        checked against the latch.
      - not built yet (the input bank).
 
+A review of the fifth landing, with the cal testbench at held-out points of supply,
+temperature and mismatch and the cal transient's operating point at several tolerances,
+added these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R35
+     - The cal transient's operating point, solved at the transient's reltol of 1e-6,
+       failed at ss, 1.32 V, -20 C, at tt, 1.08 V, 85 C and at ss_cold with a
+       mismatch seed, and the run stopped before its first time point.
+     - high
+     - The cal testbench solves the operating point in a deck of its own
+       (benches/cal_op.sp) at the configuration's reltol, writes every node voltage
+       as initial conditions, and starts the trapezoidal transient at 1e-6 from them
+       with ``uic`` (benches/cal_transient.sp). The operating point converged in
+       seconds at each of the three points.
+     - the cal rows in CI on the new start; ``make cal-tone``, which now runs the cal
+       testbench at ss, 1.32 V, -20 C and at tt, 1.08 V, 85 C. The comparison with the
+       earlier start at tt and the runs at the three points are recorded in
+       doc/crossings.rst, with what was not run.
+   * - R36
+     - The crossings configuration no longer loaded, because it kept its own row named
+       like a locked one.
+     - medium
+     - The row is gone, and ``make test`` reads every configuration outside signoff/
+       with ``signoff validate`` (``make validate``).
+     - that step in CI.
+   * - R37
+     - ``hold_offset_top`` judged 12 seeds, and 40 seeds of the same circuit drawn in
+       another netlist order reached 6.60 mV. About 2 mV of the mean was a step that
+       both holds take at the latch's first firing since the operating point.
+     - high
+     - The row judges 40 seeds. The first firing steps both floating holds by 1.9 mV
+       (offset testbench at ss_cold and 0.93 V, nominal and seed 1), and the search
+       fires the latch first at code 0's strobe, so no decisive strobe meets it. The
+       offset testbench now gives B one code and its strobe before A tracks, as the
+       search does. On the schematic the offsets of seeds 1 and 2 moved from +1.60 and
+       +1.61 mV to -0.80 and -0.80 mV.
+     - ``hold_offset_top`` and ``hold_offset`` with 40 seeds in CI, on the drawn holds
+       and latch.
+   * - R38
+     - The detector drawn as it stood would have doubled the whole circuit's MOS count
+       and the cal transient's time.
+     - medium
+     - The detector's fingers are 3 um in the square-law device and its replica, 4 um
+       in the reference and about 10 um in the mirror, so it extracts to 111 devices
+       against 324 fingers. Every current ratio keeps one finger width on both sides,
+       because the kit's current per um changes with the finger's width. The latch
+       extracts to 84 and each hold to 13, and the whole circuit to 422 against 303.
+     - the cal transients' times in the README, from the CI run.
+
 Notes
 -----
 

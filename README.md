@@ -188,8 +188,13 @@ The cal transient (benches/cal_transient.sp) runs the trapezoidal rule at a relt
 steps that a reltol of 1e-4 allows, and the trapezoidal rule's frequency warping at a
 coarser step shifts the tank's resonance by a fraction of a code, which skews det across
 the codes: at 1e-5 det at a strobe lay up to 2.2 mV from a run at 1e-6. At 1e-6 det at every strobe lay within 0.50 mV of a run at 1e-7 at each corner (0.43 mV at tt, 0.37 mV at ss_cold, 0.50 mV at ff_hot), and the code, held_error and the peak did not change (doc/crossings.rst).
-With KLU the operating point at ss_cold needs the iteration limits itl1 and itl6 at 2000
-at those tolerances. The detector testbench runs the trapezoidal rule at a 20 ps step,
+The operating point is not solved at that tolerance. At 1e-6 it failed at ss, 1.32 V,
+-20 C, at tt, 1.08 V, 85 C and at ss_cold with a mismatch seed, so the cal testbench
+first solves it at the configuration's reltol of 1e-4 in a deck of its own
+(benches/cal_op.sp), which writes every node voltage into cal_op.ic with `wrnodev`, and
+the transient deck includes those lines and starts from them with `uic`. That operating
+point converged in seconds at each of the three points, and at the three corners without
+the raised iteration limits that the earlier start needed at ss_cold. The detector testbench runs the trapezoidal rule at a 20 ps step,
 the droop testbench a reltol of 1e-6 with a 100 ps step limit, and the offset testbench
 1e-5 with 200 ps. In this landing the strobe levels of the cal transient and the
 detector, droop, start-up and power figures were each checked once at half the step or
@@ -201,7 +206,7 @@ testbench's detector transient (benches/model_detector.sp), which still runs gea
 20 ps step at which the detector testbench's rise moved 6.5 mV, so the transistor levels
 that the model is fitted to and compared with are read through gear's damping.
 
-## Drawn core
+## Drawn blocks
 
 The core (lna_core) is drawn by layout/lna_core.py with the kit's PCells into
 build/gds/lna_core.gds, which is never committed. The 15 bank units and one dummy unit
@@ -217,22 +222,50 @@ simulates the extracted core.
 
 ![lna_core layout](doc/lna_core_layout.png)
 
+The detector, the sample-and-hold and the latch are drawn the same way, each by one
+script (layout/detector.py, layout/sample_hold.py, layout/strongarm.py) into build/gds/,
+and each has a configuration of its own (signoff/detector.toml, signoff/sample_hold.toml,
+signoff/strongarm.toml) that runs DRC, LVS and extraction and one row on the block
+alone. Every bench of signoff/halow_lna.toml simulates all four blocks extracted; only
+the kit's standard cells between the logic and the analog pins stay schematics.
+
+| block | matching as drawn | extracted MOS devices | own row |
+|---|---|---|---|
+| lna_core | M1 and the mirror strings in one row about a common centre, bank in a 4 x 4 common-centroid array | 121 | core_gain |
+| detector | xmd among the replica's 47 fingers of the same 3 um width, mirror diode between two halves of the mirror output, reference branches in common centroid, filter resistors and capacitors as PCells | 111 | detector_alone_rise |
+| sample_hold | one cell placed twice, so both holds are copies; held node on metal2 away from the gate lines | 13 | pedestal_alone |
+| strongarm | every pair a cross-quad (A B over B A), the whole latch mirror-symmetric about its centre line with the pair nets swapped | 84 | latch_decision |
+
+With every block extracted the whole circuit holds 422 MOS devices, against 303 with the
+calibration path as schematics, because extraction makes each finger a device. Each
+current ratio of the detector keeps one finger width on both sides, since the kit's
+current per um at these lengths changes with the finger's width, so the replica stays
+47 fingers (doc/failures.rst). The latch's mirror symmetry makes each net's wiring equal
+to its twin's by construction: no coupling of the two sides differs by more than
+0.05 fF or 2% in the extracted latch, and with 1 mV either way at its inputs the two
+output inverters switch within 0.03 ns of each other at every corner.
+
+![detector layout](doc/detector_layout.png)
+![sample_hold layout](doc/sample_hold_layout.png)
+![strongarm layout](doc/strongarm_layout.png)
+
 The extracted core adds about 100 fF on out, so the fixed tank capacitor and the bank
 unit were re-centred on it. Code 0 now sits at 996 MHz at tt, where the schematic put it
 near 976 MHz, because only there do the in-band steps stay within 8 to 12 MHz at both
 cap corners. The margins are thin (8.26 MHz at ff_hot, 11.76 MHz at ss_cold, in the CI run
 of commit a0d4c7b).
 
-    make layout        # the GDS
-    make rules         # tie distance and wide-line spacing, measured on the GDS
-    make layout-png    # doc/lna_core_layout.png
+    make layout        # the GDS of every drawn block
+    make rules         # tie distance and wide-line spacing, measured on each GDS
+    make layout-png    # doc/BLOCK_layout.png for every drawn block
 
 layout/rules.py measures two rules of the kit on the GDS with the project's own code:
 every part of an N+ active area outside an NWell lies within 20 um of a p+ substrate
 tie (LU.b), and lines wider than 0.3 um on Metal1, 0.39 um on Metal2 to Metal5, 10 um on
 Metal1 to Metal5 and 5 um on TopMetal2 keep 0.22, 0.24, 0.6 and 5 um to their
 neighbours over parallel runs above 1, 1, 10 and 50 um. It exits non-zero on any
-violation and on a missing or unreadable file. It found no violation on the core.
+violation and on a missing or unreadable file. It found no violation on any of the four
+layouts.
 
 ## Bias mirror
 
