@@ -35,7 +35,14 @@ model: build/model/halow_lna.osdi
 build/gds/%.gds: layout/%.py
 	$(KLAYOUT_PYTHON) $<
 
-layout: $(LAYOUTS)
+# blocks simulated from their extraction with parallel fingers merged (halow/merge.py)
+MERGED := $(addprefix build/merged/,$(addsuffix .spice,detector strongarm))
+
+build/merged/%.spice: build/gds/%.gds cells/%.sp halow/merge.py
+	signoff extract signoff/$*.toml $* > /dev/null
+	$(PYTHON) -m halow.merge build/extracted/$*.spice $@
+
+layout: $(LAYOUTS) $(MERGED)
 
 rules: $(LAYOUTS)
 	@status=0; for gds in $(LAYOUTS); do $(KLAYOUT_PYTHON) layout/rules.py $$gds || status=1; done; exit $$status

@@ -1,0 +1,54 @@
+import pytest
+
+from halow import merge
+from halow.wrdata import ReadoutError
+
+FINGERS = [
+    ".subckt pair a b g vss",
+    "X0 a g b vss sg13_lv_nmos ad=0.57p pd=3.38u as=0.6p ps=3.5u w=3u l=0.13u pre_layout=0",
+    "X1 b g a vss sg13_lv_nmos ad=0.6p pd=3.5u as=0.57p ps=3.38u w=3u l=0.13u pre_layout=0",
+    "C0 a vss 1.5f",
+    "X2 a g b vss sg13_lv_nmos ad=0.5p pd=3u as=0.5p ps=3u w=1u l=0.13u pre_layout=0",
+    ".ends pair",
+]
+
+
+def parameters(line):
+    return dict(item.split("=") for item in line.split()[6:])
+
+
+def test_fingers_the_other_way_round_join_with_their_areas():
+    lines, before, after = merge.merge(FINGERS)
+    assert (before, after) == (3, 2)
+    joined = next(line for line in lines if line.startswith("X0 "))
+    assert joined.split()[1:4] == ["a", "g", "b"]
+    found = parameters(joined)
+    assert float(found["w"]) == pytest.approx(6e-6)
+    assert found["ng"] == "2"
+    # X1's source is a, so its as counts with X0's as on net b's side, and so on
+    assert float(found["ad"]) == pytest.approx(0.57e-12 + 0.57e-12)
+    assert float(found["as"]) == pytest.approx(0.6e-12 + 0.6e-12)
+    assert float(found["pd"]) == pytest.approx(6.76e-6)
+    assert "C0 a vss 1.5f" in lines and lines[0] == ".subckt pair a b g vss"
+
+
+def test_other_width_or_gate_stays_apart():
+    lines, before, after = merge.merge(FINGERS[:2] + [FINGERS[1].replace(" g ", " h ").replace("X0", "X5")])
+    assert (before, after) == (2, 2)
+    assert parameters(next(line for line in merge.merge(FINGERS)[0] if line.startswith("X2 ")))["ng"] == "1"
+
+
+def test_garbled_device_fails():
+    with pytest.raises(ReadoutError):
+        merge.merge([".subckt p a", "X0 a g b vss sg13_lv_nmos ad=0.5p w=3u l"])
+    with pytest.raises(ReadoutError):
+        merge.merge([".subckt p a", "X0 a g b vss sg13_lv_nmos w=3x l=0.13u"])
+    with pytest.raises(ReadoutError):
+        merge.merge([".subckt p a", "X0 a g b vss sg13_lv_nmos w=3u l=0.13u m=2"])
+
+
+def test_missing_or_empty_netlist_fails(tmp_path):
+    assert merge.main([str(tmp_path / "missing.spice"), str(tmp_path / "out.spice")]) == 1
+    (tmp_path / "empty.spice").write_text(".subckt p a\n.ends p\n")
+    assert merge.main([str(tmp_path / "empty.spice"), str(tmp_path / "out.spice")]) == 1
+    assert merge.main(["only_one"]) == 2
