@@ -236,11 +236,22 @@ the kit's standard cells between the logic and the analog pins stay schematics.
 | sample_hold | one cell placed twice, so both holds are copies; held node on metal2 away from the gate lines | 13 | pedestal_alone |
 | strongarm | every pair a cross-quad (A B over B A), the whole latch mirror-symmetric about its centre line with the pair nets swapped | 84 | latch_decision |
 
-With every block extracted the whole circuit holds 422 MOS devices, against 303 with the
-calibration path as schematics, because extraction makes each finger a device. Each
-current ratio of the detector keeps one finger width on both sides, since the kit's
-current per um at these lengths changes with the finger's width, so the replica stays
-47 fingers (doc/failures.rst). The latch's mirror symmetry makes each net's wiring equal
+Extraction makes each finger a device, so with every block extracted the whole circuit
+holds 422 MOS devices, against 312 with the calibration path as schematics (both counted
+from the netlists that signoff simulated: the listed cells, two holds, 78 in the kit's
+standard cells and two in the mixer load). The cal transient's time follows that count.
+Each current ratio of the detector keeps one finger width on both sides, since the
+kit's current per um at these lengths changes with the finger's width, so the replica
+stays 47 fingers (doc/failures.rst). halow_lna therefore simulates the detector and the
+latch from their extraction with the parallel fingers of each device merged into one
+device of as many fingers (halow/merge.py, run by `make layout` on the output of
+`signoff extract`): the same nets, lengths and finger widths, with widths, junction
+areas and perimeters added, and every wiring capacitor kept. The detector's 111 fingers
+become 26 devices and the latch's 84 become 62, so the whole circuit evaluates 315.
+lna_core and the holds are simulated as Magic extracts them, and each block's own
+configuration judges its row on Magic's netlist. The kit draws one mismatch sample for a
+merged device from its whole area, as for a schematic device, so the offset testbench's
+seeds are drawn device by device rather than finger by finger. The latch's mirror symmetry makes each net's wiring equal
 to its twin's by construction: no coupling of the two sides differs by more than
 0.05 fF or 2% in the extracted latch, and with 1 mV either way at its inputs the two
 output inverters switch within 0.03 ns of each other at every corner.
