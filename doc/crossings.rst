@@ -53,6 +53,17 @@ loop) and the detector testbench, which holds the detector and the held hold. Th
 skewed crossings run the offset testbench, which holds both holds and the latch, with
 12 seeds each, because the latch and holds pair nMOS against pMOS devices.
 
+Drawn calibration path
+----------------------
+
+Since the detector, holds and latch were drawn, ``make crossings`` and ``make cal-tone``
+have not been run again: every table below comes from the schematic calibration path,
+and each is superseded once its case runs on the extracted blocks. The crossings
+configuration already simulates all four blocks from their layouts. The detector
+testbench alone ran on the extracted blocks at ss_cold (below, under Cal transient
+start), and the cal testbench at the three points that the earlier start could not
+begin did not finish.
+
 Results
 -------
 
@@ -438,6 +449,24 @@ detector as a schematic). Both are inside the 0.95 to 1.05 of ``detector_startup
 
 Before the start-up device was added, the ratio at ss_cold was 0.19, because the mirror
 gate was released from vdd_cal only by the detector's idle current (doc/failures.rst).
+
+Cal transient start
+-------------------
+
+The cal testbench now solves the operating point at the configuration's reltol of 1e-4
+(benches/cal_op.sp) and starts the trapezoidal transient at 1e-6 from it with ``uic``.
+The earlier start solved the operating point at 1e-6 and failed at ss, 1.32 V, -20 C,
+at tt, 1.08 V, 85 C and at ss_cold with a mismatch seed. On the new start the operating
+point converged in about 3 s at each of these (``signoff sim signoff/halow_lna.toml cal
+--corner ss_cold --at vdd=1.32``, ``--corner tt --at vdd=1.08 --at temp=85`` and
+``--corner ss_cold --samples 2``, runs build/run-cal-ss-1v32, build/run-cal-tt-1v08-85 and
+build/run-cal-ss2, lna_core extracted and the calibration path schematic, on commit
+f6c237e), and each transient started. None of those transients finished: fourteen
+simulations shared the 8 cores, each got about three quarters of a core and ran slower
+per second of it, and the cal bench's limit of 90 minutes stopped every one of them after
+about 68 minutes of processor time. They are failures of the run, not of the circuit,
+and the three points have still to be run to the end. ``make cal-tone`` now holds the
+first two.
 
 Cal transient convergence
 -------------------------
