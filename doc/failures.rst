@@ -399,6 +399,17 @@ Detector drawn with a wide mirror finger
    detector's conversion by 14 to 18% over its 1 um fingers (detector testbench at tt,
    566 to 647 mV of rise at -20 C and 462 to 529 mV at 85 C, the detector a schematic).
 
+Drawn detector slowed its settling
+   Extracted, the detector's output x ran beside the replica's gate bias for about
+   163 um (20.6 fF) and the mirror gate pg beside the reference nets nref and pref
+   (11.9 and 11.2 fF), so each code step kicked the replica's bias and the self-biased
+   reference. ``detector_settling`` read 1.077 mV at ss_cold and -20 C against its 1 mV,
+   with the step between codes 8 and 9 at 68.5 mV (run build/run-ext-det). Moving those
+   three capacitors to ground in a copy of the extracted netlist gave 0.516 mV. The
+   tracks were reordered with supply tracks between them, which brought the couplings to
+   1.4, 0.01 and 0.44 fF and the settling to 0.753 mV (the detector work's
+   build/run-det-ss). What is left was not traced to one coupling.
+
 Detector extracted with 111 devices
    Extraction makes each finger a device, and the cal transient's time follows the MOS
    count. With every current ratio on one finger width the replica alone is 47 fingers,
@@ -654,6 +665,25 @@ CI over its 30 minutes with the cal transient converged
    checked for accuracy. None of these reaches the 40% that 30 minutes would need
    without loosening the step, which the convergence check against 1e-7 forbids, so the
    cal transient keeps its settings and CI its time.
+
+Cal transients stopped by the bench's limit
+   With the detector and latch drawn, extraction makes each finger a device and the whole
+   circuit 422 MOS devices against 312. Cal transients run by hand with fourteen
+   simulations on the 8 cores got about three quarters of a core each and ran slower per
+   second of it; every one, on the schematic calibration path too, reached about 68
+   minutes of processor time and was stopped by the cal bench's 90 minutes. A first CI
+   run of the extracted blocks (commit e5472d0, ten simulations on the 8 cores while two
+   of those transients went on) was ended by hand after 34 minutes, since its three cal
+   transients, at about 1.3 times the device count, could not have ended inside the
+   limit either. The detector and latch are now simulated from their extraction with
+   the parallel fingers of each device merged (halow/merge.py), 315 devices in all.
+   Merging changes nothing but the count: the detector testbench at ss_cold read the
+   same rise (605.54 against 605.52 mV at -20 C, 502.62 against 502.61 mV at 85 C) and
+   step (68.49 against 68.54 mV), ripple within 0.02 mV and acquisition and pedestal
+   within 0.03 mV (runs build/run-merged-det and the detector work's build/run-det-ss).
+   Its settling read 0.32 against 0.75 mV at -20 C and 0.34 against 0.30 mV at 85 C; the
+   latch was also merged in the first run and not in the second, and which of the two
+   moved it was not separated.
 
 No operating point at a tight reltol with KLU
    Rerun at a reltol of 1e-5, the cal transient's operating point at ss_cold failed with
