@@ -2,7 +2,8 @@ cal_transient: whole circuit from reset to done, with the search logic in d_cosi
 .include benches/cal_circuit.sp
 .model search d_cosim simulation="build/cosim/cal_search.so"
 
-* every node from cal_op, which runs first in the same folder
+* every node held at cal_op's voltage for the operating point; cal_op runs first in the
+* same folder
 .include cal_op.ic
 
 * reset and 90.5 clock cycles; a search that ends stops the run early
@@ -15,10 +16,11 @@ stop when v(done) > $&settled
 
 * trapezoidal at a hundredth of the configuration's reltol, about 600 k time points. gear
 * damps the tone, and the trapezoidal rule's frequency warping at the steps that a reltol
-* of 1e-5 allows still moves det by up to 2.2 mV at a strobe. uic starts from cal_op's
-* point, since the operating point itself does not converge at this reltol everywhere
+* of 1e-5 allows still moves det by up to 2.2 mV at a strobe. The operating point holds
+* every node at cal_op's voltages, which converges at this reltol where a free one does
+* not. uic is no substitute, because it starts the coils with no current
 option method=trap reltol=1e-6
-tran 40p $&stop 0 40p uic
+tran 40p $&stop 0 40p
 rusage trantime tranpoints traniter
 set wr_singlescale
 set wr_vecnames

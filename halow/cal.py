@@ -79,8 +79,8 @@ def run_ngspice(deck, folder, log):
 
 
 def initial_conditions(path):
-    """The node voltages that cal_op wrote, one .ic line each; the transient starts from
-    them with uic, so a missing or empty file must stop the bench."""
+    """The node voltages that cal_op wrote, one .ic line each; the transient's operating
+    point holds every node at them, so a missing or empty file must stop the bench."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError:

@@ -159,7 +159,8 @@ def test_transient_starts_from_the_operating_point():
     transient = cal.deck_text(cal.TRANSIENT, "/h", "/c", tran_options="reltol=1e-6")
     assert f"wrnodev {cal.INITIAL}" in operating_point and "tran " not in operating_point
     assert f".include {cal.INITIAL}" in transient
-    assert next(line for line in transient.splitlines() if line.startswith("tran ")).endswith(" uic")
+    # the held operating point gives the coils their currents, which uic would start at zero
+    assert "uic" not in next(line for line in transient.splitlines() if line.startswith("tran "))
 
 
 def test_initial_conditions_of_a_written_point(tmp_path):
