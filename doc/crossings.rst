@@ -454,7 +454,9 @@ Cal transient start
 -------------------
 
 The cal testbench now solves the operating point at the configuration's reltol of 1e-4
-(benches/cal_op.sp) and starts the trapezoidal transient at 1e-6 from it with ``uic``.
+(benches/cal_op.sp), and the trapezoidal transient at 1e-6 holds every node at those
+voltages for its own operating point. These runs started with ``uic`` instead, which
+began the coils with no current (the tt comparison below).
 The earlier start solved the operating point at 1e-6 and failed at ss, 1.32 V, -20 C,
 at tt, 1.08 V, 85 C and at ss_cold with a mismatch seed. On the new start the operating
 point converged in about 3 s at each of these (``signoff sim signoff/halow_lna.toml cal

@@ -410,9 +410,11 @@ added these cases.
      - high
      - The cal testbench solves the operating point in a deck of its own
        (benches/cal_op.sp) at the configuration's reltol, writes every node voltage
-       as initial conditions, and starts the trapezoidal transient at 1e-6 from them
-       with ``uic`` (benches/cal_transient.sp). The operating point converged in
-       seconds at each of the three points.
+       as initial conditions. The transient deck (benches/cal_transient.sp) holds every
+       node at them for its own operating point at 1e-6, which then converges, and
+       starts the trapezoidal transient from it. The operating point at 1e-4 converged
+       in seconds at each of the three points, and the held one at 1e-6 at ss, 1.32 V,
+       -20 C.
      - the cal rows in CI on the new start; ``make cal-tone``, which now runs the cal
        testbench at ss, 1.32 V, -20 C and at tt, 1.08 V, 85 C. The comparison with the
        earlier start at tt and the runs at the three points are recorded in
