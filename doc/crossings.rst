@@ -470,6 +470,92 @@ about 68 minutes of processor time. They are failures of the run, not of the cir
 and the three points have still to be run to the end. ``make cal-tone`` now holds the
 first two.
 
+
+At tt the cal testbench ran with both starts on the same circuit, every block as a
+schematic (``signoff sim signoff/halow_lna.toml cal --corner tt --schematic``): the
+earlier start from a worktree of commit 8bfc7b2 with the cal decks of the earlier start
+(run build/run-cal-old-tt of that worktree), and the start with ``uic`` (run
+build/run-cal-uic-tt). Both transients took about 610 k time points and 5040 to 5090 s of
+analysis beside six to eight other simulations; signoff had been stopped by hand before
+its limit so that ngspice could finish. The table gives det over the 5 ns before each
+strobe, in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - earlier start
+     - uic
+     - difference
+   * - 0
+     - 232.577
+     - 229.780
+     - -2.797
+   * - 1
+     - 256.267
+     - 254.324
+     - -1.942
+   * - 2
+     - 284.767
+     - 283.335
+     - -1.432
+   * - 3
+     - 318.852
+     - 317.753
+     - -1.099
+   * - 4
+     - 360.388
+     - 359.526
+     - -0.862
+   * - 5
+     - 408.680
+     - 407.999
+     - -0.681
+   * - 6
+     - 464.667
+     - 464.129
+     - -0.539
+   * - 7
+     - 526.292
+     - 525.870
+     - -0.422
+   * - 8
+     - 597.987
+     - 597.656
+     - -0.332
+   * - 9
+     - 656.003
+     - 655.756
+     - -0.247
+   * - 10
+     - 697.837
+     - 697.659
+     - -0.179
+   * - 11
+     - 712.985
+     - 712.861
+     - -0.124
+   * - 12
+     - 700.635
+     - 700.551
+     - -0.083
+   * - 13
+     - 658.963
+     - 658.909
+     - -0.053
+   * - 14
+     - 600.457
+     - 600.423
+     - -0.034
+   * - 15
+     - 534.973
+     - 534.953
+     - -0.020
+
+Both chose code 11, the AC best code of that run. The difference falls by about a
+quarter a code from 2.8 mV at code 0, as a slow node settling from a wrong start would,
+so the deck no longer uses ``uic``.
+
 Cal transient convergence
 -------------------------
 

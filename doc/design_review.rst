@@ -431,12 +431,16 @@ added these cases.
        another netlist order reached 6.60 mV. About 2 mV of the mean was a step that
        both holds take at the latch's first firing since the operating point.
      - high
-     - The row judges 40 seeds. The first firing steps both floating holds by 1.9 mV
-       (offset testbench at ss_cold and 0.93 V, nominal and seed 1), and the search
-       fires the latch first at code 0's strobe, so no decisive strobe meets it. The
-       offset testbench now gives B one code and its strobe before A tracks, as the
-       search does. On the schematic the offsets of seeds 1 and 2 moved from +1.60 and
-       +1.61 mV to -0.80 and -0.80 mV.
+     - The row judges 40 seeds. In the offset testbench at ss_cold and 0.93 V (nominal
+       and seed 1) the latch's first firing since the operating point steps both
+       floating holds by 1.9 mV, and every later firing by 0.16 mV, read 40 ns after the
+       latch clock. The search fires the latch first at code 0's strobe: in the cal
+       transient at tt (schematic, run build/run-cal-old-tt of the start comparison) the
+       holds stepped 0.50 to 0.55 mV at code 0's strobe, 0.35 mV at code 1's and 0.11
+       to 0.22 mV at every later one, read 45 ns after the latch clock, so no decisive
+       strobe meets the first firing's step. The offset testbench now gives B one code
+       and its strobe before A tracks, as the search does. On the schematic the offsets
+       of seeds 1 and 2 moved from +1.60 and +1.61 mV to -0.80 and -0.80 mV.
      - ``hold_offset_top`` and ``hold_offset`` with 40 seeds in CI, on the drawn holds
        and latch.
    * - R38
