@@ -153,9 +153,9 @@ def source(run, bench, analog_cells):
     schematic = [cell for cell in analog_cells if cell not in extracted
                  and re.search(rf"^\.subckt\s+{cell}\s", text, re.MULTILINE | re.IGNORECASE)]
     if extracted and schematic:
-        return "extracted core, calibration path schematic"
+        return f"extracted, {' and '.join(schematic)} schematic"
     if extracted:
-        return "extracted core"
+        return "extracted"
     return "schematic"
 
 

@@ -37,7 +37,7 @@ def test_results_of_a_small_run(tmp_path):
     assert rows["hold_offset"]["worst"] == "-3.5 to 4.6 mV"
     assert rows["hold_offset"]["corner"] == "ff_hot (3sigma of 40 samples)"
     assert rows["hold_offset"]["source"] == "schematic"
-    assert rows["gain"]["source"] == "extracted core, calibration path schematic"
+    assert rows["gain"]["source"] == "extracted, detector schematic"
     assert (rows["model_agreement"]["worst"], rows["model_agreement"]["source"]) == ("not measured", "model")
     assert rows["model_agreement"]["verdict"] == "unmet, pending"
     assert (rows["held_error"]["worst"], rows["held_error"]["verdict"]) == ("1.8 mV", "unmet, pending")
