@@ -554,7 +554,14 @@ strobe, in mV.
 
 Both chose code 11, the AC best code of that run. The difference falls by about a
 quarter a code from 2.8 mV at code 0, as a slow node settling from a wrong start would,
-so the deck no longer uses ``uic``.
+so the deck no longer uses ``uic``. The committed deck, whose transient holds every node
+at cal_op's voltages for its operating point, ran by hand on the same circuit and
+operating point as the ``uic`` run up to 1.12 us, the strobe of code 4 (run
+/tmp/heldtt, 257 k time points and 2046 s of analysis beside nine other simulations).
+det at each of those five strobes lay within 0.001 mV of the earlier start's (232.576,
+256.266, 284.767, 318.851 and 360.388 mV). The strobes after code 4 were not run with
+the committed deck; the earlier start and ``uic`` agree there to 0.18 mV or better, and
+the held start's error at code 4 is already under 0.001 mV.
 
 Cal transient convergence
 -------------------------
