@@ -556,8 +556,8 @@ Both chose code 11, the AC best code of that run. The difference falls by about 
 quarter a code from 2.8 mV at code 0, as a slow node settling from a wrong start would,
 so the deck no longer uses ``uic``. The committed deck, whose transient holds every node
 at cal_op's voltages for its operating point, ran by hand on the same circuit and
-operating point as the ``uic`` run up to 1.12 us, the strobe of code 4 (run
-/tmp/heldtt, 257 k time points and 2046 s of analysis beside nine other simulations).
+operating point as the ``uic`` run up to 1.12 us, the strobe of code 4 (a scratch
+folder, 257 k time points and 2046 s of analysis beside nine other simulations).
 det at each of those five strobes lay within 0.001 mV of the earlier start's (232.576,
 256.266, 284.767, 318.851 and 360.388 mV). The strobes after code 4 were not run with
 the committed deck; the earlier start and ``uic`` agree there to 0.18 mV or better, and
