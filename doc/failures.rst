@@ -683,7 +683,9 @@ Cal transients stopped by the bench's limit
    within 0.03 mV (runs build/run-merged-det and the detector work's build/run-det-ss).
    Its settling read 0.32 against 0.75 mV at -20 C and 0.34 against 0.30 mV at 85 C; the
    latch was also merged in the first run and not in the second, and which of the two
-   moved it was not separated.
+   moved it was not separated. A run of the held start at tt, with ten simulations on
+   the cores, took 7.9 ms a time point, so the cal bench's limit went from 90 to 110
+   minutes, inside CI's 120.
 
 No operating point at a tight reltol with KLU
    Rerun at a reltol of 1e-5, the cal transient's operating point at ss_cold failed with

@@ -462,6 +462,6 @@ whose mean step is 4.6 ps. The saved vectors (14) were not varied. The cal rows 
 first in the locked limits, so the three transients start first, and every other row of
 halow_lna shares the other five jobs. The calibration rows judge the whole circuit as
 transistors at every corner, so the cal transient cannot move into a make target; the
-cal bench's limit is 90 minutes. `make signoff` starts every configuration at once,
+cal bench's limit is 110 minutes (90 until the calibration path was drawn). `make signoff` starts every configuration at once,
 halow_lna on 8 jobs and lna_core on 2 (`JOBS_<name>` in the Makefile), and prints each
 log whole once all have ended.
