@@ -88,8 +88,9 @@ while index < cases
   * A from after its own strobe, once the latch has reset, to after the 16th code's,
   * at a hundredth of the configuration's reltol, since the Newton residual stays on the
   * floating hold as charge. At 1e-5 a case still moved 0.18 mV when the step limit was
-  * halved; the operating points keep 1e-4
-  option reltol=1e-6
+  * halved; the operating points keep 1e-4. The transient's own operating point at the top
+  * of the range at ss_cold, with the drawn holds and latch, needs more iterations
+  option reltol=1e-6 itl1=2000 itl6=2000
   save v(a) v(dec)
   tran 50p 2760n 0 $&step_limit
   let kept = 0

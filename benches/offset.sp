@@ -68,8 +68,10 @@ destroy all
 
 * the transient at a tenth of the configuration's reltol: both holds float, and the
 * Newton residual, 93 uV at 0.93 V with 1e-4, stays on them as charge. The operating
-* points above keep 1e-4, at which they converge
-option reltol=1e-5
+* points above keep 1e-4, at which they converge. The transient's own operating point at
+* 1e-5 failed for 16 of 80 seeds at ss_cold with the drawn holds and latch, and converges
+* with more iterations
+option reltol=1e-5 itl1=2000 itl6=2000
 
 * the run ends at the first fall of dec after the first code of the ramp, which A must
 * win; a trip outside the ramp leaves no figure

@@ -26,6 +26,19 @@ The calibration path then powers down and the LNA runs alone.
 
 ## Results
 
+The detector, holds and latch are now drawn and every bench of halow_lna simulates them
+extracted, but no CI run of the drawn calibration path had finished when this was
+written, so the table below still comes from the calibration path as schematics. The
+figures measured so far on the drawn blocks (merged fingers for the detector and latch,
+`signoff sim` and an unfinished CI run of commit 60e4e21) are: hold and latch offset over
+40 seeds -2.56 to 3.04 mV at ff_hot and about -2.4 to 2.7 mV at ss_cold; the detector at
+ss_cold rising 605.5 mV at -20 C and 502.6 mV at 85 C, with settling of 0.32 and 0.34 mV
+(0.75 mV with every finger a device); droop within -0.195 to 0.349 mV and the far case
+-0.316 mV at ff_hot (every finger a device); and at tt power 0.891 mW, 0.792 and 0.988 mW
+at 1.08 and 1.32 V, mirror ratio 15.84, calibration supply 0.006 uA with cal_en low and a
+start-up ratio of 1.0015 (every finger a device). Each block's own configuration passed
+DRC, LVS, extraction and its row at every corner in that CI run.
+
 Every figure below is the worst of the corners tt, ss_cold and ff_hot, as `.ci/run` on a
 clean clone of commit a0d4c7b printed it (build/signoff/halow_lna/spec/table.md and
 build/signoff/lna_core/spec/table.md). In the column "netlist", "extracted" means that
