@@ -28,16 +28,20 @@ The calibration path then powers down and the LNA runs alone.
 
 The detector, holds and latch are now drawn and every bench of halow_lna simulates them
 extracted, but no CI run of the drawn calibration path had finished when this was
-written, so the table below still comes from the calibration path as schematics. The
-figures measured so far on the drawn blocks (merged fingers for the detector and latch,
-`signoff sim` and an unfinished CI run of commit 60e4e21) are: hold and latch offset over
-40 seeds -2.56 to 3.04 mV at ff_hot and about -2.4 to 2.7 mV at ss_cold; the detector at
-ss_cold rising 605.5 mV at -20 C and 502.6 mV at 85 C, with settling of 0.32 and 0.34 mV
-(0.75 mV with every finger a device); droop within -0.195 to 0.349 mV and the far case
--0.316 mV at ff_hot (every finger a device); and at tt power 0.891 mW, 0.792 and 0.988 mW
-at 1.08 and 1.32 V, mirror ratio 15.84, calibration supply 0.006 uA with cal_en low and a
-start-up ratio of 1.0015 (every finger a device). Each block's own configuration passed
-DRC, LVS, extraction and its row at every corner in that CI run.
+written, so the table below still comes from the calibration path as schematics. From
+the unfinished CI run of commit 60e4e21 (all four blocks extracted, the detector and
+latch with merged fingers, read from each run's log): the detector rose 498.0 to
+616.8 mV over the corners at -20 and 85 C, with ripple up to 0.650 mV, settling up to
+0.336 mV, acquisition up to 0.110 mV and pedestal up to 0.149 mV; the bias loop's margin
+was 61.6 to 65.6 degrees, mu 1.0017 at least, and the start-up ratio 1.0001 to 1.0070;
+the model's peak lay 0.016 to 0.102 dB from the whole LNA's, its detector within
+1.05 mV, its bit error under 0.005 LSB, and its search within one LSB at every offset
+and position; the hold and latch offset over 40 seeds lay within -2.59 to 3.08 mV at
+ff_hot (mean and 3 sigma). In that run 16 of the 80 offset seeds at ss_cold and the top
+of the droop range at ss_cold lost their transient's operating point; both testbenches
+now give it more iterations, and those seeds, rerun by hand, converged. The cal rows of
+the drawn calibration path have no finished run yet. Each block's own configuration
+passed DRC, LVS, extraction and its row at every corner in that run.
 
 Every figure below is the worst of the corners tt, ss_cold and ff_hot, as `.ci/run` on a
 clean clone of commit a0d4c7b printed it (build/signoff/halow_lna/spec/table.md and
