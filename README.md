@@ -39,7 +39,8 @@ the model's peak lay 0.016 to 0.102 dB from the whole LNA's, its detector within
 and position; the hold and latch offset over 40 seeds lay within -2.59 to 3.08 mV at
 ff_hot (mean and 3 sigma). In that run 16 of the 80 offset seeds at ss_cold and the top
 of the droop range at ss_cold lost their transient's operating point; both testbenches
-now give it more iterations, and those seeds, rerun by hand, converged. The cal rows of
+now give it more iterations, and six of those seeds, rerun by hand with the change,
+converged; the droop case is rerun the same way. The cal rows of
 the drawn calibration path have no finished run yet. Each block's own configuration
 passed DRC, LVS, extraction and its row at every corner in that run.
 
