@@ -687,6 +687,15 @@ Cal transients stopped by the bench's limit
    the cores, took 7.9 ms a time point, so the cal bench's limit went from 90 to 110
    minutes, inside CI's 120.
 
+Operating points lost with the drawn holds and latch
+   In the unfinished CI run of commit 60e4e21 the offset testbench's transient, whose own
+   operating point is solved at a reltol of 1e-5, failed with "timestep too small" for 4
+   of 40 seeds at ss_cold and 12 of 40 at the top of the range, and the droop
+   testbench's at 1e-6 for the top of its range at ss_cold, after gmin and source
+   stepping. Raising itl1 and itl6 to 2000 for those transients made six of the failed
+   offset seeds converge when rerun by hand from the run's own decks (ss_cold seeds 9,
+   13, 18 and 33, and seeds 1 and 2 at the top); the other failed seeds were not rerun.
+
 No operating point at a tight reltol with KLU
    Rerun at a reltol of 1e-5, the cal transient's operating point at ss_cold failed with
    "timestep too small" after gmin and source stepping. Without KLU it converged by
