@@ -456,6 +456,14 @@ chose code 4 with 20.08 dB of in-band gain in 53 cycles, the peak at 902 MHz and
 held_error at 0.143 mV, the same as the CI run from a settled operating point, so the
 start-up wait holds at the slow corner with two equal holds.
 
+With the calibration path drawn, no CI run has finished yet. Two runs were ended by hand:
+that of commit e5472d0 (every finger a device) after 34 minutes, and that of commit
+7638c91 (merged fingers, the transient started with `uic`) after 26 minutes, once
+their decks had been superseded. The run of commit 60e4e21 was still in its cal
+transients after 58 minutes, at about nine tenths of a core each. The cal bench's
+limit is now 110 minutes, inside CI's 120. The aim of each cal transient within 60
+minutes on an idle core has not been measured on an idle core.
+
 CI (`.ci/run` on a clean clone of commit a0d4c7b, with the locked limits beside it and an
 empty HOME) passed in 2931 s, about 49 minutes, on 8 cores, against the aim of 30
 minutes. Both lna_core and halow_lna ended at SIGNOFF PASS, with signoff/pending empty.
