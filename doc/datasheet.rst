@@ -249,7 +249,7 @@ Plots
    Hold and latch offset of each of the 40 seeds at ss_cold and ff_hot, with the
    mean and 3 sigma bounds of the run and the limits, from the offset testbench in the
    CI run of commit a0d4c7b (schematic). The testbench ramps the tracking hold's level in
-   steps of 0.6 to 0.75 mV and takes the trip midway between two strobes, so the offsets
+   steps of 0.8 mV and takes the trip midway between two strobes, so the offsets
    fall on a few discrete values.
 
 Every plot is made by ``make datasheet RUN=<run folder> RUN_NAME="<name>"``, which runs
@@ -295,8 +295,10 @@ design and of its verification:
 - Power is bounded at tt only, at 1.08, 1.2 and 1.32 V. At 1.32 V the LNA and bias draw
   0.988 mW, 12 uW under the bound, and 1.059 mW at mean plus 3 sigma of 40 seeds, which
   no row bounds. They draw 0.919 mW at ff_hot in the same CI run.
-- Only lna_core is drawn. The detector, holds and latch are simulated as schematics,
-  and the extraction of lna_core holds capacitance only, with no wire resistance.
+- All four analog blocks are now drawn, but the figures of this datasheet still come
+  from the CI run of commit a0d4c7b, with the detector, holds and latch as schematics,
+  because no CI run of the drawn blocks had finished when it was last written (README,
+  Results). Every extraction holds capacitance only, with no wire resistance.
 - The coils are series L and R with a Q of 8 at 900 MHz, with neither substrate
   capacitance nor self-resonance.
 - The hold and latch offset is untrimmed; its 3 sigma over 40 seeds is 3.9 mV at
