@@ -694,7 +694,8 @@ Operating points lost with the drawn holds and latch
    testbench's at 1e-6 for the top of its range at ss_cold, after gmin and source
    stepping. Raising itl1 and itl6 to 2000 for those transients made six of the failed
    offset seeds converge when rerun by hand from the run's own decks (ss_cold seeds 9,
-   13, 18 and 33, and seeds 1 and 2 at the top); the other failed seeds were not rerun.
+   13, 18 and 33, and seeds 1 and 2 at the top), and the droop case read 0.117 mV; the
+   other failed seeds were not rerun.
 
 No operating point at a tight reltol with KLU
    Rerun at a reltol of 1e-5, the cal transient's operating point at ss_cold failed with

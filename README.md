@@ -40,7 +40,7 @@ and position; the hold and latch offset over 40 seeds lay within -2.59 to 3.08 m
 ff_hot (mean and 3 sigma). In that run 16 of the 80 offset seeds at ss_cold and the top
 of the droop range at ss_cold lost their transient's operating point; both testbenches
 now give it more iterations, and six of those seeds, rerun by hand with the change,
-converged; the droop case is rerun the same way. The cal rows of
+converged, and the droop case, rerun the same way, read 0.117 mV. The cal rows of
 the drawn calibration path have no finished run yet. Each block's own configuration
 passed DRC, LVS, extraction and its row at every corner in that run.
 
