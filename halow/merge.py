@@ -57,7 +57,7 @@ def oriented(drain, source, params):
 def merge(lines):
     """The lines with each group of parallel fingers as one device, placed where its first
     finger stood; returns the lines and the device counts before and after."""
-    groups, order, kept = {}, [], []
+    groups, kept = {}, []
     for line in lines:
         found = device(line)
         if found is None:
@@ -68,7 +68,6 @@ def merge(lines):
         key = (model.lower(), drain, gate, source, bulk, params["l"].lower(), round(value(params["w"]) * 1e9))
         if key not in groups:
             groups[key] = []
-            order.append(key)
             kept.append(key)
         groups[key].append((name, drain, gate, source, bulk, model, params))
     out = []
