@@ -687,6 +687,23 @@ Cal transients stopped by the bench's limit
    the cores, took 7.9 ms a time point, so the cal bench's limit went from 90 to 110
    minutes, inside CI's 120.
 
+Cal transients over the 110-minute limit
+   In the CI run of commit f820be0 (a clean clone here, started alone on the 8 cores)
+   each of the three cal transients was stopped by the bench's 110 minutes, at 93
+   minutes of processor time each, and every cal row failed with no value. 400 ns
+   segments of the tt deck, run side by side by hand, took the same 89.7 k to 89.9 k time
+   points, 264.6 k to 266.2 k Newton iterations and 913 to 945 s with all three blocks
+   extracted, with each of them as its schematic and with all three as schematics, and
+   the earlier free start took the same points too (runs in /tmp, not kept). So neither
+   the extraction nor the held start sets the time. A 150 ns segment alone on an idle
+   machine took 34.0 k points and 428 s, 12.6 ms a point and 4.2 ms an iteration,
+   against 1.4 ms an iteration in the 20 ns segments measured for commit be3082e above;
+   perf puts 47% of it in the kit's PSP evaluation and 14% in libm. At 610 k points a
+   transient would take about 128 minutes on an idle core on this machine, twice the aim
+   of 60. With four threads the segment ran 1.9 times faster, but a simulation keeps one
+   thread here. The cause of the threefold cost per iteration against that record was
+   not found; the cal rows fail in CI until it is.
+
 Operating points lost with the drawn holds and latch
    In the unfinished CI run of commit 60e4e21 the offset testbench's transient, whose own
    operating point is solved at a reltol of 1e-5, failed with "timestep too small" for 4
@@ -696,6 +713,32 @@ Operating points lost with the drawn holds and latch
    offset seeds converge when rerun by hand from the run's own decks (ss_cold seeds 9,
    13, 18 and 33, and seeds 1 and 2 at the top), and the droop case read 0.117 mV; the
    other failed seeds were not rerun.
+
+Offset operating points lost again with the drawn holds and latch
+   The iteration limits above did not hold. The CI run of commit f820be0 (``.ci/run`` on
+   a clean clone here, 2026-12-26) failed hold_offset at 2 of 80 seeds and
+   hold_offset_top at 4 of 40, all at ss_cold: the transient's operating point at 1e-5
+   failed with "timestep too small" even with 2000 iterations (seeds 19 and 34 at the
+   top), and at other seeds (1 and 12 at 0.45 V, 12 and 38 at the top) an operating
+   point of the current's calibration at 1e-4 failed first, with every node at NaN, so
+   that two runs measured det near 0.32 V instead of 0.93 V before signoff voided them
+   for the ngspice error. Each drawn block alone, with the other as its schematic,
+   converged at seed 34; both together did not. Tried on those seeds and dropped, since
+   each failed at one of them: a diode from x to vdd_cal (the mirror drain's junction),
+   a nodeset of x and det at level, 1 Gohm shunts for the calibration, KLU, ngspice's
+   node damping, and both holds forced at level by sources in the operating point.
+   The offset bench now starts from its own deck, benches/offset_op.sp, run first by
+   halow/offset.py: the current for level is found from two operating points with the
+   holds, latch and gates unpowered (det then sees only reverse biased junctions and the
+   circuit has no floating node), then every source ramps up from zero in 50 ns with
+   both holds forced at level and the output network charged to it, and after 150 ns
+   every node is written for the transient, which starts held at them at 1e-5. Run by
+   hand on the netlists and headers of that CI run, all 120 seeds converged. Of the 118
+   that had a figure in CI, 108 read within 0.01 mV of it and 10, all at ss_cold and 8 of
+   them at the top, one ramp step (0.8 mV) away; among those 10 are the two runs at the
+   wrong level and one whose first calibration point had failed. Mean and 3 sigma of 40
+   seeds: -2.46 to 2.74 mV at ss_cold, -2.59 to 3.08 mV at ff_hot (as in CI), and -3.60
+   to 3.99 mV at the top, against -3.46 to 4.19 mV for the 38 that CI read there.
 
 No operating point at a tight reltol with KLU
    Rerun at a reltol of 1e-5, the cal transient's operating point at ss_cold failed with

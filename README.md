@@ -39,9 +39,11 @@ the model's peak lay 0.016 to 0.102 dB from the whole LNA's, its detector within
 and position; the hold and latch offset over 40 seeds lay within -2.59 to 3.08 mV at
 ff_hot (mean and 3 sigma). In that run 16 of the 80 offset seeds at ss_cold and the top
 of the droop range at ss_cold lost their transient's operating point; both testbenches
-now give it more iterations, and six of those seeds, rerun by hand with the change,
-converged, and the droop case, rerun the same way, read 0.117 mV. The cal rows of
-the drawn calibration path have no finished run yet. Each block's own configuration
+then got more iterations, and the droop case, rerun by hand, read 0.117 mV. More
+iterations did not hold for the offset testbench (doc/failures.rst), which now starts
+its transient from an operating point and power-up ramp of its own (benches/offset_op.sp).
+The cal rows of the drawn calibration path have no finished run yet: in the CI run of
+commit f820be0 each cal transient was stopped by the bench's 110 minutes. Each block's own configuration
 passed DRC, LVS, extraction and its row at every corner in that run.
 
 Every figure below is the worst of the corners tt, ss_cold and ff_hot, as `.ci/run` on a
@@ -185,7 +187,12 @@ Both holds float for microseconds, so the offset bench runs its transient at a r
 of 1e-5 and the droop bench at 1e-6 with a 100 ps step limit, instead of the
 configuration's 1e-4, whose Newton residual stays on a floating node as charge
 (doc/failures.rst), and every bench has 1 Tohm from each node to ground (rshunt),
-without which the operating point of a floating hold was lost at ss_cold.
+without which the operating point of a floating hold was lost at ss_cold. With the
+drawn holds and latch the offset transient's own operating point was lost at some
+seeds of ss_cold even so, so the offset bench (halow/offset.py) first runs
+benches/offset_op.sp: the current for level from operating points with the holds, latch
+and gates unpowered, then every source ramped up from zero in 50 ns with both holds
+forced at level, and its transient starts held at the voltages written 150 ns later.
 
 The detector (cells/detector.sp) runs its square-law device from a bias that follows
 absolute temperature, two branches that differ by one gate-source drop across an rppd,
@@ -461,8 +468,15 @@ that of commit e5472d0 (every finger a device) after 34 minutes, and that of com
 7638c91 (merged fingers, the transient started with `uic`) after 26 minutes, once
 their decks had been superseded. The run of commit 60e4e21 was still in its cal
 transients after 58 minutes, at about nine tenths of a core each. The cal bench's
-limit is now 110 minutes, inside CI's 120. The aim of each cal transient within 60
-minutes on an idle core has not been measured on an idle core.
+limit is now 110 minutes, inside CI's 120. `.ci/run` on a clean clone of commit f820be0
+failed (exit 2) after 6846 s (1 hour 54 minutes) of wall time here: every block
+configuration passed, and halow_lna failed on its six cal rows, whose transients were
+stopped by the 110 minutes, and on hold_offset and hold_offset_top, which lost 2 of 80
+and 4 of 40 operating points at ss_cold. No other row of halow_lna was reported as
+failed. Measured on segments of the cal transient, each would take about 128 minutes
+on an idle core of this machine at one thread, against the aim of 60 (doc/failures.rst,
+"Cal transients over the 110-minute limit"). The offset testbench was changed after that
+run; no CI run of it has finished.
 
 CI (`.ci/run` on a clean clone of commit a0d4c7b, with the locked limits beside it and an
 empty HOME) passed in 2931 s, about 49 minutes, on 8 cores, against the aim of 30
