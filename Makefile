@@ -64,10 +64,11 @@ validate:
 	@for config in $(OTHER_CONFIGS); do echo "signoff validate $$config"; signoff validate $$config || exit 1; done
 
 # every configuration runs at once, in its own folder; each log is printed whole once all
-# have ended. halow_lna takes all eight cores, since lna_core's run ends within minutes
-# while the three cal transients hold three of them for half an hour
+# have ended. halow_lna takes all eight cores, since the three cal transients set CI's
+# time and every other configuration ends well before them; those run one simulation at
+# a time, so that fewer share the cores with the cal transients
 JOBS_halow_lna := 8
-jobs = $(or $(JOBS_$(1)),2)
+jobs = $(or $(JOBS_$(1)),1)
 names = $(basename $(notdir $(CONFIGS)))
 
 signoff: cosim model layout

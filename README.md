@@ -503,5 +503,6 @@ first in the locked limits, so the three transients start first, and every other
 halow_lna shares the other five jobs. The calibration rows judge the whole circuit as
 transistors at every corner, so the cal transient cannot move into a make target; the
 cal bench's limit is 110 minutes (90 until the calibration path was drawn). `make signoff` starts every configuration at once,
-halow_lna on 8 jobs and lna_core on 2 (`JOBS_<name>` in the Makefile), and prints each
-log whole once all have ended.
+halow_lna on 8 jobs and every other configuration on 1 (`JOBS_<name>` in the Makefile;
+2 each until the CI run of commit f820be0, in whose first 35 minutes sixteen
+simulations shared the 8 cores), and prints each log whole once all have ended.
