@@ -476,7 +476,12 @@ and 4 of 40 operating points at ss_cold. No other row of halow_lna was reported 
 failed. Measured on segments of the cal transient, each would take about 128 minutes
 on an idle core of this machine at one thread, against the aim of 60 (doc/failures.rst,
 "Cal transients over the 110-minute limit"). The offset testbench was changed after that
-run; no CI run of it has finished.
+run. In `.ci/run` on a clean clone of commit 8d6169b, started here and still in its cal
+transients after an hour when this was written, all 120 offset runs gave a figure (read
+from their logs): the offset lay within -2.46 to 2.74 mV at ss_cold, -2.59 to 3.08 mV at
+ff_hot and -3.60 to 3.99 mV at the top of the range (mean and 3 sigma of 40 seeds), and
+every block configuration passed, each running one simulation at a time, within 20
+minutes.
 
 CI (`.ci/run` on a clean clone of commit a0d4c7b, with the locked limits beside it and an
 empty HOME) passed in 2931 s, about 49 minutes, on 8 cores, against the aim of 30
