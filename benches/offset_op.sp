@@ -33,7 +33,8 @@ option rampup=50n
 tran 1n 150n uic
 let last = length(v(det)) - 1
 let det_level = v(det)[last]
-print det_level
+let level_at = v(level_ref)[last]
+print det_level level_at
 wrnodev offset_op.ic
 .endc
 .end

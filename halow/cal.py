@@ -68,6 +68,25 @@ def link_stdcells(folder, stdcells):
     link.symlink_to(stdcells)
 
 
+class SetupError(Exception):
+    """What a command bench needs from signoff or the kit is missing."""
+
+
+def command_folder(environ=os.environ):
+    """The header, netlist and run folder that signoff gives a command bench, with the
+    standard cells linked into the folder."""
+    try:
+        header, netlist = environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        raise SetupError(f"{error.args[0]} is not set")
+    folder = Path(environ.get("SIGNOFF_DIR", "."))
+    stdcells = Path(environ.get("PDK_ROOT", "/opt/pdk"), STDCELLS)
+    if not stdcells.is_file():
+        raise SetupError(f"{stdcells} is missing")
+    link_stdcells(folder, stdcells)
+    return header, netlist, folder
+
+
 def run_ngspice(deck, folder, log):
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     text = result.stdout + result.stderr

@@ -1,14 +1,13 @@
 """Bias mirror loop bench: Middlebrook's double injection at mirror_gate, run by signoff
 as a command bench on its header and netlist."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import wrdata
-from .cal import STDCELLS, deck_text, link_stdcells, run_ngspice
+from .cal import SetupError, command_folder, deck_text, run_ngspice
 from .post import print_figures
 from .wrdata import ReadoutError
 
@@ -111,16 +110,10 @@ def figures(folder):
 
 def main():
     try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"error: {error.args[0]} is not set", file=sys.stderr)
+        header, netlist, folder = command_folder()
+    except SetupError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 2
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), STDCELLS)
-    if not stdcells.is_file():
-        print(f"error: {stdcells} is missing", file=sys.stderr)
-        return 2
-    link_stdcells(folder, stdcells)
     try:
         split, moved = split_gate(Path(netlist).read_text())
         (folder / "loop_netlist.spice").write_text(split)

@@ -8,14 +8,13 @@ import re
 import sys
 from pathlib import Path
 
-from .cal import ReadoutError, deck_text, initial_conditions, link_stdcells, run_ngspice
+from .cal import ReadoutError, SetupError, command_folder, deck_text, initial_conditions, run_ngspice
 from .post import print_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 OPERATING_POINT = ROOT / "benches/offset_op.sp"
 TRANSIENT = ROOT / "benches/offset.sp"
 INITIAL = "offset_op.ic"
-STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 # the deck's parameters that a row may set with at = {...}
 PARAMETERS = ("level",)
 FIGURES = ("vos_mv", "decision_ns")
@@ -57,8 +56,7 @@ def run(folder, header, netlist, params):
     (folder / INITIAL).unlink(missing_ok=True)
     text = run_ngspice(folder / "offset_op.sp", folder, "offset_op.log")
     current = printed(text, "current")
-    level = float(params.get("level", 0.45))
-    check_level(printed(text, "det_level"), level)
+    check_level(printed(text, "det_level"), printed(text, "level_at"))
     initial_conditions(folder / INITIAL)
     (folder / "offset.sp").write_text(deck_text(TRANSIENT, header, netlist,
                                                 params={**params, "current": f"{current:.9g}"}))
@@ -72,16 +70,10 @@ def main(argv=None):
         print("usage: python3 -m halow.offset", file=sys.stderr)
         return 2
     try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"error: {error.args[0]} is not set", file=sys.stderr)
+        header, netlist, folder = command_folder()
+    except SetupError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 2
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), STDCELLS)
-    if not stdcells.is_file():
-        print(f"error: {stdcells} is missing", file=sys.stderr)
-        return 2
-    link_stdcells(folder, stdcells)
     try:
         result = run(folder, header, netlist, parameters(os.environ, Path(header).read_text()))
     except (ReadoutError, OSError) as error:

@@ -246,3 +246,20 @@ def test_deck_text_sets_options_before_the_transient(tmp_path):
 def test_compare_usage():
     assert cal.main(["compare", "only_one"]) == 2
     assert cal.main(["other"]) == 2
+
+
+def test_command_folder_needs_signoff_environment(tmp_path):
+    with pytest.raises(cal.SetupError, match="SIGNOFF_HEADER is not set"):
+        cal.command_folder({"SIGNOFF_NETLIST": "cells.spice"})
+
+
+def test_command_folder_links_the_standard_cells(tmp_path):
+    stdcells = tmp_path / "pdk" / cal.STDCELLS
+    environ = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice",
+               "SIGNOFF_DIR": str(tmp_path), "PDK_ROOT": str(tmp_path / "pdk")}
+    with pytest.raises(cal.SetupError, match="is missing"):
+        cal.command_folder(environ)
+    stdcells.parent.mkdir(parents=True)
+    stdcells.write_text("* cells\n")
+    assert cal.command_folder(environ) == ("header.spice", "cells.spice", tmp_path)
+    assert (tmp_path / stdcells.name).resolve() == stdcells.resolve()

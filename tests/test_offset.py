@@ -11,12 +11,14 @@ LOG = """Circuit: offset_op
 current = 5.7714933211e-04
 Reset re-loads circuit offset_op
 det_level = 9.2999820949e-01
+level_at = 9.3000000000e-01
 """
 
 
 def test_printed_value():
     assert offset.printed(LOG, "current") == pytest.approx(5.7714933211e-04)
     assert offset.printed(LOG, "det_level") == pytest.approx(0.92999820949)
+    assert offset.printed(LOG, "level_at") == pytest.approx(0.93)
 
 
 def test_last_printed_value_stands():
