@@ -36,7 +36,7 @@ build/gds/%.gds: layout/%.py
 	$(KLAYOUT_PYTHON) $<
 
 # blocks simulated from their extraction with parallel fingers merged (halow/merge.py)
-MERGED := $(addprefix build/merged/,$(addsuffix .spice,detector strongarm))
+MERGED := $(addprefix build/merged/,$(addsuffix .spice,lna_core detector strongarm))
 
 build/merged/%.spice: build/gds/%.gds cells/%.sp halow/merge.py
 	signoff extract signoff/$*.toml $* > /dev/null
