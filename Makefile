@@ -40,7 +40,7 @@ MERGED := $(addprefix build/merged/,$(addsuffix .spice,lna_core detector stronga
 
 build/merged/%.spice: build/gds/%.gds cells/%.sp halow/merge.py
 	signoff extract signoff/$*.toml $* > /dev/null
-	$(PYTHON) -m halow.merge build/extracted/$*.spice $@
+	$(PYTHON) -m halow.merge build/extracted/$*.spice cells/$*.sp $@
 
 layout: $(LAYOUTS) $(MERGED)
 

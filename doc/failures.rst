@@ -657,10 +657,11 @@ CI over its 30 minutes with the cal transient converged
    segment took 13.7 s against 18.7 s, with the same 4466 time points. The step is set
    by the LNA's own tone. Taking out the detector, the holds and latch, the mixer load
    or the code buffers, or simulating the core from its schematic, left 4460 to 4508
-   points. The trapezoidal rule's step follows the product of reltol and trtol only for
-   trtol under 1: trtol 1 and 7 at 1e-6 gave the same 4466 points, and reltol 1e-5 with
-   trtol 0.1 also gave 4466, with 12947 Newton iterations against 13129, so a looser
-   Newton tolerance at the same step saves nothing. Gear took 6111 points at 1e-6, the same
+   points. trtol 1 and 7 at 1e-6 gave the same 4466 points, because ngspice sets trtol
+   to 1 in any deck that holds XSPICE devices (found later, in the entry "Cal transients
+   over the 110-minute limit"), so those runs did not vary trtol. reltol 1e-5 with trtol
+   0.1 also gave 4466 points, with 12947 Newton iterations against 13129; that run's deck
+   was not kept, and why its step did not grow was not found. Gear took 6111 points at 1e-6, the same
    with maxord set to 2, 4 or 6. chgtol at 1e-12 took 13% of the points off and was not
    checked for accuracy. None of these reaches the 40% that 30 minutes would need
    without loosening the step, which the convergence check against 1e-7 forbids, so the
@@ -701,8 +702,36 @@ Cal transients over the 110-minute limit
    perf puts 47% of it in the kit's PSP evaluation and 14% in libm. At 610 k points a
    transient would take about 128 minutes on an idle core on this machine, twice the aim
    of 60. With four threads the segment ran 1.9 times faster, but a simulation keeps one
-   thread here. The cause of the threefold cost per iteration against that record was
-   not found; the cal rows fail in CI until it is.
+   thread here.
+
+   Most of the threefold cost per iteration is the machine's, not the circuit's. The tt
+   deck of the CI run of commit be3082e, rebuilt from a clone of that commit and run here
+   alone as a 20 ns segment, took the recorded 4466 time points and 13129 Newton
+   iterations, but 38.2 s against the 18.7 s recorded for it. The same segment of the
+   deck of commit 8d6169b, every block extracted, took 4648 points, 13679 iterations and
+   44.7 s, 1.17 times be3082e's on the same machine. At 610 k points be3082e's own cal
+   transient would take about 87 minutes on an idle core here, not the 47 of its CI run,
+   so the 60 minutes of the aim, set from that record, are out of reach on this machine
+   for the calibration path as schematics too.
+
+   The step count does not move with trtol in this deck: ngspice sets trtol to 1 in any
+   deck that holds XSPICE devices (its log prints "Reducing trtol to 1 for xspice 'A'
+   devices"), and the cal deck's bridges and d_cosim instance are such devices. The same
+   segment with the bridges and logic taken out took 2660 points, steps 1.9 times longer,
+   as ngspice's default trtol of 7 gives. Its option xtrtol would restore a larger trtol,
+   but that loosens the local error bound about sevenfold, near the reltol of 1e-5 that
+   the convergence check rejected, so it is not used. Every convergence run of the cal
+   transient in doc/crossings.rst ran at trtol 1.
+
+   The lever taken: lna_core's extraction is merged like the detector's and latch's
+   (halow/merge.py, commit e2ee3be), 121 fingers as 58 devices, so the whole circuit
+   evaluates 252 MOS devices instead of 315. The 20 ns segment of the 8d6169b deck with
+   lna_core merged took 35.1 s against 59.6 s for the unmerged deck run beside it (4705
+   against 4648 points, det within 0.14 uV at the segment's end), 41% less, more than the
+   device count alone would give. RESULT_TT
+   Levers weighed and not tried: two clock cycles a code instead of three (about 29% less
+   simulated time, but it moves the search's timing and the race between a code's step
+   and the hold's opening), and fewer devices in the standard cells (78 of the 252).
 
 Operating points lost with the drawn holds and latch
    In the unfinished CI run of commit 60e4e21 the offset testbench's transient, whose own

@@ -3,7 +3,15 @@
 Magic writes every finger as a device of its own, and the cal transient's time follows
 the count of MOS devices that ngspice evaluates. Fingers with the same gate, bulk, model,
 length and finger width between the same two nets are one device with ng fingers: their
-widths and junction areas and perimeters add, and every other line is kept as written."""
+widths and junction areas and perimeters add, and every other line is kept as written.
+
+The kit draws its length and width errors once a device, not once a finger, so one device
+of 32 fingers carries the length error of one finger at full size. A merged device
+therefore holds no more fingers than the schematic's device that it stands for: the one of
+the same model, gate, length and finger width between the same two nets, or, where
+Magic named a diffusion net itself, the smallest such device on the same gate. Fingers
+that match no schematic device stay apart, except shorted dummies (drain, gate and source
+one net), which carry no current and merge whole."""
 
 import re
 import sys
@@ -54,8 +62,39 @@ def oriented(drain, source, params):
     return source, drain, {key: text for key, text in swapped.items() if text is not None}
 
 
-def merge(lines):
-    """The lines with each group of parallel fingers as one device, placed where its first
+def finger_width_nm(params):
+    return round(value(params["w"]) / int(params.get("ng", "1")) * 1e9)
+
+
+def sizes(lines):
+    """Fingers of each schematic device, by (model, gate, length, finger width, diffusion
+    nets) and by the same without the diffusion nets, each the smallest found."""
+    found = {}
+    for line in lines:
+        parsed = device(line)
+        if parsed is None:
+            continue
+        _, drain, gate, source, _, model, params = parsed
+        shape = (model.lower(), gate, round(value(params["l"]) * 1e9), finger_width_nm(params))
+        fingers = int(params.get("ng", "1"))
+        for key in (shape + (frozenset((drain, source)),), shape):
+            found[key] = min(found.get(key, fingers), fingers)
+    return found
+
+
+def chunk(group, schematic):
+    """How many fingers of a group of parallel fingers one device may hold."""
+    _, drain, gate, source, _, model, params = group[0]
+    whole = sum(int(finger[6].get("ng", "1")) for finger in group)
+    if schematic is None or drain == gate == source:
+        return whole
+    shape = (model.lower(), gate, round(value(params["l"]) * 1e9), finger_width_nm(params))
+    return schematic.get(shape + (frozenset((drain, source)),), schematic.get(shape, 1))
+
+
+def merge(lines, schematic=None):
+    """The lines with each group of parallel fingers as devices of at most the size that
+    chunk() allows (every group whole without a schematic), placed where the group's first
     finger stood; returns the lines and the device counts before and after."""
     groups, kept = {}, []
     for line in lines:
@@ -70,43 +109,60 @@ def merge(lines):
             groups[key] = []
             kept.append(key)
         groups[key].append((name, drain, gate, source, bulk, model, params))
-    out = []
+    out, devices = [], 0
     for item in kept:
         if isinstance(item, str):
             out.append(item)
             continue
-        fingers = groups[item]
-        name, drain, gate, source, bulk, model, params = fingers[0]
-        merged = dict(params)
-        for key in ADDED:
-            if all(key in finger[6] for finger in fingers):
-                merged[key] = f"{sum(value(finger[6][key]) for finger in fingers):.6g}"
-        merged["ng"] = str(sum(int(finger[6].get("ng", "1")) for finger in fingers))
-        text = " ".join(f"{key}={text}" for key, text in merged.items())
-        out.append(f"{name} {drain} {gate} {source} {bulk} {model} {text}")
-    count = sum(len(fingers) for fingers in groups.values())
-    return out, count, len(groups)
+        group = groups[item]
+        size, part = chunk(group, schematic), []
+        for finger in group:
+            fingers = int(finger[6].get("ng", "1"))
+            if part and sum(int(other[6].get("ng", "1")) for other in part) + fingers > size:
+                out.append(joined(part))
+                devices, part = devices + 1, []
+            part.append(finger)
+        out.append(joined(part))
+        devices += 1
+    count = sum(len(group) for group in groups.values())
+    return out, count, devices
+
+
+def joined(fingers):
+    """One device line for parallel fingers, named after the first."""
+    name, drain, gate, source, bulk, model, params = fingers[0]
+    merged = dict(params)
+    for key in ADDED:
+        if all(key in finger[6] for finger in fingers):
+            merged[key] = f"{sum(value(finger[6][key]) for finger in fingers):.6g}"
+    merged["ng"] = str(sum(int(finger[6].get("ng", "1")) for finger in fingers))
+    text = " ".join(f"{key}={text}" for key, text in merged.items())
+    return f"{name} {drain} {gate} {source} {bulk} {model} {text}"
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python3 -m halow.merge EXTRACTED.spice MERGED.spice", file=sys.stderr)
+    if len(argv) != 3:
+        print("usage: python3 -m halow.merge EXTRACTED.spice SCHEMATIC.sp MERGED.spice", file=sys.stderr)
         return 2
+    extracted, schematic, target = argv
     try:
-        lines = Path(argv[0]).read_text().splitlines()
+        lines = Path(extracted).read_text().splitlines()
         if not any(line.lower().startswith(".subckt") for line in lines):
-            raise ReadoutError(f"{argv[0]}: no subcircuit")
-        out, before, after = merge(lines)
+            raise ReadoutError(f"{extracted}: no subcircuit")
+        drawn = sizes(Path(schematic).read_text().splitlines())
+        if not drawn:
+            raise ReadoutError(f"{schematic}: no MOS device")
+        out, before, after = merge(lines, drawn)
         if before == 0:
             raise ReadoutError(f"{argv[0]}: no MOS device")
     except (OSError, ReadoutError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    Path(argv[1]).parent.mkdir(parents=True, exist_ok=True)
-    Path(argv[1]).write_text(f"* generated by halow/merge.py from {argv[0]}: {before} fingers as {after} devices\n"
-                             + "\n".join(out) + "\n")
-    print(f"{argv[0]}: {before} MOS fingers merged into {after} devices")
+    Path(target).parent.mkdir(parents=True, exist_ok=True)
+    Path(target).write_text(f"* generated by halow/merge.py from {extracted}, no device larger than in"
+                            f" {schematic}: {before} fingers as {after} devices\n" + "\n".join(out) + "\n")
+    print(f"{extracted}: {before} MOS fingers merged into {after} devices, none larger than in {schematic}")
     return 0
 
 

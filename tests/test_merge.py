@@ -47,8 +47,47 @@ def test_garbled_device_fails():
         merge.merge([".subckt p a", "X0 a g b vss sg13_lv_nmos w=3u l=0.13u m=2"])
 
 
+# four single fingers of one device, and a dummy shorted on its own net
+EXTRACTED = [".subckt quad d g s vss"] + [
+    f"X{n} d g s vss sg13_lv_nmos ad=0.5p pd=3u as=0.5p ps=3u w=1u l=0.13u" for n in range(4)
+] + [
+    f"X{n} s s s vss sg13_lv_nmos ad=0.5p pd=3u as=0.5p ps=3u w=1u l=0.13u" for n in range(4, 7)
+] + [".ends quad"]
+
+
+def test_no_merged_device_larger_than_the_schematic_device():
+    schematic = merge.sizes([
+        "xm_0 d g s vss sg13_lv_nmos w=2u l=0.13u ng=2",
+        "xm_1 d g s vss sg13_lv_nmos w=2u l=0.13u ng=2",
+    ])
+    lines, before, after = merge.merge(EXTRACTED, schematic)
+    # the four fingers as two devices of two, as drawn in the schematic; the dummy whole
+    assert (before, after) == (7, 3)
+    widths = sorted(float(parameters(line)["w"]) for line in lines if line.startswith("X") and " g s " in line)
+    assert widths == pytest.approx([2e-6, 2e-6])
+    assert [parameters(line)["ng"] for line in lines if line.startswith("X4 ")] == ["3"]
+
+
+def test_fingers_on_a_net_the_schematic_does_not_name_take_the_gates_smallest_device():
+    schematic = merge.sizes([
+        "xm_0 d g other vss sg13_lv_nmos w=3u l=0.13u ng=3",
+        "xm_1 q g other vss sg13_lv_nmos w=1u l=0.13u ng=1",
+    ])
+    assert merge.merge(EXTRACTED, schematic)[2] == 5
+    # no schematic device on that gate: every finger stays apart
+    assert merge.merge(EXTRACTED, merge.sizes(["xm d h s vss sg13_lv_nmos w=4u l=0.13u ng=4"]))[2] == 5
+
+
 def test_missing_or_empty_netlist_fails(tmp_path):
-    assert merge.main([str(tmp_path / "missing.spice"), str(tmp_path / "out.spice")]) == 1
+    schematic = tmp_path / "cell.sp"
+    schematic.write_text("xm d g s vss sg13_lv_nmos w=2u l=0.13u ng=2\n")
+    out = str(tmp_path / "out.spice")
+    assert merge.main([str(tmp_path / "missing.spice"), str(schematic), out]) == 1
     (tmp_path / "empty.spice").write_text(".subckt p a\n.ends p\n")
-    assert merge.main([str(tmp_path / "empty.spice"), str(tmp_path / "out.spice")]) == 1
+    assert merge.main([str(tmp_path / "empty.spice"), str(schematic), out]) == 1
+    (tmp_path / "quad.spice").write_text("\n".join(EXTRACTED) + "\n")
+    assert merge.main([str(tmp_path / "quad.spice"), str(tmp_path / "missing.sp"), out]) == 1
+    (tmp_path / "none.sp").write_text("r1 a b 1k\n")
+    assert merge.main([str(tmp_path / "quad.spice"), str(tmp_path / "none.sp"), out]) == 1
+    assert merge.main([str(tmp_path / "quad.spice"), str(schematic), out]) == 0
     assert merge.main(["only_one"]) == 2

@@ -276,8 +276,9 @@ latch from their extraction with the parallel fingers of each device merged into
 device of as many fingers (halow/merge.py, run by `make layout` on the output of
 `signoff extract`): the same nets, lengths and finger widths, with widths, junction
 areas and perimeters added, and every wiring capacitor kept. The detector's 111 fingers
-become 26 devices and the latch's 84 become 62, so the whole circuit evaluates 315.
-lna_core and the holds are simulated as Magic extracts them, and each block's own
+become 26 devices, the latch's 84 become 62 and, since commit e2ee3be, lna_core's 121
+become 58, so the whole circuit evaluates 252 (315 before lna_core was merged). The holds
+have no parallel fingers and are simulated as Magic extracts them, and each block's own
 configuration judges its row on Magic's netlist. The kit draws one mismatch sample for a
 merged device from its whole area, as for a schematic device, so the offset testbench's
 seeds are drawn device by device rather than finger by finger. The latch's mirror symmetry makes each net's wiring equal
