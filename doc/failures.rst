@@ -725,13 +725,28 @@ Cal transients over the 110-minute limit
 
    The lever taken: lna_core's extraction is merged like the detector's and latch's
    (halow/merge.py, commit e2ee3be), 121 fingers as 58 devices, so the whole circuit
-   evaluates 252 MOS devices instead of 315. The 20 ns segment of the 8d6169b deck with
+   evaluated 252 MOS devices instead of 315. The 20 ns segment of the 8d6169b deck with
    lna_core merged took 35.1 s against 59.6 s for the unmerged deck run beside it (4705
    against 4648 points, det within 0.14 uV at the segment's end), 41% less, more than the
    device count alone would give. RESULT_TT
    Levers weighed and not tried: two clock cycles a code instead of three (about 29% less
    simulated time, but it moves the search's timing and the race between a code's step
-   and the hold's opening), and fewer devices in the standard cells (78 of the 252).
+   and the hold's opening), and fewer devices in the standard cells (78 of the 255).
+
+Mirror ratio spread with lna_core merged whole
+   With lna_core's 121 fingers merged into 58 devices, M1's 32 fingers became one device,
+   and the power testbench at tt over 40 seeds (``signoff sim signoff/halow_lna.toml power
+   --corner tt --samples 40``, commit e2ee3be) put the mirror ratio at 13.87 to 18.18 and
+   power at 0.787 to 1.015 mW (mean and 3 sigma), failing mirror_ratio_mismatch and
+   power_mismatch, which the unmerged extraction meets. The kit draws its length and
+   width errors once a device, so one device of 32 fingers carries a single finger's
+   length error at full size; the schematic splits M1 into four devices of eight for
+   that reason. The merge script now makes no device larger than the schematic's device
+   that it stands for (M1 as four devices of eight, 61 devices in lna_core), and the
+   same run then read 14.65 to 17.38 for the ratio and 0.829 to 0.972 mW (commit dbd5249),
+   against 14.72 to 17.07 and 0.956 mW on the unmerged extraction in the CI run of commit
+   a0d4c7b: both met, the ratio's upper margin 0.22 against 0.53. The detector and
+   latch merge to the same devices as before under that rule.
 
 Operating points lost with the drawn holds and latch
    In the unfinished CI run of commit 60e4e21 the offset testbench's transient, whose own

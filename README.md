@@ -271,17 +271,19 @@ from the netlists that signoff simulated: the listed cells, two holds, 78 in the
 standard cells and two in the mixer load). The cal transient's time follows that count.
 Each current ratio of the detector keeps one finger width on both sides, since the
 kit's current per um at these lengths changes with the finger's width, so the replica
-stays 47 fingers (doc/failures.rst). halow_lna therefore simulates the detector and the
-latch from their extraction with the parallel fingers of each device merged into one
-device of as many fingers (halow/merge.py, run by `make layout` on the output of
-`signoff extract`): the same nets, lengths and finger widths, with widths, junction
-areas and perimeters added, and every wiring capacitor kept. The detector's 111 fingers
-become 26 devices, the latch's 84 become 62 and, since commit e2ee3be, lna_core's 121
-become 58, so the whole circuit evaluates 252 (315 before lna_core was merged). The holds
-have no parallel fingers and are simulated as Magic extracts them, and each block's own
-configuration judges its row on Magic's netlist. The kit draws one mismatch sample for a
-merged device from its whole area, as for a schematic device, so the offset testbench's
-seeds are drawn device by device rather than finger by finger. The latch's mirror symmetry makes each net's wiring equal
+stays 47 fingers (doc/failures.rst). halow_lna therefore simulates lna_core, the
+detector and the latch from their extraction with parallel fingers merged
+(halow/merge.py, run by `make layout` on the output of `signoff extract`): the same
+nets, lengths and finger widths, with widths, junction areas and perimeters added, and
+every wiring capacitor kept. The kit draws its length and width errors once a device,
+so a merged device holds no more fingers than the schematic's device that it stands for
+(lna_core's M1 stays four devices of eight fingers; merged whole it put the mirror ratio
+at 13.87 to 18.18 over 40 seeds). The detector's 111 fingers become 26 devices, the
+latch's 84 become 62 and, since commit e2ee3be, lna_core's 121 become 61, so the whole
+circuit evaluates 255 (315 before lna_core was merged). The holds have no parallel
+fingers and are simulated as Magic extracts them, and each block's own configuration
+judges its row on Magic's netlist. The offset testbench's seeds are thus drawn device by
+device as in the schematic rather than finger by finger. The latch's mirror symmetry makes each net's wiring equal
 to its twin's by construction: no coupling of the two sides differs by more than
 0.05 fF or 2% in the extracted latch, and with 1 mV either way at its inputs the two
 output inverters switch within 0.03 ns of each other at every corner.
