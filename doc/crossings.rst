@@ -3,15 +3,12 @@ Crossings
 
 The locked corners (tt, ss_cold and ff_hot) pair slow transistors with low supply, cold
 and high passives, and fast transistors with high supply, hot and low passives. The
-specification's ranges also allow the crossings below, which were run once outside CI
-with ``make crossings CROSSINGS_OUT=build/run-crossings`` from crossings/halow_lna.toml,
-with lna_core extracted from its layout and the detector, holds and latch as schematics.
-That file holds the crossing corners, the same testbenches and the project's rows, and
-includes the locked limits, so the specification's rows are judged as in CI. Every
-figure below comes from that run, on the commit that put the extracted core into the
-crossings. An earlier run on the schematic core (build/run-mirror) gave the same
-verdicts, with a detector rise of 329 mV at ff_hot_low before the detector's mirror
-ratio was raised to 28.
+specification's ranges also allow the crossings below, which run outside CI with
+``make crossings`` from crossings/halow_lna.toml. That file holds the crossing corners,
+the same testbenches and the project's rows, and includes the locked limits, so the
+specification's rows are judged as in CI. Each section names the run and the circuit
+that its figures come from; the current runs come first, and the earlier ones follow
+under a heading of their own.
 
 .. list-table::
    :header-rows: 1
@@ -56,16 +53,170 @@ skewed crossings run the offset testbench, which holds both holds and the latch,
 Drawn calibration path
 ----------------------
 
-Since the detector, holds and latch were drawn, ``make crossings`` and ``make cal-tone``
-have not been run again: every table below comes from the schematic calibration path,
-and each is superseded once its case runs on the extracted blocks. The crossings
-configuration already simulates all four blocks from their layouts. The detector
-testbench alone ran on the extracted blocks at ss_cold (below, under Cal transient
-start), and the cal testbench at the three points that the earlier start could not
-begin did not finish.
+``make crossings CROSSINGS_OUT=build/run-crossings`` ran again on a clean clone of commit
+e2ee3be, with all four blocks extracted from their layouts (lna_core, the detector and the
+latch with parallel fingers merged, lna_core's M1 as one device of 32 fingers, which the
+nominal figures below do not feel; the commit after it keeps M1 as four devices of eight).
+It shared the 8 cores with five cal transients. Every row was met but one:
+bank_step_max at ff_hot_wcs, 12.24 MHz against at most 12, so ``make crossings`` ended
+with an error. The column "last run" gives the same figure from the superseded table
+further down (the calibration path as schematics with estimated wire loads, lna_core
+extracted, on an earlier commit before the cascode gate's bias branch).
 
-Results
--------
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 32 14 10 22
+
+   * - testbench
+     - crossing
+     - figure
+     - row
+     - result
+     - last run
+   * - ac
+     - ff_hot_low
+     - gain 20.44 dB, S11 -12.08 dB, reverse gain -50.6 dB
+     - gain, s11
+     - met
+     - gain 20.63 dB, S11 -13.86 dB
+   * - ac
+     - ss_cold_bcs
+     - gain 21.09 dB, S11 -12.00 dB, reverse gain -52.9 dB
+     - gain, s11
+     - met
+     - gain 20.75 dB, S11 -13.96 dB
+   * - ac
+     - ff_hot_wcs
+     - gain 19.55 dB, S11 -14.50 dB, reverse gain -52.6 dB
+     - gain, s11
+     - met
+     - gain 19.31 dB, S11 -13.68 dB
+   * - noise
+     - ff_hot_low
+     - 3.67 dB
+     - nf
+     - met
+     - 3.68 dB
+   * - noise
+     - ss_cold_bcs
+     - 2.61 dB
+     - nf
+     - met
+     - 2.81 dB
+   * - noise
+     - ff_hot_wcs
+     - 4.29 dB
+     - nf
+     - met
+     - 4.20 dB
+   * - bank
+     - ff_hot_low
+     - span 160.0 MHz, steps 8.47 to 9.52 MHz
+     - bank_span, bank_step_min, bank_step_max
+     - met
+     - span 154.0 MHz, steps 8.18 to 9.45 MHz
+   * - bank
+     - ss_cold_bcs
+     - span 160.1 MHz, steps 8.47 to 9.52 MHz
+     - bank_span, bank_step_min, bank_step_max
+     - met
+     - span 154.7 MHz, steps 8.21 to 9.50 MHz
+   * - bank
+     - ff_hot_wcs
+     - span 156.0 MHz, steps 9.52 to 12.24 MHz
+     - bank_step_max
+     - **missed** (at most 12 MHz)
+     - span 150.4 MHz, steps 9.50 to 11.75 MHz
+   * - loop
+     - ff_hot_low
+     - 61.7 degrees at 11.1 MHz
+     - bias_loop_margin
+     - met
+     - 58.9 degrees
+   * - loop
+     - ss_cold_bcs
+     - 65.7 degrees at 22.1 MHz
+     - bias_loop_margin
+     - met
+     - 64.0 degrees
+   * - loop
+     - ff_hot_wcs
+     - 65.1 degrees at 10.7 MHz
+     - bias_loop_margin
+     - met
+     - 62.6 degrees
+   * - power
+     - ff_hot_low
+     - 0.740 mW, ratio 14.54, calibration path 0.228 uA, bank static -0.34 uA
+     - cal_path_off, bank_static
+     - met
+     - 0.802 mW, ratio 15.86, 0.16 uA
+   * - power
+     - ss_cold_bcs
+     - 0.762 mW, ratio 15.01, calibration path 0.0004 uA, bank static 0.0002 uA
+     - cal_path_off, bank_static
+     - met
+     - 0.683 mW, ratio 13.36, 0.0002 uA
+   * - power
+     - ff_hot_wcs
+     - 0.936 mW, ratio 15.07, calibration path 0.263 uA, bank static -0.36 uA
+     - cal_path_off, bank_static
+     - met
+     - 1.113 mW, ratio 18.16, 0.19 uA
+   * - detector
+     - ff_hot_low
+     - rise 467.0 mV, ripple 0.24 mV, settling 0.005 mV, acquisition 0.004 mV, pedestal 0.059 mV
+     - detector rows
+     - met
+     - rise 403.4 mV
+   * - detector
+     - ss_cold_bcs
+     - rise 621.3 mV, ripple 0.69 mV, settling 0.075 mV, acquisition 0.021 mV, pedestal 0.041 mV
+     - detector rows
+     - met
+     - rise 497.6 mV
+   * - detector
+     - ff_hot_wcs
+     - rise 519.6 mV, ripple 0.10 mV, settling 0.022 mV, acquisition 0.010 mV, pedestal 0.146 mV
+     - detector rows
+     - met
+     - rise 501.9 mV
+   * - offset
+     - sf_cold
+     - -3.39 to 2.86 mV (mean and 3 sigma, 12 seeds)
+     - hold_offset_skew
+     - met
+     - -3.88 to 4.51 mV
+   * - offset
+     - fs_hot
+     - -3.46 to 3.06 mV (mean and 3 sigma, 12 seeds)
+     - hold_offset_skew
+     - met
+     - -3.43 to 4.50 mV
+
+The largest step at ff_hot_wcs lies at the top of the band (code 0 at 967.2 MHz there),
+where a fixed unit moves the frequency most, as the cube of the frequency. Against the
+last run the span at this crossing grew from 150.4 to 156.0 MHz, as it would with less
+fixed capacitance on out; whether the drawn detector and holds, loading out less than
+the estimated wires, or the changes to lna_core since that run moved it was not
+separated. The locked corners are not this crossing, and the CI run of commit f820be0
+reported no bank row as failed. The fix is a re-centring of the tank's fixed capacitor
+and unit on the drawn blocks, which moves every code at every corner; it was not
+attempted here, and the miss stands in signoff/pending.
+
+THREEPOINTS_MARKEarlier runs
+------------
+
+The sections below come from runs before this session's, most of them with the detector,
+holds and latch as schematics with estimated wire loads. A case rerun above (the
+crossings, the cal testbench at the three start points and the calibration tone runs
+listed there) is superseded by that run; the other cases below (the detector start-up,
+the comparison of the cal transient's starts and its convergence against a tenth of the
+tolerance) have not been rerun on the drawn blocks, and their figures stand for the
+circuit named in each.
+
+Results with the calibration path as schematics
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -187,7 +338,7 @@ ff_hot_wcs is listed and judges nothing. It comes from the mirror ratio of 18.16
 which rises with the supply (see the design failures).
 
 Detector rise
--------------
+~~~~~~~~~~~~~
 
 The detector rows above come from the detector testbench alone, rerun at each crossing
 with the detector's mirror ratio at 35 (``signoff sim crossings/halow_lna.toml detector
@@ -204,7 +355,7 @@ vdd=1.08``) chose code 12, the best code of its AC sweep, in 69 cycles, with the
 peak at 904 MHz and 20.93 dB of in-band gain. Every cal row was met.
 
 Detector at slow process, 85 C and 1.08 V
------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The detector testbench ran at both passive corners of ss, 85 C, 1.08 V, the crossings
 ss_hot_low (passives wcs) and ss_hot_low_bcs, on commit b00346c with the 1 Tohm shunts
@@ -243,7 +394,7 @@ Before the earlier detector was reworked, the same crossings rose 288.3 mV (wcs)
 353.5 mV (bcs).
 
 Calibration tone
-----------------
+~~~~~~~~~~~~~~~~
 
 ``make cal-tone`` ran again with the cal transient at the trapezoidal rule and a reltol
 of 1e-6, on the circuits of commit 1a9676e (lna_core extracted, the detector, holds and
@@ -423,7 +574,7 @@ clone), whose circuits and benches are those of 8333274. The same
 narrowed, chose the same codes with held_error from 0.46 to 0.89 mV.
 
 Detector start-up
------------------
+~~~~~~~~~~~~~~~~~
 
 The start-up testbench (benches/startup.sp) ramps vdd and vdd_cal from zero with
 cal_en low, raises cal_en at 1 us through the top level's own buffer, applies no tone,
@@ -451,7 +602,7 @@ Before the start-up device was added, the ratio at ss_cold was 0.19, because the
 gate was released from vdd_cal only by the detector's idle current (doc/failures.rst).
 
 Cal transient start
--------------------
+~~~~~~~~~~~~~~~~~~~
 
 The cal testbench now solves the operating point at the configuration's reltol of 1e-4
 (benches/cal_op.sp), and the trapezoidal transient at 1e-6 holds every node at those
@@ -564,7 +715,7 @@ the committed deck; the earlier start and ``uic`` agree there to 0.18 mV or bett
 the held start's error at code 4 is already under 0.001 mV.
 
 Cal transient convergence
--------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The cal testbench ran at each locked corner with the trapezoidal rule at reltols of
 1e-5, 1e-6 and 1e-7, set through ``HALOW_TRAN_OPTIONS="method=trap reltol=..."`` for
