@@ -486,7 +486,14 @@ transients after an hour when this was written, all 120 offset runs gave a figur
 from their logs): the offset lay within -2.46 to 2.74 mV at ss_cold, -2.59 to 3.08 mV at
 ff_hot and -3.60 to 3.99 mV at the top of the range (mean and 3 sigma of 40 seeds), and
 every block configuration passed, each running one simulation at a time, within 20
-minutes.
+minutes. That run was lost when the machine restarted, before its cal transients ended.
+The CI run of commit 9fde3fd, the last submitted, failed (exit 2) after 6762 s; the
+part of its output on record shows every block configuration at SIGNOFF PASS and none of
+halow_lna's lines, so which of its rows failed is not known here. Its cal transients,
+with lna_core unmerged, would take about 98 minutes each on an idle core of this
+machine (9.6 ms a time point on a 20 ns segment), too close to the bench's 110 minutes
+with other simulations beside them. Since commit e2ee3be lna_core is merged as well
+(doc/failures.rst, "Cal transients over the 110-minute limit").
 
 CI (`.ci/run` on a clean clone of commit a0d4c7b, with the locked limits beside it and an
 empty HOME) passed in 2931 s, about 49 minutes, on 8 cores, against the aim of 30
