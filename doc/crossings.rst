@@ -204,7 +204,99 @@ reported no bank row as failed. The fix is a re-centring of the tank's fixed cap
 and unit on the drawn blocks, which moves every code at every corner; it was not
 attempted here, and the miss stands in signoff/pending.
 
-THREEPOINTS_MARKEarlier runs
+Cal testbench at the three start points
+---------------------------------------
+
+The cal testbench ran to the end at the three points where the transient's operating
+point at 1e-6 had failed, and at ss_cold on two mismatch seeds, each in its own run
+folder of a clean clone of commit e2ee3be, every block extracted (lna_core, the
+detector and the latch with merged fingers): ``signoff sim signoff/halow_lna.toml cal
+--corner ss_cold --at vdd=1.32`` (build/run-cal-ss-1v32), ``--corner tt --at vdd=1.08
+--at temp=85`` (build/run-cal-tt-1v08-85), ``--corner ss_cold --samples 2 -j 2``
+(build/run-cal-ss2, which runs the corner without mismatch first) and ``--corner tt``
+(build/run-cal-tt) for the time. Five transients ran at once with two to four other
+simulations on the 8 cores. In that commit lna_core's M1 was one merged device of 32
+fingers; the commit after it keeps four devices of eight, which changes no nominal
+figure but draws M1's mismatch otherwise, so the seeds' draws differ from the current
+circuit's. The operating point at the configuration's reltol and the held start at 1e-6
+converged at every point, and every transient ran to the search's end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - cycles
+     - code
+     - AC best code
+     - peak
+     - in-band gain
+     - held_error
+     - time points
+     - analysis
+   * - tt
+     - 53
+     - 9
+     - 9
+     - 900 MHz
+     - 21.22 dB
+     - 0.063 mV
+     - 598958
+     - 3253 s
+   * - ss, 1.32 V, -20 C (wcs passives)
+     - 53
+     - 5
+     - 5
+     - 902 MHz
+     - 21.05 dB
+     - 0.062 mV
+     - 604675
+     - 3142 s
+   * - tt, 1.08 V, 85 C
+     - 53
+     - 9
+     - 9
+     - 898 MHz
+     - 20.84 dB
+     - 0.063 mV
+     - 594689
+     - 3095 s
+   * - ss_cold, no mismatch
+     - 53
+     - 5
+     - 5
+     - 901 MHz
+     - 20.90 dB
+     - 0.078 mV
+     - 597033
+     - 3112 s
+   * - ss_cold, seed 1
+     - 53
+     - 5
+     - 5
+     - 901 MHz
+     - 20.95 dB
+     - 0.071 mV
+     - 596384
+     - 3191 s
+SEED2_ROW
+
+Every run met every cal row. At tt the transient took 3253 s of analysis, 5.4 ms a time
+point, beside seven to eight other simulations, inside the aim of 60 minutes a corner.
+
+Check at a tenth of the tolerance
+   The check of each strobe's level against a run at a reltol of 1e-7 at ss_cold did not
+   start on the drawn blocks. ``HALOW_TRAN_OPTIONS="reltol=1e-7" signoff sim`` (with
+   ``patience = 3`` in a copy of the configuration) solved the operating point and the
+   held start, and the transient then stopped at 0.4 ps with "timestep too small",
+   naming the current of vsup_cal. Run by hand from that folder to 2 ns, it stopped
+   the same way at 0.2 ps with itl4 at 100, with abstol at 1e-11, with abstol at
+   1e-13 and vntol at 1e-7, and with Sparse instead of KLU. The held start releases
+   every node at t = 0 from cal_op's voltages at 1e-4, and the first steps at 1e-7 do
+   not converge from there. The check stands open; the earlier check of the
+   schematic calibration path (under Earlier runs) found det within 0.37 mV of the
+   1e-7 run at ss_cold.
+
+Earlier runs
 ------------
 
 The sections below come from runs before this session's, most of them with the detector,

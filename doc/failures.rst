@@ -784,6 +784,17 @@ Offset operating points lost again with the drawn holds and latch
    seeds: -2.46 to 2.74 mV at ss_cold, -2.59 to 3.08 mV at ff_hot (as in CI), and -3.60
    to 3.99 mV at the top, against -3.46 to 4.19 mV for the 38 that CI read there.
 
+Cal transient at a tenth of the tolerance did not start
+   On the drawn blocks the cal transient at a reltol of 1e-7 at ss_cold (the check of
+   each strobe's level against 1e-6) stopped at 0.4 ps with "timestep too small" on the
+   current of vsup_cal, after its operating point and held start had converged. itl4 at
+   100, abstol at 1e-11, abstol at 1e-13 with vntol at 1e-7, and Sparse instead of KLU
+   each stopped the same way at 0.2 ps (doc/crossings.rst, "Check at a tenth of the
+   tolerance"). The cause is thought to be the release at t = 0 of every node from
+   cal_op's voltages at 1e-4, which the first steps at 1e-7 cannot close; it was not
+   shown. Not fixed: a start for the check from an operating point refined at 1e-6 is
+   the next thing to try.
+
 No operating point at a tight reltol with KLU
    Rerun at a reltol of 1e-5, the cal transient's operating point at ss_cold failed with
    "timestep too small" after gmin and source stepping. Without KLU it converged by
