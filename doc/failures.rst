@@ -792,8 +792,8 @@ Cal transient at a tenth of the tolerance did not start
    each stopped the same way at 0.2 ps (doc/crossings.rst, "Check at a tenth of the
    tolerance"). The cause is thought to be the release at t = 0 of every node from
    cal_op's voltages at 1e-4, which the first steps at 1e-7 cannot close; it was not
-   shown. Not fixed: a start for the check from an operating point refined at 1e-6 is
-   the next thing to try.
+   shown. Not fixed: a start for the check from a ramp of the supplies from zero is the
+   next thing to try.
 
 No operating point at a tight reltol with KLU
    Rerun at a reltol of 1e-5, the cal transient's operating point at ss_cold failed with
