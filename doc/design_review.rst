@@ -417,8 +417,9 @@ added these cases.
        -20 C.
      - the cal rows in CI on the new start; ``make cal-tone``, which now runs the cal
        testbench at ss, 1.32 V, -20 C and at tt, 1.08 V, 85 C. The comparison with the
-       earlier start at tt and the runs at the three points are recorded in
-       doc/crossings.rst, with what was not run.
+       earlier start at tt and the runs at the three points on the drawn blocks (each
+       ran to the end and chose the AC best code) are recorded in doc/crossings.rst,
+       with the check at a reltol of 1e-7, which did not start.
    * - R36
      - The crossings configuration no longer loaded, because it kept its own row named
        like a locked one.
