@@ -194,15 +194,20 @@ extracted, on an earlier commit before the cascode gate's bias branch).
      - met
      - -3.43 to 4.50 mV
 
-The largest step at ff_hot_wcs lies at the top of the band (code 0 at 967.2 MHz there),
-where a fixed unit moves the frequency most, as the cube of the frequency. Against the
-last run the span at this crossing grew from 150.4 to 156.0 MHz, as it would with less
-fixed capacitance on out; whether the drawn detector and holds, loading out less than
-the estimated wires, or the changes to lna_core since that run moved it was not
+The largest step at ff_hot_wcs is the one that crosses the top of the band (code 0 at
+967.2 MHz there); a step counts where either of its codes lies in the band. For a fixed
+unit and coil the step at a given frequency grows as the cube of the frequency and in
+proportion to the unit, so the window of 8 to 12 MHz has to hold the band's ratio
+(about 1.3 in the cube, counting the step across each edge) times the spread of the
+unit over the capacitor corners, and it is thin at the ends. Against the last run the
+span at this crossing grew from 150.4 to 156.0 MHz. At tt code 0 now peaks at 998 MHz
+in the cal sweep of run build/run-cal-tt below, against 996 MHz on the schematic
+calibration path (README), so the drawn blocks moved the codes little there; what moved
+this crossing since the last run, which predates several changes to lna_core, was not
 separated. The locked corners are not this crossing, and the CI run of commit f820be0
-reported no bank row as failed. The fix is a re-centring of the tank's fixed capacitor
-and unit on the drawn blocks, which moves every code at every corner; it was not
-attempted here, and the miss stands in signoff/pending.
+reported no bank row as failed. A fix moves the tank's fixed capacitor or the unit, and
+with them every code at every corner; it was not attempted here, and the miss stands in
+signoff/pending.
 
 Cal testbench at the three start points
 ---------------------------------------
