@@ -1,4 +1,4 @@
-"""Parallel fingers of an extracted netlist merged into one device each.
+"""Parallel fingers of an extracted netlist merged into devices no larger than the schematic's.
 
 Magic writes every finger as a device of its own, and the cal transient's time follows
 the count of MOS devices that ngspice evaluates. Fingers with the same gate, bulk, model,
