@@ -2,8 +2,9 @@ cal_transient: whole circuit from reset to done, with the search logic in d_cosi
 .include benches/cal_circuit.sp
 .model search d_cosim simulation="build/cosim/cal_search.so"
 
-* every node held at cal_op's voltage for the operating point; cal_op runs first in the
-* same folder
+* every node but the sources' and the coils' inner ones held at cal_op's voltage for the
+* operating point; cal_op runs first in the same folder, and halow/cal.py drops the free
+* nodes from its list
 .include cal_op.ic
 
 * reset and 90.5 clock cycles; a search that ends stops the run early
@@ -17,7 +18,7 @@ stop when v(done) > $&settled
 * trapezoidal at a hundredth of the configuration's reltol, about 600 k time points. gear
 * damps the tone, and the trapezoidal rule's frequency warping at the steps that a reltol
 * of 1e-5 allows still moves det by up to 2.2 mV at a strobe. The operating point holds
-* every node at cal_op's voltages, which converges at this reltol where a free one does
+* the nodes at cal_op's voltages, which converges at this reltol where a free one does
 * not. uic is no substitute, because it starts the coils with no current
 option method=trap reltol=1e-6
 tran 40p $&stop 0 40p

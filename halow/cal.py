@@ -19,6 +19,13 @@ ROOT = Path(__file__).resolve().parent.parent
 OPERATING_POINT = ROOT / "benches/cal_op.sp"
 TRANSIENT = ROOT / "benches/cal_transient.sp"
 INITIAL = "cal_op.ic"
+# left to the transient's own operating point: the nodes that sources drive, so that each
+# source carries its own current, and the coils' inner nodes, so that each coil starts
+# with its dc current; held there, both currents went to the holding conductances, the
+# coils started empty, and at ss_cold the first steps failed
+FREE_NODES = ("vdd", "vdd_cal", "vdd_mix", "src", "clk_src", "rst_src",
+              "xdut.xlg.mid", "xdut.xls.mid", "xdut.xltank.mid")
+IC_NODE = re.compile(r"^\.ic v\(([^)]+)\)")
 SWEEP = ROOT / "benches/cal_sweep.sp"
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 PERIOD = 50e-9
@@ -97,9 +104,10 @@ def run_ngspice(deck, folder, log):
     return text
 
 
-def initial_conditions(path):
-    """The node voltages that cal_op wrote, one .ic line each; the transient's operating
-    point holds every node at them, so a missing or empty file must stop the bench."""
+def initial_conditions(path, free=FREE_NODES):
+    """Rewrites the node voltages that cal_op wrote, one .ic line each, without the free
+    nodes; the transient's operating point holds every other node at them. A missing or
+    empty file, or a free node that it lacks, must stop the bench. Returns the count held."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError:
@@ -107,7 +115,13 @@ def initial_conditions(path):
     settings = [line for line in lines if line.startswith(".ic v(")]
     if not settings or any(not line.startswith(("*", ".ic v(")) for line in lines if line.strip()):
         raise ReadoutError(f"{Path(path).name}: not a list of .ic lines")
-    return len(settings)
+    nodes = {IC_NODE.match(line)[1].lower(): line for line in settings}
+    missing = [node for node in free if node not in nodes]
+    if missing:
+        raise ReadoutError(f"{Path(path).name}: no voltage for {', '.join(missing)}")
+    held = [line for line in lines if not (line.startswith(".ic v(") and IC_NODE.match(line)[1].lower() in free)]
+    Path(path).write_text("\n".join(held) + "\n")
+    return len(settings) - len(free)
 
 
 def rising_edges(time, values, threshold):

@@ -57,7 +57,7 @@ def run(folder, header, netlist, params):
     text = run_ngspice(folder / "offset_op.sp", folder, "offset_op.log")
     current = printed(text, "current")
     check_level(printed(text, "det_level"), printed(text, "level_at"))
-    initial_conditions(folder / INITIAL)
+    initial_conditions(folder / INITIAL, free=())
     (folder / "offset.sp").write_text(deck_text(TRANSIENT, header, netlist,
                                                 params={**params, "current": f"{current:.9g}"}))
     text = run_ngspice(folder / "offset.sp", folder, "offset.log")

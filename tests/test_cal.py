@@ -167,7 +167,18 @@ def test_initial_conditions_of_a_written_point(tmp_path):
     path = tmp_path / "point.ic"
     path.write_text("* Intermediate Transient Solution\n* Recorded at simulation time: 0\n"
                     ".ic v(vdd) = 1.2\n.ic v(xdut.det) = 2.71415e-06\n.ic v(xdut.a) = 0.544236\n")
-    assert cal.initial_conditions(path) == 3
+    assert cal.initial_conditions(path, free=()) == 3
+    # a supply and a coil's inner node are left to the operating point
+    path.write_text(path.read_text() + ".ic v(xdut.xltank.mid) = 1.2\n")
+    assert cal.initial_conditions(path, free=("vdd", "xdut.xltank.mid")) == 2
+    assert path.read_text().count(".ic v(") == 2 and "v(vdd)" not in path.read_text()
+
+
+def test_initial_conditions_lacking_a_free_node(tmp_path):
+    path = tmp_path / "point.ic"
+    path.write_text(".ic v(vdd) = 1.2\n.ic v(xdut.det) = 2.71415e-06\n")
+    with pytest.raises(ReadoutError):
+        cal.initial_conditions(path)
 
 
 def test_initial_conditions_missing_empty_or_garbled(tmp_path):
