@@ -290,16 +290,9 @@ point, beside seven to eight other simulations, inside the aim of 60 minutes a c
 
 Check at a tenth of the tolerance
    The check of each strobe's level against a run at a reltol of 1e-7 at ss_cold did not
-   start on the drawn blocks. ``HALOW_TRAN_OPTIONS="reltol=1e-7" signoff sim`` (with
-   ``patience = 3`` in a copy of the configuration) solved the operating point and the
-   held start, and the transient then stopped at 0.4 ps with "timestep too small",
-   naming the current of vsup_cal. Run by hand from that folder to 2 ns, it stopped
-   the same way at 0.2 ps with itl4 at 100, with abstol at 1e-11, with abstol at
-   1e-13 and vntol at 1e-7, and with Sparse instead of KLU. The held start releases
-   every node at t = 0 from cal_op's voltages at 1e-4, and the first steps at 1e-7 do
-   not converge from there. The check stands open; the earlier check of the
-   schematic calibration path (under Earlier runs) found det within 0.37 mV of the
-   1e-7 run at ss_cold.
+   start with that commit's held start: the transient stopped at 0.4 ps with "timestep
+   too small" on the current of vsup_cal (doc/failures.rst, "Held start with the coils
+   empty"). With the coils and supplies left free it starts; its run is below.
 
 Earlier runs
 ------------
@@ -809,7 +802,10 @@ folder, 257 k time points and 2046 s of analysis beside nine other simulations).
 det at each of those five strobes lay within 0.001 mV of the earlier start's (232.576,
 256.266, 284.767, 318.851 and 360.388 mV). The strobes after code 4 were not run with
 the committed deck; the earlier start and ``uic`` agree there to 0.18 mV or better, and
-the held start's error at code 4 is already under 0.001 mV.
+the held start's error at code 4 is already under 0.001 mV. That held start, which held
+the coils' inner nodes and the supplies too, still started the coils with no current
+(doc/failures.rst, "Held start with the coils empty"); since commit 6497bb9 those nodes
+are left free.
 
 Cal transient convergence
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -784,16 +784,23 @@ Offset operating points lost again with the drawn holds and latch
    seeds: -2.46 to 2.74 mV at ss_cold, -2.59 to 3.08 mV at ff_hot (as in CI), and -3.60
    to 3.99 mV at the top, against -3.46 to 4.19 mV for the 38 that CI read there.
 
-Cal transient at a tenth of the tolerance did not start
-   On the drawn blocks the cal transient at a reltol of 1e-7 at ss_cold (the check of
-   each strobe's level against 1e-6) stopped at 0.4 ps with "timestep too small" on the
-   current of vsup_cal, after its operating point and held start had converged. itl4 at
-   100, abstol at 1e-11, abstol at 1e-13 with vntol at 1e-7, and Sparse instead of KLU
-   each stopped the same way at 0.2 ps (doc/crossings.rst, "Check at a tenth of the
-   tolerance"). The cause is thought to be the release at t = 0 of every node from
-   cal_op's voltages at 1e-4, which the first steps at 1e-7 cannot close; it was not
-   shown. Not fixed: a start for the check from a ramp of the supplies from zero is the
-   next thing to try.
+Held start with the coils empty
+   The cal transient's operating point held every node at cal_op's voltages, the
+   supplies' and the coils' inner nodes among them. Held at both ends, a coil's current
+   and a supply's current went to the holding conductances instead, so at t = 0 the
+   coils carried nothing and the supplies nothing. Released, M1's 0.7 mA charged its
+   source node from 2.7 to 70 mV in 20 ps, the start that uic gives and that the held
+   start was meant to avoid. The first steps barely converged: in the CI run of commit
+   f533d91 the transient at ss_cold stopped at 0.4 ps with "timestep too small" on the
+   current of vsup_cal, and the check at a reltol of 1e-7 stopped the same way at
+   ss_cold (with itl4 at 100, abstol at 1e-11, abstol at 1e-13 with vntol at 1e-7, and
+   Sparse instead of KLU too). The same deck run by hand to 2 ns passed, because a
+   shorter run takes a smaller first step. halow/cal.py now leaves the nodes that
+   sources drive and the coils' inner nodes to the transient's own operating point
+   (FREE_NODES): every coil and supply then starts with its DC current (vsup 0.72 mA
+   at t = 0), M1's source stays at 2.7 mV, and the first 2 ns ran at the three start
+   points, at tt, ss_cold and ff_hot, on both mismatch seeds at ss_cold and at 1e-7.
+   The earlier runs at the three points (doc/crossings.rst) started the old way.
 
 No operating point at a tight reltol with KLU
    Rerun at a reltol of 1e-5, the cal transient's operating point at ss_cold failed with
