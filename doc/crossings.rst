@@ -224,7 +224,10 @@ simulations on the 8 cores. In that commit lna_core's M1 was one merged device o
 fingers; the commit after it keeps four devices of eight, which changes no nominal
 figure but draws M1's mismatch otherwise, so the seeds' draws differ from the current
 circuit's. The operating point at the configuration's reltol and the held start at 1e-6
-converged at every point, and every transient ran to the search's end.
+converged at every point, and every transient ran to the search's end. These runs held
+the coils' inner nodes and the supplies at the start too, so the coils started with no
+current; the current deck leaves those nodes free (doc/failures.rst, "Held start with the
+coils empty"), and its runs at the same points follow the table.
 
 .. list-table::
    :header-rows: 1
