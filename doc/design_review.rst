@@ -411,8 +411,9 @@ added these cases.
      - The cal testbench solves the operating point in a deck of its own
        (benches/cal_op.sp) at the configuration's reltol, writes every node voltage
        as initial conditions. The transient deck (benches/cal_transient.sp) holds every
-       node at them for its own operating point at 1e-6, which then converges, and
-       starts the trapezoidal transient from it. The operating point at 1e-4 converged
+       node at them but the sources' and the coils' inner nodes for its own operating
+       point at 1e-6, which then converges, and starts the trapezoidal transient from
+       it, with each coil at its DC current. The operating point at 1e-4 converged
        in seconds at each of the three points, and the held one at 1e-6 at ss, 1.32 V,
        -20 C.
      - the cal rows in CI on the new start; ``make cal-tone``, which now runs the cal

@@ -218,14 +218,17 @@ the codes: at 1e-5 det at a strobe lay up to 2.2 mV from a run at 1e-6. At 1e-6 
 The operating point is not solved at that tolerance. At 1e-6 it failed at ss, 1.32 V,
 -20 C, at tt, 1.08 V, 85 C and at ss_cold with a mismatch seed, so the cal testbench
 first solves it at the configuration's reltol of 1e-4 in a deck of its own
-(benches/cal_op.sp), which writes every node voltage into cal_op.ic with `wrnodev`. The
-transient deck includes those lines as initial conditions, so its own operating point at
-1e-6 holds every node at them and only solves the branch currents, which converges. That
-operating point converged in seconds at each of the three points, and at the three
-corners without the raised iteration limits that the earlier start needed at ss_cold.
-A start with `uic` instead began the coils with no current: at tt det lay 2.8 mV below
-the earlier start's at code 0, falling to 0.02 mV by code 15 (schematic, run
-build/run-cal-uic-tt against a run of the earlier decks). The detector testbench runs the trapezoidal rule at a 20 ps step,
+(benches/cal_op.sp), which writes every node voltage into cal_op.ic with `wrnodev`.
+halow/cal.py drops from that list the nodes that sources drive and the coils' inner
+nodes, and the transient deck includes the rest as initial conditions, so its own
+operating point at 1e-6 holds those nodes and solves the coils' and sources' currents
+and the devices' inner nodes, which converges. Until commit 6497bb9 the list held every
+node, and then the holding conductances carried the coils' and supplies' currents, so
+the coils started with no current and at ss_cold the first steps failed
+(doc/failures.rst, "Held start with the coils empty"). A start with `uic` also began
+the coils with no current: at tt det lay 2.8 mV below the earlier start's at code 0,
+falling to 0.02 mV by code 15 (schematic, run build/run-cal-uic-tt against a run of the
+earlier decks). The detector testbench runs the trapezoidal rule at a 20 ps step,
 the droop testbench a reltol of 1e-6 with a 100 ps step limit, and the offset testbench
 1e-5 with 200 ps. In this landing the strobe levels of the cal transient and the
 detector, droop, start-up and power figures were each checked once at half the step or
