@@ -38,9 +38,13 @@ build/gds/%.gds: layout/%.py
 # blocks simulated from their extraction with parallel fingers merged (halow/merge.py)
 MERGED := $(addprefix build/merged/,$(addsuffix .spice,lna_core detector strongarm))
 
+# the tank's node and the bank's bit lines keep their fingers: merged, the bank switches
+# and the cascode on out moved code 0 by 7.4 MHz at ss_cold
+APART_lna_core := --apart out,b0,b1,b2,b3
+
 build/merged/%.spice: build/gds/%.gds cells/%.sp halow/merge.py
 	signoff extract signoff/$*.toml $* > /dev/null
-	$(PYTHON) -m halow.merge build/extracted/$*.spice cells/$*.sp $@
+	$(PYTHON) -m halow.merge build/extracted/$*.spice cells/$*.sp $@ $(APART_$*)
 
 layout: $(LAYOUTS) $(MERGED)
 

@@ -11,7 +11,11 @@ therefore holds no more fingers than the schematic's device that it stands for: 
 the same model, gate, length and finger width between the same two nets, or, where
 Magic named a diffusion net itself, the smallest such device on the same gate. Fingers
 that match no schematic device stay apart, except shorted dummies (drain, gate and source
-one net), which carry no current and merge whole."""
+one net), which carry no current and merge whole.
+
+The kit's model gives a device of several fingers other junction capacitance than as
+many devices of one, so fingers on the nets named with --apart (a tank's node and the
+gates of its switches) stay as Magic wrote them."""
 
 import re
 import sys
@@ -92,17 +96,22 @@ def chunk(group, schematic):
     return schematic.get(shape + (frozenset((drain, source)),), schematic.get(shape, 1))
 
 
-def merge(lines, schematic=None):
+def merge(lines, schematic=None, apart=()):
     """The lines with each group of parallel fingers as devices of at most the size that
     chunk() allows (every group whole without a schematic), placed where the group's first
-    finger stood; returns the lines and the device counts before and after."""
-    groups, kept = {}, []
+    finger stood, and every finger on a net in apart as it was; returns the lines and the
+    device counts before and after."""
+    groups, kept, alone = {}, [], 0
     for line in lines:
         found = device(line)
         if found is None:
             kept.append(line)
             continue
         name, drain, gate, source, bulk, model, params = found
+        if {drain, gate, source} & set(apart):
+            kept.append(line)
+            alone += 1
+            continue
         drain, source, params = oriented(drain, source, params)
         key = (model.lower(), drain, gate, source, bulk, params["l"].lower(), round(value(params["w"]) * 1e9))
         if key not in groups:
@@ -125,7 +134,7 @@ def merge(lines, schematic=None):
         out.append(joined(part))
         devices += 1
     count = sum(len(group) for group in groups.values())
-    return out, count, devices
+    return out, count + alone, devices + alone
 
 
 def joined(fingers):
@@ -142,8 +151,12 @@ def joined(fingers):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    apart = ()
+    if len(argv) == 5 and argv[3] == "--apart":
+        apart, argv = tuple(argv[4].split(",")), argv[:3]
     if len(argv) != 3:
-        print("usage: python3 -m halow.merge EXTRACTED.spice SCHEMATIC.sp MERGED.spice", file=sys.stderr)
+        print("usage: python3 -m halow.merge EXTRACTED.spice SCHEMATIC.sp MERGED.spice [--apart NET,...]",
+              file=sys.stderr)
         return 2
     extracted, schematic, target = argv
     try:
@@ -153,7 +166,7 @@ def main(argv=None):
         drawn = sizes(Path(schematic).read_text().splitlines())
         if not drawn:
             raise ReadoutError(f"{schematic}: no MOS device")
-        out, before, after = merge(lines, drawn)
+        out, before, after = merge(lines, drawn, apart)
         if before == 0:
             raise ReadoutError(f"{argv[0]}: no MOS device")
     except (OSError, ReadoutError) as error:

@@ -78,6 +78,15 @@ def test_fingers_on_a_net_the_schematic_does_not_name_take_the_gates_smallest_de
     assert merge.merge(EXTRACTED, merge.sizes(["xm d h s vss sg13_lv_nmos w=4u l=0.13u ng=4"]))[2] == 5
 
 
+def test_fingers_on_a_net_kept_apart_stay_as_written():
+    schematic = merge.sizes(["xm d g s vss sg13_lv_nmos w=4u l=0.13u ng=4"])
+    lines, before, after = merge.merge(EXTRACTED, schematic, apart=("d",))
+    assert (before, after) == (7, 5)
+    assert all(line in lines for line in EXTRACTED[1:5])
+    assert merge.merge(EXTRACTED, schematic, apart=("g",))[2] == 5
+    assert merge.merge(EXTRACTED, schematic, apart=("q",))[2] == 2
+
+
 def test_missing_or_empty_netlist_fails(tmp_path):
     schematic = tmp_path / "cell.sp"
     schematic.write_text("xm d g s vss sg13_lv_nmos w=2u l=0.13u ng=2\n")
@@ -90,4 +99,6 @@ def test_missing_or_empty_netlist_fails(tmp_path):
     (tmp_path / "none.sp").write_text("r1 a b 1k\n")
     assert merge.main([str(tmp_path / "quad.spice"), str(tmp_path / "none.sp"), out]) == 1
     assert merge.main([str(tmp_path / "quad.spice"), str(schematic), out]) == 0
+    assert merge.main([str(tmp_path / "quad.spice"), str(schematic), out, "--apart", "d"]) == 0
+    assert (tmp_path / "out.spice").read_text().count("sg13_lv_nmos") == 5
     assert merge.main(["only_one"]) == 2
