@@ -227,7 +227,10 @@ circuit's. The operating point at the configuration's reltol and the held start 
 converged at every point, and every transient ran to the search's end. These runs held
 the coils' inner nodes and the supplies at the start too, so the coils started with no
 current; the current deck leaves those nodes free (doc/failures.rst, "Held start with the
-coils empty"), and its runs at the same points follow the table.
+coils empty"), and its runs at the same points follow the table. In both, lna_core's
+bank switches and cascode were merged, which put the tank's codes up to 7.4 MHz higher
+than on the current netlist (doc/failures.rst, "Tuning moved with lna_core merged");
+each run's AC best code comes from its own netlist.
 
 .. list-table::
    :header-rows: 1

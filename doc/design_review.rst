@@ -455,7 +455,7 @@ added these cases.
        because the kit's current per um changes with the finger's width. The latch
        extracts to 84 and each hold to 13, and the whole circuit to 422 against 303.
        halow_lna simulates lna_core, the detector and the latch with parallel fingers
-       merged into devices no larger than the schematic's (halow/merge.py), 255 MOS
+       merged into devices no larger than the schematic's (halow/merge.py), 285 MOS
        devices in all.
      - the cal transients' times in the README, from the CI run.
 

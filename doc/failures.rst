@@ -728,10 +728,14 @@ Cal transients over the 110-minute limit
    evaluated 252 MOS devices instead of 315. The 20 ns segment of the 8d6169b deck with
    lna_core merged took 35.1 s against 59.6 s for the unmerged deck run beside it (4705
    against 4648 points, det within 0.14 uV at the segment's end), 41% less, more than the
-   device count alone would give. RESULT_TT
+   device count alone would give. Merged so, the tank's tuning moved (the entry "Tuning
+   moved with lna_core merged" below), and lna_core now keeps its fingers on out and on
+   the bank's bit lines, 91 devices, the whole circuit 285. The CI run of commit 6497bb9
+   (61 devices in lna_core, the cores shared with seven simulations of mine at low
+   priority) took 3820 to 3868 s for each cal transient, and CI_RESULT
    Levers weighed and not tried: two clock cycles a code instead of three (about 29% less
    simulated time, but it moves the search's timing and the race between a code's step
-   and the hold's opening), and fewer devices in the standard cells (78 of the 255).
+   and the hold's opening), and fewer devices in the standard cells (78 of the 285).
 
 Mirror ratio spread with lna_core merged whole
    With lna_core's 121 fingers merged into 58 devices, M1's 32 fingers became one device,
@@ -747,6 +751,20 @@ Mirror ratio spread with lna_core merged whole
    against 14.72 to 17.07 and 0.956 mW on the unmerged extraction in the CI run of commit
    a0d4c7b: both met, the ratio's upper margin 0.22 against 0.53. The detector and
    latch merge to the same devices as before under that rule.
+
+Tuning moved with lna_core merged
+   In the CI run of commit 6497bb9, with lna_core merged (M1 as four devices of eight,
+   the cascode M2 and each bank switch as one device), bank_step_max failed at ss_cold
+   with 12.18 MHz, against 11.78 MHz on Magic's netlist of the same layout. The bank
+   testbench at ss_cold put code 0 at 966.06 MHz merged and 958.62 MHz unmerged, code 15
+   at 810.67 and 807.59 MHz. With the bank switches alone kept apart code 0 read 963.58
+   MHz, with the cascode alone 961.67 MHz, and with both 959.22 MHz and 11.79 MHz for the
+   largest step. The kit's model gives a device of several fingers other junction
+   capacitance than as many single fingers with the same summed areas and perimeters,
+   and on the tank's node that moves the tuning. The merge script now keeps every finger
+   on out and on the bank's bit lines as extracted (--apart in the Makefile). The
+   detector's and latch's merges stay as they were; the detector testbench's check of
+   them is in the entry "Cal transients stopped by the bench's limit".
 
 Operating points lost with the drawn holds and latch
    In the unfinished CI run of commit 60e4e21 the offset testbench's transient, whose own

@@ -283,9 +283,13 @@ nets, lengths and finger widths, with widths, junction areas and perimeters adde
 every wiring capacitor kept. The kit draws its length and width errors once a device,
 so a merged device holds no more fingers than the schematic's device that it stands for
 (lna_core's M1 stays four devices of eight fingers; merged whole it put the mirror ratio
-at 13.87 to 18.18 over 40 seeds). The detector's 111 fingers become 26 devices, the
-latch's 84 become 62 and, since commit e2ee3be, lna_core's 121 become 61, so the whole
-circuit evaluates 255 (315 before lna_core was merged). The holds have no parallel
+at 13.87 to 18.18 over 40 seeds). The kit's model also gives a device of several
+fingers other junction capacitance than as many devices of one, which the tank feels, so
+lna_core's fingers on out and on the bank's bit lines (the cascode and the bank
+switches) stay as extracted: merged, they moved code 0 from 958.6 to 966.1 MHz at
+ss_cold and the largest step from 11.78 to 12.18 MHz. The detector's 111 fingers become
+26 devices, the latch's 84 become 62 and, since commit cf9fd57, lna_core's 121 become 91,
+so the whole circuit evaluates 285 (315 with lna_core unmerged). The holds have no parallel
 fingers and are simulated as Magic extracts them, and each block's own configuration
 judges its row on Magic's netlist. The offset testbench's seeds are thus drawn device by
 device as in the schematic rather than finger by finger. The latch's mirror symmetry makes each net's wiring equal
