@@ -180,18 +180,20 @@ Results
 
 .. include:: datasheet_results.rst
 
-Every row comes from the CI run of commit a0d4c7b, in which each testbench that holds
-lna_core simulated it as extracted from its layout (capacitance only), with the coils
-attached as lumped models.
-Where the source reads "extracted core, calibration path schematic", the detector, holds
-and latch were simulated from their schematics, because they are not drawn. The
-``hold_offset``, ``hold_offset_top``, ``hold_droop`` and ``hold_droop_far`` rows come from testbenches that
-hold only the two holds, the latch and the detector's output network, so they are
-schematic alone, and ``core_gain`` is the lna_core configuration's own row on the
-extracted core alone. signoff prints "met on the schematic" for the halow_lna rows, since
-part of each testbench has no layout. The ``iip3`` row's description says schematic
+Every row comes from the CI run of commit cf9fd57, in which every testbench simulated
+lna_core, the detector, the holds and the latch as extracted from their layouts
+(capacitance only), with the coils attached as lumped models and the kit's standard
+cells between the logic and the analog pins from their SPICE netlist. lna_core, the
+detector and the latch are simulated with parallel fingers merged into devices no larger
+than the schematic's, and lna_core keeps its fingers on the tank's nets apart (README,
+Drawn blocks). The ``hold_offset``, ``hold_offset_top``, ``hold_droop`` and
+``hold_droop_far`` rows come from testbenches that hold the two holds, the latch and a
+copy of the detector's output network built from kit devices in the testbench, and
+``core_gain`` is the lna_core configuration's own row on the extracted core alone.
+signoff prints "met on the schematic" for a row whose testbench holds a cell with no
+layout, here the kit's standard cells. The ``iip3`` row's description says schematic
 because the specification asks for IIP3 on the schematic, but this run measured it with
-the extracted core. Where a row has two limits, the least and the greatest figure over
+the extracted blocks. Where a row has two limits, the least and the greatest figure over
 the corners are given, with the corner of each.
 
 The model rows come from the Verilog-A model (model/halow_lna.va), fitted at each corner
@@ -226,19 +228,18 @@ Plots
 .. figure:: datasheet_gain.png
 
    Voltage gain from rfin to out at every code, one panel per corner, from the cal
-   testbench's AC sweeps in the CI run of commit a0d4c7b (extracted core, calibration path
-   schematic). The heavy line is the code that the calibration chose at that corner.
+   testbench's AC sweeps in the CI run of commit cf9fd57 (every block extracted). The heavy line is the code that the calibration chose at that corner.
 
 .. figure:: datasheet_nf_s11.png
 
    Noise figure (.noise) and S11 across the band at the calibrated code of each corner,
    with the specification's limits, from the noise and ac testbenches in the CI run of
-   commit a0d4c7b (extracted core, calibration path schematic).
+   commit cf9fd57 (every block extracted).
 
 .. figure:: datasheet_calibration.png
 
-   Calibration at tt in the CI run of commit a0d4c7b, whole circuit as transistors with
-   the search in d_cosim (extracted core, calibration path schematic). Hold A tracks
+   Calibration at tt in the CI run of commit cf9fd57, whole circuit as transistors with
+   the search in d_cosim (every block extracted). Hold A tracks
    code 0 through the wait; from then on the two holds take turns as the pointer flips at
    each code that wins, up to code 9, after which hold B keeps code 9's level while hold
    A tracks every later code. The small steps on both holds at each strobe are the
@@ -248,7 +249,7 @@ Plots
 
    Hold and latch offset of each of the 40 seeds at ss_cold and ff_hot, with the
    mean and 3 sigma bounds of the run and the limits, from the offset testbench in the
-   CI run of commit a0d4c7b (schematic). The testbench ramps the tracking hold's level in
+   CI run of commit cf9fd57 (holds and latch extracted). The testbench ramps the tracking hold's level in
    steps of 0.8 mV and takes the trip midway between two strobes, so the offsets
    fall on a few discrete values.
 

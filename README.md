@@ -124,9 +124,9 @@ settling and the pedestal. The cal transient runs the trapezoidal rule at a relt
 1e-6 (see Solver settings below). The earlier runs, at gear and the configuration's
 reltol of 1e-4, chose code 4 at ss_cold, and at ff_hot their det at a strobe lay up to
 20.8 mV from a run with gear at 1e-6 (R28 of doc/design_review.rst). signoff/pending
-holds one row, which CI prints: the tuning step at the crossing of ff, 1.32 V, 85 C and
-wcs passives, 12.24 MHz against at most 12, found by `make crossings` outside CI on the
-drawn blocks (doc/crossings.rst). The datasheet (doc/datasheet.rst) has the plots, and
+is empty. The tuning step at the crossing of ff, 1.32 V, 85 C and wcs passives, 12.24 MHz
+against at most 12 in a run of `make crossings` with lna_core merged whole, read
+11.85 MHz once the tank's fingers were kept apart (doc/crossings.rst). The datasheet (doc/datasheet.rst) has the plots, and
 doc/crossings.rst the calibration at -28 and -22 dBm (`make cal-tone`), the solver's
 convergence runs and the detector start-up at the crossings.
 
