@@ -762,7 +762,9 @@ Tuning moved with lna_core merged
    largest step. The kit's model gives a device of several fingers other junction
    capacitance than as many single fingers with the same summed areas and perimeters,
    and on the tank's node that moves the tuning. The merge script now keeps every finger
-   on out and on the bank's bit lines as extracted (--apart in the Makefile). The
+   on out and on the bank's bit lines as extracted (--apart in the Makefile). At the
+   crossing of ff, 1.32 V, 85 C and wcs passives the largest step, 12.24 MHz with
+   lna_core merged whole (commit e2ee3be), then read 11.85 MHz (commit cf9fd57). The
    detector's and latch's merges stay as they were; the detector testbench's check of
    them is in the entry "Cal transients stopped by the bench's limit".
 
