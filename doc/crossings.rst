@@ -59,7 +59,12 @@ latch with parallel fingers merged, lna_core's M1 as one device of 32 fingers, w
 nominal figures below do not feel; the commit after it keeps M1 as four devices of eight).
 It shared the 8 cores with five cal transients. Every row was met but one:
 bank_step_max at ff_hot_wcs, 12.24 MHz against at most 12, so ``make crossings`` ended
-with an error. The column "last run" gives the same figure from the superseded table
+with an error. The cause was the merge itself: merged, lna_core's bank switches and
+cascode carry other junction capacitance on the tank (doc/failures.rst, "Tuning moved
+with lna_core merged"). The bank testbench ran again at the three crossings on commit
+cf9fd57, which keeps those fingers apart (``signoff sim crossings/halow_lna.toml bank
+--corner CORNER``, run build/run-crossings of a clean clone), and met every row; the
+table gives both. The column "last run" gives the same figure from the superseded table
 further down (the calibration path as schematics with estimated wire loads, lna_core
 extracted, on an earlier commit before the cascode gate's bias branch).
 
@@ -111,21 +116,21 @@ extracted, on an earlier commit before the cascode gate's bias branch).
      - 4.20 dB
    * - bank
      - ff_hot_low
-     - span 160.0 MHz, steps 8.47 to 9.52 MHz
+     - span 155.0 MHz, steps 8.23 to 9.23 MHz (160.0 MHz, 8.47 to 9.52 MHz merged whole)
      - bank_span, bank_step_min, bank_step_max
      - met
      - span 154.0 MHz, steps 8.18 to 9.45 MHz
    * - bank
      - ss_cold_bcs
-     - span 160.1 MHz, steps 8.47 to 9.52 MHz
+     - span 155.1 MHz, steps 8.23 to 9.23 MHz (160.1 MHz, 8.47 to 9.52 MHz merged whole)
      - bank_span, bank_step_min, bank_step_max
      - met
      - span 154.7 MHz, steps 8.21 to 9.50 MHz
    * - bank
      - ff_hot_wcs
-     - span 156.0 MHz, steps 9.52 to 12.24 MHz
-     - bank_step_max
-     - **missed** (at most 12 MHz)
+     - span 151.7 MHz, steps 9.58 to 11.85 MHz (156.0 MHz, 9.52 to 12.24 MHz merged whole)
+     - bank_span, bank_step_min, bank_step_max
+     - met (missed merged whole)
      - span 150.4 MHz, steps 9.50 to 11.75 MHz
    * - loop
      - ff_hot_low
@@ -195,19 +200,12 @@ extracted, on an earlier commit before the cascode gate's bias branch).
      - -3.43 to 4.50 mV
 
 The largest step at ff_hot_wcs is the one that crosses the top of the band (code 0 at
-967.2 MHz there); a step counts where either of its codes lies in the band. For a fixed
-unit and coil the step at a given frequency grows as the cube of the frequency and in
-proportion to the unit, so the window of 8 to 12 MHz has to hold the band's ratio
-(about 1.3 in the cube, counting the step across each edge) times the spread of the
-unit over the capacitor corners, and it is thin at the ends. Against the last run the
-span at this crossing grew from 150.4 to 156.0 MHz. At tt code 0 now peaks at 998 MHz
-in the cal sweep of run build/run-cal-tt below, against 996 MHz on the schematic
-calibration path (README), so the drawn blocks moved the codes little there; what moved
-this crossing since the last run, which predates several changes to lna_core, was not
-separated. The locked corners are not this crossing, and the CI run of commit f820be0
-reported no bank row as failed. A fix moves the tank's fixed capacitor or the unit, and
-with them every code at every corner; it was not attempted here, and the miss stands in
-signoff/pending.
+960.2 MHz there on commit cf9fd57); a step counts where either of its codes lies in the
+band. For a fixed unit and coil the step at a given frequency grows as the cube of the
+frequency and in proportion to the unit, so the window of 8 to 12 MHz has to hold the
+band's ratio (about 1.3 in the cube, counting the step across each edge) times the
+spread of the unit over the capacitor corners, and its margins at the ends are thin:
+0.15 MHz at ff_hot_wcs and 0.23 MHz at the bcs crossings.
 
 Cal testbench at the three start points
 ---------------------------------------
