@@ -55,8 +55,9 @@ Drawn calibration path
 
 ``make crossings CROSSINGS_OUT=build/run-crossings`` ran again on a clean clone of commit
 e2ee3be, with all four blocks extracted from their layouts (lna_core, the detector and the
-latch with parallel fingers merged, lna_core's M1 as one device of 32 fingers, which the
-nominal figures below do not feel; the commit after it keeps M1 as four devices of eight).
+latch with parallel fingers merged, lna_core merged whole, which put its tank's codes up
+to 7.4 MHz higher than the current netlist; the ac, noise and detector rows below come
+from that netlist, and only the bank rows were rerun).
 It shared the 8 cores with five cal transients. Every row was met but one:
 bank_step_max at ff_hot_wcs, 12.24 MHz against at most 12, so ``make crossings`` ended
 with an error. The cause was the merge itself: merged, lna_core's bank switches and
