@@ -768,6 +768,19 @@ Tuning moved with lna_core merged
    detector's and latch's merges stay as they were; the detector testbench's check of
    them is in the entry "Cal transients stopped by the bench's limit".
 
+Input match moved with lna_core's remaining merges
+   Not fixed. With the tank's fingers apart, lna_core still merges M1 into four devices
+   of eight fingers and its shorted dummies, which sit on the input's gate and source.
+   The ac and noise testbenches at ff_hot on commit cf9fd57 (a clean clone, run by hand
+   beside the CI run) read S11 -12.28 dB, gain 20.70 dB, NF 3.66 dB and AC best code 14
+   merged, against -13.77 dB, 20.33 dB, 3.74 dB and code 13 with lna_core as Magic
+   extracts it. Every row is met on both, but the merged netlist is not the extracted
+   one at the input. The cause is taken to be the same as the tank's, the kit's model of
+   a device of several fingers against as many single fingers, and was not shown. Kept
+   apart as well, M1 would take nearly all of lna_core's merge and the time it saves.
+   Next: find which of the model's per-finger terms differs (junction perimeters, gate
+   resistance), so that a merged device can carry the same values.
+
 Operating points lost with the drawn holds and latch
    In the unfinished CI run of commit 60e4e21 the offset testbench's transient, whose own
    operating point is solved at a reltol of 1e-5, failed with "timestep too small" for 4
