@@ -288,16 +288,86 @@ each run's AC best code comes from its own netlist.
      - 0.071 mV
      - 596384
      - 3191 s
-SEED2_ROW
+   * - ss_cold, seed 2
+     - 53
+     - 5
+     - 5
+     - 901 MHz
+     - 20.90 dB
+     - 0.117 mV
+     - 597179
+     - 3326 s
 
 Every run met every cal row. At tt the transient took 3253 s of analysis, 5.4 ms a time
-point, beside seven to eight other simulations, inside the aim of 60 minutes a corner.
+point, beside seven to eight other simulations; that netlist had lna_core merged whole.
+
+With the current start (the coils and supplies left free), the same points ran again on
+a clean clone of commit 6497bb9 (runs of the same names, at the lowest priority beside
+two CI runs), and the CI run of that commit ran ss_cold without mismatch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - cycles
+     - code
+     - AC best code
+     - peak
+     - in-band gain
+     - held_error
+   * - ss, 1.32 V, -20 C (wcs passives)
+     - 53
+     - 5
+     - 5
+     - 901 MHz
+     - 21.04 dB
+     - 0.062 mV
+   * - tt, 1.08 V, 85 C
+     - 53
+     - 9
+     - 9
+     - 898 MHz
+     - 20.84 dB
+     - 0.064 mV
+   * - ss_cold, no mismatch
+     - 53
+     - 5
+     - 5
+     - 900 MHz
+     - 20.88 dB
+     - 0.078 mV
+   * - ss_cold, seed 1
+     - 53
+     - 5
+     - 5
+     - 900 MHz
+     - 20.87 dB
+     - 0.072 mV
+
+Seed 2 with the current start and the run at a reltol of 1e-7 at ss_cold had not ended
+when this was written. In the CI run of commit cf9fd57 (the tank's fingers apart) the
+cal rows were met at tt, ss_cold and ff_hot with codes 9, 5 and 14, each the AC best code.
 
 Check at a tenth of the tolerance
    The check of each strobe's level against a run at a reltol of 1e-7 at ss_cold did not
    start with that commit's held start: the transient stopped at 0.4 ps with "timestep
    too small" on the current of vsup_cal (doc/failures.rst, "Held start with the coils
-   empty"). With the coils and supplies left free it starts; its run is below.
+   empty"). With the coils and supplies left free its first 2 ns ran by hand; the whole
+   run, started at the lowest priority on commit 6497bb9, had not ended when this was
+   written, so the check on the drawn blocks stands open.
+
+Calibration tone on the drawn blocks
+------------------------------------
+
+``make cal-tone`` was not run whole on the drawn blocks. Of its nine runs, two ran by
+hand on a clean clone of commit dbd5249 (lna_core merged with the tank's fingers, the
+start that held the coils empty) at the lowest priority: ss_cold at -28 dBm
+(``HALOW_TONE_DBM=-28``, run build/run-cal-tone/ss_cold-28) chose code 5, the AC best
+code, with 20.89 dB in band and held_error 0.072 mV, and ss, 85 C, 1.08 V (run
+build/run-cal-tone/ss_hot) chose code 5, the AC best code, with 20.31 dB and 0.141 mV.
+Its points at ss, 1.32 V, -20 C and at tt, 1.08 V, 85 C are the runs of the three
+start points above. The six runs at -28 and -22 dBm at tt and ff_hot and at -22 dBm at
+ss_cold were not made.
 
 Earlier runs
 ------------

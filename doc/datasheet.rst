@@ -260,11 +260,34 @@ the lna_core run from beside the halow_lna one.
 Drawn core
 ----------
 
-Only lna_core is drawn. It contains M1 and M2, Cex, the fixed tank capacitor, the bank
-with its switches and bias resistors, the bias mirror, the cascode gate's bias branch,
-and the decoupling capacitors. In the same CI run it passed DRC with no violation and LVS
-with 97 devices and 14 ports matched, with an area of 24683 um2 and 1041 fF of extracted
-wiring capacitance.
+All four analog blocks are drawn. lna_core contains M1 and M2, Cex, the fixed tank
+capacitor, the bank with its switches and bias resistors, the bias mirror, the cascode
+gate's bias branch, and the decoupling capacitors. In the same CI run every block passed
+DRC with no violation, LVS and extraction (capacitance only):
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - LVS devices and ports
+     - area
+     - wiring
+   * - lna_core
+     - 97 and 14
+     - 24683 um2
+     - 1041 fF
+   * - detector
+     - 38 and 6
+     - 25241 um2
+     - 720 fF
+   * - sample_hold
+     - 15 and 6
+     - 2310 um2
+     - 81 fF
+   * - strongarm
+     - 60 and 6
+     - 10154 um2
+     - 580 fF
 
 .. figure:: lna_core_layout.png
 
@@ -294,20 +317,19 @@ Every row of the specification is met, and the pending list is empty. The limits
 design and of its verification:
 
 - Power is bounded at tt only, at 1.08, 1.2 and 1.32 V. At 1.32 V the LNA and bias draw
-  0.988 mW, 12 uW under the bound, and 1.059 mW at mean plus 3 sigma of 40 seeds, which
-  no row bounds. They draw 0.919 mW at ff_hot in the same CI run.
-- All four analog blocks are now drawn, but the figures of this datasheet still come
-  from the CI run of commit a0d4c7b, with the detector, holds and latch as schematics,
-  because no CI run of the drawn blocks had finished when it was last written (README,
-  Results). Every extraction holds capacitance only, with no wire resistance.
+  0.988 mW, 12 uW under the bound, and, in the CI run of commit a0d4c7b, 1.059 mW at
+  mean plus 3 sigma of 40 seeds and 0.919 mW at ff_hot, which no row bounds.
+- The figures of this datasheet come from the CI run of commit cf9fd57 on the drawn
+  blocks. There lna_core is simulated with M1's fingers merged into four devices of
+  eight, and at ff_hot its S11 reads -12.28 dB against -13.77 dB on Magic's netlist of
+  the same layout (doc/failures.rst). Every extraction holds capacitance only, with no
+  wire resistance.
 - The coils are series L and R with a Q of 8 at 900 MHz, with neither substrate
   capacitance nor self-resonance.
-- The hold and latch offset is untrimmed; its 3 sigma over 40 seeds is 3.9 mV at
-  ss_cold, and 4.7 mV over 12 seeds with both inputs at the top of the detector's range.
-  That top-of-range figure depends on the draw: the same circuit with its latch devices
-  in another netlist order, so that each seed draws other mismatch, read -2.11 to
-  6.60 mV over 40 seeds, past the 6 mV bound, against -0.47 to 5.28 mV over 40 seeds in
-  the committed order (offset testbench at ss_cold, scratch runs outside CI). About
-  2 mV of the mean is a one-off step of hold A at the latch's first firing after the
-  operating point, which the offset testbench takes at A's strobe (doc/design_review.rst,
-  notes).
+- The hold and latch offset is untrimmed. On the drawn holds and latch its mean and
+  3 sigma over 40 seeds lie within -2.59 to 3.08 mV (ff_hot), and within -3.60 to
+  3.99 mV with both inputs at the top of the detector's range (ss_cold). Earlier, on the
+  schematic latch with its devices in another netlist order, the top of the range read
+  -2.11 to 6.60 mV over 40 seeds, part of it a one-off step of hold A at the latch's
+  first firing, which the offset testbench now takes before A's strobe as the search
+  does (doc/design_review.rst, R37).

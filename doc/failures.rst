@@ -732,7 +732,9 @@ Cal transients over the 110-minute limit
    moved with lna_core merged" below), and lna_core now keeps its fingers on out and on
    the bank's bit lines, 91 devices, the whole circuit 285. The CI run of commit 6497bb9
    (61 devices in lna_core, the cores shared with seven simulations of mine at low
-   priority) took 3820 to 3868 s for each cal transient, and CI_RESULT
+   priority) took 3820 to 3868 s for each cal transient, and that of commit cf9fd57 (91
+   devices in lna_core, five simulations beside it at the lowest priority) 4612 to 4661 s,
+   with CI at 4799 s. The aim of 60 minutes a transient on an idle core is not shown.
    Levers weighed and not tried: two clock cycles a code instead of three (about 29% less
    simulated time, but it moves the search's timing and the race between a code's step
    and the hold's opening), and fewer devices in the standard cells (78 of the 285).

@@ -366,13 +366,14 @@ def plot_calibration(run, run_name, analog_cells, path, corner="tt"):
 
 
 def seed_offsets(run, corner):
-    """vos_mv of every seed of the offset bench at a corner, in seed order."""
+    """vos_mv of every seed of the offset bench at a corner, in seed order, as the command
+    bench printed it."""
     folders = list((Path(run) / "spec/offset").glob(f"{corner}_sample_*"))
     if not folders:
         raise ReadoutError(f"no offset samples at {corner}")
     offsets = []
     for folder in sorted(folders, key=lambda path: int(path.name.rsplit("_", 1)[1])):
-        log = folder / "run.log"
+        log = folder / "command.log"
         found = re.findall(r"^vos_mv\s*=\s*(\S+)", log.read_text(), re.MULTILINE) if log.is_file() else []
         if len(found) != 1:
             raise ReadoutError(f"{log}: {len(found)} vos_mv lines")

@@ -107,11 +107,11 @@ def test_seed_offsets_in_seed_order(tmp_path):
     for seed, offset in ((1, 0.5), (2, -1.25), (10, 3.0)):
         folder = tmp_path / "spec/offset" / f"ff_hot_sample_{seed}"
         folder.mkdir(parents=True)
-        (folder / "run.log").write_text(f"trip found\nvos_mv = {offset:.6e}\n")
+        (folder / "command.log").write_text(f"trip found\nvos_mv = {offset:.6e}\n")
     assert np.array_equal(datasheet.seed_offsets(tmp_path, "ff_hot"), [0.5, -1.25, 3.0])
     with pytest.raises(ReadoutError):
         datasheet.seed_offsets(tmp_path, "ss_cold")
-    (tmp_path / "spec/offset/ff_hot_sample_2/run.log").write_text("error: measure failed\n")
+    (tmp_path / "spec/offset/ff_hot_sample_2/command.log").write_text("error: measure failed\n")
     with pytest.raises(ReadoutError):
         datasheet.seed_offsets(tmp_path, "ff_hot")
 

@@ -26,99 +26,93 @@ The calibration path then powers down and the LNA runs alone.
 
 ## Results
 
-The detector, holds and latch are now drawn and every bench of halow_lna simulates them
-extracted, but no CI run of the drawn calibration path had finished when this was
-written, so the table below still comes from the calibration path as schematics. From
-the unfinished CI run of commit 60e4e21 (all four blocks extracted, the detector and
-latch with merged fingers, read from each run's log): the detector rose 498.0 to
-616.8 mV over the corners at -20 and 85 C, with ripple up to 0.650 mV, settling up to
-0.336 mV, acquisition up to 0.110 mV and pedestal up to 0.149 mV; the bias loop's margin
-was 61.6 to 65.6 degrees, mu 1.0017 at least, and the start-up ratio 1.0001 to 1.0070;
-the model's peak lay 0.016 to 0.102 dB from the whole LNA's, its detector within
-1.05 mV, its bit error under 0.005 LSB, and its search within one LSB at every offset
-and position; the hold and latch offset over 40 seeds lay within -2.59 to 3.08 mV at
-ff_hot (mean and 3 sigma). In that run 16 of the 80 offset seeds at ss_cold and the top
-of the droop range at ss_cold lost their transient's operating point; both testbenches
-then got more iterations, and the droop case, rerun by hand, read 0.117 mV. More
-iterations did not hold for the offset testbench (doc/failures.rst), which now starts
-its transient from an operating point and power-up ramp of its own (benches/offset_op.sp).
-The cal rows of the drawn calibration path have no finished run yet: in the CI run of
-commit f820be0 each cal transient was stopped by the bench's 110 minutes. Each block's own configuration
-passed DRC, LVS, extraction and its row at every corner in that run.
+All four analog blocks are drawn, and every bench of halow_lna simulates them extracted.
+The table below comes from `.ci/run` on a clean clone of commit cf9fd57, which passed
+(exit 0) in 4799 s, about 80 minutes, with an empty HOME and the locked limits beside
+it. halow_lna, lna_core, detector, sample_hold and strongarm all ended at SIGNOFF PASS,
+halow_lna with 41 of 41 rows met and its 4 faults caught, and lna_core with its fault
+caught by LVS. signoff/pending then held one row outside CI, which the commit after it
+removed (the crossing's tuning step, below). Each cal transient took 4612 to 4661 s of
+analysis and 601 k to 605 k time points, with five other simulations beside CI at the
+lowest priority, so the aim of 60 minutes a transient on an idle core is not shown.
+In it lna_core, the detector and the latch were simulated with parallel fingers merged
+(Drawn blocks below). The merged lna_core is not Magic's netlist at the input: at ff_hot
+its S11 reads -12.28 dB against -13.77 dB on Magic's netlist, with the AC best code 14
+against 13 (doc/failures.rst, "Input match moved with lna_core's remaining merges"), and
+both meet every row. Each block's own configuration passed DRC, LVS, extraction and its
+row at every corner in that run.
 
 Every figure below is the worst of the corners tt, ss_cold and ff_hot, as `.ci/run` on a
-clean clone of commit a0d4c7b printed it (build/signoff/halow_lna/spec/table.md and
-build/signoff/lna_core/spec/table.md). In the column "netlist", "extracted" means that
-lna_core was extracted from its layout (capacitance only, coils attached as models) and
-the detector, holds and latch were schematics, while "schematic" means that the bench
-holds no part of the drawn core, "model" that the figure comes from the Verilog-A model
-fitted to the extracted core and schematic calibration path at that corner, "RTL" that
-it comes from the search in Icarus, and "routed" from the search after the stock flow.
-The calibration rows come from the whole circuit as
-transistors with the search logic in d_cosim through Verilator. signoff prints "met on
-the schematic" for every row of halow_lna because the calibration path is not drawn.
+clean clone of commit cf9fd57 printed it (build/signoff/halow_lna/report.json and
+build/signoff/lna_core/report.json). In the column "netlist", "extracted" means that
+every drawn block in the testbench was extracted from its layout (capacitance only,
+coils attached as models, the kit's standard cells from their SPICE netlist), "model"
+that the figure comes from the Verilog-A model fitted to those blocks at that corner,
+"RTL" that it comes from the search in Icarus, and "routed" from the search after the
+stock flow. The calibration rows come from the whole circuit as transistors with the
+search logic in d_cosim through Verilator. signoff prints "met on the schematic" for a
+row whose testbench holds the kit's standard cells, which have no layout here.
 The detector rows run at -20 and 85 C at each corner, and their worst case names the
 temperature.
 
 | row | limit | worst | at | netlist |
 |---|---|---|---|---|
-| in-band gain after calibration, typical (function_tt) | at least 10 dB | 20.76 dB | tt | extracted |
-| in-band gain after calibration (function) | at least 10 dB | 20.36 dB | ss_cold | extracted |
+| in-band gain after calibration, typical (function_tt) | at least 10 dB | 21.1383 dB | tt | extracted |
+| in-band gain after calibration (function) | at least 10 dB | 20.7503 dB | ss_cold | extracted |
 | calibration length (cal_cycles) | at most 80 cycles | 53 cycles | every corner | extracted |
-| gain peak after calibration (cal_peak) | 870 to 925 MHz | 893 to 903 MHz | tt and ss_cold, ff_hot | extracted |
-| calibrated code against the AC best code (cal_code) | at most 1 LSB | 1 LSB | tt | extracted |
-| held level at the strobe against det settled before it, worst code (held_error) | at most 1 mV | 0.130 mV | ff_hot | extracted |
-| voltage gain, 863 to 930 MHz, best code and neighbours (gain) | at least 10 dB | 19.67 dB | ss_cold | extracted |
-| noise figure, 863 to 930 MHz (nf) | at most 6 dB | 3.74 dB | ff_hot | extracted |
-| input reflection, 863 to 930 MHz (s11) | at most -10 dB | -13.77 dB | ff_hot | extracted |
-| LNA and bias power, calibration path off (power) | at most 1.0 mW | 0.891 mW | tt | extracted |
-| the same at 1.08 and 1.32 V (power_supply) | at most 1.0 mW | 0.792 and 0.988 mW | tt | extracted |
-| stability factor mu, every code, 10 MHz to 20 GHz (stability) | at least 1 | 1.0017 | ss_cold | extracted |
-| hold and latch offset, mean and 3 sigma of 40 seeds (hold_offset) | within 6 mV | -2.97 to 3.97 mV | ff_hot, ss_cold | schematic |
-| the same with both inputs at 0.93 V, the top of the detector's range, 12 seeds (hold_offset_top) | within 6 mV | -0.53 to 4.67 mV | ss_cold | schematic |
-| droop of a hold that keeps its level for 16 codes, 2.4 us, the other hold 5 mV below (hold_droop) | within 1.5 mV | -0.17 to 0.52 mV | ff_hot | schematic |
-| the same with the kept hold at the top and the other hold at 0.15 V (hold_droop_far) | within 1.5 mV | -0.26 mV | ff_hot | schematic |
-| IIP3, 899 and 901 MHz (iip3, stretch) | at least -15 dBm | -3.61 dBm | tt | extracted |
-| reverse gain, 863 to 930 MHz (reverse_gain, stretch) | at most -30 dB | -48.3 dB | ff_hot | extracted |
-| tuning span, code 0 to code 15 (bank_span) | at least 140 MHz | 150.8 MHz | ss_cold | extracted |
-| in-band tuning step (bank_step_min, bank_step_max) | 8 to 12 MHz | 8.26 to 11.76 MHz | ff_hot, ss_cold | extracted |
-| calibration supply with cal_en low (cal_path_off) | at most 1 uA | 0.27 uA | ff_hot | extracted |
-| bank static current, code 15 less code 0 (bank_static) | -1 to 1 uA | -0.36 uA | ff_hot | extracted |
-| mirror ratio (mirror_ratio) | 15.68 to 16.32 | 15.84 | tt | extracted |
-| power, mean plus 3 sigma of 40 seeds (power_mismatch) | at most 1.0 mW | 0.956 mW | tt | extracted |
-| mirror ratio, mean and 3 sigma of 40 seeds (mirror_ratio_mismatch) | 14.4 to 17.6 | 14.72 to 17.07 | tt | extracted |
-| bias loop phase margin, 1 pF on ibias (bias_loop_margin) | at least 45 degrees | 61.6 degrees | ff_hot | extracted |
-| calibration supply 300 ns after cal_en over its settled value, from a supply ramp (detector_startup) | 0.95 to 1.05 | 0.998 | ss_cold | extracted |
-| detector rise at the best code (detector_rise) | at least 400 mV | 460.1 mV | ss_cold, 85 C | extracted |
-| detector ripple (detector_ripple) | at most 1 mV | 0.66 mV | ff_hot, -20 C | extracted |
-| error 100 ns after the largest code step (detector_settling) | at most 1 mV | 0.52 mV | ss_cold, 85 C | extracted |
-| tracking hold less det settled at the strobe (hold_acquisition) | at most 1 mV | 0.10 mV | ss_cold, 85 C | extracted |
-| hold pedestal, strobe to latch clock (hold_pedestal) | at most 0.5 mV | 0.11 mV | ff_hot, 85 C | extracted |
-| voltage gain at 900 MHz, core alone, code 8 (core_gain) | at least 10 dB | 20.53 dB | ff_hot | extracted |
-| model peak gain less the whole LNA's, AC best code (model_agreement) | -1 to 1 dB | 0.016 to 0.101 dB | ff_hot, ss_cold | model |
-| model search, vos_mv at -6 and 6 mV, against the AC best code (model_offset) | at most 1 LSB | 1 LSB | ss_cold, -6 mV | model |
-| model bit error against one unit capacitance, model_bank testbench (model_bits) | at most 0.25 LSB | 0.0044 LSB | ff_hot | model |
+| gain peak after calibration (cal_peak) | 870 to 925 MHz | 895 to 898 MHz | tt | extracted |
+| calibrated code against the AC best code (cal_code) | at most 1 LSB | 0 LSB | tt | extracted |
+| held level at the strobe against det settled before it, worst code (held_error) | at most 1 mV | 0.170752 mV | ff_hot | extracted |
+| voltage gain, 863 to 930 MHz, best code and neighbours (gain) | at least 10 dB | 20.0563 dB | ss_cold | extracted |
+| noise figure, 863 to 930 MHz (nf) | at most 6 dB | 3.65981 dB | ff_hot | extracted |
+| input reflection, 863 to 930 MHz (s11) | at most -10 dB | -12.2823 dB | ff_hot | extracted |
+| LNA and bias power, calibration path off (power) | at most 1.0 mW | 0.8912141 mW | tt | extracted |
+| the same at 1.08 and 1.32 V (power_supply) | at most 1.0 mW | 0.79241 to 0.98756 mW | tt | extracted |
+| stability factor mu, every code, 10 MHz to 20 GHz (stability) | at least 1 | 1.00172 | ss_cold | extracted |
+| hold and latch offset, mean and 3 sigma of 40 seeds (hold_offset) | within 6 mV | -2.5949 to 3.0764 mV | ff_hot | schematic |
+| the same with both inputs at 0.93 V, the top of the detector's range, 12 seeds (hold_offset_top) | within 6 mV | -3.5952 to 3.9934 mV | ss_cold | schematic |
+| droop of a hold that keeps its level for 16 codes, 2.4 us, the other hold 5 mV below (hold_droop) | within 1.5 mV | -0.184 to 0.3561 mV | ff_hot | schematic |
+| the same with the kept hold at the top and the other hold at 0.15 V (hold_droop_far) | within 1.5 mV | -0.313 to -0.0356 mV | ff_hot | schematic |
+| IIP3, 899 and 901 MHz (iip3, stretch) | at least -15 dBm | -3.6159 dBm | tt | extracted |
+| reverse gain, 863 to 930 MHz (reverse_gain, stretch) | at most -30 dB | -50.0895 dB | ff_hot | extracted |
+| tuning span, code 0 to code 15 (bank_span) | at least 140 MHz | 151.173 MHz | ss_cold | extracted |
+| in-band tuning step (bank_step_min, bank_step_max) | 8 to 12 MHz | 8.2709 to 11.7932 MHz | ff_hot | extracted |
+| calibration supply with cal_en low (cal_path_off) | at most 1 uA | 0.2635755 uA | ff_hot | extracted |
+| bank static current, code 15 less code 0 (bank_static) | -1 to 1 uA | -0.3609 to 0.0003 uA | ff_hot | extracted |
+| mirror ratio (mirror_ratio) | 15.68 to 16.32 | 15.8376 | tt | extracted |
+| power, mean plus 3 sigma of 40 seeds (power_mismatch) | at most 1.0 mW | 0.82769 to 0.97094 mW | tt | extracted |
+| mirror ratio, mean and 3 sigma of 40 seeds (mirror_ratio_mismatch) | 14.4 to 17.6 | 14.634 to 17.348 | tt | extracted |
+| bias loop phase margin, 1 pF on ibias (bias_loop_margin) | at least 45 degrees | 61.6429 deg | ff_hot | extracted |
+| calibration supply 300 ns after cal_en over its settled value, from a supply ramp (detector_startup) | 0.95 to 1.05 | 1.0001 to 1.007 | ss_cold | extracted |
+| detector rise at the best code (detector_rise) | at least 400 mV | 520.2201 mV | ff_hot, 85 C | extracted |
+| detector ripple (detector_ripple) | at most 1 mV | 0.6976 mV | ff_hot, -20 C | extracted |
+| error 100 ns after the largest code step (detector_settling) | at most 1 mV | 0.3526 mV | ss_cold, -20 C | extracted |
+| tracking hold less det settled at the strobe (hold_acquisition) | at most 1 mV | 0.1106 mV | ss_cold, 85 C | extracted |
+| hold pedestal, strobe to latch clock (hold_pedestal) | at most 0.5 mV | 0.1479 mV | ff_hot, 85 C | extracted |
+| voltage gain at 900 MHz, core alone, code 8 (core_gain) | at least 10 dB | 20.5313 dB | ff_hot | extracted |
+| model peak gain less the whole LNA's, AC best code (model_agreement) | -1 to 1 dB | -0.0019628 to 0.10178 dB | ss_cold | model |
+| model search, vos_mv at -6 and 6 mV, against the AC best code (model_offset) | at most 1 LSB | 0 to 1 LSB | ss_cold, -6 mV | model |
+| model bit error against one unit capacitance, model_bank testbench (model_bits) | at most 0.25 LSB | 0.00446906 LSB | ff_hot | model |
 | model search at five resonance positions, vos_mv at -6 and 6 mV (model_positions) | at most 1 LSB | 1 LSB | every corner | model |
-| model detector level less the transistors', best code and two neighbours each side (model_detector) | at most 2 mV | 1.03 mV | tt | model |
+| model detector level less the transistors', best code and two neighbours each side (model_detector) | at most 2 mV | 1.24166 mV | tt | model |
 | failures of the search's self-checking testbench, 768 trials (logic_bench) | 0 | 0 | no corner | RTL |
 | unknown outputs after reset, Icarus (logic_reset) | 0 | 0 | no corner | RTL |
 | routing and DRC violations of the stock flow (flow_violations) | 0 | 0 | slow, fast | routed |
-| worst setup slack, 5% derate (flow_setup) | at least 0 ns | 38.1 ns | slow | routed |
-| worst hold slack, 5% derate (flow_hold) | at least 0 ns | 0.107 ns | fast | routed |
+| worst setup slack, 5% derate (flow_setup) | at least 0 ns | 38.1293 ns | slow | routed |
+| worst hold slack, 5% derate (flow_hold) | at least 0 ns | 0.1069 ns | fast | routed |
 
-lna_core passed DRC, LVS (97 devices and 14 ports) and extraction in the same run, with
-an area of 24683 um2. The five planted faults were caught: the missing bank via by LVS
+In the same run lna_core passed DRC, LVS (97 devices and 14 ports) and extraction, with
+an area of 24683 um2 and 1041 fF of wiring, the detector with 38 devices, 25241 um2 and
+720 fF, the hold with 15 devices, 2310 um2 and 81 fF, and the latch with 60 devices,
+10154 um2 and 580 fF. The five planted faults were caught: the missing bank via by LVS
 of lna_core, the bank resistor returned to its bit by the bank_static row, one unit too
 many in bit 1 by the model_bits row, and the inverted comparison and the pointer that
 never flips by the logic_bench row. doc/faults.rst gives each figure with and without
 its patch.
 
-The calibration chose code 9 at tt, 5 at ss_cold and 13 at ff_hot, each in 53 cycles.
-At ss_cold and ff_hot that is the AC sweep's best code. At tt the resonance now falls
-between codes 8 and 9, whose gains at 900 MHz differ by 0.004 dB in the AC sweep, and the
-detector put code 9 1.5 mV above code 8, so the chosen code is one LSB from the AC best,
-inside the cal_code row. held_error is met at every corner: 0.03 mV at tt,
-0.11 mV at ss_cold and 0.13 mV at ff_hot. With two equal holds each level is acquired in
+The calibration chose code 9 at tt, 5 at ss_cold and 14 at ff_hot, each in 53 cycles and
+each the AC sweep's best code, with the gain peak at 895 to 898 MHz. held_error is met at
+every corner: 0.063 mV at tt, 0.080 mV at ss_cold and 0.171 mV at ff_hot. With two equal holds each level is acquired in
 the same way over two cycles and never copied, so the error is what remains of det's
 settling and the pedestal. The cal transient runs the trapezoidal rule at a reltol of
 1e-6 (see Solver settings below). The earlier runs, at gear and the configuration's
