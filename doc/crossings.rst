@@ -56,16 +56,16 @@ Drawn calibration path
 ``make crossings CROSSINGS_OUT=build/run-crossings`` ran again on a clean clone of commit
 e2ee3be, with all four blocks extracted from their layouts (lna_core, the detector and the
 latch with parallel fingers merged, lna_core merged whole, which put its tank's codes up
-to 7.4 MHz higher than the current netlist; the ac, noise and detector rows below come
-from that netlist, and only the bank rows were rerun).
+to 7.4 MHz higher than the current netlist; the ac, noise, bank and detector rows below
+were rerun on commit cf9fd57, and the loop, power and offset rows come from e2ee3be).
 It shared the 8 cores with five cal transients. Every row was met but one:
 bank_step_max at ff_hot_wcs, 12.24 MHz against at most 12, so ``make crossings`` ended
 with an error. The cause was the merge itself: merged, lna_core's bank switches and
 cascode carry other junction capacitance on the tank (doc/failures.rst, "Tuning moved
-with lna_core merged"). The bank testbench ran again at the three crossings on commit
-cf9fd57, which keeps those fingers apart (``signoff sim crossings/halow_lna.toml bank
---corner CORNER``, run build/run-crossings of a clean clone), and met every row; the
-table gives both. The column "last run" gives the same figure from the superseded table
+with lna_core merged"). The bank, ac, noise and detector testbenches ran again at the three crossings on commit
+cf9fd57, which keeps those fingers apart (``signoff sim crossings/halow_lna.toml BENCH
+--corner CORNER -j 2``, run build/run-crossings of a clean clone), and met every row;
+the bank rows give both figures. The column "last run" gives the same figure from the superseded table
 further down (the calibration path as schematics with estimated wire loads, lna_core
 extracted, on an earlier commit before the cascode gate's bias branch).
 
@@ -81,37 +81,37 @@ extracted, on an earlier commit before the cascode gate's bias branch).
      - last run
    * - ac
      - ff_hot_low
-     - gain 20.44 dB, S11 -12.08 dB, reverse gain -50.6 dB
+     - gain 20.16 dB, S11 -12.24 dB, reverse gain -49.0 dB
      - gain, s11
      - met
      - gain 20.63 dB, S11 -13.86 dB
    * - ac
      - ss_cold_bcs
-     - gain 21.09 dB, S11 -12.00 dB, reverse gain -52.9 dB
+     - gain 20.82 dB, S11 -12.18 dB, reverse gain -51.1 dB
      - gain, s11
      - met
      - gain 20.75 dB, S11 -13.96 dB
    * - ac
      - ff_hot_wcs
-     - gain 19.55 dB, S11 -14.50 dB, reverse gain -52.6 dB
+     - gain 19.15 dB, S11 -14.19 dB, reverse gain -51.1 dB
      - gain, s11
      - met
      - gain 19.31 dB, S11 -13.68 dB
    * - noise
      - ff_hot_low
-     - 3.67 dB
+     - 3.69 dB
      - nf
      - met
      - 3.68 dB
    * - noise
      - ss_cold_bcs
-     - 2.61 dB
+     - 2.62 dB
      - nf
      - met
      - 2.81 dB
    * - noise
      - ff_hot_wcs
-     - 4.29 dB
+     - 4.31 dB
      - nf
      - met
      - 4.20 dB
@@ -171,19 +171,19 @@ extracted, on an earlier commit before the cascode gate's bias branch).
      - 1.113 mW, ratio 18.16, 0.19 uA
    * - detector
      - ff_hot_low
-     - rise 467.0 mV, ripple 0.24 mV, settling 0.005 mV, acquisition 0.004 mV, pedestal 0.059 mV
+     - rise 453.8 mV, ripple 0.23 mV, settling 0.009 mV, acquisition 0.004 mV, pedestal 0.057 mV
      - detector rows
      - met
      - rise 403.4 mV
    * - detector
      - ss_cold_bcs
-     - rise 621.3 mV, ripple 0.69 mV, settling 0.075 mV, acquisition 0.021 mV, pedestal 0.041 mV
+     - rise 605.3 mV, ripple 0.66 mV, settling 0.062 mV, acquisition 0.019 mV, pedestal 0.040 mV
      - detector rows
      - met
      - rise 497.6 mV
    * - detector
      - ff_hot_wcs
-     - rise 519.6 mV, ripple 0.10 mV, settling 0.022 mV, acquisition 0.010 mV, pedestal 0.146 mV
+     - rise 512.4 mV, ripple 0.10 mV, settling 0.074 mV, acquisition 0.010 mV, pedestal 0.150 mV
      - detector rows
      - met
      - rise 501.9 mV
