@@ -69,10 +69,10 @@ temperature.
 | LNA and bias power, calibration path off (power) | at most 1.0 mW | 0.8912141 mW | tt | extracted |
 | the same at 1.08 and 1.32 V (power_supply) | at most 1.0 mW | 0.79241 to 0.98756 mW | tt | extracted |
 | stability factor mu, every code, 10 MHz to 20 GHz (stability) | at least 1 | 1.00172 | ss_cold | extracted |
-| hold and latch offset, mean and 3 sigma of 40 seeds (hold_offset) | within 6 mV | -2.5949 to 3.0764 mV | ff_hot | schematic |
-| the same with both inputs at 0.93 V, the top of the detector's range, 12 seeds (hold_offset_top) | within 6 mV | -3.5952 to 3.9934 mV | ss_cold | schematic |
-| droop of a hold that keeps its level for 16 codes, 2.4 us, the other hold 5 mV below (hold_droop) | within 1.5 mV | -0.184 to 0.3561 mV | ff_hot | schematic |
-| the same with the kept hold at the top and the other hold at 0.15 V (hold_droop_far) | within 1.5 mV | -0.313 to -0.0356 mV | ff_hot | schematic |
+| hold and latch offset, mean and 3 sigma of 40 seeds (hold_offset) | within 6 mV | -2.5949 to 3.0764 mV | ff_hot | extracted |
+| the same with both inputs at 0.93 V, the top of the detector's range, 40 seeds (hold_offset_top) | within 6 mV | -3.5952 to 3.9934 mV | ss_cold | extracted |
+| droop of a hold that keeps its level for 16 codes, 2.4 us, the other hold 5 mV below (hold_droop) | within 1.5 mV | -0.184 to 0.3561 mV | ff_hot | extracted |
+| the same with the kept hold at the top and the other hold at 0.15 V (hold_droop_far) | within 1.5 mV | -0.313 to -0.0356 mV | ff_hot | extracted |
 | IIP3, 899 and 901 MHz (iip3, stretch) | at least -15 dBm | -3.6159 dBm | tt | extracted |
 | reverse gain, 863 to 930 MHz (reverse_gain, stretch) | at most -30 dB | -50.0895 dB | ff_hot | extracted |
 | tuning span, code 0 to code 15 (bank_span) | at least 140 MHz | 151.173 MHz | ss_cold | extracted |
