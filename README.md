@@ -496,6 +496,8 @@ machine (9.6 ms a time point on a 20 ns segment), too close to the bench's 110 m
 with other simulations beside them. Since commit e2ee3be lna_core is merged as well
 (doc/failures.rst, "Cal transients over the 110-minute limit").
 
+With every block drawn, `.ci/run` on a clean clone of commit cf9fd57 passed in 4799 s,
+about 80 minutes, inside CI's 120 (Results above). Before the calibration path was drawn,
 CI (`.ci/run` on a clean clone of commit a0d4c7b, with the locked limits beside it and an
 empty HOME) passed in 2931 s, about 49 minutes, on 8 cores, against the aim of 30
 minutes. Both lna_core and halow_lna ended at SIGNOFF PASS, with signoff/pending empty.
