@@ -115,11 +115,11 @@ def initial_conditions(path, free=FREE_NODES):
     settings = [line for line in lines if line.startswith(".ic v(")]
     if not settings or any(not line.startswith(("*", ".ic v(")) for line in lines if line.strip()):
         raise ReadoutError(f"{Path(path).name}: not a list of .ic lines")
-    nodes = {IC_NODE.match(line)[1].lower(): line for line in settings}
-    missing = [node for node in free if node not in nodes]
+    node = {line: IC_NODE.match(line)[1].lower() for line in settings}
+    missing = [name for name in free if name not in node.values()]
     if missing:
         raise ReadoutError(f"{Path(path).name}: no voltage for {', '.join(missing)}")
-    held = [line for line in lines if not (line.startswith(".ic v(") and IC_NODE.match(line)[1].lower() in free)]
+    held = [line for line in lines if node.get(line) not in free]
     Path(path).write_text("\n".join(held) + "\n")
     return len(settings) - len(free)
 

@@ -66,8 +66,14 @@ def oriented(drain, source, params):
     return source, drain, {key: text for key, text in swapped.items() if text is not None}
 
 
-def finger_width_nm(params):
-    return round(value(params["w"]) / int(params.get("ng", "1")) * 1e9)
+def finger_count(params):
+    return int(params.get("ng", "1"))
+
+
+def shape(model, gate, params):
+    """(model, gate, length, finger width) of a device, lengths in nm."""
+    width = round(value(params["w"]) / finger_count(params) * 1e9)
+    return model.lower(), gate, round(value(params["l"]) * 1e9), width
 
 
 def sizes(lines):
@@ -79,9 +85,8 @@ def sizes(lines):
         if parsed is None:
             continue
         _, drain, gate, source, _, model, params = parsed
-        shape = (model.lower(), gate, round(value(params["l"]) * 1e9), finger_width_nm(params))
-        fingers = int(params.get("ng", "1"))
-        for key in (shape + (frozenset((drain, source)),), shape):
+        form, fingers = shape(model, gate, params), finger_count(params)
+        for key in (form + (frozenset((drain, source)),), form):
             found[key] = min(found.get(key, fingers), fingers)
     return found
 
@@ -89,11 +94,10 @@ def sizes(lines):
 def chunk(group, schematic):
     """How many fingers of a group of parallel fingers one device may hold."""
     _, drain, gate, source, _, model, params = group[0]
-    whole = sum(int(finger[6].get("ng", "1")) for finger in group)
     if schematic is None or drain == gate == source:
-        return whole
-    shape = (model.lower(), gate, round(value(params["l"]) * 1e9), finger_width_nm(params))
-    return schematic.get(shape + (frozenset((drain, source)),), schematic.get(shape, 1))
+        return sum(finger_count(finger[6]) for finger in group)
+    form = shape(model, gate, params)
+    return schematic.get(form + (frozenset((drain, source)),), schematic.get(form, 1))
 
 
 def merge(lines, schematic=None, apart=()):
@@ -124,13 +128,14 @@ def merge(lines, schematic=None, apart=()):
             out.append(item)
             continue
         group = groups[item]
-        size, part = chunk(group, schematic), []
+        size, part, held = chunk(group, schematic), [], 0
         for finger in group:
-            fingers = int(finger[6].get("ng", "1"))
-            if part and sum(int(other[6].get("ng", "1")) for other in part) + fingers > size:
+            fingers = finger_count(finger[6])
+            if part and held + fingers > size:
                 out.append(joined(part))
-                devices, part = devices + 1, []
+                devices, part, held = devices + 1, [], 0
             part.append(finger)
+            held += fingers
         out.append(joined(part))
         devices += 1
     count = sum(len(group) for group in groups.values())
@@ -144,7 +149,7 @@ def joined(fingers):
     for key in ADDED:
         if all(key in finger[6] for finger in fingers):
             merged[key] = f"{sum(value(finger[6][key]) for finger in fingers):.6g}"
-    merged["ng"] = str(sum(int(finger[6].get("ng", "1")) for finger in fingers))
+    merged["ng"] = str(sum(finger_count(finger[6]) for finger in fingers))
     text = " ".join(f"{key}={text}" for key, text in merged.items())
     return f"{name} {drain} {gate} {source} {bulk} {model} {text}"
 
@@ -168,7 +173,7 @@ def main(argv=None):
             raise ReadoutError(f"{schematic}: no MOS device")
         out, before, after = merge(lines, drawn, apart)
         if before == 0:
-            raise ReadoutError(f"{argv[0]}: no MOS device")
+            raise ReadoutError(f"{extracted}: no MOS device")
     except (OSError, ReadoutError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
